@@ -1,0 +1,127 @@
+"""The vdba alone: A0 at Z, gm, buffer output resistance, Z-to-W shift and saturation margin.
+
+Run by signoff as a command bench at each corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .. import kits, sizes
+from .measure import BenchError, mos_devices, need, saturation_margin, subcircuit, values
+
+LOGIC = ("en", "enb")
+SATURATION = {"sky130": ("m", "vdsat"), "sg13g2": ("n", "vdss")}
+
+# dut a: open Z for A0; dut b: Z on a large capacitor for gm; dut c: current into W for rout.
+# Each servo loop holds N at VCM and W at VCM + wshift, as the offset current through RDC does in the filter.
+DUTS = """\
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+vcm cm 0 {vcm}
+ven en 0 {vdd}
+xa pa na za wa ia en vdda 0 vdba
+vpa pa cm dc 0 ac 1
+vsha wa wsa dc {wshift}
+rla wsa na 1g
+cla na cm 1
+iia vdda ia {ibias}
+xb pb nb zb wb ib en vdd 0 vdba
+vpb pb cm dc 0 ac 1
+vshb wb wsb dc {wshift}
+rlb wsb nb 1g
+clb nb cm 1
+vsz zb zc 0
+clz zc 0 1
+iib vdd ib {ibias}
+xc pc nc zcc wc ic en vdd 0 vdba
+vpc pc cm dc 0
+vshc wc wsc dc {wshift}
+rlc wsc nc 1g
+clc nc cm 1
+clzc zcc 0 1
+iw 0 wc dc 0 ac 1
+iic vdd ic {ibias}
+"""
+
+
+def deck(kit, header, netlist, devices, wshift=0.0):
+    letter, saturation = SATURATION[kit.name]
+    probes = []
+    for device, _, model in devices:
+        base = f"@{letter}.xa.{device}.{letter}{model}"
+        probes += [f"print {base}[vds] {base}[{saturation}] {base}[ids]" if kit.name == "sg13g2"
+                   else f"print {base}[vds] {base}[{saturation}] {base}[id]"]
+    return "\n".join([
+        "* vdba characterisation",
+        f".include {header}",
+        f".include {netlist}",
+        f".param vcm={kit.vcm} ibias={sizes.IBIAS} wshift={wshift}",
+        DUTS,
+        ".control",
+        "op",
+        "print v(za) v(wa)",
+        "print i(vdda)",
+        *probes,
+        "ac dec 20 1 10meg",
+        "let gmb = mag(vsz#branch)",
+        "meas ac a0 find vm(za) at=10",
+        "meas ac gm find gmb at=10",
+        "meas ac rout find vm(wc) at=1meg",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def figures(kit, text, devices):
+    table = values(text)
+    letter, saturation = SATURATION[kit.name]
+    current = "ids" if kit.name == "sg13g2" else "id"
+    points = []
+    for device, nets, model in devices:
+        base = f"@{letter}.xa.{device}.{letter}{model}"
+        points.append((device, nets, need(table, f"{base}[vds]"), need(table, f"{base}[{saturation}]"), need(table, f"{base}[{current}]")))
+    margin, worst = saturation_margin(points, LOGIC)
+    return {
+        "a0": need(table, "a0"),
+        "gm": need(table, "gm") * 1e6,
+        "rout": need(table, "rout"),
+        "shift": (need(table, "v(wa)") - need(table, "v(za)")) * 1e3,
+        "idd": abs(need(table, "i(vdda)")) * 1e6,
+        "margin": margin * 1e3,
+    }, worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lougyr.benches.vdba")
+    parser.add_argument("kit")
+    args = parser.parse_args(argv)
+    try:
+        kit = kits.kit(args.kit)
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        _, lines = subcircuit(netlist.read_text(), "vdba")
+        devices = mos_devices(lines, {kit.nmos.lower(), kit.pmos.lower()})
+        if not devices:
+            raise BenchError("the vdba netlist has no kit MOS device")
+        path = folder / "vdba_char.sp"
+        path.write_text(deck(kit, header, netlist, devices, float(os.environ.get("SIGNOFF_WSHIFT", "0"))))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        (folder / "vdba_char.log").write_text(done.stdout + done.stderr)
+        if done.returncode:
+            raise BenchError(f"ngspice exited {done.returncode}; see {folder}/vdba_char.log")
+        found, worst = figures(kit, done.stdout, devices)
+    except (BenchError, KeyError, OSError, ValueError, kits.KitError) as error:
+        print(f"vdba bench: {error}", file=sys.stderr)
+        return 1
+    print(f"* least saturation margin in {worst}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+"""The kit devices that the generators place."""
+
+import math
+
+import hdl21 as h
+
+from ..kits import kit as find_kit
+
+
+FINGER_SG13G2 = 5.0  # um, widest finger
+
+
+class Devices:
+    """Makes instances of one kit's MOS devices from sizes in um."""
+
+    def __init__(self, name):
+        self.kit = find_kit(name)
+        if self.kit.name == "sky130":
+            import sky130_hdl21 as pdk
+            self._params = self._sky130
+            types = {key[0]: module for key, module in pdk.xtors.items()}
+            self._modules = {"n": types["NMOS_1p8V_STD"], "p": types["PMOS_1p8V_STD"]}
+        else:
+            import ihp_hdl21 as pdk
+            self._params = self._sg13g2
+            types = {key[0]: module for key, module in pdk.xtors.items()}
+            self._modules = {"n": types["LV_NMOS"], "p": types["LV_PMOS"]}
+        self._pdk = pdk
+
+    def _sky130(self, size):
+        # the kit's default area expressions name w and nf, which ngspice can't see from here
+        w, l, side = size.w, size.l, 0.29
+        return self._pdk.Sky130MosParams(w=w, l=l, nf=1, ad=round(w * side, 6), As=round(w * side, 6),
+                                         pd=round(2 * (w + side), 6), ps=round(2 * (w + side), 6),
+                                         nrd=round(side / w, 6), nrs=round(side / w, 6))
+
+    def _sg13g2(self, size):
+        # the kit's models lose current on single fingers wider than about 5 um
+        fingers = max(1, math.ceil(size.w / FINGER_SG13G2 - 1e-9))
+        return self._pdk.IhpMosParams(w=size.w * h.prefix.µ, l=size.l * h.prefix.µ, ng=fingers)
+
+    def nmos(self, size):
+        return self._modules["n"](self._params(size))
+
+    def pmos(self, size):
+        return self._modules["p"](self._params(size))

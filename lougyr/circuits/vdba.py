@@ -1,0 +1,83 @@
+"""Voltage differencing buffered amplifier: Iz = gm (Vp - Vn) into Z, and W copies Z."""
+
+import hdl21 as h
+
+from .. import sizes as default_sizes
+from .devices import Devices
+
+PORTS = ("P", "N", "Z", "W", "IBIAS", "EN", "VDD", "VSS")
+NETS = ("vbn", "vbp", "b2", "vbnc", "vbpc", "tail", "f1", "f2", "d1", "k1", "k2", "x1", "g2", "fs", "enb")
+
+
+def vdba(kit, sizes=None, name="vdba"):
+    """The vdba cell of one kit, as an Hdl21 module."""
+    devices = Devices(kit)
+    size = sizes or default_sizes.SIZES[devices.kit.name]
+    module = h.Module(name=name)
+    for port in PORTS:
+        setattr(module, port, h.Port(name=port))
+    cascoded = default_sizes.VBP_CASCODE[devices.kit.name]
+    for net in NETS:
+        if cascoded or net not in ("vbn", "b2"):
+            setattr(module, net, h.Signal(name=net))
+    net = lambda label: getattr(module, label)
+    P, N, Z, W, IBIAS, EN, VDD, VSS = (net(port) for port in PORTS)
+    vbn, vbp, b2, vbnc, vbpc, tail, f1, f2, d1, k1, k2, x1, g2, fs, enb = (getattr(module, label, None) for label in NETS)
+
+    def nmos(label, key, d, g, s, b=VSS):
+        setattr(module, label, devices.nmos(size[key])(d=d, g=g, s=s, b=b))
+
+    def pmos(label, key, d, g, s, b=VDD):
+        setattr(module, label, devices.pmos(size[key])(d=d, g=g, s=s, b=b))
+
+    # bias from the current into IBIAS
+    if cascoded:
+        # the stacked diode gives the cascode gate of the vbp branch without a loop through vbp
+        nmos("mnbx", "mnc", IBIAS, IBIAS, vbn)
+        nmos("mnb2", "mnb2", b2, vbn, VSS)
+        nmos("mnb2c", "mnc", vbp, IBIAS, b2)
+    else:
+        vbn = IBIAS
+        nmos("mnb2", "mnb2", vbp, vbn, VSS)
+    nmos("mnb", "mnb", vbn, vbn, VSS)
+    pmos("mpb", "mpb", vbp, vbp, VDD)
+    pmos("mpbn", "mpbn", vbnc, vbp, VDD)
+    nmos("mnbc", "mnbc", vbnc, vbnc, VSS)
+    pmos("mpbc", "mpbc", vbpc, vbpc, VDD)
+    nmos("mnb3", "mnb3", vbpc, vbn, VSS)
+
+    # input pair, common centroid, in a well of its own tied to the tail
+    pmos("mpt", "mpt", tail, vbp, VDD)
+    for unit in range(default_sizes.PAIR_UNITS):
+        pmos(f"mp1_{unit}", "pair", f1, P, tail, tail)
+        pmos(f"mp2_{unit}", "pair", f2, N, tail, tail)
+    pmos("mpd_0", "pair", tail, tail, tail, tail)
+    pmos("mpd_1", "pair", tail, tail, tail, tail)
+
+    # folded cascode with a cascoded mirror on top
+    nmos("mn1", "mn", f1, vbn, VSS)
+    nmos("mn2", "mn", f2, vbn, VSS)
+    nmos("mnc1", "mnc", d1, vbnc, f1)
+    nmos("mnc2", "mnc", Z, vbnc, f2)
+    pmos("mpm1", "mpm", k1, d1, VDD)
+    pmos("mpm2", "mpm", k2, d1, VDD)
+    pmos("mpc1", "mpc", d1, vbpc, k1)
+    pmos("mpc2", "mpc", Z, vbpc, k2)
+
+    # flipped voltage follower, follower in an isolated p-well tied to W;
+    # a level shifter before the shunt gate keeps the follower saturated
+    pmos("mpf", "mpf", x1, vbp, VDD)
+    nmos("mnf1", "mnf1", x1, Z, W, W)
+    nmos("mnf2", "mnf2", W, g2, fs)
+    nmos("mnls", "mnls", VDD, x1, g2)
+    nmos("mnlsb", "mnb3", g2, vbn, VSS)
+    nmos("mnfs", "mnfs", fs, EN, VSS)
+
+    # power-down opens the currents only
+    pmos("mpinv", "pinv", enb, EN, VDD)
+    nmos("mninv", "ninv", enb, EN, VSS)
+    nmos("mnsw_vbn", "nswitch", vbn, enb, VSS)
+    nmos("mnsw_vbnc", "nswitch", vbnc, enb, VSS)
+    pmos("mpsw_vbp", "pswitch", vbp, EN, VDD)
+    pmos("mpsw_vbpc", "pswitch", vbpc, EN, VDD)
+    return module
