@@ -4,8 +4,9 @@ Every mirror and sink runs at one current density, so a device's width is its cu
 that density at the family's length. The input pair carries 1.7 uA a side in moderate
 inversion, which gives gm near the 20 uS of the design target at tt and 27 C. Each folded
 branch carries 1 uA. The cascode gates come from long diodes in strong inversion, which
-leaves 0.2 to 0.3 V across each sink. The flipped voltage follower carries 4 uA, because its
-output impedance at 1 MHz falls with the square of its current.
+leaves 0.2 to 0.3 V across each sink. The flipped voltage follower carries 4 uA on SKY130 and
+6 uA on SG13G2, because its output impedance at 1 MHz falls with the square of its current. Its
+compensation is a MOS capacitor of about 0.12 pF (8.4 fF/um2 on SKY130, 4/3.5).
 """
 
 import dataclasses
@@ -45,13 +46,13 @@ def family(density_n, density_p, length, pair, follower, diode, switch, follower
 
 SKY130 = family(
     0.5e-6, 0.25e-6, 2, pair=Size(2, 2),
-    follower={"mnf1": Size(8, 1), "mnf2": Size(4, 2), "mnls": Size(4, 1)},
+    follower={"mnf1": Size(8, 1), "mnf2": Size(4, 2), "mnls": Size(4, 1), "mncc": Size(4, 3.5)},
     diode={"n": Size(0.5, 8), "p": Size(0.75, 8)},
     switch={"n": Size(1, 0.15), "p": Size(1, 0.15), "series": Size(4, 0.15)})
 
 SG13G2 = family(
     0.25e-6, 0.125e-6, 4, pair=Size(2, 2), follower_current=6e-6,
-    follower={"mnf1": Size(16, 1), "mnf2": Size(8, 1), "mnls": Size(0.5, 8)},
+    follower={"mnf1": Size(16, 1), "mnf2": Size(8, 1), "mnls": Size(0.5, 8), "mncc": Size(3, 3)},
     diode={"n": Size(0.5, 12), "p": Size(0.5, 3)},
     mnc=Size(4, 8), mpm=Size(2, 4), mpc=Size(8, 2),
     switch={"n": Size(1, 0.13), "p": Size(1, 0.13), "series": Size(4, 0.13)})

@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import pytest
@@ -16,6 +17,8 @@ def run(tmp_path, kit, extra, replace=()):
     header.write_text("\n".join(kit.models("tt") + [".temp 27", f".param vdd={kit.vdd}"]) + "\n")
     devices = mos_devices(subcircuit(netlist.read_text(), "vdba")[1], {kit.nmos.lower(), kit.pmos.lower()})
     text = bench.deck(kit, header, netlist, devices).replace("op\n", "op\n" + "\n".join(extra) + "\n", 1)
+    # the step response is not needed here, and a forced W makes it slow
+    text = re.sub(r"(?m)^(tran|wrdata) .*\n", "", text)
     for old, new in replace:
         assert old in text
         text = text.replace(old, new, 1)
@@ -61,3 +64,16 @@ def test_rout_and_shift_against_a_second_simulation(tmp_path, name):
     (tmp_path / "forced").mkdir()
     second, _ = run(tmp_path / "forced", kit, [], forced)
     assert second["rout"] == pytest.approx(found["rout"], rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_buffer_gain_against_a_driven_z(tmp_path, name):
+    kit = kits.kit(name)
+    found, _ = run(tmp_path, kit, [])
+
+    # drive Z of dut c through 1 F and read W
+    driven = [("clzc zcc 0 1", "clzc zcc zdrive 1\nvzdrive zdrive 0 dc 0 ac 1"), ("iw 0 wc dc 0 ac 1", "iw 0 wc dc 0"),
+              ("meas ac rout find vm(wc) at=1meg", "meas ac rout find vm(wc) at=1meg\nmeas ac driven find vm(wc) at=1meg")]
+    (tmp_path / "driven").mkdir()
+    _, table = run(tmp_path / "driven", kit, [], driven)
+    assert table["driven"] == pytest.approx(found["buffer_gain"], rel=3e-3)

@@ -6,7 +6,9 @@ import pytest
 
 from lougyr import kits
 from lougyr.benches import vdba as bench
-from lougyr.benches.measure import BenchError, mos_devices, saturation_margin, subcircuit, values
+import math
+
+from lougyr.benches.measure import BenchError, mos_devices, ringing, saturation_margin, subcircuit, table_file, values
 from conftest import FIXTURES, ROOT
 
 LOG = (FIXTURES / "vdba_sky130_tt_27.ngspice.txt").read_text()
@@ -24,11 +26,19 @@ def point(name, vds, vdsat, current=1e-6, gate="g"):
 
 def test_recorded_run_gives_its_figures():
     found, worst = bench.figures(KIT, LOG, devices())
-    assert found["a0"] == pytest.approx(7929.78, rel=1e-4)
-    assert found["rout"] == pytest.approx(156.54, rel=1e-3)
-    assert found["gm"] == pytest.approx(21.519, rel=1e-3)
-    assert found["margin"] == pytest.approx(124.06, rel=1e-3)
-    assert found["shift"] == pytest.approx(-609.77, rel=1e-3)
+    assert found["a0"] == pytest.approx(7860.93, rel=1e-4)
+    assert found["rout"] == pytest.approx(292.104, rel=1e-4)
+    assert found["gm"] == pytest.approx(21.5191, rel=1e-4)
+    assert found["margin"] == pytest.approx(187.238, rel=1e-4)
+    assert found["shift"] == pytest.approx(-609.766, rel=1e-4)
+    assert worst == "xmn1"
+
+
+def test_drift_is_the_leakage_over_the_hold_on_c2():
+    found, _ = bench.figures(KIT, LOG, devices())
+    # 0.219 pA for 9 ms on 5 pF
+    assert found["z_leak"] == pytest.approx(0.219094, rel=1e-4)
+    assert found["z_drift"] == pytest.approx(0.219094e-12 * 9e-3 / 5e-12 * 1e3, rel=1e-4)
 
 
 def test_margin_just_either_side_of_the_row():
@@ -90,3 +100,56 @@ def test_bench_on_a_garbled_netlist_exits_nonzero(tmp_path):
     done = subprocess.run([sys.executable, "-m", "lougyr.benches.vdba", "sky130"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode == 1
+
+
+STEP = FIXTURES / "vdba_sky130_tt_27.step.txt"
+
+
+def test_recorded_gain_and_ringing():
+    found, _ = bench.figures(KIT, LOG, devices(), table_file(STEP))
+    assert found["buffer_gain"] == pytest.approx(0.99484, rel=1e-5)
+    assert found["ringing"] == pytest.approx(0.148922, rel=0.03)
+
+
+def damped(zeta, frequency=80e6, start=1e-6, points=4000, end=1.5e-6):
+    times = [start - 1e-8 + index * (end - start + 1e-8) / points for index in range(points + 1)]
+    omega = 2 * math.pi * frequency
+    decay = zeta * omega / math.sqrt(1 - zeta ** 2)
+    volts = [0.4 + (1e-3 * math.exp(-decay * (time - start)) * math.sin(omega * (time - start)) if time >= start else 0) for time in times]
+    return times, volts
+
+
+@pytest.mark.parametrize("zeta", [0.1, 0.4, 0.43, 0.6])
+def test_ringing_of_a_damped_sine_against_its_formula(zeta):
+    # successive opposite extrema of a damped sine shrink by exp(-pi zeta / sqrt(1 - zeta^2))
+    times, volts = damped(zeta)
+    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert ringing(times, volts, 1e-6, 1.4e-6) == pytest.approx(expected, rel=0.02)
+
+
+def test_ringing_either_side_of_the_row():
+    # 0.25 is reached at zeta of about 0.404
+    assert ringing(*damped(0.40), 1e-6, 1.4e-6) > 0.25
+    assert ringing(*damped(0.41), 1e-6, 1.4e-6) < 0.25
+
+
+def test_a_response_that_never_turns_back_has_no_ringing():
+    times = [index * 1e-9 for index in range(1500)]
+    volts = [0.4 + 1e-3 * (1 - math.exp(-max(0.0, time - 1e-6) / 2e-8)) for time in times]
+    assert ringing(times, volts, 1e-6, 1.4e-6) == 0.0
+
+
+def test_an_output_that_does_not_move_fails():
+    times = [index * 1e-9 for index in range(1500)]
+    with pytest.raises(BenchError, match="less than"):
+        ringing(times, [0.4] * len(times), 1e-6, 1.4e-6)
+
+
+def test_a_short_or_garbled_step_response_fails(tmp_path):
+    with pytest.raises(BenchError):
+        ringing([0.0, 1.0], [0.0, 1.0], 0.5, 0.9)
+    (tmp_path / "step.txt").write_text("1e-9 0.4 7\n")
+    with pytest.raises(BenchError):
+        table_file(tmp_path / "step.txt")
+    with pytest.raises(BenchError):
+        ringing(*damped(0.3, end=1.2e-6), 1e-6, 1.4e-6)

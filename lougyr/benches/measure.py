@@ -3,6 +3,7 @@
 import math
 import re
 
+RESPONSE = 1e-5  # V, least excursion of a step response
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -61,3 +62,42 @@ def saturation_margin(points, excluded_gates=()):
     if not chosen:
         raise BenchError("no conducting device to judge")
     return min(chosen)
+
+
+def ringing(times, volts, start, settled):
+    """|second extremum| / |first extremum| of a step response about its settled value.
+
+    Extrema are taken after start; the settled value is the mean after settled. A response that
+    never turns back gives 0.
+    """
+    if len(times) != len(volts) or len(times) < 10:
+        raise BenchError("the step response has too few points")
+    tail = [volt for time, volt in zip(times, volts) if time >= settled]
+    if not tail or not any(time > start for time in times):
+        raise BenchError("the step response does not reach its window")
+    final = sum(tail) / len(tail)
+    seen = [volt - final for time, volt in zip(times, volts) if start <= time < settled]
+    if max(map(abs, seen), default=0) < RESPONSE:
+        raise BenchError("the step moved the output by less than 10 uV")
+    extrema = [seen[index] for index in range(1, len(seen) - 1)
+               if (seen[index] - seen[index - 1]) * (seen[index + 1] - seen[index]) < 0]
+    if not extrema:
+        return 0.0
+    first = max(extrema[:3], key=abs)
+    later = extrema[extrema.index(first) + 1:]
+    opposite = [value for value in later if value * first < 0 and abs(value) > 0.01 * abs(first)]
+    return abs(opposite[0] / first) if opposite else 0.0
+
+
+def table_file(path):
+    """(times, values) from an ngspice wrdata file of one vector."""
+    times, found = [], []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) != 2:
+            raise BenchError(f"{path.name}: a line has {len(words)} columns")
+        times.append(float(words[0]))
+        found.append(float(words[1]))
+    return times, found

@@ -10,13 +10,17 @@ import sys
 from pathlib import Path
 
 from .. import kits, sizes
-from .measure import BenchError, mos_devices, need, saturation_margin, subcircuit, values
+from .measure import BenchError, mos_devices, need, ringing, saturation_margin, subcircuit, table_file, values
 
 LOGIC = ("en", "enb")
+HOLD = 9e-3  # s, power-down of a 1 ms burst in 10 ms
+C2 = 5e-12  # F, design target
+STEP, STEP_END, KICK, STEP_SETTLED = "0.05n", "0.6u", 0.2e-6, 0.5e-6
 SATURATION = {"sky130": ("m", "vdsat"), "sg13g2": ("n", "vdss")}
 
 # dut a: open Z for A0; dut b: Z on a large capacitor for gm; dut c: current into W for rout.
 # Each servo loop holds N at VCM and W at VCM + wshift, as the offset current through RDC does in the filter.
+# dut d is powered down with its ports held at dut a's voltages, for the leakage that C2 must hold at Z.
 DUTS = """\
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
@@ -44,10 +48,33 @@ clc nc cm 1
 clzc zcc 0 1
 iw 0 wc dc 0 ac 1
 iic vdd ic {ibias}
+xd pd nd zd wd id 0 vddd 0 vdba
+vddd vddd 0 {vdd}
+epd pd 0 cm 0 1
+end nd 0 cm 0 1
+ewd wd 0 wa 0 1
+ezd zd 0 za 0 1
+"""
+
+# dut e drives the gyrator's C1 and R, with Z held, and takes a current step into W
+STEP_DUT = """\
+vdd vdd 0 {vdd}
+vcm cm 0 {vcm}
+ven en 0 {vdd}
+xe pe ne ze we ie en vdd 0 vdba
+vpe pe cm dc 0
+vshe we wse dc {wshift}
+rle wse ne 1g
+cle ne cm 1
+cze ze 0 1
+c1e we le 5p
+rre le cm 50k
+ike 0 we pulse(0 1u 200n 1n 1n 1u 10u)
+iie vdd ie {ibias}
 """
 
 
-def deck(kit, header, netlist, devices, wshift=0.0):
+def deck(kit, header, netlist, devices, wshift=0.0, vcm=None):
     letter, saturation = SATURATION[kit.name]
     probes = []
     for device, _, model in devices:
@@ -58,24 +85,41 @@ def deck(kit, header, netlist, devices, wshift=0.0):
         "* vdba characterisation",
         f".include {header}",
         f".include {netlist}",
-        f".param vcm={kit.vcm} ibias={sizes.IBIAS} wshift={wshift}",
+        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizes.IBIAS} wshift={wshift}",
         DUTS,
         ".control",
         "op",
         "print v(za) v(wa)",
-        "print i(vdda)",
+        "print i(vdda) i(ezd)",
         *probes,
         "ac dec 20 1 10meg",
         "let gmb = mag(vsz#branch)",
         "meas ac a0 find vm(za) at=10",
         "meas ac gm find gmb at=10",
         "meas ac rout find vm(wc) at=1meg",
+        "meas ac wgain find vm(wa) at=1meg",
+        "meas ac zgain find vm(za) at=1meg",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def figures(kit, text, devices):
+def step_deck(kit, header, netlist, wshift=0.0, vcm=None):
+    return "\n".join([
+        "* vdba step response",
+        f".include {header}",
+        f".include {netlist}",
+        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizes.IBIAS} wshift={wshift}",
+        STEP_DUT,
+        ".control",
+        f"tran {STEP} {STEP_END}",
+        "wrdata step.txt v(we)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def figures(kit, text, devices, step=None):
     table = values(text)
     letter, saturation = SATURATION[kit.name]
     current = "ids" if kit.name == "sg13g2" else "id"
@@ -91,6 +135,10 @@ def figures(kit, text, devices):
         "shift": (need(table, "v(wa)") - need(table, "v(za)")) * 1e3,
         "idd": abs(need(table, "i(vdda)")) * 1e6,
         "margin": margin * 1e3,
+        "z_leak": abs(need(table, "i(ezd)")) * 1e12,
+        "z_drift": abs(need(table, "i(ezd)")) * HOLD / C2 * 1e3,
+        "buffer_gain": need(table, "wgain") / need(table, "zgain"),
+        **({"ringing": ringing(*step, KICK, STEP_SETTLED)} if step else {}),
     }, worst
 
 
@@ -107,17 +155,23 @@ def main(argv=None):
         devices = mos_devices(lines, {kit.nmos.lower(), kit.pmos.lower()})
         if not devices:
             raise BenchError("the vdba netlist has no kit MOS device")
-        path = folder / "vdba_char.sp"
-        path.write_text(deck(kit, header, netlist, devices, float(os.environ.get("SIGNOFF_WSHIFT", "0"))))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        (folder / "vdba_char.log").write_text(done.stdout + done.stderr)
-        if done.returncode:
-            raise BenchError(f"ngspice exited {done.returncode}; see {folder}/vdba_char.log")
-        found, worst = figures(kit, done.stdout, devices)
+        shift = float(os.environ.get("SIGNOFF_WSHIFT", "0"))
+        level = float(os.environ["SIGNOFF_VCM"]) if "SIGNOFF_VCM" in os.environ else None
+        logs = {}
+        for name, text in (("vdba_char", deck(kit, header, netlist, devices, shift, level)),
+                           ("vdba_step", step_deck(kit, header, netlist, shift, level))):
+            (folder / f"{name}.sp").write_text(text)
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+            (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+            if done.returncode:
+                raise BenchError(f"ngspice exited {done.returncode}; see {folder}/{name}.log")
+            logs[name] = done.stdout
+        found, worst = figures(kit, logs["vdba_char"], devices, table_file(folder / "step.txt"))
     except (BenchError, KeyError, OSError, ValueError, kits.KitError) as error:
         print(f"vdba bench: {error}", file=sys.stderr)
         return 1
-    print(f"* least saturation margin in {worst}")
+    nets = dict((device, nets) for device, nets, _ in devices)[worst]
+    print(f"* least saturation margin in {worst} (d {nets[0]}, g {nets[1]}, s {nets[2]}, b {nets[3]})")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

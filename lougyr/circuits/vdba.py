@@ -71,6 +71,8 @@ def vdba(kit, sizes=None, name="vdba"):
     nmos("mnf2", "mnf2", W, g2, fs)
     nmos("mnls", "mnls", VDD, x1, g2)
     nmos("mnlsb", "mnb3", g2, vbn, VSS)
+    # the follower's loop rings near 80 MHz with only its own capacitance at x1
+    nmos("mncc", "mncc", VSS, x1, VSS)
     nmos("mnfs", "mnfs", fs, EN, VSS)
 
     # power-down opens the currents only

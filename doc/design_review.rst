@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding below has its failing case, its
+severity, the fix taken and the test or run that covers it. A finding whose covering test does
+not exist yet says so, and its open items stand on ``signoff/pending``. Severity is high where a
+binding row of the specification fails, and medium where a row passes only by a gap in a bench.
+
+First review
+------------
+
+R1, a cascoded mirror load alone cannot give A0 = 1000 (high)
+   With only the load cascoded, A0 is the pair device's own gain, 67 to 129 for an nfet_01v8 of
+   1/2 um, and L reads 30 to 40% low at f0/10. The pair's drains are cascoded too (folded
+   cascode), with A0 of 2000 or more as the target. Covered by the rows ``vdba_a0`` at the nine
+   corners of both kits (vdba bench). SKY130 gives 5676 to 6819 after extraction. SG13G2 gives
+   585 to 1088 on the schematic and is listed unmet. The inductance error of the gyrator is not
+   measured yet, because the zin bench and the gyrator cell are not built.
+
+R2, a level-shifting buffer leaves no room on SG13G2 (high)
+   The plan's fix, a pfet follower driving an nfet flipped voltage follower, was worked through
+   and replaced: see the buffer finding of the second review (case 5) and the change below.
+   Covered by the headroom tables of the vdba document and the rows ``vdba_margin`` and
+   ``vdba_margin_swing`` at the nine corners of both kits. SKY130 meets both after extraction.
+   SG13G2 misses the margin at ff_85 and the swing row at nine of eighteen points.
+
+R3, a bias that never starts passes the enable rows (high)
+   Not built yet. The enable bench, the cgm_bias cell and the startup_removed fault are open
+   items on the pending list.
+
+R4, the beta multiplier does not give gm = G with RB = R (high)
+   Not built yet. The cgm_bias cell, the sizing of the RB-to-R ratio and the c2_shrunk fault are
+   open items.
+
+R5, power-down that pulls Z to a rail settles too slowly (high)
+   The vdba's power-down opens the currents only, and no switch touches P, N, Z or W
+   (``tests/test_vdba_netlist.py`` checks that no gate on EN drives a switch onto those ports).
+   The enable and standby benches are not built yet, nor the datasheet row for the longest
+   power-down.
+
+R6, RDC multiplies the input offset at Z (high)
+   The row ``vdba_margin_swing`` holds the vdba with W 150 mV either side of its rest point,
+   which covers 13.6 times a three-sigma offset of 6 mV and the signal swing. The Monte Carlo run
+   of the margin bench and q_mismatch are not built yet.
+
+R7, the parasitic at Z was compensated on the wrong capacitor (high)
+   Not built yet. It belongs to the sizing tool and the ac rows on the extracted netlist.
+
+R8, CI time is near the 60 minute limit (medium)
+   ``.ci/run`` prints its own time. A clean clone of the landing that adds this table ran it in
+   about three minutes on an 8-core machine. The vdba bench is two ngspice runs for each of its
+   45 points a kit.
+
+Buffer change
+-------------
+
+The plan's buffer (a pfet follower driving an nfet flipped voltage follower) was replaced by an
+nfet flipped voltage follower whose follower has its body tied to W, with a level shifter before
+the shunt gate. Two faults forced it. A SKY130 pfet_01v8 needs 1.10 to 1.17 V of Vgs at 1.7 uA
+at ss, -40 C, so the pfet follower at Z and the pfet pair share one ceiling, and with Z moving
+150 mV no VCM fits. And an nfet follower with its body at VSS has a gain near 0.8, which by a
+linear model puts a series resistance of 0.63/G into the inductor at 1 MHz. The new buffer puts Z
+one nfet Vgs above W, inside the folded cascode's window. The change was given for review, with
+the specification, to a reviewer who had not seen the design. Its findings are in the third
+section.
+
+Second review
+-------------
+
+Five cases came from a second reading of the plan. Each was worked on the vdba where it is
+built, and otherwise stands as a rule for the part that will carry it.
+
+1. After a long power-down the filter needs about 50 us (open, listed)
+   The vdba bench now powers one copy down with its ports held at their rest voltages and gives
+   the leakage into Z and the drift of Z on 5 pF over 9 ms (stretch row ``vdba_hold``, 50 mV at
+   most). SKY130 drifts 0.3 to 4.3 mV after extraction, so the case does not hold there. SG13G2
+   leaks 0.42 nA at tt, 27 C and 8 nA at ff, 85 C, through the nfet cascode at Z with its gate at
+   VSS, so Z runs to a rail within a 9 ms gap, and the case holds. The suggested hold of Z at VCM does not fit the new buffer, because Z rests at
+   VCM plus a follower Vgs. The enable bench must also measure the first enable and one after a
+   long power-down, and report the worst. Listed as ``lougyr:miss:long_powerdown``.
+
+2. A few tens of millivolts between IN and VCM drive Z out of its window (open, listed)
+   The vdba bench with W moved 253 mV either side of rest (``signoff sim
+   signoff/bpf_sky130.toml vdba --at wshift=-0.253,0.253``, extracted) keeps A0 above 3500 but
+   leaves only 4 mV of saturation margin at ss_85 and under 50 mV at seven of eighteen points. A
+   coupling capacitor in series with RF belongs to gyrator_bpf, which is not built. Listed as
+   ``lougyr:miss:in_offset``.
+
+3. On SKY130 no nominal f0 fits 0.7 to 1.4 MHz once temperature is added (open, listed)
+   The arithmetic holds: 0.776 x 0.91 = 0.706 and 1.337 x 1.09 = 1.457 of nominal, so the low
+   limit needs 0.99 MHz and the high one 0.96 MHz. It was not simulated, because the passives
+   and the ac and temperature benches are not built. The resistors' temperature coefficients
+   must be part of the sizing. Listed as ``lougyr:miss:f0_process_temperature``.
+
+4. The 15% gm/G budget breaks the 10% inductance row (open, listed)
+   A linear nodal model of the gyrator with RDC = 2 MOhm gives Lsim/Lcalc of 0.975 at gm = G,
+   0.827 at gm = 1.15 G and 1.124 at gm = 0.85 G at 100 kHz, as the case states. The gm/G budget
+   of the bias must come from the inductance row as well as from Q. Listed as
+   ``lougyr:miss:gm_g_budget``.
+
+5. The headroom chain leaves out the buffer (fixed)
+   It held for the plan's buffer on both kits, and on SKY130 no VCM fits at all. Fixed by the
+   buffer change above. The row ``vdba_margin_swing`` simulates every corner with W, and so Z,
+   150 mV either side of rest. It is met on SKY130 after extraction (109 mV at worst) and missed
+   on SG13G2 (listed with the other SG13G2 rows).
+
+Review of the buffer change
+---------------------------
+
+The changed plan was worked through by a reviewer with only the specification and the change,
+using idealised sub-circuits of its own sizing. Four faults came back, and each was then run on
+the project's vdba.
+
+B1, the flipped follower's loop oscillates or rings (high, fixed)
+   The reviewer's model oscillated near 130 MHz. On the project's schematic the loop did not
+   oscillate but rang at about 80 MHz after a 1 uA step into W, each swing 0.93 of the one
+   before at tt, 27 C. A MOS capacitor of about 0.12 pF at the follower's drain (4/3.5 on SKY130,
+   3/3 on SG13G2) brings the ratio to 0.14 to 0.16 on SKY130 and 0.19 to 0.21 on SG13G2. The
+   output impedance at 1 MHz rises from 140 to 180 Ohm to 250 to 350 Ohm on SKY130. The row
+   ``vdba_ringing`` (0.25 at most, about 45 degrees of phase margin) now holds every corner.
+
+B2, the SG13G2 buffer gain misses the 1% rule (high, open, listed)
+   The project's SG13G2 buffer gives a gain of 0.96 to 0.97 at 1 MHz, as the reviewer found.
+   SKY130 gives 0.995. The row ``vdba_buffer_gain`` (0.99 at least) stands unmet on SG13G2.
+
+B3, the SG13G2 windows at Z and W do not close with offset and swing (high, open, listed)
+   It holds, and is the row ``vdba_margin_swing`` missed on SG13G2.
+
+B4, VCM = 0.40 V leaves the SKY130 tail no headroom at ss, -40 C (wrong)
+   The estimate took 0.2 V for the tail. The vdba with both inputs at 0.456 V, the peak of X with
+   signal and offset, keeps 61 mV of margin at ss_m40 after extraction. The row
+   ``vdba_margin_vcm`` holds both inputs 56 mV either side of VCM at every corner.
+
+The reviewer found these cases sound: the SKY130 window at Z with offset and swing, the SKY130
+buffer gain, the SG13G2 pair's headroom at VCM = 0.35 V, the stacked-diode bias, the isolated
+p-well on SG13G2 (the kit has an isolation pcell), the absence of a DC path from VCM in
+power-down, and the polarity of start-up with Z low.

@@ -1,0 +1,246 @@
+vdba
+====
+
+The vdba is the transconductor and buffer of the active inductor. It delivers
+Iz = gm (Vp - Vn) into its high-impedance output Z and copies Z to the low-impedance output W,
+less one nfet Vgs. One Hdl21 generator, ``lougyr/circuits/vdba.py``, writes the cell for both
+kits from the sizes in ``lougyr/sizes.py``.
+
+The transconductor is a pfet input pair folded into nfet cascodes, with a cascoded pfet mirror
+on top. The pair sits in an n-well of its own tied to the tail, so that body effect does not
+enter gm, and both the pair's drains and the load are cascoded, which puts A0 = gm/gz in the
+thousands on SKY130. Each side of the pair is four equal unit devices in one common-centroid
+row with a dummy at each end. The P side folds into the mirror's diode branch, so that a rise of
+P drives current into Z.
+
+The buffer is an nfet flipped voltage follower. Its follower device has its body tied to W in
+an isolated p-well (deep n-well on SKY130), so the buffer's gain is one less only the device's
+own conductance terms. A follower with its body at VSS would have a gain near 0.8, and a buffer
+gain a puts a series resistance of about (1 - a) R into the inductor, which the tank cannot take.
+A level shifter between the follower's drain and the shunt device's gate keeps the follower
+saturated while W is only 0.35 to 0.4 V above VSS. The shunt device closes to VSS through a
+series switch that opens in power-down. A MOS capacitor of about 0.12 pF at the follower's drain
+(X1) sets the loop's dominant pole. Without it the loop rang at about 80 MHz, each swing 0.93 of
+the one before, after a 1 uA step into W.
+
+The bias is taken from a current into IBIAS. An nfet diode makes the sink gate, a mirrored
+branch makes the pfet gate, and long diodes in strong inversion make the two cascode gates.
+On SG13G2 the branch that makes the pfet gate is cascoded, because the kit's nfet output
+conductance moves a mirror by 20% between 0.25 V and 0.75 V of Vds. Its cascode gate comes from
+a second diode stacked on the IBIAS diode, which leaves no loop through the pfet gate and so no
+zero-current state.
+
+Power-down opens the currents only. With EN low the nfet gates are pulled to VSS, the pfet gates
+to VDD, and the shunt path of W is opened. No switch touches P, N, Z or W.
+
+Ports
+-----
+
+=====  =========  ======================================================
+port   direction  function
+=====  =========  ======================================================
+P      input      non-inverting input, at VCM through R in the gyrator
+N      input      inverting input, the inductor node X
+Z      output     current output, Iz = gm (Vp - Vn)
+W      output     buffered copy of Z, one nfet Vgs lower
+IBIAS  input      bias current into the cell, 1.7 uA nominal
+EN     input      high to enable
+VDD    supply     1.8 V on SKY130, 1.2 V on SG13G2
+VSS    supply     ground
+=====  =========  ======================================================
+
+The port order of the subcircuit is the order of this table.
+
+Operating point
+---------------
+
+=========================  =============  =============
+quantity                   SKY130         SG13G2
+=========================  =============  =============
+VCM, the DC level of P, N  0.40 V         0.35 V
+IBIAS                      1.7 uA         1.7 uA
+input pair, each side      1.7 uA         1.7 uA
+each folded branch         1.0 uA         1.0 uA
+flipped voltage follower   4 uA           6 uA
+supply current             about 15 uA    about 18 uA
+=========================  =============  =============
+
+Every mirror device of one kit has one length and one current density, so that each width is
+its current over the density. The generator gives SG13G2 devices fingers of at most 5 um,
+because the kit's model loses current on a single wider finger (a 27.2 um device carried 2.3 uA
+where two of 13.6 um carried 4.0 uA at the same bias).
+
+Headroom
+--------
+
+The chain that fixes VCM is worked at ss, -40 C and at ff, 85 C. The input pair needs the tail's
+Vds and its own Vsg below VDD, which bounds VCM from above. W sits at VCM plus the servo's offset
+term, and Z one follower Vgs above W. Z must leave the nfet sink and cascode saturated below it
+and the pfet mirror and cascode saturated above it, and W must leave the shunt device saturated.
+The tables give each device's Vds against its saturation voltage with W at rest, from
+``signoff sim signoff/bpf_sky130.toml vdba --schematic`` and
+``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` (schematic, 2026-12-24).
+
+SKY130:
+
+======  =======================  ======================  =====================
+device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
+======  =======================  ======================  =====================
+Z       node                     1.067                   0.960
+W       node                     0.400                   0.400
+xmpt    tail, from VDD           0.211 / 0.099           0.427 / 0.129
+xmp2_0  input pair (N side)      1.332 / 0.095           1.069 / 0.124
+xmn2    folded sink              0.257 / 0.078           0.303 / 0.114
+xmnc2   nfet cascode at Z        0.809 / 0.069           0.657 / 0.096
+xmpc2   pfet cascode at Z        0.437 / 0.096           0.451 / 0.119
+xmpm2   pfet mirror              0.295 / 0.119           0.388 / 0.144
+xmnf1   follower, Z to W         1.113 / 0.057           0.887 / 0.085
+xmnf2   shunt at W               0.399 / 0.095           0.399 / 0.141
+xmpf    follower source into X1  0.287 / 0.099           0.513 / 0.129
+xmnls   level shifter            1.072 / 0.050           1.168 / 0.075
+======  =======================  ======================  =====================
+
+SG13G2:
+
+======  =======================  ======================  =====================
+device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
+======  =======================  ======================  =====================
+Z       node                     0.674                   0.488
+W       node                     0.347                   0.332
+xmpt    tail, from VDD           0.356 / 0.118           0.511 / 0.162
+xmp2_0  input pair (N side)      0.612 / 0.112           0.409 / 0.156
+xmn2    folded sink              0.232 / 0.104           0.280 / 0.154
+xmnc2   nfet cascode at Z        0.442 / 0.115           0.209 / 0.179
+xmpc2   pfet cascode at Z        0.284 / 0.102           0.418 / 0.149
+xmpm2   pfet mirror              0.242 / 0.172           0.294 / 0.240
+xmnf1   follower, Z to W         0.617 / 0.091           0.366 / 0.138
+xmnf2   shunt at W               0.346 / 0.100           0.331 / 0.147
+xmpf    follower source into X1  0.236 / 0.118           0.502 / 0.162
+xmnls   level shifter            0.837 / 0.237           1.002 / 0.321
+======  =======================  ======================  =====================
+
+On SKY130 the tail at ss, -40 C sets the ceiling (0.11 V of margin at VCM = 0.40 V), and every
+other device keeps 0.1 V or more. The row ``vdba_margin_swing`` holds the cell with W moved
+150 mV either side of its rest point, which covers the 70 mV signal swing at Z and the 82 mV that
+a three-sigma offset of 6 mV gives through RDC. On SG13G2 the window at Z is about 0.45 to 0.8 V,
+and the nfet cascode at Z leaves saturation at ff, 85 C when W moves 150 mV down.
+
+Figures
+-------
+
+The vdba bench (``lougyr/benches/vdba.py``) runs copies of the cell at each corner, each with
+its DC loop closed from W to N through 1 GOhm and N held at VCM by 1 F. The first has Z open and
+gives A0 as the magnitude of v(Z)/v(P) at 10 Hz, and the buffer gain as that of v(W)/v(Z) at 1 MHz. The second holds Z on
+1 F and gives gm from the current into it. The third holds Z on 1 F, injects an ac current into W
+and gives the buffer's output impedance at 1 MHz. The fourth is powered down with its ports held
+at the first one's voltages and gives the leakage into Z, and from it the drift of Z on
+C2 = 5 pF over 9 ms of power-down. A second run drives the gyrator's C1 and R from W, holds Z,
+and steps 1 uA into W; the ringing is the second extremum of W over the first. The saturation
+margin is the least Vds - Vdsat over the conducting devices, leaving out the power-down switches,
+the logic and the dummies. The bench takes the parameter ``wshift``, which moves W from its rest
+point as the offset current through RDC does, and ``vcm``.
+
+Each figure was compared once with a second calculation (``tests/test_vdba_a0.py`` and
+``tests/test_vdba_bench.py``). A0 agrees with gm over the conductance at Z worked from the
+operating point within 25%, gm with the pair's operating-point gm within 10%, rout with a run
+that forces W with a voltage within 5%, the buffer gain with a run that drives Z within 0.3%, and
+the shift with the follower's Vgs within 2%. The ringing measure reproduces
+exp(-pi zeta / sqrt(1 - zeta^2)) on damped sines, and the drift is the leakage times 9 ms over
+5 pF.
+
+The rows of the cell, held at every corner, are:
+
+=================  ===========  ===============================================
+row                limit        condition
+=================  ===========  ===============================================
+vdba_a0            2000 min
+vdba_rout          500 Ohm max  at 1 MHz
+vdba_buffer_gain   0.99 min     at 1 MHz
+vdba_ringing       0.25 max     about 45 degrees of phase margin
+vdba_margin        50 mV min    at rest
+vdba_margin_swing  50 mV min    W 150 mV either side of rest
+vdba_margin_vcm    50 mV min    both inputs 56 mV either side of VCM
+vdba_hold          50 mV max    stretch row, drift of Z over 9 ms of power-down
+=================  ===========  ===============================================
+
+SKY130, on the extracted layout, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-24). The
+columns swing and VCM give the least margin of the two conditions of each row.
+
+======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+corner  A0    gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
+======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+tt_m40  6321  24.2     315         0.994  0.17     -649        14.9      121          121         74        0.537
+tt_27   6403  20.5     383         0.994  0.15     -607        15.2      144          133         144       0.383
+tt_85   6122  18.3     459         0.994  0.14     -574        15.4      161          112         161       2.55
+ss_m40  6801  24.1     324         0.994  0.17     -666        15.0      117          117         61        0.597
+ss_27   6819  20.4     390         0.994  0.15     -624        15.3      161          132         145       0.444
+ss_85   6493  18.3     465         0.994  0.14     -591        15.5      179          110         179       1.49
+ff_m40  5814  24.4     308         0.994  0.17     -632        14.9      109          109         87        0.476
+ff_27   5950  20.6     378         0.994  0.15     -590        15.2      130          130         130       0.322
+ff_85   5676  18.4     455         0.994  0.14     -556        15.4      144          113         144       4.26
+======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+
+SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-24):
+
+======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+corner  A0    gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
+======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+tt_m40  1069  29.5     255         0.973  0.21     -285        17.9      68           67          67        21.4
+tt_27   839   24.9     379         0.967  0.20     -240        18.1      62           24          62        752
+tt_85   669   22.0     518         0.962  0.19     -196        18.3      58           -83         7         6.53e+03
+ss_m40  1088  29.2     250         0.975  0.21     -328        17.7      69           29          68        6.05
+ss_27   852   24.6     369         0.970  0.20     -282        17.9      64           16          63        264
+ss_85   692   21.6     503         0.965  0.19     -238        18.1      60           -53         40        2.73e+03
+ff_m40  1051  29.8     263         0.971  0.21     -246        18.0      64           63          63        71.7
+ff_27   823   25.3     391         0.965  0.20     -200        18.2      58           -9          57        1.99e+03
+ff_85   584   22.3     536         0.960  0.19     -157        18.4      30           -112        -28       1.44e+04
+======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+
+SKY130 meets every row of the cell after extraction. SG13G2 misses A0 and the buffer gain at
+every corner, rout at three corners, the margin at ff_85 and the swing and VCM rows at several
+points, and these rows stand on ``signoff/pending`` with their best figures. Its leakage into Z,
+0.42 nA at tt, 27 C, flows through the nfet cascode at Z with its gate at VSS.
+
+SG13G2 attempts
+---------------
+
+Each attempt was run with ``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` at the nine
+corners.
+
+=========================================================  ============  ============  ============
+change                                                     A0            rout (Ohm)    margin (mV)
+=========================================================  ============  ============  ============
+SKY130 sizes at VCM = 0.45 V                               below 1       22k to 35k    not reached
+SKY130 sizes at VCM = 0.35 V, long narrow shunt            306 to 977    2000 to 4200  not printed
+mirrors at L = 4, fingers of 5 um at most                  528 to 909    1006 to 1852  -104 to 103
+all mirrors at L = 8                                       493 to 1205   1043 to 1901  -23 to 14
+level shifter before the shunt gate                        603 to 1074   444 to 819    16 to 29
+pfet-gate branch cascoded, follower at 6 uA, wider         585 to 1088   244 to 523    30 to 69
+follower and shunt, nfet cascode of 4/8 (this release)
+=========================================================  ============  ============  ============
+
+The nfet sink and cascode of this kit reach gm/gds of only 30 to 45 at 0.3 V of Vds, so the
+conductance at Z comes from the nfet side. Longer sinks gain little and put their gate
+capacitance on the folded node, where a load of about 0.9 pF at L = 8 puts a pole near 4 MHz by estimate. The
+next attempt would raise the sink's Vds with a Z window widened by a lower-threshold follower, or
+regulate the nfet cascode.
+
+Layout
+------
+
+The SKY130 layout is drawn by ``layout/sky130/vdba.tcl`` with Magic's device generators, from
+the generated netlist, and written to ``build/gds/vdba.gds``. Three rows are stacked: the
+substrate nfets with the follower in its own deep n-well block, the pfets in one n-well ringed by
+an n-tap on VDD, and the input pair in its own n-well ringed by an n-tap on the tail, ordered
+D A B B A A B B A D. A P+ ring on VSS encloses the cell. Each terminal rises on metal2, each net
+runs on metal3 tracks in the channels, and metal4 joins a net's channels. The ports are labelled
+on metal3 in the top cell. The cell is 58.0 um by 46.8 um (2738 um2 by signoff's bounding box).
+``signoff run signoff/bpf_sky130.toml`` (2026-12-24) found it clean in Magic and KLayout DRC,
+matching in LVS with sizes, and extracted it with 309 fF of wiring capacitance.
+
+Two checks of the project's own run on the GDS with ``make check-layout``. The guard-ring check
+(``layout/checks/guard_ring.py``) finds one closed p+ tap ring outside every well, around every
+gate of the cell, on the VSS net; the fault ``guard_ring_deleted`` removes the ring from the
+script and must fail it. The centroid check (``layout/checks/centroid.py``) finds the gates on P
+and on N in the pair's well, requires their centroids within 0.01 um and a dummy at each end of
+the row. On this layout both centroids are at x = 26.695 um.
