@@ -22,7 +22,7 @@ $(NETLISTS) &: $(VENV)/stamp $(wildcard lougyr/*.py lougyr/circuits/*.py)
 
 include layout/sky130/layout.mk
 
-layout: build/gds/vdba.gds
+layout: build/gds/vdba.gds build/lef/vdba.lef
 
 unit: $(VENV)/stamp netlists
 	$(PYTHON) -m pytest -q

@@ -79,7 +79,8 @@ term, and Z one follower Vgs above W. Z must leave the nfet sink and cascode sat
 and the pfet mirror and cascode saturated above it, and W must leave the shunt device saturated.
 The tables give each device's Vds against its saturation voltage with W at rest, from
 ``signoff sim signoff/bpf_sky130.toml vdba --schematic`` and
-``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` (schematic, 2026-12-24).
+``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` (schematic, 2026-12-24). They and the
+tables of figures below were typed out from those runs' folders by ``doc/vdba_tables.py``.
 
 SKY130:
 

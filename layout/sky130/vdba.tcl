@@ -2,8 +2,10 @@ set cell vdba
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set netlist_path [file join $root build netlists sky130 $cell.spice]
 set gds_path [file join $root build gds $cell.gds]
+set lef_path [file join $root build lef $cell.lef]
 if {[info exists env(NETLIST)]} { set netlist_path [file normalize $env(NETLIST)] }
 if {[info exists env(GDS)]} { set gds_path [file normalize $env(GDS)] }
+if {[info exists env(LEF)]} { set lef_path [file normalize $env(LEF)] }
 
 set supply VDD
 set ground VSS
@@ -575,7 +577,7 @@ proc draw_half {tracks ys pins lower} {
 }
 
 proc main {} {
-    global cell netlist_path gds_path tap_width edge_margin channel_margin track_half track_pitch
+    global cell netlist_path gds_path lef_path tap_width edge_margin channel_margin track_half track_pitch
     global supply ground column_half
 
     lassign [read_devices $netlist_path $cell] ports devices
@@ -692,6 +694,8 @@ proc main {} {
     puts "$cell layout: [format {%.3f x %.3f um, %.0f um2} $total_w $total_h [expr {$total_w * $total_h}]]"
     file mkdir [file dirname $gds_path]
     gds write $gds_path
+    file mkdir [file dirname $lef_path]
+    lef write [file rootname $lef_path] -hide
 }
 
 if {[catch main problem]} {

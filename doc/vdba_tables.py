@@ -1,0 +1,73 @@
+"""Types out the figure and headroom tables of doc/vdba.rst from signoff's run folders.
+
+    python doc/vdba_tables.py figures sky130      after signoff run signoff/bpf_sky130.toml
+    python doc/vdba_tables.py headroom sky130     after signoff sim signoff/bpf_sky130.toml vdba --schematic
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lougyr.benches.measure import values  # noqa: E402
+
+CORNERS = ["tt_m40", "tt_27", "tt_85", "ss_m40", "ss_27", "ss_85", "ff_m40", "ff_27", "ff_85"]
+VCM_POINTS = {"sky130": ("0.344", "0.456"), "sg13g2": ("0.294", "0.406")}
+CHAIN = [("xmpt", "tail, from VDD"), ("xmp2_0", "input pair (N side)"), ("xmn2", "folded sink"),
+         ("xmnc2", "nfet cascode at Z"), ("xmpc2", "pfet cascode at Z"), ("xmpm2", "pfet mirror"),
+         ("xmnf1", "follower, Z to W"), ("xmnf2", "shunt at W"), ("xmpf", "follower source into X1"),
+         ("xmnls", "level shifter")]
+
+
+def table(rows):
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(word.ljust(width) for word, width in zip(row, widths)).rstrip()
+    return "\n".join([rule, line(rows[0]), rule, *map(line, rows[1:]), rule])
+
+
+def figures(kit):
+    base = ROOT / f"build/signoff/bpf_{kit}/spec/vdba"
+
+    def read(folder):
+        text = (base / folder / "command.log").read_text()
+        return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+    rows = [["corner", "A0", "gm (uS)", "rout (Ohm)", "gain", "ringing", "W - Z (mV)", "idd (uA)",
+             "margin (mV)", "swing (mV)", "VCM (mV)", "drift (mV)"]]
+    for corner in CORNERS:
+        found = read(corner)
+        swing = min(read(f"{corner}_wshift_{shift}")["margin"] for shift in ("-0.15", "0.15"))
+        level = min(read(f"{corner}_vcm_{vcm}")["margin"] for vcm in VCM_POINTS[kit])
+        rows.append([corner, f"{found['a0']:.0f}", f"{found['gm']:.1f}", f"{found['rout']:.0f}",
+                     f"{found['buffer_gain']:.3f}", f"{found['ringing']:.2f}", f"{found['shift']:.0f}",
+                     f"{found['idd']:.1f}", f"{found['margin']:.0f}", f"{swing:.0f}", f"{level:.0f}",
+                     f"{found['z_drift']:.3g}"])
+    return table(rows)
+
+
+def headroom(kit):
+    saturation = "vdsat" if kit == "sky130" else "vdss"
+    found = {corner: values((ROOT / f"build/signoff/bpf_{kit}.sim.vdba/spec/vdba/{corner}/vdba_char.log").read_text())
+             for corner in ("ss_m40", "ff_85")}
+
+    def device(corner, name, quantity):
+        matches = [value for key, value in found[corner].items() if re.match(rf"@[mn]\.xa\.{name}\.\w+\[{quantity}\]$", key)]
+        if len(matches) != 1:
+            raise SystemExit(f"{name} {quantity} is not in the {corner} log")
+        return abs(matches[0])
+
+    rows = [["device", "role", "ss_m40 Vds / Vdsat (V)", "ff_85 Vds / Vdsat (V)"],
+            ["Z", "node", *(f"{found[corner]['v(za)']:.3f}" for corner in found)],
+            ["W", "node", *(f"{found[corner]['v(wa)']:.3f}" for corner in found)]]
+    for name, role in CHAIN:
+        rows.append([name, role, *(f"{device(corner, name, 'vds'):.3f} / {device(corner, name, saturation):.3f}" for corner in found)])
+    return table(rows)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] not in ("figures", "headroom") or sys.argv[2] not in VCM_POINTS:
+        raise SystemExit("usage: vdba_tables.py figures|headroom sky130|sg13g2")
+    print({"figures": figures, "headroom": headroom}[sys.argv[1]](sys.argv[2]))

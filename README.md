@@ -31,6 +31,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 |---|---|
 | lougyr/ | the Python package: kits, sizes, generators, netlist writer, command benches |
 | lougyr/circuits/ | Hdl21 generators (vdba) |
+| layout/checks/ | the project's own layout checks, in KLayout Python |
 | lougyr/benches/ | benches that signoff runs as commands |
 | layout/sky130/ | layout scripts of the SKY130 cells |
 | signoff/ | signoff configurations, the locked limits and the pending list |
@@ -42,4 +43,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 | command | does |
 |---|---|
 | `lougyr netlist [--kit KIT]` | writes `build/netlists/KIT/vdba.spice` and its size table |
+| `make layout` | draws `build/gds/vdba.gds` and `build/lef/vdba.lef` from the SKY130 netlist |
+| `make check-layout` | the project's guard-ring and centroid checks on the SKY130 GDS |
 | `signoff sim signoff/bpf_sky130.toml vdba --schematic` | runs the vdba bench on the schematic at every corner |
+| `signoff run signoff/bpf_sky130.toml` | the sign-off of the SKY130 configuration |
