@@ -15,7 +15,6 @@ class KitError(Exception):
 @dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
-    signoff_kit: str
     folder: str
     vdd: float
     vcm: float
@@ -23,7 +22,6 @@ class Kit:
     pmos: str
     cap: str
     res: str
-    length_unit: str
 
     @property
     def root(self):
@@ -33,10 +31,6 @@ class Kit:
         if not self.root.is_dir():
             raise KitError(f"kit {self.name} is not installed: {self.root} is missing")
         return self.root
-
-    def size(self, microns):
-        """A length as the kit's models take it."""
-        return f"{microns:.6g}{self.length_unit}"
 
     def corners(self):
         return [(process, temp) for process in PROCESSES for temp in TEMPERATURES]
@@ -71,9 +65,9 @@ class Kit:
 
 
 KITS = {
-    "sky130": Kit("sky130", "sky130", "sky130A", 1.8, 0.40, "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
-                  "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_xhigh_po", ""),
-    "sg13g2": Kit("sg13g2", "ihp-sg13g2", "ihp-sg13g2", 1.2, 0.35, "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "u"),
+    "sky130": Kit("sky130", "sky130A", 1.8, 0.40, "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+                  "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_xhigh_po"),
+    "sg13g2": Kit("sg13g2", "ihp-sg13g2", 1.2, 0.35, "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"),
 }
 
 

@@ -17,6 +17,7 @@ HOLD = 9e-3  # s, power-down of a 1 ms burst in 10 ms
 C2 = 5e-12  # F, design target
 STEP, STEP_END, KICK, STEP_SETTLED = "0.05n", "0.6u", 0.2e-6, 0.5e-6
 SATURATION = {"sky130": ("m", "vdsat"), "sg13g2": ("n", "vdss")}
+CURRENT = {"sky130": "id", "sg13g2": "ids"}
 
 # dut a: open Z for A0; dut b: Z on a large capacitor for gm; dut c: current into W for rout.
 # Each servo loop holds N at VCM and W at VCM + wshift, as the offset current through RDC does in the filter.
@@ -79,8 +80,7 @@ def deck(kit, header, netlist, devices, wshift=0.0, vcm=None):
     probes = []
     for device, _, model in devices:
         base = f"@{letter}.xa.{device}.{letter}{model}"
-        probes += [f"print {base}[vds] {base}[{saturation}] {base}[ids]" if kit.name == "sg13g2"
-                   else f"print {base}[vds] {base}[{saturation}] {base}[id]"]
+        probes.append(f"print {base}[vds] {base}[{saturation}] {base}[{CURRENT[kit.name]}]")
     return "\n".join([
         "* vdba characterisation",
         f".include {header}",
@@ -122,7 +122,7 @@ def step_deck(kit, header, netlist, wshift=0.0, vcm=None):
 def figures(kit, text, devices, step=None):
     table = values(text)
     letter, saturation = SATURATION[kit.name]
-    current = "ids" if kit.name == "sg13g2" else "id"
+    current = CURRENT[kit.name]
     points = []
     for device, nets, model in devices:
         base = f"@{letter}.xa.{device}.{letter}{model}"
