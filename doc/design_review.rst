@@ -48,8 +48,8 @@ R7, the parasitic at Z was compensated on the wrong capacitor (high)
 
 R8, CI time is near the 60 minute limit (medium)
    ``.ci/run`` prints its own time. A clean clone of the landing that adds this table ran it in
-   about three minutes on an 8-core machine. The vdba bench is two ngspice runs for each of its
-   45 points a kit.
+   3 min 2 s on eight cores and in 6 min 20 s held to two cores. The vdba bench is two ngspice
+   runs for each of its 45 points a kit.
 
 Buffer change
 -------------

@@ -230,14 +230,16 @@ Layout
 ------
 
 The SKY130 layout is drawn by ``layout/sky130/vdba.tcl`` with Magic's device generators, from
-the generated netlist, and written to ``build/gds/vdba.gds``. Three rows are stacked: the
+the generated netlist, and written to ``build/gds/vdba.gds`` with its abstract in
+``build/lef/vdba.lef``. Three rows are stacked: the
 substrate nfets with the follower in its own deep n-well block, the pfets in one n-well ringed by
 an n-tap on VDD, and the input pair in its own n-well ringed by an n-tap on the tail, ordered
 D A B B A A B B A D. A P+ ring on VSS encloses the cell. Each terminal rises on metal2, each net
 runs on metal3 tracks in the channels, and metal4 joins a net's channels. The ports are labelled
 on metal3 in the top cell. The cell is 58.0 um by 46.8 um (2738 um2 by signoff's bounding box).
 ``signoff run signoff/bpf_sky130.toml`` (2026-12-24) found it clean in Magic and KLayout DRC,
-matching in LVS with sizes, and extracted it with 309 fF of wiring capacitance.
+matching in LVS with sizes, and extracted it with 309 fF of wiring capacitance, and found the
+LEF true of the layout.
 
 Two checks of the project's own run on the GDS with ``make check-layout``. The guard-ring check
 (``layout/checks/guard_ring.py``) finds one closed p+ tap ring outside every well, around every

@@ -1,6 +1,8 @@
-"""The vdba alone: A0 at Z, gm, buffer output resistance, Z-to-W shift and saturation margin.
+"""The vdba alone: A0, gm, buffer output impedance, gain and ringing, Z-to-W shift, saturation margin
+and the leakage into Z in power-down.
 
-Run by signoff as a command bench at each corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+Run by signoff as a command bench at each corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set,
+and SIGNOFF_WSHIFT and SIGNOFF_VCM where a row sets them.
 """
 
 import argparse
@@ -51,9 +53,9 @@ iw 0 wc dc 0 ac 1
 iic vdd ic {ibias}
 xd pd nd zd wd id 0 vddd 0 vdba
 vddd vddd 0 {vdd}
-epd pd 0 cm 0 1
-end nd 0 cm 0 1
-ewd wd 0 wa 0 1
+edp pd 0 cm 0 1
+edn nd 0 cm 0 1
+edw wd 0 wa 0 1
 ezd zd 0 za 0 1
 """
 
