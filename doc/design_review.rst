@@ -13,8 +13,9 @@ R1, a cascoded mirror load alone cannot give A0 = 1000 (high)
    With only the load cascoded, A0 is the pair device's own gain, 67 to 129 for an nfet_01v8 of
    1/2 um, and L reads 30 to 40% low at f0/10. The pair's drains are cascoded too (folded
    cascode), with A0 of 2000 or more as the target. Covered by the rows ``vdba_a0`` at the nine
-   corners of both kits (vdba bench). SKY130 gives 5676 to 6819 after extraction. SG13G2 gives
-   585 to 1088 on the schematic and is listed unmet. The inductance error of the gyrator is not
+   corners of both kits (vdba bench). In ``signoff run`` of both configurations (2026-12-24)
+   SKY130 gives 5676 to 6819 after extraction and SG13G2 585 to 1088 on the schematic, which is
+   listed unmet. The inductance error of the gyrator is not
    measured yet, because the zin bench and the gyrator cell are not built.
 
 R2, a level-shifting buffer leaves no room on SG13G2 (high)
@@ -57,12 +58,12 @@ Buffer change
 The plan's buffer (a pfet follower driving an nfet flipped voltage follower) was replaced by an
 nfet flipped voltage follower whose follower has its body tied to W, with a level shifter before
 the shunt gate. Two faults forced it. A SKY130 pfet_01v8 needs 1.10 to 1.17 V of Vgs at 1.7 uA
-at ss, -40 C, so the pfet follower at Z and the pfet pair share one ceiling, and with Z moving
-150 mV no VCM fits. And an nfet follower with its body at VSS has a gain near 0.8, which by a
-linear model puts a series resistance of 0.63/G into the inductor at 1 MHz. The new buffer puts Z
-one nfet Vgs above W, inside the folded cascode's window. The change was given for review, with
-the specification, to a reviewer who had not seen the design. Its findings are in the third
-section.
+at ss, -40 C (scratch operating-point runs of single devices of 4/1 to 40/2, not kept), so the
+pfet follower at Z and the pfet pair share one ceiling, and with Z moving 150 mV no VCM fits.
+And an nfet follower with its body at VSS has a gain near 0.8, which by a linear model puts a
+series resistance of 0.63/G into the inductor at 1 MHz. The new buffer puts Z one nfet Vgs above
+W, inside the folded cascode's window. The change was given for review, with the specification,
+to a reviewer who had not seen the design. Its findings are in the third section.
 
 Second review
 -------------
@@ -73,7 +74,8 @@ built, and otherwise stands as a rule for the part that will carry it.
 1. After a long power-down the filter needs about 50 us (open, listed)
    The vdba bench now powers one copy down with its ports held at their rest voltages and gives
    the leakage into Z and the drift of Z on 5 pF over 9 ms (stretch row ``vdba_hold``, 50 mV at
-   most). SKY130 drifts 0.3 to 4.3 mV after extraction, so the case does not hold there. SG13G2
+   most). In ``signoff run`` of both configurations (2026-12-24) SKY130 drifts 0.3 to 4.3 mV
+   after extraction, so the case does not hold there. SG13G2
    leaks 0.42 nA at tt, 27 C and 8 nA at ff, 85 C, through the nfet cascode at Z with its gate at
    VSS, so Z runs to a rail within a 9 ms gap, and the case holds. The suggested hold of Z at VCM does not fit the new buffer, because Z rests at
    VCM plus a follower Vgs. The enable bench must also measure the first enable and one after a
@@ -93,8 +95,10 @@ built, and otherwise stands as a rule for the part that will carry it.
    must be part of the sizing. Listed as ``lougyr:miss:f0_process_temperature``.
 
 4. The 15% gm/G budget breaks the 10% inductance row (open, listed)
-   A linear nodal model of the gyrator with RDC = 2 MOhm gives Lsim/Lcalc of 0.975 at gm = G,
-   0.827 at gm = 1.15 G and 1.124 at gm = 0.85 G at 100 kHz, as the case states. The gm/G budget
+   A linear nodal model of the gyrator with RDC = 2 MOhm (``python doc/gyrator_linear.py``)
+   gives Lsim/Lcalc of 0.975 at gm = G, 0.827 at gm = 1.15 G and 1.124 at gm = 0.85 G at
+   100 kHz, as the case states. ``tests/test_gyrator_linear.py`` holds the model to the case's
+   series formula. The gm/G budget
    of the bias must come from the inductance row as well as from Q. Listed as
    ``lougyr:miss:gm_g_budget``.
 
@@ -114,14 +118,16 @@ the project's vdba.
 B1, the flipped follower's loop oscillates or rings (high, fixed)
    The reviewer's model oscillated near 130 MHz. On the project's schematic the loop did not
    oscillate but rang at about 80 MHz after a 1 uA step into W, each swing 0.93 of the one
-   before at tt, 27 C. A MOS capacitor of about 0.12 pF at the follower's drain (4/3.5 on SKY130,
-   3/3 on SG13G2) brings the ratio to 0.14 to 0.16 on SKY130 and 0.19 to 0.21 on SG13G2. The
-   output impedance at 1 MHz rises from 140 to 180 Ohm to 250 to 350 Ohm on SKY130. The row
+   before at tt, 27 C (a scratch run of the same step on the schematic before the capacitor was
+   added; that script was not kept). A MOS capacitor of about 0.12 pF at the follower's drain (4/3.5 on SKY130,
+   3/3 on SG13G2) brings the ratio to 0.14 to 0.17 on SKY130 after extraction and 0.19 to 0.21
+   on SG13G2 (``signoff run``, 2026-12-24). The output impedance at 1 MHz rises from 140 to
+   180 Ohm (schematic, before the capacitor) to 308 to 465 Ohm on SKY130 after extraction. The row
    ``vdba_ringing`` (0.25 at most, about 45 degrees of phase margin) now holds every corner.
 
 B2, the SG13G2 buffer gain misses the 1% rule (high, open, listed)
-   The project's SG13G2 buffer gives a gain of 0.96 to 0.97 at 1 MHz, as the reviewer found.
-   SKY130 gives 0.995. The row ``vdba_buffer_gain`` (0.99 at least) stands unmet on SG13G2.
+   The project's SG13G2 buffer gives a gain of 0.960 to 0.975 at 1 MHz, as the reviewer found.
+   SKY130 gives 0.994 after extraction (``signoff run``, 2026-12-24). The row ``vdba_buffer_gain`` (0.99 at least) stands unmet on SG13G2.
 
 B3, the SG13G2 windows at Z and W do not close with offset and swing (high, open, listed)
    It holds, and is the row ``vdba_margin_swing`` missed on SG13G2.

@@ -21,7 +21,7 @@ A level shifter between the follower's drain and the shunt device's gate keeps t
 saturated while W is only 0.35 to 0.4 V above VSS. The shunt device closes to VSS through a
 series switch that opens in power-down. A MOS capacitor of about 0.12 pF at the follower's drain
 (X1) sets the loop's dominant pole. Without it the loop rang at about 80 MHz, each swing 0.93 of
-the one before, after a 1 uA step into W.
+the one before, after a 1 uA step into W (a scratch run on the schematic at tt, 27 C, not kept).
 
 The bias is taken from a current into IBIAS. An nfet diode makes the sink gate, a mirrored
 branch makes the pfet gate, and long diodes in strong inversion make the two cascode gates.
@@ -67,8 +67,9 @@ supply current             about 15 uA    about 18 uA
 
 Every mirror device of one kit has one length and one current density, so that each width is
 its current over the density. The generator gives SG13G2 devices fingers of at most 5 um,
-because the kit's model loses current on a single wider finger (a 27.2 um device carried 2.3 uA
-where two of 13.6 um carried 4.0 uA at the same bias).
+because the kit's model loses current on a single wider finger (in a scratch operating-point run
+at tt, 27 C, not kept, a 27.2 um device carried 2.3 uA where two of 13.6 um carried 4.0 uA at the
+same bias).
 
 Headroom
 --------
@@ -246,4 +247,4 @@ Two checks of the project's own run on the GDS with ``make check-layout``. The g
 gate of the cell, on the VSS net; the fault ``guard_ring_deleted`` removes the ring from the
 script and must fail it. The centroid check (``layout/checks/centroid.py``) finds the gates on P
 and on N in the pair's well, requires their centroids within 0.01 um and a dummy at each end of
-the row. On this layout both centroids are at x = 26.695 um.
+the row. On this layout both centroids are at x = 26.695 um (``make check-layout``, 2026-12-24).

@@ -2,7 +2,8 @@
 
 Every mirror and sink runs at one current density, so a device's width is its current over
 that density at the family's length. The input pair carries 1.7 uA a side in moderate
-inversion, which gives gm near the 20 uS of the design target at tt and 27 C. Each folded
+inversion, which gives gm near the 20 uS of the design target at tt and 27 C on SKY130 (about
+25 uS on SG13G2, where the bias cell will set the current). Each folded
 branch carries 1 uA. The cascode gates come from long diodes in strong inversion, which
 leaves 0.2 to 0.3 V across each sink. The flipped voltage follower carries 4 uA on SKY130 and
 6 uA on SG13G2, because its output impedance at 1 MHz falls with the square of its current. Its

@@ -11,15 +11,11 @@ CHECKS = ROOT / "layout" / "checks"
 sys.path.insert(0, str(CHECKS))
 
 from centroid import centroid_distance  # noqa: E402
+from stack import CONDUCTORS, CUTS, DIFF, NWELL, POLY, PSDM, TAP  # noqa: E402
 
-DIFF = (65, 20)
-TAP = (65, 44)
-NWELL = (64, 20)
-PSDM = (94, 20)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-LI_LABEL = (67, 5)
+LICON = CUTS["licon"]
+LI = CONDUCTORS["li"]
+LI_LABEL = (LI[0], 5)
 
 
 def draw(path, boxes, labels=(), cell="vdba"):

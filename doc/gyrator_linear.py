@@ -1,0 +1,43 @@
+"""Linear nodal model of the gyrator with RDC: Lsim/Lcalc at f0/10 for a few gm/G ratios.
+
+    python doc/gyrator_linear.py
+"""
+
+import math
+
+C1 = C2 = 5e-12
+R = 50e3
+RDC = 2e6
+FREQUENCY = 100e3
+
+
+def inductance_ratio(gm, frequency=FREQUENCY):
+    """Im(Zin)/w over C1/(gm G), with an ideal buffer, Z open but for C2, and X driven."""
+    s = 2j * math.pi * frequency
+    g = 1 / R
+    # unknowns Vx, Vz, Vp for 1 A into X; W = Z
+    rows = [
+        [s * C2 + 1 / RDC, -(s * C2 + 1 / RDC), 0, 1],
+        [gm - s * C2, s * C2, -gm, 0],
+        [0, s * C1, -(s * C1 + g), 0],
+    ]
+    vx = solve(rows)[0]
+    return (vx.imag / (2 * math.pi * frequency)) / (C1 / (gm * g))
+
+
+def solve(rows):
+    size = len(rows)
+    rows = [list(map(complex, row)) for row in rows]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+if __name__ == "__main__":
+    for ratio in (1.0, 1.15, 0.85):
+        print(f"gm = {ratio:.2f} G: Lsim/Lcalc = {inductance_ratio(ratio / R):.3f}")
