@@ -4,6 +4,12 @@
 """
 
 import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lougyr.equations import solve  # noqa: E402
 
 C1 = C2 = 5e-12
 R = 50e3
@@ -23,19 +29,6 @@ def inductance_ratio(gm, frequency=FREQUENCY):
     ]
     vx = solve(rows)[0]
     return (vx.imag / (2 * math.pi * frequency)) / (C1 / (gm * g))
-
-
-def solve(rows):
-    size = len(rows)
-    rows = [list(map(complex, row)) for row in rows]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(size):
-            if row != column:
-                factor = rows[row][column] / rows[column][column]
-                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
-    return [rows[index][size] / rows[index][index] for index in range(size)]
 
 
 if __name__ == "__main__":

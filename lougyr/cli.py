@@ -1,39 +1,172 @@
 """lougyr command line."""
 
 import argparse
+import dataclasses
 import json
+import re
 import sys
 from pathlib import Path
 
-from . import kits, sizes
+from . import equations, gmid, kits, sizing
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def quantity(text):
+    """A number with an optional SPICE scale suffix: 1meg, 5p, 0.2e-12."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?\s*", text, re.IGNORECASE)
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+    return float(match[1]) * SUFFIXES[(match[2] or "").lower()] if match[2] else float(match[1])
+
+
+def _atomic(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(path.suffix + ".part")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+def _netlists(design):
+    """{file name: text} of every cell that exists, for one Design."""
+    from .circuits import vdba
+    from .netlist import spice
+
+    kit = design.kit
+    table = {key: {"w": size.w, "l": size.l} for key, size in design.devices.items()}
+    return {
+        "vdba.spice": f"* vdba for {kit}, written by lougyr from lougyr/circuits/vdba.py with the sizes of lougyr/sizing.py\n"
+                      + spice(vdba(kit, design.devices)),
+        "vdba.sizes.json": json.dumps({"kit": kit, "vcm": kits.kit(kit).vcm, "ibias": design.ibias,
+                                       "pair_units": sizing.PAIR_UNITS, "devices": table}, indent=1) + "\n",
+    }
+
+
+def report(design):
+    """The design as a plain table."""
+    target = design.target
+    rows = [
+        ("kit", design.kit, ""),
+        ("f0 target", f"{target.f0 / 1e6:.4g}", "MHz"),
+        ("Q target", f"{target.q:.4g}", ""),
+        ("supply", f"{target.supply:.3g}", "V"),
+        ("parasitics at Z, P, X", f"{target.cz * 1e12:.3g}, {target.cp * 1e12:.3g}, {target.cx * 1e12:.3g}", "pF"),
+        ("gm = G", f"{design.gm * 1e6:.4g}", "uS"),
+        ("R", f"{design.r / 1e3:.4g}", "kOhm"),
+        ("L", f"{design.inductance * 1e3:.4g}", "mH"),
+        ("C1", f"{design.c1 * 1e12:.4g}", "pF"),
+        ("C2", f"{design.c2 * 1e12:.4g}", "pF"),
+        ("CF drawn", f"{design.cf * 1e12:.4g}", "pF"),
+        ("effective Cz taken from CF", f"{design.cz_effective * 1e12:.4g}", "pF"),
+        ("RF", f"{design.rf / 1e3:.4g}", "kOhm"),
+        ("RF without parasitics", f"{design.rf_plain / 1e3:.4g}", "kOhm"),
+        ("CC", f"{design.cc * 1e12:.4g}", "pF"),
+        ("RDC", f"{design.rdc / 1e6:.4g}", "MOhm"),
+        ("f0 in the model", f"{design.model[0] / 1e6:.4g}", "MHz"),
+        ("Q in the model", f"{design.model[1]:.4g}", ""),
+        ("f0 uncompensated", f"{design.plain[0] / 1e6:.4g}", "MHz"),
+        ("Q uncompensated", f"{design.plain[1]:.4g}", ""),
+        ("series resistance", f"{design.series:.3g}", "Ohm"),
+        ("L error at f0/10 for A0 = 1000", f"{design.a0_error_per_1000 * 100:.3g}", "%"),
+        ("L error at f0/10 from RDC", f"{design.rdc_error * 100:.3g}", "%"),
+        ("pair gm/ID", f"{design.pair_gm_id:.3g}", "S/A"),
+        ("bias current (IBIAS, pair a side)", f"{design.ibias * 1e6:.4g}", "uA"),
+        ("folded branch", f"{design.branch * 1e6:.4g}", "uA"),
+        ("follower", f"{design.follower * 1e6:.4g}", "uA"),
+        ("vdba supply current", f"{design.vdba_current * 1e6:.4g}", "uA"),
+        ("bias reference", f"{design.bias_current * 1e6:.4g}", "uA"),
+        ("supply current, steady", f"{design.supply_current * 1e6:.4g}", "uA"),
+        ("supply current, fast-start window", f"{design.window_current * 1e6:.4g}", "uA"),
+    ]
+    width = max(len(name) for name, _, _ in rows)
+    lines = [f"{name:<{width}}  {value} {unit}".rstrip() for name, value, unit in rows]
+    lines += ["", "device  W (um)  L (um)"]
+    lines += [f"{key:<7} {size.w:>7g} {size.l:>7g}" for key, size in design.devices.items()]
+    return "\n".join(lines) + "\n"
+
+
+def record(design):
+    found = {field.name: getattr(design, field.name) for field in dataclasses.fields(design)
+             if field.name not in ("target", "devices")}
+    found["target"] = dataclasses.asdict(design.target)
+    found["devices"] = {key: {"w": size.w, "l": size.l} for key, size in design.devices.items()}
+    found["pair_units"] = sizing.PAIR_UNITS
+    return json.dumps(found, indent=1) + "\n"
+
+
+def size(args):
+    names = args.kit or list(kits.KITS)
+    designs = []
+    for name in names:
+        kit = kits.kit(name)
+        values = {key: getattr(args, key) for key in sizing.DESIGN_TARGET}
+        target = sizing.Target(kit=kit.name, supply=args.supply if args.supply is not None else kit.vdd, **values)
+        designs.append(sizing.size(target, args.tables))
+
+    files = {}
+    for design in designs:
+        folder = Path(args.out) / design.kit
+        files[folder / "size.txt"] = report(design)
+        files[folder / "size.json"] = record(design)
+        for name, text in _netlists(design).items():
+            files[folder / name] = text
+    for path, text in files.items():
+        _atomic(path, text)
+    for design in designs:
+        print(report(design))
+    print(f"wrote {', '.join(sorted({str(path.parent) for path in files}))}")
+    return 0
 
 
 def netlist(args):
-    from .circuits import vdba
-    from .netlist import write
-
     for name in args.kit or list(kits.KITS):
-        kit = kits.kit(name)
-        folder = Path(args.out) / kit.name
-        write(vdba(kit.name), folder / "vdba.spice", f"vdba for {kit.name}, written by lougyr netlist from lougyr/circuits/vdba.py")
-        table = {key: {"w": size.w, "l": size.l} for key, size in sizes.SIZES[kit.name].items()}
-        (folder / "vdba.sizes.json").write_text(json.dumps({"kit": kit.name, "vcm": kit.vcm, "ibias": sizes.IBIAS,
-                                                             "pair_units": sizes.PAIR_UNITS, "devices": table}, indent=1) + "\n")
+        design = sizing.design_target(kits.kit(name).name)
+        folder = Path(args.out) / design.kit
+        files = _netlists(design)
+        for file_name, text in files.items():
+            _atomic(folder / file_name, text)
         print(f"wrote {folder}/vdba.spice")
     return 0
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lougyr")
-    commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("netlist", help="write the netlists of every cell for each kit")
+    parser = Parser(prog="lougyr")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    one = commands.add_parser("size", help="size the filter for a target and write the netlists of every cell")
+    one.add_argument("--kit", action="append", help="one kit (default: all)")
+    target = sizing.DESIGN_TARGET
+    one.add_argument("--f0", type=quantity, default=target["f0"], help="centre frequency in Hz")
+    one.add_argument("--q", type=quantity, default=target["q"], help="quality factor")
+    one.add_argument("--c1", type=quantity, default=target["c1"], help="C1 (= C2) in F")
+    one.add_argument("--cf", type=quantity, default=target["cf"], help="all capacitance at X in F")
+    one.add_argument("--supply", type=quantity, help="supply in V (default: the kit's)")
+    one.add_argument("--cz", type=quantity, default=target["cz"], help="parasitic capacitance at Z in F")
+    one.add_argument("--cp", type=quantity, default=target["cp"], help="parasitic capacitance at P in F")
+    one.add_argument("--cx", type=quantity, default=target["cx"], help="parasitic capacitance at X in F")
+    one.add_argument("--rdc", type=quantity, default=target["rdc"], help="servo resistor in Ohm")
+    one.add_argument("--tables", help="folder of the gm/ID tables (default: lougyr/tables)")
+    one.add_argument("--out", default="build/size")
+    one.set_defaults(run=size)
+
+    one = commands.add_parser("netlist", help="write the netlists of every cell at the design target")
     one.add_argument("--kit", action="append", help="one kit (default: all)")
     one.add_argument("--out", default="build/netlists")
     one.set_defaults(run=netlist)
+
+    one = commands.add_parser("gmid", help="sweep the gm/ID tables of each kit")
+    gmid.add_arguments(one)
+    one.set_defaults(run=gmid.command)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except kits.KitError as error:
+    except (kits.KitError, sizing.SizingError, gmid.GmidError, equations.EquationError) as error:
         print(f"lougyr: {error}", file=sys.stderr)
         return 2
 

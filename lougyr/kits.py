@@ -22,6 +22,14 @@ class Kit:
     pmos: str
     cap: str
     res: str
+    cap_width: float  # um, least MIM width of the kit's rules
+    cap_area: float  # F/um2, typical
+    cap_perimeter: float  # F/um, typical
+
+    @property
+    def cap_least(self):
+        """The smallest MIM capacitor that the kit's rules allow, a square of the least width, in F."""
+        return self.cap_area * self.cap_width ** 2 + self.cap_perimeter * 4 * self.cap_width
 
     @property
     def root(self):
@@ -66,8 +74,9 @@ class Kit:
 
 KITS = {
     "sky130": Kit("sky130", "sky130A", 1.8, 0.40, "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
-                  "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_xhigh_po"),
-    "sg13g2": Kit("sg13g2", "ihp-sg13g2", 1.2, 0.35, "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"),
+                  "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_xhigh_po",
+                  1.0, 2.0e-15, 0.19e-15),
+    "sg13g2": Kit("sg13g2", "ihp-sg13g2", 1.2, 0.35, "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", 1.14, 1.5e-15, 0.04e-15),
 }
 
 

@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .. import kits, sizes
+from .. import kits, sizing
 from .measure import BenchError, mos_devices, need, ringing, saturation_margin, subcircuit, table_file, values
 
 LOGIC = ("en", "enb")
@@ -87,7 +87,7 @@ def deck(kit, header, netlist, devices, wshift=0.0, vcm=None):
         "* vdba characterisation",
         f".include {header}",
         f".include {netlist}",
-        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizes.IBIAS} wshift={wshift}",
+        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizing.design_target(kit.name).ibias:.6g} wshift={wshift}",
         DUTS,
         ".control",
         "op",
@@ -111,7 +111,7 @@ def step_deck(kit, header, netlist, wshift=0.0, vcm=None):
         "* vdba step response",
         f".include {header}",
         f".include {netlist}",
-        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizes.IBIAS} wshift={wshift}",
+        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizing.design_target(kit.name).ibias:.6g} wshift={wshift}",
         STEP_DUT,
         ".control",
         f"tran {STEP} {STEP_END}",

@@ -2,7 +2,7 @@
 
 import hdl21 as h
 
-from .. import sizes as default_sizes
+from .. import sizing
 from .devices import Devices
 
 PORTS = ("P", "N", "Z", "W", "IBIAS", "EN", "VDD", "VSS")
@@ -12,11 +12,11 @@ NETS = ("vbn", "vbp", "b2", "vbnc", "vbpc", "tail", "f1", "f2", "d1", "k1", "k2"
 def vdba(kit, sizes=None, name="vdba"):
     """The vdba cell of one kit, as an Hdl21 module."""
     devices = Devices(kit)
-    size = sizes or default_sizes.SIZES[devices.kit.name]
+    size = sizes or sizing.design_target(devices.kit.name).devices
     module = h.Module(name=name)
     for port in PORTS:
         setattr(module, port, h.Port(name=port))
-    cascoded = default_sizes.VBP_CASCODE[devices.kit.name]
+    cascoded = sizing.VBP_CASCODE[devices.kit.name]
     for net in NETS:
         if cascoded or net not in ("vbn", "b2"):
             setattr(module, net, h.Signal(name=net))
@@ -48,7 +48,7 @@ def vdba(kit, sizes=None, name="vdba"):
 
     # input pair, common centroid, in a well of its own tied to the tail
     pmos("mpt", "mpt", tail, vbp, VDD)
-    for unit in range(default_sizes.PAIR_UNITS):
+    for unit in range(sizing.PAIR_UNITS):
         pmos(f"mp1_{unit}", "pair", f1, P, tail, tail)
         pmos(f"mp2_{unit}", "pair", f2, N, tail, tail)
     pmos("mpd_0", "pair", tail, tail, tail, tail)

@@ -1,0 +1,74 @@
+"""Batch ngspice runs, one folder and one thread a run."""
+
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+# Lines of ngspice 45 output that mean a run failed. Several of them leave the exit status at 0,
+# so the output is read as well.
+ERRORS = re.compile(r"(?im)^(?:\s*error\b.*|.*(?:\berror:|could not find a valid modelname|can't find model"
+                    r"|no such vector|is not available or has zero length|not a valid .* line"
+                    r"|doanalyses:|simulation\(s\) aborted|dc solution failed|timestep too small"
+                    r"|fatal error|no simulations run).*)$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def run(kit, deck_text, folder, name):
+    """Runs NAME.sp in folder with the kit's .spiceinit and returns what ngspice printed."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck_text)
+    (folder / ".spiceinit").write_text(kit.spiceinit())
+
+    # a bare environment, so that no user .spiceinit or locale reaches the run
+    environment = {"PATH": os.environ.get("PATH", ""), "LC_ALL": "C", "SPICE_USERINIT_DIR": str(folder), **kit.environment()}
+    program = shutil.which("ngspice", path=environment["PATH"])
+    if program is None:
+        raise SpiceError("ngspice is not on the PATH")
+    done = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+
+    error = ERRORS.search(text)
+    if done.returncode:
+        reason = f": {error[0].strip()}" if error else ""
+        raise SpiceError(f"ngspice exited {done.returncode} on {folder / name}.sp{reason}")
+    if error:
+        raise SpiceError(f"ngspice on {folder / name}.sp: {error[0].strip()}")
+    return text
+
+
+def run_many(jobs, workers=None):
+    """Runs (kit, deck_text, folder, name) jobs side by side and returns their outputs in job order.
+
+    A failure is raised once every job has stopped.
+    """
+    jobs = list(jobs)
+    if not jobs:
+        return []
+    folders = [Path(job[2]).resolve() for job in jobs]
+    if len(set(folders)) < len(folders):
+        raise SpiceError("two jobs share a run folder")
+    if workers is None:
+        workers = os.cpu_count() or 1
+    if workers < 1:
+        raise SpiceError(f"{workers} workers can't run a job")
+    workers = min(workers, len(jobs))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, *job) for job in jobs]
+        concurrent.futures.wait(futures)
+
+    failures = [future.exception() for future in futures if future.exception() is not None]
+    if failures:
+        more = f" (and {len(failures) - 1} more failed)" if len(failures) > 1 else ""
+        if isinstance(failures[0], SpiceError):
+            raise SpiceError(f"{failures[0]}{more}") from failures[0]
+        raise failures[0]
+    return [future.result() for future in futures]

@@ -1,0 +1,218 @@
+import dataclasses
+import json
+import math
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from lougyr import equations, gmid, kits, sizing
+from lougyr.circuits import vdba
+from lougyr.netlist import spice
+from conftest import CASES, ROOT
+
+KITS = list(kits.KITS)
+
+
+def target(name, **changed):
+    return dataclasses.replace(sizing.design_target_for(name), **changed)
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_design_target_tank(name):
+    design = sizing.design_target(name)
+    # gm = 2 pi f0 sqrt(C1 CF) = 2 pi 1e6 sqrt(5e-12 * 2e-12) = 19.87 uS, L = C1/gm^2 = 12.66 mH
+    assert design.gm == pytest.approx(19.869e-6, rel=1e-4)
+    assert design.r == pytest.approx(50.329e3, rel=1e-4)
+    assert design.inductance == pytest.approx(12.665e-3, rel=1e-3)
+    assert design.c2 == design.c1 == 5e-12
+    assert design.series == pytest.approx(0, abs=1e-6)
+    # 100 CF / (C2 A0) at f0/10, and a^2/(1 + a^2) with a = 1/(2 pi 1e5 5e-12 2e6) = 0.159
+    assert design.a0_error_per_1000 == pytest.approx(0.04)
+    assert design.rdc_error == pytest.approx(0.0247, rel=0.01)
+    assert design.model[0] == pytest.approx(1e6, rel=1e-4)
+    assert design.model[1] == pytest.approx(2, rel=1e-4)
+    # the parasitics lower f0 and Q until compensated, which takes CF down and RF up
+    assert design.plain[0] < 0.99e6 and design.plain[1] < 1.96
+    assert design.cf < 2e-12 and design.rf > design.rf_plain
+    assert design.cz_effective == pytest.approx(2e-12 - design.cf)
+    # CC sets a corner with RF at f0/10
+    assert 1 / (2 * math.pi * design.rf * design.cc) == pytest.approx(0.1e6, rel=1e-4)
+
+
+def test_rf_plain_is_q_sqrt_l_over_cf():
+    design = sizing.design_target("sky130")
+    assert design.rf_plain == pytest.approx(2 * math.sqrt(12.665e-3 / 2e-12), rel=1e-3)
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_widths_are_currents_over_table_densities(name):
+    design = sizing.design_target(name)
+    family = sizing.FAMILIES[name]
+    nmos, pmos = gmid.load(name, "nmos"), gmid.load(name, "pmos")
+    density_p = pmos.density(family.length, family.pmos_gm_id) * 1e6
+    density_n = nmos.density(family.length, family.nmos_gm_id) * 1e6
+    pair = pmos.density(sizing.PAIR_LENGTH, family.pair_gm_id) * 1e6
+    assert design.devices["mpt"].w == pytest.approx(2 * design.ibias * 1e6 / density_p, abs=0.006)
+    assert design.devices["mnb"].w == pytest.approx(design.ibias * 1e6 / density_n, abs=0.006)
+    assert design.devices["pair"].w * sizing.PAIR_UNITS == pytest.approx(design.ibias * 1e6 / pair, abs=0.03)
+    assert design.ibias == pytest.approx(design.gm / family.pair_gm_id)
+
+
+def test_generator_takes_its_sizes_from_the_sizing():
+    text = spice(vdba("sky130"))
+    design = sizing.design_target("sky130")
+    tail = next(line for line in text.split("\n") if line.startswith("xmpt "))
+    assert f"w='{design.devices['mpt'].w:g}'" in tail and f"l='{design.devices['mpt'].l:g}'" in tail
+
+
+def test_currents_add_up():
+    found = sizing.currents("sky130", 20e-6)
+    assert found["supply"] == pytest.approx(found["vdba"] + found["bias"])
+    assert found["window"] == pytest.approx(found["supply"] + found["fast_start"])
+    assert found["bias"] == pytest.approx(2 * found["ibias"])
+
+
+def _limit_f0(name):
+    """f0 at which the window current reaches the budget, by bisection over gm."""
+    low, high = 1e-6, 100e-6
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if sizing.currents(name, middle)["window"] < sizing.SUPPLY_BUDGET else (low, middle)
+    return 1e6 * low / sizing.DESIGN_GM
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_supply_budget_just_inside_and_just_past(name):
+    limit = _limit_f0(name)
+    assert sizing.size(target(name, f0=limit * 0.999)).window_current < 30e-6
+    with pytest.raises(sizing.SizingError, match="over the 30 uA budget"):
+        sizing.size(target(name, f0=limit * 1.001))
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_supply_voltage_just_inside_and_just_past(name):
+    vdd = kits.kit(name).vdd
+    for factor in (0.901, 1.099):
+        sizing.check_target(target(name, supply=vdd * factor))
+    for factor in (0.899, 1.101):
+        with pytest.raises(sizing.SizingError, match="outside"):
+            sizing.check_target(target(name, supply=vdd * factor))
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_capacitor_below_the_kits_smallest(name):
+    least = kits.kit(name).cap_least
+    sizing.check_target(target(name, c1=least * 1.01, cf=least * 1.01))
+    for field in ("c1", "cf"):
+        with pytest.raises(sizing.SizingError, match="below the smallest"):
+            sizing.check_target(target(name, **{field: least * 0.99}))
+
+
+@pytest.mark.parametrize("field, value", [("f0", 0), ("q", -2), ("c1", math.nan), ("rdc", 0), ("cz", -1e-15)])
+def test_non_positive_targets_refused(field, value):
+    with pytest.raises(sizing.SizingError):
+        sizing.check_target(target("sky130", **{field: value}))
+
+
+def test_parasitics_beyond_cf_are_refused():
+    with pytest.raises((sizing.SizingError, equations.EquationError)):
+        sizing.size(target("sky130", cz=2.5e-12))
+
+
+# RB-to-R ratio, from the simulated gm RB of R4's SKY130 runs
+
+@pytest.mark.parametrize("gm_rb, units", [(0.876, (8, 7)), (0.833, (6, 5)), (0.922, (12, 11)), (1.0, (1, 1))])
+def test_rb_units_fewest_that_fit(gm_rb, units):
+    r_units, rb_units, gm_r = sizing.rb_units(gm_rb)
+    assert (r_units, rb_units) == units
+    assert gm_r == pytest.approx(gm_rb * r_units / rb_units)
+    assert abs(gm_r - 1) <= 0.01
+    for fewer in range(1, r_units):
+        assert abs(gm_rb * fewer / max(1, round(gm_rb * fewer)) - 1) > 0.01
+
+
+def test_rb_units_centred_target():
+    r_units, rb_units, gm_r = sizing.rb_units(0.876, target=0.975)
+    assert abs(gm_r / 0.975 - 1) <= 0.01
+
+
+def test_rb_units_tolerance_just_inside_and_past():
+    assert sizing.rb_units(1.0099)[:2] == (1, 1)
+    assert sizing.rb_units(1.0101)[:2] != (1, 1)
+
+
+def test_rb_units_out_of_reach_and_bad_input():
+    with pytest.raises(sizing.SizingError, match="no RB"):
+        sizing.rb_units(0.876, most=7)
+    for bad in (0.0, -1, math.nan, 6.0):
+        with pytest.raises(sizing.SizingError):
+            sizing.rb_units(bad)
+
+
+# the command
+
+def run(*words, env=None, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "lougyr.cli", *words], cwd=cwd, capture_output=True, text=True,
+                          env=env)
+
+
+def test_size_writes_report_netlists_and_json(tmp_path):
+    done = run("size", "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    for name in KITS:
+        found = json.loads((tmp_path / name / "size.json").read_text())
+        assert found["gm"] == pytest.approx(sizing.design_target(name).gm)
+        assert set(found["devices"]) >= {"pair", "mpt", "mn", "mnf1"}
+        assert (tmp_path / name / "vdba.spice").read_text().count(".SUBCKT vdba") == 1
+        assert "RF" in (tmp_path / name / "size.txt").read_text()
+    assert not list(tmp_path.rglob("*.part"))
+
+
+def test_size_takes_spice_suffixes(tmp_path):
+    done = run("size", "--kit", "sky130", "--f0", "900k", "--c1", "5p", "--cz", "0", "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert json.loads((tmp_path / "sky130" / "size.json").read_text())["model"][0] == pytest.approx(0.9e6, rel=1e-4)
+
+
+def _garbled_tables(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(ROOT / "lougyr" / "tables", folder)
+    text = (CASES / "gmid_word.csv").read_text()
+    (folder / "gmid_sky130_nmos.csv").write_text(text)
+    return folder
+
+
+BAD = [
+    (["--f0", "0"], "f0"),
+    (["--q", "-2"], "q"),
+    (["--f0", "abc"], "not a number"),
+    (["--c1", "1f"], "below the smallest"),
+    (["--f0", "2meg"], "budget"),
+    (["--kit", "nokit"], "nokit"),
+]
+
+
+@pytest.mark.parametrize("words, says", BAD)
+def test_size_refuses_with_one_line_and_writes_nothing(tmp_path, words, says):
+    done = run("size", *words, "--out", str(tmp_path / "out"))
+    assert done.returncode == 2
+    assert done.stderr.strip().count("\n") == 0 and says in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_size_refuses_a_missing_kit(tmp_path):
+    env = {"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path)}
+    done = run("size", "--kit", "sg13g2", "--out", str(tmp_path / "out"), env=env)
+    assert done.returncode == 2 and "not installed" in done.stderr
+    assert done.stderr.strip().count("\n") == 0
+    assert not (tmp_path / "out").exists()
+
+
+def test_size_refuses_a_garbled_table(tmp_path):
+    folder = _garbled_tables(tmp_path)
+    done = run("size", "--tables", str(folder), "--out", str(tmp_path / "out"))
+    assert done.returncode == 2 and "gmid_sky130_nmos.csv" in done.stderr
+    assert done.stderr.strip().count("\n") == 0
+    assert not (tmp_path / "out").exists()

@@ -1,0 +1,88 @@
+import math
+
+import hdl21 as h
+import pytest
+
+from lougyr import kits, sizing, spice
+from lougyr.benches import vdba as bench
+from lougyr.benches.measure import mos_devices, subcircuit, values
+from lougyr.circuits import Devices, vdba
+from lougyr.netlist import spice as netlist
+
+KITS = list(kits.KITS)
+CAPACITOR = {"sky130": "xc top 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={w}",
+             "sg13g2": "xc top 0 cap_cmim w={w}u l={w}u"}
+
+
+def header(kit):
+    return "\n".join(kit.models("tt") + [".temp 27"])
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_smallest_capacitor_against_ngspice(tmp_path, name):
+    kit = kits.kit(name)
+    deck = "\n".join([
+        "* smallest mim capacitor",
+        header(kit),
+        CAPACITOR[name].format(w=kit.cap_width),
+        "vin top 0 dc 0 ac 1",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let c = mag(i(vin)) / (2 * pi * 1e6)",
+        "print c",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    found = values(spice.run(kit, deck, tmp_path, "cap"))["c"]
+    assert found == pytest.approx(kit.cap_least, rel=0.1)
+
+
+def _pair(name, size):
+    devices = Devices(name)
+    module = h.Module(name="pairside")
+    for port in ("d", "g", "s"):
+        setattr(module, port, h.Port(name=port))
+    for unit in range(sizing.PAIR_UNITS):
+        setattr(module, f"u{unit}", devices.pmos(size)(d=module.d, g=module.g, s=module.s, b=module.s))
+    return netlist(module)
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_pair_gm_at_the_sized_bias_is_g(tmp_path, name):
+    # one side of the pair at IBIAS, its gate at VCM and its drain where the folded sink holds it
+    kit = kits.kit(name)
+    design = sizing.design_target(name)
+    deck = "\n".join([
+        "* input pair side at the sized current",
+        header(kit),
+        _pair(name, design.devices["pair"]),
+        "x1 d g s pairside",
+        f"vg g 0 dc {kit.vcm} ac 1",
+        "vd d 0 dc 0.25",
+        f"is 0 s dc {design.ibias:.6g}",
+        "cs s 0 1",
+        ".control",
+        "ac lin 1 10 10",
+        "let gm = mag(i(vd))",
+        "print gm",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    found = values(spice.run(kit, deck, tmp_path, "pair"))["gm"]
+    assert found == pytest.approx(design.gm, rel=0.05)
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_vdba_supply_current_against_the_estimate(tmp_path, name):
+    kit = kits.kit(name)
+    design = sizing.design_target(name)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(netlist(vdba(name)))
+    models = tmp_path / "header.spice"
+    models.write_text(header(kit) + f"\n.param vdd={kit.vdd}\n")
+    devices = mos_devices(subcircuit(cells.read_text(), "vdba")[1], {kit.nmos.lower(), kit.pmos.lower()})
+    text = bench.deck(kit, models, cells, devices)
+    text = text[:text.index("ac dec")] + ".endc\n.end\n"
+    found = abs(values(spice.run(kit, text, tmp_path, "idd"))["i(vdda)"])
+    assert found == pytest.approx(design.vdba_current, rel=0.1)
+    assert not math.isclose(found, design.supply_current, rel_tol=0.1)
