@@ -13,8 +13,8 @@ R1, a cascoded mirror load alone cannot give A0 = 1000 (high)
    With only the load cascoded, A0 is the pair device's own gain, 67 to 129 for an nfet_01v8 of
    1/2 um, and L reads 30 to 40% low at f0/10. The pair's drains are cascoded too (folded
    cascode), with A0 of 2000 or more as the target. Covered by the rows ``vdba_a0`` at the nine
-   corners of both kits (vdba bench). In ``signoff run`` of both configurations (2026-12-24)
-   SKY130 gives 5676 to 6819 after extraction and SG13G2 585 to 1088 on the schematic, which is
+   corners of both kits (vdba bench). In ``signoff run`` of both configurations (2026-12-25)
+   SKY130 gives 7133 to 8387 after extraction and SG13G2 490 to 848 on the schematic, which is
    listed unmet. The inductance error of the gyrator is not
    measured yet, because the zin bench and the gyrator cell are not built.
 
@@ -30,8 +30,12 @@ R3, a bias that never starts passes the enable rows (high)
    items on the pending list.
 
 R4, the beta multiplier does not give gm = G with RB = R (high)
-   Not built yet. The cgm_bias cell, the sizing of the RB-to-R ratio and the c2_shrunk fault are
-   open items.
+   The sizing tool chooses the ratio of RB to R in unit resistors from a simulated gm RB
+   (``sizing.rb_units``): the fewest units in R for which a whole number of units in RB puts
+   gm R within 1% of its target. ``tests/test_sizing.py`` holds it to the case's SKY130 figures
+   (gm RB = 0.833, 0.876 and 0.922 give 6:5, 8:7 and 12:11) and to a target of 0.975. The
+   cgm_bias cell that supplies the simulated gm RB, the zin bench's gm_r and the c2_shrunk fault
+   are open items.
 
 R5, power-down that pulls Z to a rail settles too slowly (high)
    The vdba's power-down opens the currents only, and no switch touches P, N, Z or W
@@ -45,7 +49,13 @@ R6, RDC multiplies the input offset at Z (high)
    of the margin bench and q_mismatch are not built yet.
 
 R7, the parasitic at Z was compensated on the wrong capacitor (high)
-   Not built yet. It belongs to the sizing tool and the ac rows on the extracted netlist.
+   ``lougyr size`` keeps C2 = gm C1/G, takes the effective Cz out of CF and raises RF, on a
+   small-signal model of the whole tank with the parasitics at Z and P, RDC and CC. With 0.2 pF at
+   Z an ngspice AC run of the same tank with ideal elements reads 0.9486 MHz and Q = 1.765 before
+   compensation and 1.0000 MHz and Q = 2.000 after it (``tests/test_compensation.py``). At the
+   design target, with 0.1 pF at P as well, the drawn CF is 1.626 pF and RF 219.8 kOhm (sizing
+   document). The ac rows on the extracted netlist and the repeat of the compensation with the
+   extracted capacitances wait for the gyrator_bpf layout.
 
 R8, CI time is near the 60 minute limit (medium)
    ``.ci/run`` prints its own time. A clean clone of the landing that adds this table ran it in
@@ -74,17 +84,18 @@ built, and otherwise stands as a rule for the part that will carry it.
 1. After a long power-down the filter needs about 50 us (open, listed)
    The vdba bench now powers one copy down with its ports held at their rest voltages and gives
    the leakage into Z and the drift of Z on 5 pF over 9 ms (stretch row ``vdba_hold``, 50 mV at
-   most). In ``signoff run`` of both configurations (2026-12-24) SKY130 drifts 0.3 to 4.3 mV
+   most). In ``signoff run`` of both configurations (2026-12-25) SKY130 drifts 0.4 to 3.4 mV
    after extraction, so the case does not hold there. SG13G2
-   leaks 0.42 nA at tt, 27 C and 8 nA at ff, 85 C, through the nfet cascode at Z with its gate at
+   leaks 0.40 nA at tt, 27 C and 7.7 nA at ff, 85 C, through the nfet cascode at Z with its gate at
    VSS, so Z runs to a rail within a 9 ms gap, and the case holds. The suggested hold of Z at VCM does not fit the new buffer, because Z rests at
    VCM plus a follower Vgs. The enable bench must also measure the first enable and one after a
    long power-down, and report the worst. Listed as ``lougyr:miss:long_powerdown``.
 
 2. A few tens of millivolts between IN and VCM drive Z out of its window (open, listed)
    The vdba bench with W moved 253 mV either side of rest (``signoff sim
-   signoff/bpf_sky130.toml vdba --at wshift=-0.253,0.253``, extracted) keeps A0 above 3500 but
-   leaves only 4 mV of saturation margin at ss_85 and under 50 mV at seven of eighteen points. A
+   signoff/bpf_sky130.toml vdba --at wshift=-0.253,0.253``, extracted, 2026-12-25) keeps A0
+   above 3700 but leaves -7.1 mV of saturation margin at ss_85 and under 50 mV at twelve of
+   eighteen points. A
    coupling capacitor in series with RF belongs to gyrator_bpf, which is not built. Listed as
    ``lougyr:miss:in_offset``.
 
@@ -105,7 +116,7 @@ built, and otherwise stands as a rule for the part that will carry it.
 5. The headroom chain leaves out the buffer (fixed)
    It held for the plan's buffer on both kits, and on SKY130 no VCM fits at all. Fixed by the
    buffer change above. The row ``vdba_margin_swing`` simulates every corner with W, and so Z,
-   150 mV either side of rest. It is met on SKY130 after extraction (109 mV at worst) and missed
+   150 mV either side of rest. It is met on SKY130 after extraction (100 mV at worst) and missed
    on SG13G2 (listed with the other SG13G2 rows).
 
 Review of the buffer change
@@ -120,21 +131,21 @@ B1, the flipped follower's loop oscillates or rings (high, fixed)
    oscillate but rang at about 80 MHz after a 1 uA step into W, each swing 0.93 of the one
    before at tt, 27 C (a scratch run of the same step on the schematic before the capacitor was
    added; that script was not kept). A MOS capacitor of about 0.12 pF at the follower's drain (4/3.5 on SKY130,
-   3/3 on SG13G2) brings the ratio to 0.14 to 0.17 on SKY130 after extraction and 0.19 to 0.21
-   on SG13G2 (``signoff run``, 2026-12-24). The output impedance at 1 MHz rises from 140 to
-   180 Ohm (schematic, before the capacitor) to 308 to 465 Ohm on SKY130 after extraction. The row
+   3/3 on SG13G2) brings the ratio to 0.18 to 0.21 on SKY130 after extraction and 0.19 to 0.21
+   on SG13G2 (``signoff run``, 2026-12-25). The output impedance at 1 MHz rises from 140 to
+   180 Ohm (schematic, before the capacitor) to 237 to 374 Ohm on SKY130 after extraction. The row
    ``vdba_ringing`` (0.25 at most, about 45 degrees of phase margin) now holds every corner.
 
 B2, the SG13G2 buffer gain misses the 1% rule (high, open, listed)
-   The project's SG13G2 buffer gives a gain of 0.960 to 0.975 at 1 MHz, as the reviewer found.
-   SKY130 gives 0.994 after extraction (``signoff run``, 2026-12-24). The row ``vdba_buffer_gain`` (0.99 at least) stands unmet on SG13G2.
+   The project's SG13G2 buffer gives a gain of 0.959 to 0.975 at 1 MHz, as the reviewer found.
+   SKY130 gives 0.994 after extraction (``signoff run``, 2026-12-25). The row ``vdba_buffer_gain`` (0.99 at least) stands unmet on SG13G2.
 
 B3, the SG13G2 windows at Z and W do not close with offset and swing (high, open, listed)
    It holds, and is the row ``vdba_margin_swing`` missed on SG13G2.
 
 B4, VCM = 0.40 V leaves the SKY130 tail no headroom at ss, -40 C (wrong)
    The estimate took 0.2 V for the tail. The vdba with both inputs at 0.456 V, the peak of X with
-   signal and offset, keeps 61 mV of margin at ss_m40 after extraction. The row
+   signal and offset, keeps 52 mV of margin at ss_m40 after extraction. The row
    ``vdba_margin_vcm`` holds both inputs 56 mV either side of VCM at every corner.
 
 The reviewer found these cases sound: the SKY130 window at Z with offset and swing, the SKY130

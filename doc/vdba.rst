@@ -4,7 +4,8 @@ vdba
 The vdba is the transconductor and buffer of the active inductor. It delivers
 Iz = gm (Vp - Vn) into its high-impedance output Z and copies Z to the low-impedance output W,
 less one nfet Vgs. One Hdl21 generator, ``lougyr/circuits/vdba.py``, writes the cell for both
-kits from the sizes in ``lougyr/sizes.py``.
+kits from the sizes that ``lougyr/sizing.py`` derives from the kits' gm/ID tables
+(see the sizing document).
 
 The transconductor is a pfet input pair folded into nfet cascodes, with a cascoded pfet mirror
 on top. The pair sits in an n-well of its own tied to the tail, so that body effect does not
@@ -43,7 +44,7 @@ P      input      non-inverting input, at VCM through R in the gyrator
 N      input      inverting input, the inductor node X
 Z      output     current output, Iz = gm (Vp - Vn)
 W      output     buffered copy of Z, one nfet Vgs lower
-IBIAS  input      bias current into the cell, 1.7 uA nominal
+IBIAS  input      bias current into the cell, 1.47 uA (SKY130), 1.66 uA (SG13G2)
 EN     input      high to enable
 VDD    supply     1.8 V on SKY130, 1.2 V on SG13G2
 VSS    supply     ground
@@ -58,9 +59,9 @@ Operating point
 quantity                   SKY130         SG13G2
 =========================  =============  =============
 VCM, the DC level of P, N  0.40 V         0.35 V
-IBIAS                      1.7 uA         1.7 uA
-input pair, each side      1.7 uA         1.7 uA
-each folded branch         1.0 uA         1.0 uA
+IBIAS                      1.47 uA        1.66 uA
+input pair, each side      1.47 uA        1.66 uA
+each folded branch         0.87 uA        0.97 uA
 flipped voltage follower   4 uA           6 uA
 supply current             about 15 uA    about 18 uA
 =========================  =============  =============
@@ -80,7 +81,7 @@ term, and Z one follower Vgs above W. Z must leave the nfet sink and cascode sat
 and the pfet mirror and cascode saturated above it, and W must leave the shunt device saturated.
 The tables give each device's Vds against its saturation voltage with W at rest, from
 ``signoff sim signoff/bpf_sky130.toml vdba --schematic`` and
-``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` (schematic, 2026-12-24). They and the
+``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` (schematic, 2026-12-25). They and the
 tables of figures below were typed out from those runs' folders by ``doc/vdba_tables.py``.
 
 SKY130:
@@ -88,18 +89,18 @@ SKY130:
 ======  =======================  ======================  =====================
 device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
-Z       node                     1.067                   0.960
+Z       node                     1.064                   0.958
 W       node                     0.400                   0.400
-xmpt    tail, from VDD           0.211 / 0.099           0.427 / 0.129
-xmp2_0  input pair (N side)      1.332 / 0.095           1.069 / 0.124
-xmn2    folded sink              0.257 / 0.078           0.303 / 0.114
-xmnc2   nfet cascode at Z        0.809 / 0.069           0.657 / 0.096
-xmpc2   pfet cascode at Z        0.437 / 0.096           0.451 / 0.119
-xmpm2   pfet mirror              0.295 / 0.119           0.388 / 0.144
-xmnf1   follower, Z to W         1.113 / 0.057           0.887 / 0.085
-xmnf2   shunt at W               0.399 / 0.095           0.399 / 0.141
-xmpf    follower source into X1  0.287 / 0.099           0.513 / 0.129
-xmnls   level shifter            1.072 / 0.050           1.168 / 0.075
+xmpt    tail, from VDD           0.218 / 0.099           0.433 / 0.130
+xmp2_0  input pair (N side)      1.319 / 0.097           1.064 / 0.127
+xmn2    folded sink              0.262 / 0.079           0.303 / 0.115
+xmnc2   nfet cascode at Z        0.802 / 0.071           0.655 / 0.099
+xmpc2   pfet cascode at Z        0.447 / 0.100           0.457 / 0.121
+xmpm2   pfet mirror              0.288 / 0.125           0.384 / 0.151
+xmnf1   follower, Z to W         1.108 / 0.056           0.885 / 0.084
+xmnf2   shunt at W               0.399 / 0.093           0.399 / 0.138
+xmpf    follower source into X1  0.292 / 0.099           0.515 / 0.129
+xmnls   level shifter            1.076 / 0.050           1.171 / 0.076
 ======  =======================  ======================  =====================
 
 SG13G2:
@@ -107,21 +108,21 @@ SG13G2:
 ======  =======================  ======================  =====================
 device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
-Z       node                     0.674                   0.488
-W       node                     0.347                   0.332
-xmpt    tail, from VDD           0.356 / 0.118           0.511 / 0.162
-xmp2_0  input pair (N side)      0.612 / 0.112           0.409 / 0.156
-xmn2    folded sink              0.232 / 0.104           0.280 / 0.154
-xmnc2   nfet cascode at Z        0.442 / 0.115           0.209 / 0.179
-xmpc2   pfet cascode at Z        0.284 / 0.102           0.418 / 0.149
-xmpm2   pfet mirror              0.242 / 0.172           0.294 / 0.240
-xmnf1   follower, Z to W         0.617 / 0.091           0.366 / 0.138
-xmnf2   shunt at W               0.346 / 0.100           0.331 / 0.147
-xmpf    follower source into X1  0.236 / 0.118           0.502 / 0.162
-xmnls   level shifter            0.837 / 0.237           1.002 / 0.321
+Z       node                     0.675                   0.494
+W       node                     0.348                   0.337
+xmpt    tail, from VDD           0.316 / 0.117           0.462 / 0.161
+xmp2_0  input pair (N side)      0.653 / 0.132           0.460 / 0.179
+xmn2    folded sink              0.231 / 0.104           0.278 / 0.153
+xmnc2   nfet cascode at Z        0.444 / 0.116           0.216 / 0.178
+xmpc2   pfet cascode at Z        0.284 / 0.102           0.414 / 0.149
+xmpm2   pfet mirror              0.241 / 0.173           0.292 / 0.240
+xmnf1   follower, Z to W         0.616 / 0.091           0.359 / 0.138
+xmnf2   shunt at W               0.347 / 0.100           0.336 / 0.147
+xmpf    follower source into X1  0.237 / 0.117           0.504 / 0.161
+xmnls   level shifter            0.838 / 0.237           1.003 / 0.320
 ======  =======================  ======================  =====================
 
-On SKY130 the tail at ss, -40 C sets the ceiling (0.11 V of margin at VCM = 0.40 V), and every
+On SKY130 the tail at ss, -40 C sets the ceiling (0.12 V of margin at VCM = 0.40 V), and every
 other device keeps 0.1 V or more. The row ``vdba_margin_swing`` holds the cell with W moved
 150 mV either side of its rest point, which covers the 70 mV signal swing at Z and the 82 mV that
 a three-sigma offset of 6 mV gives through RDC. On SG13G2 the window at Z is about 0.45 to 0.8 V,
@@ -165,49 +166,51 @@ vdba_margin_vcm    50 mV min    both inputs 56 mV either side of VCM
 vdba_hold          50 mV max    stretch row, drift of Z over 9 ms of power-down
 =================  ===========  ===============================================
 
-SKY130, on the extracted layout, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-24). The
+SKY130, on the extracted layout, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-25). The
 columns swing and VCM give the least margin of the two conditions of each row.
 
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 corner  A0    gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
-tt_m40  6321  24.2     315         0.994  0.17     -649        14.9      121          121         74        0.537
-tt_27   6403  20.5     383         0.994  0.15     -607        15.2      144          133         144       0.383
-tt_85   6122  18.3     459         0.994  0.14     -574        15.4      161          112         161       2.55
-ss_m40  6801  24.1     324         0.994  0.17     -666        15.0      117          117         61        0.597
-ss_27   6819  20.4     390         0.994  0.15     -624        15.3      161          132         145       0.444
-ss_85   6493  18.3     465         0.994  0.14     -591        15.5      179          110         179       1.49
-ff_m40  5814  24.4     308         0.994  0.17     -632        14.9      109          109         87        0.476
-ff_27   5950  20.6     378         0.994  0.15     -590        15.2      130          130         130       0.322
-ff_85   5676  18.4     455         0.994  0.14     -556        15.4      144          113         144       4.26
+tt_m40  8082  22.4     246         0.994  0.21     -659        14.4      120          120         65        0.571
+tt_27   7967  19.0     301         0.994  0.19     -616        14.6      194          123         147       0.418
+tt_85   7471  16.9     364         0.994  0.18     -584        14.8      213          101         196       2.02
+ss_m40  8387  22.1     260         0.994  0.21     -675        14.4      108          107         52        0.63
+ss_27   8227  18.8     311         0.994  0.19     -633        14.6      189          123         133       0.478
+ss_85   7712  16.8     374         0.994  0.18     -600        14.7      207          100         195       1.16
+ff_m40  7732  22.7     237         0.994  0.21     -642        14.4      133          133         78        0.511
+ff_27   7656  19.2     293         0.994  0.19     -600        14.7      177          124         160       0.359
+ff_85   7133  17.0     358         0.994  0.18     -567        14.8      192          102         192       3.43
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 
-SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-24):
+SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25):
 
-======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
-corner  A0    gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
-======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
-tt_m40  1069  29.5     255         0.973  0.21     -285        17.9      68           67          67        21.4
-tt_27   839   24.9     379         0.967  0.20     -240        18.1      62           24          62        752
-tt_85   669   22.0     518         0.962  0.19     -196        18.3      58           -83         7         6.53e+03
-ss_m40  1088  29.2     250         0.975  0.21     -328        17.7      69           29          68        6.05
-ss_27   852   24.6     369         0.970  0.20     -282        17.9      64           16          63        264
-ss_85   692   21.6     503         0.965  0.19     -238        18.1      60           -53         40        2.73e+03
-ff_m40  1051  29.8     263         0.971  0.21     -246        18.0      64           63          63        71.7
-ff_27   823   25.3     391         0.965  0.20     -200        18.2      58           -9          57        1.99e+03
-ff_85   584   22.3     536         0.960  0.19     -157        18.4      30           -112        -28       1.44e+04
-======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+======  ===  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+corner  A0   gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
+======  ===  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+tt_m40  835  22.2     257         0.973  0.21     -285        17.6      67           66          66        20.8
+tt_27   663  19.0     381         0.967  0.20     -240        17.8      61           28          60        726
+tt_85   536  16.9     522         0.962  0.19     -196        17.9      56           -79         11        6.3e+03
+ss_m40  848  22.0     251         0.975  0.21     -328        17.4      68           29          67        5.9
+ss_27   672  18.7     371         0.970  0.20     -282        17.6      63           16          62        254
+ss_85   551  16.6     505         0.965  0.19     -238        17.8      59           -51         43        2.63e+03
+ff_m40  823  22.5     266         0.971  0.21     -246        17.7      63           62          62        69.9
+ff_27   654  19.3     395         0.965  0.20     -200        17.9      57           -3          56        1.93e+03
+ff_85   490  17.2     542         0.959  0.19     -157        18.1      37           -106        -20       1.39e+04
+======  ===  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 
 SKY130 meets every row of the cell after extraction. SG13G2 misses A0 and the buffer gain at
 every corner, rout at three corners, the margin at ff_85 and the swing and VCM rows at several
 points, and these rows stand on ``signoff/pending`` with their best figures. Its leakage into Z,
-0.42 nA at tt, 27 C, flows through the nfet cascode at Z with its gate at VSS.
+0.40 nA at tt, 27 C, flows through the nfet cascode at Z with its gate at VSS.
 
 SG13G2 attempts
 ---------------
 
 Each attempt was run with ``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` at the nine
-corners.
+corners, the last with ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25), which holds SG13G2
+to the schematic. In the last, the sizing tool set the pair's current for gm = G, and gm at
+tt_27 fell from 24.9 uS to 19.0 uS, which lowered A0 with it.
 
 =========================================================  ============  ============  ============
 change                                                     A0            rout (Ohm)    margin (mV)
@@ -218,7 +221,9 @@ mirrors at L = 4, fingers of 5 um at most                  528 to 909    1006 to
 all mirrors at L = 8                                       493 to 1205   1043 to 1901  -23 to 14
 level shifter before the shunt gate                        603 to 1074   444 to 819    16 to 29
 pfet-gate branch cascoded, follower at 6 uA, wider         585 to 1088   244 to 523    30 to 69
-follower and shunt, nfet cascode of 4/8 (this release)
+follower and shunt, nfet cascode of 4/8
+sizes from the gm/ID tables, gm = G, pair at 12 S/A        490 to 848    251 to 542    37 to 68
+(this release)
 =========================================================  ============  ============  ============
 
 The nfet sink and cascode of this kit reach gm/gds of only 30 to 45 at 0.3 V of Vds, so the
@@ -237,9 +242,9 @@ substrate nfets with the follower in its own deep n-well block, the pfets in one
 an n-tap on VDD, and the input pair in its own n-well ringed by an n-tap on the tail, ordered
 D A B B A A B B A D. A P+ ring on VSS encloses the cell. Each terminal rises on metal2, each net
 runs on metal3 tracks in the channels, and metal4 joins a net's channels. The ports are labelled
-on metal3 in the top cell. The cell is 58.0 um by 46.8 um (2738 um2 by signoff's bounding box).
-``signoff run signoff/bpf_sky130.toml`` (2026-12-24) found it clean in Magic and KLayout DRC,
-matching in LVS with sizes, and extracted it with 309 fF of wiring capacitance, and found the
+on metal3 in the top cell. The cell is 58.0 um by 45.9 um (2689 um2 by signoff's bounding box).
+``signoff run signoff/bpf_sky130.toml`` (2026-12-25) found it clean in Magic and KLayout DRC,
+matching in LVS with sizes, and extracted it with 297 fF of wiring capacitance, and found the
 LEF true of the layout.
 
 Two checks of the project's own run on the GDS with ``make check-layout``. The guard-ring check
@@ -247,4 +252,4 @@ Two checks of the project's own run on the GDS with ``make check-layout``. The g
 gate of the cell, on the VSS net; the fault ``guard_ring_deleted`` removes the ring from the
 script and must fail it. The centroid check (``layout/checks/centroid.py``) finds the gates on P
 and on N in the pair's well, requires their centroids within 0.01 um and a dummy at each end of
-the row. On this layout both centroids are at x = 26.695 um (``make check-layout``, 2026-12-24).
+the row. On this layout the two centroids coincide within 0.0001 um (``make check-layout``, 2026-12-25).

@@ -43,26 +43,32 @@ class Family:
     pair_gm_id: float
     follower: float  # A, flipped voltage follower at the design target, for rout below 1% of R
     fast_start: float  # A, replica and drive in the fast-start window at the design target
-    fixed: dict  # devices not sized from the tables
+    fixed: dict  # devices not sized from the tables, at the currents of FIRST
     cascode_length: float | None = None  # um, default half the mirror length
     override: dict = dataclasses.field(default_factory=dict)
 
 
 FAMILIES = {
     "sky130": Family(
-        length=2.0, nmos_gm_id=17.5, pmos_gm_id=13.5, pair_gm_id=13.5, follower=4e-6, fast_start=8e-6,
+        length=2.0, nmos_gm_id=17.5, pmos_gm_id=13.0, pair_gm_id=13.5, follower=4e-6, fast_start=8e-6,
         fixed={"mnf1": Size(8, 1), "mnf2": Size(4, 2), "mnls": Size(4, 1), "mncc": Size(4, 3.5),
                "mnbc": Size(0.5, 8), "mpbc": Size(0.75, 8),
                "nswitch": Size(1, 0.15), "pswitch": Size(1, 0.15), "ninv": Size(1, 0.15), "pinv": Size(1, 0.15),
                "mnfs": Size(4, 0.15)}),
     "sg13g2": Family(
-        length=4.0, nmos_gm_id=18.5, pmos_gm_id=15.0, pair_gm_id=15.5, follower=6e-6, fast_start=6e-6,
+        length=4.0, nmos_gm_id=18.5, pmos_gm_id=15.0, pair_gm_id=12.0, follower=6e-6, fast_start=6e-6,
         fixed={"mnf1": Size(16, 1), "mnf2": Size(8, 1), "mnls": Size(0.5, 8), "mncc": Size(3, 3),
                "mnbc": Size(0.5, 12), "mpbc": Size(0.5, 3),
                "nswitch": Size(1, 0.13), "pswitch": Size(1, 0.13), "ninv": Size(1, 0.13), "pinv": Size(1, 0.13),
                "mnfs": Size(4, 0.13)},
         override={"mnc": Size(4, 8), "mpm": Size(2, 4), "mpc": Size(8, 2)}),
 }
+
+# Currents at which the fixed sizes were set. A fixed device that carries one of them keeps its
+# density, so its width follows the current and its Vgs stays where the headroom chain put it.
+FIRST = {"ibias": 1.7e-6, "branch": 1.0e-6}
+CARRIES = {"mnbc": "branch", "mpbc": "branch", "mnls": "branch", "mnc": "branch", "mpm": "branch", "mpc": "branch",
+           "mnf1": "follower", "mnf2": "follower"}
 
 # design target: the plan's parasitic estimates stand until the gyrator is extracted
 DESIGN_TARGET = {"f0": 1e6, "q": 2.0, "c1": 5e-12, "cf": 2e-12, "cz": 0.2e-12, "cp": 0.1e-12, "cx": 0.0, "rdc": 2e6}
@@ -168,7 +174,11 @@ def vdba_devices(kit_name, ibias, follower, tables):
         # buffer
         "mpf": p(follower),
     }
-    return devices | family.fixed | family.override
+    scale = {"branch": branch / FIRST["branch"], "follower": follower / family.follower}
+    for key, size in (family.fixed | family.override).items():
+        factor = scale[CARRIES[key]] if key in CARRIES else 1.0
+        devices[key] = Size(round(size.w * factor, 2), size.l)
+    return devices
 
 
 def rb_units(gm_rb, target=1.0, tolerance=RATIO_TOLERANCE, most=RATIO_UNITS):

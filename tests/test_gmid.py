@@ -54,7 +54,7 @@ def copy_case(tmp_path, case):
 
 
 ALL = [(name, device_type) for name in kits.KITS for device_type in gmid.TYPES]
-NARROW = "the tables hold W = 5 um only, and the kit models move ID/W by 6 to 90 % at W = 2 um"
+NARROW = "the tables hold W = 5 um only; at the table's VGS a 2 um device has 0.84 to 1.36 of its ID/W"
 
 
 # against direct simulation

@@ -1,0 +1,262 @@
+Sizing
+======
+
+``lougyr size`` turns a target into a filter. A centre frequency, a quality factor, the
+capacitor budget (C1 and the total capacitance CF at X), the supply and estimates of the
+parasitic capacitances at Z, P and X go in. The gyrator's gm and G, C1, C2, the drawn CF, RF,
+the coupling capacitor CC, the bias current, the supply currents and every device size of the
+vdba come out, in a table (``size.txt``), in a machine-readable file (``size.json``) and as the
+netlists of every cell that exists for both kits. The vdba generator and the vdba bench take
+their sizes and bias current from ``lougyr/sizing.py``, and the SKY130 layout script reads the
+generated netlist, so the three read one source.
+
+Method
+------
+
+The gyrator is sized with gm = G and C1 = C2, which cancels the series terms of
+
+    Zin = 1/gm + s C1/(gm G) - C1/(C2 G)
+
+and leaves L = C1/(gm G). The tank then gives f0 = 1/(2 pi sqrt(L CF)) and Q = RF sqrt(CF/L),
+so gm = G = 2 pi f0 sqrt(C1 CF) and RF = Q sqrt(L/CF). C2 stays at gm C1/G whatever the
+parasitics are. CC is placed so that its corner with RF, 1/(2 pi RF CC), falls at f0/10.
+
+The parasitics are compensated on a small-signal model of the whole tank
+(``lougyr/equations.py``, class Tank). The model holds the vdba as an ideal transconductor and
+buffer, C1, C2, R, RDC from W to X, CF, RF, CC and the capacitances at Z and P. It reads f0 at
+the peak of abs(OUT/IN) and Q as f0 over the -3 dB bandwidth, as the ac bench will. A
+fixed-point iteration scales the drawn CF by the square of the f0 error and RF by the Q error
+until both are within 1e-6 of the target, and CC follows RF. The difference between the target
+CF and the drawn one is the effective Cz. A capacitance at Z acts mainly as a shunt capacitor
+at X and a parallel loss, which is why CF, not C2, takes it.
+
+The currents follow gm. The pair's bias current is gm over the pair's gm/ID, each folded
+branch carries 1/1.7 of it, and the flipped voltage follower carries 4 uA on SKY130 and 6 uA on
+SG13G2 at the design target, scaled with the square root of gm for other targets, because its
+output impedance falls with the square of its current and must stay below 1% of R. The supply
+current counts every branch from VDD of the vdba, the two branches of the reference, and in the
+fast-start window the replica and its drive (8 uA on SKY130 and 6 uA on SG13G2 at the design
+target, scaled with the follower). A target whose window current exceeds 30 uA is refused.
+
+Device widths come from the tool's own gm/ID tables. Every mirror and sink of one type runs at
+the density (ID/W) that the kit's table gives at the chosen gm/ID and the family's length, so a
+width is the device's current over that density. The pair's unit device is sized the same way
+at its own gm/ID and L = 2 um, four units a side. The follower, the cascode and bias diodes, the
+level shifter, the MOS capacitor and the switches keep the sizes of the first build. Those of
+them that carry a branch or follower current are scaled with that current, so that their
+density and Vgs stay where the headroom chain put them.
+
+=================  ==============  ==============
+choice             SKY130          SG13G2
+=================  ==============  ==============
+mirror length      2 um            4 um
+nfet gm/ID         17.5 S/A        18.5 S/A
+pfet gm/ID         13.0 S/A        15.0 S/A
+pair gm/ID, L      13.5 S/A, 2 um  12.0 S/A, 2 um
+follower current   4 uA            6 uA
+=================  ==============  ==============
+
+On SKY130 the pair's gm/ID is set by the tail's headroom at ss, -40 C. A denser pair needs more
+Vsg and leaves the tail less room. On SG13G2 the tail has room to spare, and the pair runs at
+the plan's 12 S/A, which keeps the folded branches near 1 uA.
+
+The ratio of RB to R in unit resistors is chosen by ``sizing.rb_units`` from the input pair's gm
+times RB, simulated with the bias cell at tt and 27 C. Since the pair copies the reference's
+density, gm scales as 1/RB, and the function returns the fewest units in R for which a whole
+number of units in RB puts gm R within 1% of its target (1, or the value that centres the L
+error). The bias cell is not built yet, so the function is tested on the SKY130 figures of the
+plan's first review (gm RB = 0.833, 0.876 and 0.922).
+
+Inputs
+------
+
+=========  ================================  ======================
+option     quantity                          design target
+=========  ================================  ======================
+--kit      sky130 or sg13g2, repeated        both
+--f0       centre frequency (Hz)             1meg
+--q        quality factor                    2
+--c1       C1 = C2 (F)                       5p
+--cf       all capacitance at X (F)          2p
+--supply   supply (V)                        the kit's, 1.8 or 1.2
+--cz       parasitic at Z (F)                0.2p
+--cp       parasitic at P (F)                0.1p
+--cx       parasitic at X (F)                0
+--rdc      servo resistor (Ohm)              2meg
+--tables   folder of the gm/ID tables        lougyr/tables
+--out      output folder                     build/size
+=========  ================================  ======================
+
+Values take SPICE scale suffixes (5p, 1meg). The parasitic estimates of the design target are
+the plan's until the gyrator is extracted, when the compensation is repeated with the
+extracted capacitances. ``make`` runs ``lougyr size --out build/netlists`` at the design target.
+
+A target is refused with exit status 2, one line on standard error and no file written when:
+f0, Q, C1, CF, RDC or the supply is not a positive number, a parasitic is negative, the supply
+lies more than 10% from the kit's, C1, CF, the drawn CF or CC is smaller than the kit's
+smallest MIM capacitor (a square of the least width of its rules, 2.76 fF on SKY130 and
+2.13 fF on SG13G2), the parasitics take all of CF, the supply current exceeds the budget, the
+kit is unknown (``nokit``) or missing under ``PDK_ROOT``, or a gm/ID table is missing or garbled.
+
+Results
+-------
+
+The design target on both kits, from ``make`` (``lougyr size --out build/netlists``,
+2026-12-25), typed out by ``doc/sizing_tables.py``:
+
+==============================  ======  ======
+quantity                        SKY130  SG13G2
+==============================  ======  ======
+gm = G (uS)                     19.87   19.87
+R (kOhm)                        50.33   50.33
+L (mH)                          12.67   12.67
+C1 = C2 (pF)                    5       5
+CF drawn (pF)                   1.626   1.626
+effective Cz (pF)               0.374   0.374
+RF (kOhm)                       219.8   219.8
+RF without parasitics (kOhm)    159.2   159.2
+CC (pF)                         7.241   7.241
+RDC (MOhm)                      2       2
+f0 uncompensated (MHz)          0.9041  0.9041
+Q uncompensated                 1.675   1.675
+L error at f0/10 from RDC (%)   2.47    2.47
+pair gm/ID (S/A)                13.5    12
+IBIAS, pair a side (uA)         1.472   1.656
+folded branch (uA)              0.8658  0.974
+follower (uA)                   4       6
+vdba (uA)                       14.22   17.49
+bias reference (uA)             2.944   3.312
+supply, steady (uA)             17.16   20.8
+supply, fast-start window (uA)  25.16   26.8
+==============================  ======  ======
+
+The tank's figures are the same on both kits, because the model holds the vdba ideal. After
+compensation the model gives 1.000 MHz and Q = 2.000 on both. Uncompensated, with CF = 2 pF and
+RF = 159.2 kOhm, the same parasitics, RDC and CC give 0.904 MHz and Q = 1.68.
+
+Device sizes (W / L in um, one unit of the pair a side):
+
+=======  ===============  ===============
+device   SKY130 W/L (um)  SG13G2 W/L (um)
+=======  ===============  ===============
+mnb      2.85 / 2         6.66 / 4
+mnb2     2.85 / 2         6.66 / 4
+mpb      5.59 / 2         13.68 / 4
+mpbn     3.29 / 2         8.04 / 4
+mnb3     1.68 / 2         3.92 / 4
+pair     1.6 / 2          0.94 / 2
+mpt      11.17 / 2        27.35 / 4
+mn       4.53 / 2         10.58 / 4
+mnc      1.68 / 1         3.9 / 8
+mpm      3.29 / 2         1.95 / 4
+mpc      3.29 / 1         7.79 / 2
+mpf      15.18 / 2        49.56 / 4
+mnf1     8 / 1            16 / 1
+mnf2     4 / 2            8 / 1
+mnls     3.46 / 1         0.49 / 8
+mncc     4 / 3.5          3 / 3
+mnbc     0.43 / 8         0.49 / 12
+mpbc     0.65 / 8         0.49 / 3
+nswitch  1 / 0.15         1 / 0.13
+pswitch  1 / 0.15         1 / 0.13
+ninv     1 / 0.15         1 / 0.13
+pinv     1 / 0.15         1 / 0.13
+mnfs     4 / 0.15         4 / 0.13
+=======  ===============  ===============
+
+The L error at f0/10 from RDC is a^2/(1 + a^2) with a = 1/(w C2 RDC): 2.47% at 2 MOhm and
+0.10% at 10 MOhm. The plan quotes 0.5% at 10 MOhm, which does not follow from this expression.
+A finite A0 lowers L at f0/10 by the fraction (f0/f)^2 CF/(C2 A0), 4% at A0 = 1000.
+
+Published example
+-----------------
+
+The anchor circuit's published example ("VDBA-Based Lossless and Lossy Inductance Simulators
+and its Filter Applications", section 3: C1 = C2 = 120 pF, R = 4.05 kOhm, gm = 246.913 uA/V,
+and RF = 4 kOhm with CF = 100 pF in the voltage-mode bandpass) against ``lougyr.equations``
+(``python doc/sizing_tables.py published``):
+
+========  =========  =========
+figure    equations  published
+========  =========  =========
+L (mH)    1.968      1.96
+f0 (kHz)  358.7      337
+Q         0.9016     0.4284
+========  =========  =========
+
+L agrees within 0.4% and is a test (``tests/test_equations.py``). The published f0 is 6% below
+the ideal one, which the document puts down to the parasitic impedances of its CMOS VDBA. Its
+Q of 0.4284 does not follow from the document's Q = RL CL/sqrt(Leq CL) with its element values,
+which gives 0.90. Neither published figure is gated.
+
+gm/ID tables
+------------
+
+``lougyr gmid`` sweeps nfet_01v8 and pfet_01v8 on SKY130 and sg13_lv_nmos and sg13_lv_pmos on
+SG13G2 with ngspice, one run a device, each in its own folder under ``build/gmid`` with one
+thread. Each device is 5 um wide in one finger, instantiated as the generator instantiates it,
+with its source and body together, abs(VDS) at half the supply and abs(VGS) from 0 to the
+supply in 10 mV steps, at L = 0.15 (SKY130) or 0.13 (SG13G2), 0.5, 1, 2, 4 and 8 um. The tables
+in ``lougyr/tables`` (tt, 27 C) hold, for each length and VGS, ID, gm, gds, the total gate
+capacitance with its overlaps, gm/ID, ID/W, gm/gds and fT. Rows below 1 pA are dropped. Other
+corners are written on request (``lougyr gmid --process ss --temp -40``). ``make tables`` sweeps
+them again into ``build/tables``, and the signoff configurations compare them with the
+committed ones (``[[rebuilt]]``).
+
+A lookup interpolates on the part of a curve above the peak of gm/ID, where gm/ID falls and
+ID/W rises with VGS. A gm/ID outside that part, or a length that was not swept, is refused.
+The SKY130 pfet's gm/ID turns up briefly just above threshold (at 17.5 to 17.6 S/A for
+L = 2 um), and a lookup that meets a gm/ID twice is refused as well.
+
+The tables hold for devices 5 um wide. The kits' models change ID/W with width. At gm/ID = 12
+and L = 2 um a 2 um device carries 0.89 (SKY130 nfet), 0.98 (SKY130 pfet), 0.98 (SG13G2 nfet)
+and 1.05 (SG13G2 pfet) of the table's ID/W, and 0.84 to 1.36 of it at the table's VGS (the
+operating-point deck of ``tests/test_gmid.py`` at W = 2 um, run for this document on
+2026-12-25). The test at the table's VGS stands as a strict expected failure, listed as
+``lougyr:miss:gmid_narrow_width``. Sweeps at the widths in use would remove it.
+
+Checks
+------
+
+Each figure of the tool was compared once with a hand calculation or a second simulation.
+
+=====================================  ====================================================  =====================
+figure                                 compared with                                         test
+=====================================  ====================================================  =====================
+L, f0, Q, RF, gm, error terms          worked numbers of the design target and the example   test_equations.py
+tank model, compensation               ngspice AC run of the same tank with ideal elements    test_compensation.py
+                                       (f0 within 1% and Q within 2% after compensation,
+                                       the uncompensated tank off by more)
+gm/ID, ID/W                            ngspice operating point of a 5 um device, within 2%   test_gmid.py
+total gate capacitance                 ngspice AC current into the gate, within 5%           test_gmid.py
+bias current                           ngspice AC gm of one pair side at IBIAS, within 5%    test_sizing_sim.py
+vdba supply current                    ngspice operating point of the vdba, within 10%       test_sizing_sim.py
+smallest capacitor                     ngspice AC run of the kit's MIM device, within 10%    test_sizing_sim.py
+widths                                 current over the table's density                      test_sizing.py
+=====================================  ====================================================  =====================
+
+With 0.2 pF at Z and everything else ideal, ngspice reads 0.9486 MHz and Q = 1.765 before
+compensation and 1.0000 MHz and Q = 2.000 after it (drawn CF 1.776 pF, RF 194.5 kOhm at
+gm = 20 uS), as the model does.
+
+In the vdba the pair sees less than its sized current, because the tail mirror's Vds differs
+from its diode's, so the vdba bench reads gm of 19.0 uS on SKY130 and 18.6 uS on SG13G2 at
+tt, 27 C against G = 19.87 uS. The bias cell sets gm R by the ratio of RB to R, which takes this
+up.
+
+Sizing runs
+-----------
+
+Each set of choices was run with ``signoff run`` of both configurations on 2026-12-25 (the
+first two as scratch runs whose folders were not kept).
+
+================================================  ==============================================
+choices                                           result
+================================================  ==============================================
+SKY130 pfet gm/ID 13.5                            vdba_rout 502 Ohm at ss_85, against 500
+SG13G2 pair gm/ID 15.5 (IBIAS 1.28 uA)            vdba_margin 22 to 27 mV at every corner: the
+                                                  pfet mirror of the fold carries about 1 uA,
+                                                  a third above its sized current
+the choices of the table above (this release)     SKY130 meets every vdba row after extraction;
+                                                  SG13G2 as listed in the vdba document
+================================================  ==============================================

@@ -1,0 +1,77 @@
+"""Types out the result tables of doc/sizing.rst.
+
+    python doc/sizing_tables.py design       after make (lougyr size at the design target)
+    python doc/sizing_tables.py devices
+    python doc/sizing_tables.py published
+"""
+
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
+
+from lougyr import equations  # noqa: E402
+from vdba_tables import table  # noqa: E402
+
+KITS = ("sky130", "sg13g2")
+ROWS = [
+    ("gm = G (uS)", lambda d: d["gm"] * 1e6, ".4g"),
+    ("R (kOhm)", lambda d: d["r"] / 1e3, ".4g"),
+    ("L (mH)", lambda d: d["inductance"] * 1e3, ".4g"),
+    ("C1 = C2 (pF)", lambda d: d["c1"] * 1e12, ".4g"),
+    ("CF drawn (pF)", lambda d: d["cf"] * 1e12, ".4g"),
+    ("effective Cz (pF)", lambda d: d["cz_effective"] * 1e12, ".3g"),
+    ("RF (kOhm)", lambda d: d["rf"] / 1e3, ".4g"),
+    ("RF without parasitics (kOhm)", lambda d: d["rf_plain"] / 1e3, ".4g"),
+    ("CC (pF)", lambda d: d["cc"] * 1e12, ".4g"),
+    ("RDC (MOhm)", lambda d: d["rdc"] / 1e6, ".3g"),
+    ("f0 uncompensated (MHz)", lambda d: d["plain"][0] / 1e6, ".4g"),
+    ("Q uncompensated", lambda d: d["plain"][1], ".4g"),
+    ("L error at f0/10 from RDC (%)", lambda d: d["rdc_error"] * 100, ".3g"),
+    ("pair gm/ID (S/A)", lambda d: d["pair_gm_id"], ".3g"),
+    ("IBIAS, pair a side (uA)", lambda d: d["ibias"] * 1e6, ".4g"),
+    ("folded branch (uA)", lambda d: d["branch"] * 1e6, ".4g"),
+    ("follower (uA)", lambda d: d["follower"] * 1e6, ".4g"),
+    ("vdba (uA)", lambda d: d["vdba_current"] * 1e6, ".4g"),
+    ("bias reference (uA)", lambda d: d["bias_current"] * 1e6, ".4g"),
+    ("supply, steady (uA)", lambda d: d["supply_current"] * 1e6, ".4g"),
+    ("supply, fast-start window (uA)", lambda d: d["window_current"] * 1e6, ".4g"),
+]
+
+
+def load(kit):
+    return json.loads((ROOT / f"build/netlists/{kit}/size.json").read_text())
+
+
+def design():
+    found = {kit: load(kit) for kit in KITS}
+    rows = [["quantity", "SKY130", "SG13G2"]]
+    rows += [[name, *(format(value(found[kit]), spec) for kit in KITS)] for name, value, spec in ROWS]
+    return table(rows)
+
+
+def devices():
+    found = {kit: load(kit)["devices"] for kit in KITS}
+    rows = [["device", "SKY130 W/L (um)", "SG13G2 W/L (um)"]]
+    for key in found["sky130"]:
+        rows.append([key, *(f"{found[kit][key]['w']:g} / {found[kit][key]['l']:g}" for kit in KITS)])
+    return table(rows)
+
+
+def published():
+    found = equations.published_example()
+    rows = [["figure", "equations", "published"],
+            ["L (mH)", f"{found['inductance'] * 1e3:.4g}", f"{found['published_inductance'] * 1e3:.3g}"],
+            ["f0 (kHz)", f"{found['f0'] / 1e3:.4g}", f"{found['published_f0'] / 1e3:.3g}"],
+            ["Q", f"{found['q']:.4g}", f"{found['published_q']:.4g}"]]
+    return table(rows)
+
+
+if __name__ == "__main__":
+    chosen = {"design": design, "devices": devices, "published": published}
+    if len(sys.argv) != 2 or sys.argv[1] not in chosen:
+        raise SystemExit("usage: sizing_tables.py design|devices|published")
+    print(chosen[sys.argv[1]]())
