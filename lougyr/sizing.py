@@ -43,8 +43,7 @@ class Family:
     pair_gm_id: float
     follower: float  # A, flipped voltage follower at the design target, for rout below 1% of R
     fast_start: float  # A, replica and drive in the fast-start window at the design target
-    fixed: dict  # devices not sized from the tables, at the currents of FIRST
-    cascode_length: float | None = None  # um, default half the mirror length
+    fixed: dict  # devices not sized from the tables
     override: dict = dataclasses.field(default_factory=dict)
 
 
@@ -64,9 +63,10 @@ FAMILIES = {
         override={"mnc": Size(4, 8), "mpm": Size(2, 4), "mpc": Size(8, 2)}),
 }
 
-# Currents at which the fixed sizes were set. A fixed device that carries one of them keeps its
-# density, so its width follows the current and its Vgs stays where the headroom chain put it.
-FIRST = {"ibias": 1.7e-6, "branch": 1.0e-6}
+# The fixed sizes were set with 1 uA in each folded branch and the family's follower current. A
+# fixed device that carries either keeps its density, so its width follows the current and its
+# Vgs stays where the headroom chain put it.
+FIRST_BRANCH = 1.0e-6  # A
 CARRIES = {"mnbc": "branch", "mpbc": "branch", "mnls": "branch", "mnc": "branch", "mpm": "branch", "mpc": "branch",
            "mnf1": "follower", "mnf2": "follower"}
 
@@ -161,7 +161,7 @@ def vdba_devices(kit_name, ibias, follower, tables):
     width = lambda current, density: round(current * 1e6 / density, 2)
     n = lambda current: Size(width(current, density_n), family.length)
     p = lambda current: Size(width(current, density_p), family.length)
-    cascode = family.cascode_length or family.length / 2
+    cascode = family.length / 2
     pair = pmos.density(PAIR_LENGTH, family.pair_gm_id) * 1e6
     devices = {
         # bias from IBIAS
@@ -174,7 +174,7 @@ def vdba_devices(kit_name, ibias, follower, tables):
         # buffer
         "mpf": p(follower),
     }
-    scale = {"branch": branch / FIRST["branch"], "follower": follower / family.follower}
+    scale = {"branch": branch / FIRST_BRANCH, "follower": follower / family.follower}
     for key, size in (family.fixed | family.override).items():
         factor = scale[CARRIES[key]] if key in CARRIES else 1.0
         devices[key] = Size(round(size.w * factor, 2), size.l)
@@ -230,8 +230,8 @@ def size(target, table_folder=None):
     c2 = target.c1  # C2 = gm C1 / G
     rf_plain = equations.rf_for_q(target.q, target.cf, inductance)
     cc = CORNER / (2 * math.pi * rf_plain * target.f0)
-    plain = _model(target, gm, c2, target.cf - target.cx, rf_plain, cc).centre()
     tank = _model(target, gm, c2, target.cf - target.cx, rf_plain, cc)
+    plain = tank.centre()
     for _ in range(equations.COMPENSATION_STEPS):
         # CC follows RF, so that its corner stays at f0/10
         tank = equations.compensate(tank, target.f0, target.q)
