@@ -137,6 +137,18 @@ def deck(kit, device_type, process="tt", temp=27, lengths=None, width=WIDTH):
     ]) + "\n"
 
 
+def _numbers(words, count, where):
+    if len(words) != count:
+        raise GmidError(f"{where}: {len(words)} fields, expected {count}")
+    try:
+        found = [float(word) for word in words]
+    except ValueError:
+        raise GmidError(f"{where}: a field is not a number") from None
+    if not all(map(math.isfinite, found)):
+        raise GmidError(f"{where}: a field is not a finite number")
+    return found
+
+
 def read_sweep(kit, device_type, path, lengths=None, width=WIDTH):
     """Table rows (tuples in COLUMNS order) from the wrdata file of a sweep deck."""
     lengths = LENGTHS[kit.name] if lengths is None else lengths
@@ -153,14 +165,7 @@ def read_sweep(kit, device_type, path, lengths=None, width=WIDTH):
 
     table = []
     for number, words in enumerate(lines[1:]):
-        if len(words) != len(expected):
-            raise GmidError(f"{path} line {number + 2}: {len(words)} columns, expected {len(expected)}")
-        try:
-            found = [float(word) for word in words]
-        except ValueError:
-            raise GmidError(f"{path} line {number + 2}: a value is not a number") from None
-        if not all(map(math.isfinite, found)):
-            raise GmidError(f"{path} line {number + 2}: a value is not finite")
+        found = _numbers(words, len(expected), f"{path} line {number + 2}")
         if abs(abs(found[0]) - number * STEP) > 1e-9:
             raise GmidError(f"{path} line {number + 2}: VGS {found[0]:g} is off the {STEP:g} V grid")
         table.append(found)
@@ -293,15 +298,7 @@ def parse(source, content, kit_name, device_type, process="tt", temp=27):
     curves = {}
     for number, line in enumerate(lines[2:], start=3):
         where = f"{source} line {number}"
-        words = [word.strip() for word in line.split(",")]
-        if len(words) != len(COLUMNS):
-            raise GmidError(f"{where}: {len(words)} fields, expected {len(COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise GmidError(f"{where}: a field is not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise GmidError(f"{where}: a field is not a finite number")
+        values = _numbers([word.strip() for word in line.split(",")], len(COLUMNS), where)
         row = dict(zip(COLUMNS, values))
         for name in ("l_um", "id", "gm", "gds", "cgg"):
             if row[name] <= 0:
