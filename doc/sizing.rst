@@ -42,9 +42,10 @@ Device widths come from the tool's own gm/ID tables. Every mirror and sink of on
 the density (ID/W) that the kit's table gives at the chosen gm/ID and the family's length, so a
 width is the device's current over that density. The pair's unit device is sized the same way
 at its own gm/ID and L = 2 um, four units a side. The follower, the cascode and bias diodes, the
-level shifter, the MOS capacitor and the switches keep the sizes of the first build. Those of
-them that carry a branch or follower current are scaled with that current, so that their
-density and Vgs stay where the headroom chain put them.
+level shifter, the MOS capacitor and the switches keep the sizes of the first build, and so do
+the SG13G2 nfet cascode and pfet mirror and cascode of the fold. Those of them that carry a
+branch or follower current are scaled with that current from 1 uA a branch and the kit's
+follower current, so that their density and Vgs stay where the headroom chain put them.
 
 =================  ==============  ==============
 choice             SKY130          SG13G2
@@ -239,10 +240,13 @@ With 0.2 pF at Z and everything else ideal, ngspice reads 0.9486 MHz and Q = 1.7
 compensation and 1.0000 MHz and Q = 2.000 after it (drawn CF 1.776 pF, RF 194.5 kOhm at
 gm = 20 uS), as the model does.
 
-In the vdba the pair sees less than its sized current, because the tail mirror's Vds differs
-from its diode's, so the vdba bench reads gm of 19.0 uS on SKY130 and 18.6 uS on SG13G2 at
-tt, 27 C against G = 19.87 uS. The bias cell sets gm R by the ratio of RB to R, which takes this
-up.
+In the vdba, gm falls short of G at tt, 27 C: the vdba bench reads 19.0 uS on SKY130 after
+extraction and 18.6 uS on SG13G2 against 19.87 uS (``signoff run`` of both configurations,
+2026-12-25). On the SKY130 schematic the tail carries 2.63 uA against the 2.95 uA sized
+(``signoff sim signoff/bpf_sky130.toml vdba --schematic``), because its Vds differs from its
+diode's. On SG13G2 the tail carries its sized 3.31 uA, and the shortfall comes from the pair's
+units, 0.94 um wide against the tables' 5 um. The bias cell sets gm R by the ratio of RB to R,
+which takes both up.
 
 Sizing runs
 -----------
