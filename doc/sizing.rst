@@ -238,7 +238,7 @@ widths                                 current over the table's density         
 
 With 0.2 pF at Z and everything else ideal, ngspice reads 0.9486 MHz and Q = 1.765 before
 compensation and 1.0000 MHz and Q = 2.000 after it (drawn CF 1.776 pF, RF 194.5 kOhm at
-gm = 20 uS), as the model does.
+gm = 20 uS), as the model does (``tests/test_compensation.py``, 2026-12-25).
 
 In the vdba, gm falls short of G at tt, 27 C: the vdba bench reads 19.0 uS on SKY130 after
 extraction and 18.6 uS on SG13G2 against 19.87 uS (``signoff run`` of both configurations,

@@ -18,22 +18,19 @@ def header(kit):
     return "\n".join(kit.models("tt") + [".temp 27"])
 
 
+def ac_point(kit, folder, title, elements, frequency, expression):
+    """One AC point of a deck at tt, 27 C, and the value of expression there."""
+    deck = "\n".join([f"* {title}", header(kit), *elements, ".control", f"ac lin 1 {frequency} {frequency}",
+                      f"let found = {expression}", "print found", ".endc", ".end"]) + "\n"
+    return values(spice.run(kit, deck, folder, "point"))["found"]
+
+
 @pytest.mark.parametrize("name", KITS)
 def test_smallest_capacitor_against_ngspice(tmp_path, name):
     kit = kits.kit(name)
-    deck = "\n".join([
-        "* smallest mim capacitor",
-        header(kit),
-        CAPACITOR[name].format(w=kit.cap_width),
-        "vin top 0 dc 0 ac 1",
-        ".control",
-        "ac lin 1 1meg 1meg",
-        "let c = mag(i(vin)) / (2 * pi * 1e6)",
-        "print c",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    found = values(spice.run(kit, deck, tmp_path, "cap"))["c"]
+    found = ac_point(kit, tmp_path, "smallest mim capacitor",
+                     [CAPACITOR[name].format(w=kit.cap_width), "vin top 0 dc 0 ac 1"],
+                     "1meg", "mag(i(vin)) / (2 * pi * 1e6)")
     assert found == pytest.approx(kit.cap_least, rel=0.1)
 
 
@@ -52,23 +49,9 @@ def test_pair_gm_at_the_sized_bias_is_g(tmp_path, name):
     # one side of the pair at IBIAS, its gate at VCM and its drain where the folded sink holds it
     kit = kits.kit(name)
     design = sizing.design_target(name)
-    deck = "\n".join([
-        "* input pair side at the sized current",
-        header(kit),
-        _pair(name, design.devices["pair"]),
-        "x1 d g s pairside",
-        f"vg g 0 dc {kit.vcm} ac 1",
-        "vd d 0 dc 0.25",
-        f"is 0 s dc {design.ibias:.6g}",
-        "cs s 0 1",
-        ".control",
-        "ac lin 1 10 10",
-        "let gm = mag(i(vd))",
-        "print gm",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    found = values(spice.run(kit, deck, tmp_path, "pair"))["gm"]
+    elements = [_pair(name, design.devices["pair"]), "x1 d g s pairside", f"vg g 0 dc {kit.vcm} ac 1",
+                "vd d 0 dc 0.25", f"is 0 s dc {design.ibias:.6g}", "cs s 0 1"]
+    found = ac_point(kit, tmp_path, "input pair side at the sized current", elements, 10, "mag(i(vd))")
     assert found == pytest.approx(design.gm, rel=0.05)
 
 
