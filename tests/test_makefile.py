@@ -1,0 +1,83 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MAKE = shutil.which("make")
+PYTHON_313 = Path("/usr/bin/python3.13")
+PYTHON_311 = Path("/usr/bin/python3.11")
+SHIM = '#!/bin/sh\necho "pyenv: python3.12: command not found" >&2\nexit 1\n'
+
+
+@pytest.fixture(autouse=True)
+def tools():
+    if MAKE is None:
+        pytest.fail("make is not on the PATH, and the Makefile can't be tested without it")
+    for path in (PYTHON_313, PYTHON_311):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing, and the interpreter pick can't be tested without it")
+
+
+def bin_folder(root, links, scripts=()):
+    folder = root / "bin"
+    folder.mkdir()
+    for name, target in links.items():
+        (folder / name).symlink_to(target)
+    for name in scripts:
+        (folder / name).write_text(SHIM)
+        (folder / name).chmod(0o755)
+    return folder
+
+
+def make(folder, *arguments):
+    # make runs its recipes with /bin/sh by absolute path, so a PATH of only this folder is enough
+    return subprocess.run([MAKE, "--no-print-directory", "-C", str(ROOT), *arguments], env={"PATH": str(folder)},
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_no_interpreter_stops_with_one_line(tmp_path):
+    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.13": PYTHON_313})
+    before = sorted(tmp_path.rglob("*"))
+    venv = tmp_path / "venv"
+
+    for arguments in (["interpreter"], [f"{venv}/stamp", f"VENV={venv}"]):
+        result = make(folder, *arguments)
+        assert result.returncode != 0
+        assert result.stdout == ""
+        lines = result.stderr.splitlines()
+        assert len(lines) == 1, result.stderr
+        assert all(name in lines[0] for name in ("python3.12", "python3.11", "python3.10"))
+
+    assert sorted(tmp_path.rglob("*")) == before
+
+
+def test_picks_python_3_11(tmp_path):
+    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.11": PYTHON_311})
+
+    result = make(folder, "interpreter")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == f"{folder}/python3.11\n"
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize("links, scripts", [({}, ["python3.12"]), ({"python3.12": PYTHON_313}, [])],
+                         ids=["broken shim", "3.13 named python3.12"])
+def test_skips_a_bad_python_3_12(tmp_path, links, scripts):
+    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.11": PYTHON_311, **links}, scripts)
+
+    result = make(folder, "interpreter")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == f"{folder}/python3.11\n"
+    assert result.stderr == ""
+
+
+def test_command_line_overrides_the_pick(tmp_path):
+    folder = bin_folder(tmp_path, {"python3.11": PYTHON_311})
+
+    result = make(folder, "interpreter", f"PYTHON_BASE={PYTHON_313}")
+
+    assert result.stdout == f"{PYTHON_313}\n"

@@ -20,6 +20,10 @@ compares them with the committed ones. The netlists are written by the Hdl21 gen
 `lougyr/circuits` with the sizes of `lougyr/sizing.py`; the Jinja2 fallback of the plan is not
 needed and does not exist. Everything built lands in `build/`.
 
+`make` builds the venv with the newest of python3.12, python3.11 and python3.10 on the PATH,
+because Hdl21 7 does not support Python 3.13, the system python3 of Debian 13. Where none of
+them runs, it stops with one line that names them.
+
 The flow needs these tools on the PATH: ngspice, Magic, Netgen and KLayout, with the kits under
 `$PDK_ROOT` (sky130A and ihp-sg13g2). It also needs `signoff`, the project's sign-off command,
 which is installed on the machine and not part of this repository. signoff's last line is its
@@ -50,6 +54,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 | `lougyr size [--kit KIT] [--f0 F] [--q Q] [--c1 C] [--cf C] [--supply V] [--cz C] [--cp C] [--cx C] [--rdc R] [--out DIR]` | sizes the filter and writes `DIR/KIT/size.txt`, `size.json` and the netlists of every cell (defaults: the design target, `build/size`) |
 | `lougyr gmid [--kit KIT] [--process P] [--temp T] [--out DIR]` | sweeps the gm/ID tables (default: both kits, tt, 27 C, `lougyr/tables`) |
 | `lougyr netlist [--kit KIT]` | writes `build/netlists/KIT/vdba.spice` and its size table at the design target |
+| `make interpreter` | prints the Python that the venv is built with, which `PYTHON_BASE=COMMAND` on the command line overrides |
 | `make layout` | draws `build/gds/vdba.gds` and `build/lef/vdba.lef` from the SKY130 netlist |
 | `make check-layout` | the project's guard-ring and centroid checks on the SKY130 GDS |
 | `signoff sim signoff/bpf_sky130.toml vdba --schematic` | runs the vdba bench on the schematic at every corner |
