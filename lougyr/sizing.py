@@ -18,6 +18,9 @@ RATIO_UNITS = 100  # most unit resistors in R
 # On SG13G2 the nfet's output conductance moves the vbp branch by 20% between the diode's Vds
 # and its own, so that branch is cascoded. On SKY130 both already sit near 0.65 V.
 VBP_CASCODE = {"sky130": False, "sg13g2": True}
+BOOSTED = {"sky130": False, "sg13g2": True}
+BOOSTER = 1.0 / 3.0  # booster tail over IBIAS
+BOOTSTRAP = 1.0 / 3.0  # bootstrap follower over IBIAS
 
 
 class SizingError(ValueError):
@@ -28,6 +31,7 @@ class SizingError(ValueError):
 class Size:
     w: float
     l: float
+    fingers: int = 0  # 0: as the generator splits it
 
 
 @dataclasses.dataclass(frozen=True)
@@ -45,6 +49,8 @@ class Family:
     fast_start: float  # A, replica and drive in the fast-start window at the design target
     fixed: dict  # devices not sized from the tables
     override: dict = dataclasses.field(default_factory=dict)
+    branch_ratio: float = BRANCH_RATIO
+    unit_fingers: tuple = ()  # (nmos, pmos) equal fingers a device carrying IBIAS, or none
 
 
 FAMILIES = {
@@ -55,12 +61,14 @@ FAMILIES = {
                "nswitch": Size(1, 0.15), "pswitch": Size(1, 0.15), "ninv": Size(1, 0.15), "pinv": Size(1, 0.15),
                "mnfs": Size(4, 0.15)}),
     "sg13g2": Family(
-        length=4.0, nmos_gm_id=18.5, pmos_gm_id=15.0, pair_gm_id=12.0, follower=6e-6, fast_start=6e-6,
-        fixed={"mnf1": Size(16, 1), "mnf2": Size(8, 1), "mnls": Size(0.5, 8), "mncc": Size(3, 3),
-               "mnbc": Size(0.5, 12), "mpbc": Size(0.5, 3),
+        length=4.0, nmos_gm_id=14.5, pmos_gm_id=15.0, pair_gm_id=12.0, follower=6e-6, fast_start=6e-6,
+        fixed={"mnf1": Size(30, 1), "mnf2": Size(4, 1), "mnls": Size(0.45, 8), "mncc": Size(3, 3), "mpbc": Size(0.4, 3.65),
                "nswitch": Size(1, 0.13), "pswitch": Size(1, 0.13), "ninv": Size(1, 0.13), "pinv": Size(1, 0.13),
                "mnfs": Size(4, 0.13)},
-        override={"mnc": Size(4, 8), "mpm": Size(2, 4), "mpc": Size(8, 2)}),
+        branch_ratio=0.5, unit_fingers=(2, 3),
+        override={"mnc": Size(8, 1), "mpm": Size(1.0, 4), "mpc": Size(8, 2), "mpf": Size(30, 2),
+                  "mnbx": Size(4, 8), "mba": Size(0.5, 2), "mbb": Size(0.6, 2), "mbm": Size(0.3, 4), "mbk": Size(1, 2), "mbs": Size(1.5, 1),
+                  "mnfc": Size(48, 1)}),
 }
 
 # The fixed sizes were set with 1 uA in each folded branch and the family's follower current. A
@@ -68,7 +76,7 @@ FAMILIES = {
 # Vgs stays where the headroom chain put it.
 FIRST_BRANCH = 1.0e-6  # A
 CARRIES = {"mnbc": "branch", "mpbc": "branch", "mnls": "branch", "mnc": "branch", "mpm": "branch", "mpc": "branch",
-           "mnf1": "follower", "mnf2": "follower"}
+           "mnbx": "branch", "mnf1": "follower", "mnf2": "follower", "mnfc": "follower", "mpf": "follower"}
 
 # design target: the plan's parasitic estimates stand until the gyrator is extracted
 DESIGN_TARGET = {"f0": 1e6, "q": 2.0, "c1": 5e-12, "cf": 2e-12, "cz": 0.2e-12, "cp": 0.1e-12, "cx": 0.0, "rdc": 2e6}
@@ -157,10 +165,19 @@ def vdba_devices(kit_name, ibias, follower, tables):
     nmos, pmos = tables
     density_n = nmos.density(family.length, family.nmos_gm_id) * 1e6  # uA/um
     density_p = pmos.density(family.length, family.pmos_gm_id) * 1e6
-    branch = ibias * BRANCH_RATIO
+    branch = ibias * family.branch_ratio
     width = lambda current, density: round(current * 1e6 / density, 2)
-    n = lambda current: Size(width(current, density_n), family.length)
-    p = lambda current: Size(width(current, density_p), family.length)
+
+    def mirror(current, density, units):
+        if not units:
+            return Size(width(current, density), family.length)
+        # mirrors of equal fingers, because the kit's current per width depends on the finger's width
+        finger = width(ibias / units, density)
+        count = max(1, round(current * units / ibias))
+        return Size(round(count * finger, 2), family.length, count)
+
+    n = lambda current: mirror(current, density_n, family.unit_fingers and family.unit_fingers[0])
+    p = lambda current: mirror(current, density_p, family.unit_fingers and family.unit_fingers[1])
     cascode = family.length / 2
     pair = pmos.density(PAIR_LENGTH, family.pair_gm_id) * 1e6
     devices = {
@@ -174,6 +191,10 @@ def vdba_devices(kit_name, ibias, follower, tables):
         # buffer
         "mpf": p(follower),
     }
+    if BOOSTED[kit_name]:
+        # the boosters' tails and the bootstrap follower's source replace the nfet cascode's gate branch
+        del devices["mpbn"]
+        devices |= {"mbt": p(ibias * BOOSTER), "mbsi": p(ibias * BOOTSTRAP)}
     scale = {"branch": branch / FIRST_BRANCH, "follower": follower / family.follower}
     for key, size in (family.fixed | family.override).items():
         factor = scale[CARRIES[key]] if key in CARRIES else 1.0
@@ -202,10 +223,13 @@ def currents(kit_name, gm):
     """Branch and supply currents in A for a pair gm in S."""
     family = FAMILIES[kit_name]
     ibias = gm / family.pair_gm_id
-    branch = ibias * BRANCH_RATIO
+    branch = ibias * family.branch_ratio
     follower = family.follower * math.sqrt(gm / DESIGN_GM)
     # from VDD: IBIAS, its mirror, two bias branches, tail, two folded branches, follower, level shifter
     vdba = 2 * ibias + 2 * branch + 2 * ibias + 2 * branch + follower + branch
+    if BOOSTED[kit_name]:
+        # the boosters replace the nfet cascode gate's branch
+        vdba += 2 * ibias * BOOSTER + ibias * BOOTSTRAP - branch
     bias = 2 * ibias
     fast_start = family.fast_start * follower / family.follower
     return {"ibias": ibias, "branch": branch, "follower": follower, "vdba": vdba, "bias": bias,

@@ -54,8 +54,10 @@ def test_widths_are_currents_over_table_densities(name):
     density_p = pmos.density(family.length, family.pmos_gm_id) * 1e6
     density_n = nmos.density(family.length, family.nmos_gm_id) * 1e6
     pair = pmos.density(sizing.PAIR_LENGTH, family.pair_gm_id) * 1e6
-    assert design.devices["mpt"].w == pytest.approx(2 * design.ibias * 1e6 / density_p, abs=0.006)
-    assert design.devices["mnb"].w == pytest.approx(design.ibias * 1e6 / density_n, abs=0.006)
+    # each finger is rounded to 0.01 um where the mirrors are built of equal fingers
+    rounding = 0.006 * max(1, design.devices["mpt"].fingers)
+    assert design.devices["mpt"].w == pytest.approx(2 * design.ibias * 1e6 / density_p, abs=rounding)
+    assert design.devices["mnb"].w == pytest.approx(design.ibias * 1e6 / density_n, abs=rounding)
     assert design.devices["pair"].w * sizing.PAIR_UNITS == pytest.approx(design.ibias * 1e6 / pair, abs=0.03)
     assert design.ibias == pytest.approx(design.gm / family.pair_gm_id)
 
@@ -65,6 +67,35 @@ def test_generator_takes_its_sizes_from_the_sizing():
     design = sizing.design_target("sky130")
     tail = next(line for line in text.split("\n") if line.startswith("xmpt "))
     assert f"w='{design.devices['mpt'].w:g}'" in tail and f"l='{design.devices['mpt'].l:g}'" in tail
+
+
+def test_sg13g2_mirrors_are_equal_fingers():
+    design = sizing.design_target("sg13g2")
+    nfinger, pfinger = (design.devices[key].w / design.devices[key].fingers for key in ("mnb", "mpb"))
+    counts = {"mnb": 2, "mnb2": 2, "mn": 3, "mnb3": 1, "mpb": 3, "mpt": 6, "mbt": 1, "mbsi": 1}
+    for key, count in counts.items():
+        size = design.devices[key]
+        assert size.fingers == count, key
+        assert size.w / count == pytest.approx(nfinger if key.startswith("mn") else pfinger, abs=1e-9), key
+    text = spice(vdba("sg13g2"))
+    sink = next(line for line in text.split("\n") if line.startswith("xmn2 "))
+    assert "ng='3'" in sink
+
+
+def test_boosters_only_on_sg13g2():
+    assert {"mbt", "mbsi"} <= set(sizing.design_target("sg13g2").devices)
+    assert "mpbn" not in sizing.design_target("sg13g2").devices
+    assert not {"mbt", "mbsi"} & set(sizing.design_target("sky130").devices)
+
+
+def test_sg13g2_supply_by_hand():
+    found = sizing.currents("sg13g2", 19.869e-6)
+    ibias = 19.869e-6 / 12
+    # IBIAS and its mirror, two bias branches, tail, two folded branches, follower, level shifter,
+    # two booster tails and the bootstrap at ibias/3, less the removed cascode-gate branch
+    vdba = 2 * ibias + ibias + 2 * ibias + ibias + 6e-6 + ibias / 2 + ibias - ibias / 2
+    assert found["vdba"] == pytest.approx(vdba, rel=1e-4)
+    assert found["vdba"] == pytest.approx(17.59e-6, rel=1e-3)
 
 
 def test_currents_add_up():

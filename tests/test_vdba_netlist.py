@@ -52,3 +52,31 @@ def test_power_down_touches_no_signal_port(netlist):
         words = line.split()
         if line.startswith("x") and words[2] in ("EN", "enb"):
             assert not {"P", "N", "Z", "W"} & set(words[1:5:2]), line
+
+
+def devices(text):
+    return {line.split()[0]: line.split()[1:5] for line in text.split("\n") if line.startswith("x")}
+
+
+def test_sg13g2_cascodes_are_boosted_and_switched_off():
+    found = devices(spice(vdba("sg13g2")))
+    for side, fold, top in ((1, "f1", "d1"), (2, "f2", "Z")):
+        drain, gate, source, _ = found[f"xmnc{side}"]
+        assert (drain, source) == (top, fold)
+        assert found[f"xmpba{side}"][:2] == [gate, fold]
+        assert found[f"xmpbb{side}"][1] == "vbn"
+        assert found[f"xmnsw_{gate}"] == [gate, "enb", "VSS", "VSS"]
+    assert "vbnc" not in {net for nodes in found.values() for net in nodes}
+
+
+def test_sg13g2_follower_drain_rides_on_w():
+    found = devices(spice(vdba("sg13g2")))
+    assert found["xmnf1"] == ["fd", "Z", "W", "W"]
+    assert found["xmnfc"] == ["x1", "bs", "fd", "W"]
+    assert found["xmpbs"] == ["VSS", "W", "bs", "bs"]
+
+
+def test_sky130_keeps_its_plain_cascodes():
+    found = devices(spice(vdba("sky130")))
+    assert found["xmnc2"][1] == "vbnc" and found["xmnf1"][0] == "x1"
+    assert not [name for name in found if name.startswith(("xmpba", "xmnfc", "xmpbs"))]

@@ -36,7 +36,7 @@ class Devices:
 
     def _sg13g2(self, size):
         # the kit's models lose current on single fingers wider than about 5 um
-        fingers = max(1, math.ceil(size.w / FINGER_SG13G2 - 1e-9))
+        fingers = size.fingers or max(1, math.ceil(size.w / FINGER_SG13G2 - 1e-9))
         return self._pdk.IhpMosParams(w=size.w * h.prefix.µ, l=size.l * h.prefix.µ, ng=fingers)
 
     def nmos(self, size):
