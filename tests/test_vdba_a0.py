@@ -38,13 +38,18 @@ def test_a0_against_operating_point_conductances(tmp_path, name):
     base = lambda device, model: f"@{letter}.xa.{device}.{letter}{model.lower()}"
     units = [f"xmp2_{unit}" for unit in range(4)]
     wanted = {"xmn2": kit.nmos, "xmnc2": kit.nmos, "xmpm2": kit.pmos, "xmpc2": kit.pmos, **dict.fromkeys(units, kit.pmos)}
+    boosted = name == "sg13g2"
+    if boosted:
+        wanted |= {"xmpba2": kit.pmos, "xmnbo2": kit.nmos}
     extra = [f"print {base(device, model)}[gm] {base(device, model)}[gds] {base(device, model)}[{body}]" for device, model in wanted.items()]
     found, table = run(tmp_path, kit, extra)
     get = lambda device, quantity: table[f"{base(device, wanted[device])}[{quantity}]".lower()]
 
     gm = sum(get(unit, "gm") for unit in units)
     sink = get("xmn2", "gds") + sum(get(unit, "gds") for unit in units)
-    lower = get("xmnc2", "gds") * sink / (get("xmnc2", "gm") + get("xmnc2", body) + get("xmnc2", "gds") + sink)
+    # a booster multiplies the cascode's gm by one plus its own gain, that of a mirror-loaded pair
+    boost = 1 + get("xmpba2", "gm") / (get("xmpba2", "gds") + get("xmnbo2", "gds")) if boosted else 1
+    lower = get("xmnc2", "gds") * sink / (get("xmnc2", "gm") * boost + get("xmnc2", body) + get("xmnc2", "gds") + sink)
     upper = get("xmpc2", "gds") * get("xmpm2", "gds") / (get("xmpc2", "gm") + get("xmpc2", body) + get("xmpc2", "gds") + get("xmpm2", "gds"))
     assert found["gm"] == pytest.approx(gm * 1e6, rel=0.1)
     assert found["a0"] == pytest.approx(gm / (lower + upper), rel=0.25)
@@ -77,3 +82,32 @@ def test_buffer_gain_against_a_driven_z(tmp_path, name):
     (tmp_path / "driven").mkdir()
     _, table = run(tmp_path / "driven", kit, [], driven)
     assert table["driven"] == pytest.approx(found["buffer_gain"], rel=3e-3)
+
+
+def test_booster_loop_gain_against_operating_point(tmp_path):
+    kit = kits.kit("sg13g2")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(spice(vdba(kit.name)))
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(kit.models("tt") + [".temp 27", f".param vdd={kit.vdd}"]) + "\n")
+    ports, lines = subcircuit(netlist.read_text(), "vdba")
+    base = lambda device, model: f"@n.xl1.{device}.n{model.lower()}"
+    wanted = {"xmpba1": kit.pmos, "xmnbo1": kit.nmos, "xmnc1": kit.nmos, "xmn1": kit.nmos,
+              **{f"xmp1_{unit}": kit.pmos for unit in range(4)}}
+    prints = [f"print {base(device, model)}[gm] {base(device, model)}[gds] {base(device, model)}[gmb]" for device, model in wanted.items()]
+    text = bench.loop_deck(kit, header, netlist, ports, lines)
+    text = text.replace(bench.LOOP_SWEEP, "op\n" + "\n".join(prints) + "\n" + bench.LOOP_SWEEP)
+    text = text.replace(".endc", "let gain1 = mag(loop1)\nmeas ac mid find gain1 at=10k\n.endc")
+    (tmp_path / "deck.sp").write_text(text)
+    (tmp_path / ".spiceinit").write_text(kit.spiceinit())
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SPICE_USERINIT_DIR": str(tmp_path), **kit.environment()})
+    assert done.returncode == 0, done.stdout[-2000:]
+    table = values(done.stdout)
+    get = lambda device, quantity: table[f"{base(device, wanted[device])}[{quantity}]".lower()]
+
+    # mirror-loaded pair into the cascode's gate, then the cascode as a follower onto the folded node
+    booster = get("xmpba1", "gm") / (get("xmpba1", "gds") + get("xmnbo1", "gds"))
+    fold = get("xmn1", "gds") + sum(get(f"xmp1_{unit}", "gds") for unit in range(4))
+    follower = get("xmnc1", "gm") / (get("xmnc1", "gm") + get("xmnc1", "gmb") + get("xmnc1", "gds") + fold)
+    assert table["mid"] == pytest.approx(booster * follower, rel=0.05)

@@ -101,3 +101,56 @@ def table_file(path):
         times.append(float(words[0]))
         found.append(float(words[1]))
     return times, found
+
+
+def complex_file(path):
+    """(frequencies, complex values) from an ngspice wrdata file of one complex vector."""
+    frequencies, found = [], []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) != 3:
+            raise BenchError(f"{path.name}: a line has {len(words)} columns")
+        frequencies.append(float(words[0]))
+        found.append(complex(float(words[1]), float(words[2])))
+    return frequencies, found
+
+
+def phase_margin(frequencies, gains):
+    """(least phase margin in degrees, its crossing in Hz) of a loop gain T, taken where |T| falls through 1.
+
+    T is the return ratio, positive where its magnitude peaks for a negative-feedback loop. The phase
+    is followed continuously over the sweep, counted from its value at the peak, and read by
+    log-linear interpolation at each crossing. A loop whose gain is low at DC, as where the cascode's
+    drain is open, rises to its peak first.
+    """
+    if len(frequencies) != len(gains) or len(gains) < 10:
+        raise BenchError("the loop gain has too few points")
+    if any(not math.isfinite(frequency) or frequency <= 0 for frequency in frequencies):
+        raise BenchError("the loop gain has a frequency that is not positive and finite")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise BenchError("the loop gain's frequencies do not rise")
+    if any(not (math.isfinite(gain.real) and math.isfinite(gain.imag)) or gain == 0 for gain in gains):
+        raise BenchError("the loop gain has a point that is zero or not finite")
+    peak = max(range(len(gains)), key=lambda index: abs(gains[index]))
+    if abs(gains[peak]) <= 1:
+        raise BenchError(f"the loop gain peaks at {abs(gains[peak]):.3g}, so the loop never closes")
+    if gains[peak].real <= 0:
+        raise BenchError("the loop gain is not positive at its peak, so the loop is not a negative feedback")
+    phases = [math.degrees(math.atan2(gains[0].imag, gains[0].real))]
+    for gain in gains[1:]:
+        step = math.degrees(math.atan2(gain.imag, gain.real)) - phases[-1]
+        phases.append(phases[-1] + step - 360 * round(step / 360))
+    turns = 360 * round(phases[peak] / 360)
+    crossings = []
+    for index in range(len(gains) - 1):
+        high, low = abs(gains[index]), abs(gains[index + 1])
+        if high >= 1 > low:
+            part = math.log(high) / math.log(high / low)
+            frequency = math.exp(math.log(frequencies[index]) + part * math.log(frequencies[index + 1] / frequencies[index]))
+            phase = phases[index] + part * (phases[index + 1] - phases[index]) - turns
+            crossings.append((180 + phase, frequency))
+    if not crossings:
+        raise BenchError("the loop gain does not fall through 1 within the sweep")
+    return min(crossings)

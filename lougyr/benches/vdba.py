@@ -1,5 +1,5 @@
-"""The vdba alone: A0, gm, buffer output impedance, gain and ringing, Z-to-W shift, saturation margin
-and the leakage into Z in power-down.
+"""The vdba alone: A0, gm, buffer output impedance, gain and ringing, Z-to-W shift, saturation margin,
+the leakage into Z in power-down and, where the kit boosts its cascodes, the boosters' phase margin.
 
 Run by signoff as a command bench at each corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set,
 and SIGNOFF_WSHIFT and SIGNOFF_VCM where a row sets them.
@@ -12,7 +12,8 @@ import sys
 from pathlib import Path
 
 from .. import kits, sizing
-from .measure import BenchError, mos_devices, need, ringing, saturation_margin, subcircuit, table_file, values
+from .measure import (BenchError, complex_file, mos_devices, need, phase_margin, ringing, saturation_margin, subcircuit,
+                      table_file, values)
 
 LOGIC = ("en", "enb")
 HOLD = 9e-3  # s, power-down of a 1 ms burst in 10 ms
@@ -77,6 +78,69 @@ iie vdd ie {ibias}
 """
 
 
+# dut l{side}: the booster of one side opened at its input gate, Z on C2; T = -v(fold)/v(brk).
+# L closes the loop for the operating point, C injects the test signal; a replica of the opened
+# gate stays on the folded node, so that the node keeps its load.
+LOOP_DUT = """\
+xl{side} pl{side} nl{side} zl{side} wl{side} il{side} en vdd 0 injl{side} vdba_loop{side}
+vpl{side} pl{side} cm dc 0
+vshl{side} wl{side} wsl{side} dc {{wshift}}
+rll{side} wsl{side} nl{side} 1g
+cll{side} nl{side} cm 1
+czl{side} zl{side} 0 {c2}
+iil{side} vdd il{side} {{ibias}}
+vinjl{side} injl{side} 0 dc 0 ac 1
+"""
+BOOSTER_INPUT = "xmpba{side}"
+LOOP_SWEEP = "ac dec 40 10 10g"
+
+
+def opened_loop(ports, lines, side):
+    """The vdba subcircuit with the booster of one side opened at its input gate, as vdba_loop{side}."""
+    device = BOOSTER_INPUT.format(side=side)
+    found = [index for index, line in enumerate(lines) if line.split()[0].lower() == device]
+    if len(found) != 1:
+        raise BenchError(f"the vdba netlist has {len(found)} devices named {device}")
+    words = lines[found[0]].split()
+    if len(words) < 6:
+        raise BenchError(f"{device} has too few nodes")
+    _, gate, source, bulk = words[1:5]
+    opened = [*words[:2], "brk", *words[3:]]
+    replica = [f"{device}_load", source, gate, source, bulk, *words[5:]]
+    body = [*lines[:found[0]], " ".join(opened), " ".join(replica), *lines[found[0] + 1:],
+            f"lbrk brk {gate} 1g", "cbrk brk INJ 1"]
+    return "\n".join([f".subckt vdba_loop{side} {' '.join(ports)} INJ", *body, f".ends vdba_loop{side}"]), gate
+
+
+def loop_deck(kit, header, netlist, ports, lines, wshift=0.0, vcm=None):
+    cells, probes = [], []
+    for side in (1, 2):
+        cell, gate = opened_loop(ports, lines, side)
+        cells.append(cell)
+        probes += [f"let loop{side} = -v(xl{side}.{gate})/v(xl{side}.brk)", f"wrdata loop{side}.txt loop{side}"]
+    return "\n".join([
+        "* vdba booster loops",
+        f".include {header}",
+        f".include {netlist}",
+        *cells,
+        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizing.design_target(kit.name).ibias:.6g} wshift={wshift}",
+        "vdd vdd 0 {vdd}",
+        "vcm cm 0 {vcm}",
+        "ven en 0 {vdd}",
+        *(LOOP_DUT.format(side=side, c2=C2) for side in (1, 2)),
+        ".control",
+        LOOP_SWEEP,
+        *probes,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def booster_margin(folder):
+    """Least phase margin in degrees of the two booster loops and its crossing in Hz."""
+    return min(phase_margin(*complex_file(folder / f"loop{side}.txt")) for side in (1, 2))
+
+
 def deck(kit, header, netlist, devices, wshift=0.0, vcm=None):
     letter, saturation = SATURATION[kit.name]
     probes = []
@@ -121,7 +185,7 @@ def step_deck(kit, header, netlist, wshift=0.0, vcm=None):
     ]) + "\n"
 
 
-def figures(kit, text, devices, step=None):
+def figures(kit, text, devices, step=None, loop=None):
     table = values(text)
     letter, saturation = SATURATION[kit.name]
     current = CURRENT[kit.name]
@@ -141,6 +205,7 @@ def figures(kit, text, devices, step=None):
         "z_drift": abs(need(table, "i(ezd)")) * HOLD / C2 * 1e3,
         "buffer_gain": need(table, "wgain") / need(table, "zgain"),
         **({"ringing": ringing(*step, KICK, STEP_SETTLED)} if step else {}),
+        **({"booster_pm": loop[0], "booster_ugf": loop[1] * 1e-6} if loop else {}),
     }, worst
 
 
@@ -153,22 +218,26 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         header = Path(os.environ["SIGNOFF_HEADER"])
-        _, lines = subcircuit(netlist.read_text(), "vdba")
+        ports, lines = subcircuit(netlist.read_text(), "vdba")
         devices = mos_devices(lines, {kit.nmos.lower(), kit.pmos.lower()})
         if not devices:
             raise BenchError("the vdba netlist has no kit MOS device")
         shift = float(os.environ.get("SIGNOFF_WSHIFT", "0"))
         level = float(os.environ["SIGNOFF_VCM"]) if "SIGNOFF_VCM" in os.environ else None
         logs = {}
-        for name, text in (("vdba_char", deck(kit, header, netlist, devices, shift, level)),
-                           ("vdba_step", step_deck(kit, header, netlist, shift, level))):
+        decks = [("vdba_char", deck(kit, header, netlist, devices, shift, level)),
+                 ("vdba_step", step_deck(kit, header, netlist, shift, level))]
+        if sizing.BOOSTED[kit.name]:
+            decks.append(("vdba_loop", loop_deck(kit, header, netlist, ports, lines, shift, level)))
+        for name, text in decks:
             (folder / f"{name}.sp").write_text(text)
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
             (folder / f"{name}.log").write_text(done.stdout + done.stderr)
             if done.returncode:
                 raise BenchError(f"ngspice exited {done.returncode}; see {folder}/{name}.log")
             logs[name] = done.stdout
-        found, worst = figures(kit, logs["vdba_char"], devices, table_file(folder / "step.txt"))
+        loop = booster_margin(folder) if sizing.BOOSTED[kit.name] else None
+        found, worst = figures(kit, logs["vdba_char"], devices, table_file(folder / "step.txt"), loop)
     except (BenchError, KeyError, OSError, ValueError, kits.KitError) as error:
         print(f"vdba bench: {error}", file=sys.stderr)
         return 1
