@@ -14,16 +14,18 @@ R1, a cascoded mirror load alone cannot give A0 = 1000 (high)
    1/2 um, and L reads 30 to 40% low at f0/10. The pair's drains are cascoded too (folded
    cascode), with A0 of 2000 or more as the target. Covered by the rows ``vdba_a0`` at the nine
    corners of both kits (vdba bench). In ``signoff run`` of both configurations (2026-12-25)
-   SKY130 gives 7133 to 8387 after extraction and SG13G2 490 to 848 on the schematic, which is
-   listed unmet. The inductance error of the gyrator is not
-   measured yet, because the zin bench and the gyrator cell are not built.
+   SKY130 gives 7133 to 8387 after extraction. SG13G2 gave 490 to 848 on the schematic with
+   plain cascodes and gives 10086 to 13759 with the boosted ones (see the gain-boosting change).
+   The inductance error of the gyrator is not measured yet, because the zin bench and the
+   gyrator cell are not built.
 
 R2, a level-shifting buffer leaves no room on SG13G2 (high)
    The plan's fix, a pfet follower driving an nfet flipped voltage follower, was worked through
    and replaced: see the buffer finding of the second review (case 5) and the change below.
    Covered by the headroom tables of the vdba document and the rows ``vdba_margin`` and
    ``vdba_margin_swing`` at the nine corners of both kits. SKY130 meets both after extraction.
-   SG13G2 misses the margin at ff_85 and the swing row at nine of eighteen points.
+   SG13G2 meets the margin (52 mV at worst) and misses the swing row at fourteen of eighteen
+   points, which is out of reach on its stack (the vdba document, Headroom).
 
 R3, a bias that never starts passes the enable rows (high)
    Not built yet. The enable bench, the cgm_bias cell and the startup_removed fault are open
@@ -86,7 +88,7 @@ built, and otherwise stands as a rule for the part that will carry it.
    the leakage into Z and the drift of Z on 5 pF over 9 ms (stretch row ``vdba_hold``, 50 mV at
    most). In ``signoff run`` of both configurations (2026-12-25) SKY130 drifts 0.4 to 3.4 mV
    after extraction, so the case does not hold there. SG13G2
-   leaks 0.40 nA at tt, 27 C and 7.7 nA at ff, 85 C, through the nfet cascode at Z with its gate at
+   leaks 0.38 nA at tt, 27 C and 10 nA at ff, 85 C, through the nfet cascode at Z with its gate at
    VSS, so Z runs to a rail within a 9 ms gap, and the case holds. The suggested hold of Z at VCM does not fit the new buffer, because Z rests at
    VCM plus a follower Vgs. The enable bench must also measure the first enable and one after a
    long power-down, and report the worst. Listed as ``lougyr:miss:long_powerdown``.
@@ -117,7 +119,7 @@ built, and otherwise stands as a rule for the part that will carry it.
    It held for the plan's buffer on both kits, and on SKY130 no VCM fits at all. Fixed by the
    buffer change above. The row ``vdba_margin_swing`` simulates every corner with W, and so Z,
    150 mV either side of rest. It is met on SKY130 after extraction (100 mV at worst) and missed
-   on SG13G2 (listed with the other SG13G2 rows).
+   on SG13G2, where it is out of reach (listed with its three attempts).
 
 Review of the buffer change
 ---------------------------
@@ -136,12 +138,15 @@ B1, the flipped follower's loop oscillates or rings (high, fixed)
    180 Ohm (schematic, before the capacitor) to 237 to 374 Ohm on SKY130 after extraction. The row
    ``vdba_ringing`` (0.25 at most, about 45 degrees of phase margin) now holds every corner.
 
-B2, the SG13G2 buffer gain misses the 1% rule (high, open, listed)
-   The project's SG13G2 buffer gives a gain of 0.959 to 0.975 at 1 MHz, as the reviewer found.
-   SKY130 gives 0.994 after extraction (``signoff run``, 2026-12-25). The row ``vdba_buffer_gain`` (0.99 at least) stands unmet on SG13G2.
+B2, the SG13G2 buffer gain misses the 1% rule (high, fixed)
+   The project's SG13G2 buffer gave a gain of 0.959 to 0.975 at 1 MHz, as the reviewer found.
+   SKY130 gives 0.994 after extraction (``signoff run``, 2026-12-25). The bootstrapped follower
+   of the gain-boosting change gives 0.9975 to 0.9986 on SG13G2, which meets the row
+   ``vdba_buffer_gain`` (0.99 at least).
 
 B3, the SG13G2 windows at Z and W do not close with offset and swing (high, open, listed)
-   It holds, and is the row ``vdba_margin_swing`` missed on SG13G2.
+   It holds, and is the row ``vdba_margin_swing`` missed on SG13G2, out of reach after three
+   topology attempts.
 
 B4, VCM = 0.40 V leaves the SKY130 tail no headroom at ss, -40 C (wrong)
    The estimate took 0.2 V for the tail. The vdba with both inputs at 0.456 V, the peak of X with
@@ -152,3 +157,72 @@ The reviewer found these cases sound: the SKY130 window at Z with offset and swi
 buffer gain, the SG13G2 pair's headroom at VCM = 0.35 V, the stacked-diode bias, the isolated
 p-well on SG13G2 (the kit has an isolation pcell), the absence of a DC path from VCM in
 power-down, and the polarity of start-up with Z low.
+
+Gain-boosting change
+--------------------
+
+The SG13G2 vdba missed A0, the buffer gain, rout and the margins with its plain cascodes. Its
+nfet cascodes are now regulated by pfet-input boosters that hold each folded node at vbn, and
+the follower's drain rides a fixed voltage above W through a pfet follower and an nfet cascode
+(the vdba document). A new row, ``vdba_booster_pm``, holds each booster's loop to 45 degrees of
+phase margin. SKY130 keeps the plain cell. The change was given for review, with the
+specification, to a reviewer who had not seen the design. Its findings are in the next section.
+
+Review of the gain-boosting change
+----------------------------------
+
+The reviewer worked cases by hand and with ngspice benches of its own, with sizes it assumed
+where the plan gave none. Each finding was then checked on the project's cell, on the schematic
+at the nine corners (``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` and scratch decks
+on the same netlist, 2026-12-25).
+
+G1, the swing row fails and re-centring Z cannot fix it at 85 C (high, open, listed)
+   It holds. The stack at Z leaves 256 to 266 mV at 85 C for a swing of 300 mV (the vdba
+   document, Headroom), and the row stands unmet with its three attempts as ``out_of_reach``
+   records. The reviewer's second limit, the bootstrap source at ss with W high, does not hold
+   on the project's sizes (96 mV of margin at ss_m40, 109 mV at ss_85). No limit is changed.
+
+G2, the booster's phase margin rests on the cascode's width (medium, fixed)
+   It holds. The cascode's gate capacitance is bootstrapped by its source inside the loop, and
+   the reviewer's model fell to 7 to 13 degrees with a 2 um cascode. The project's 6.62 um
+   cascode gave 58.6 to 62.4 degrees. A pfet MOS capacitor of 1/2 um on each booster's output
+   now sets the pole, and the row ``vdba_booster_pm`` reads 75.2 to 77.6 degrees, crossing at
+   9 to 15 MHz. The reviewer's current step into the folded node was not run.
+
+G3, the booster pair's offset is 15 to 22 mV and eats the sink's margin (medium, wrong)
+   On the project's sizes the folded node sits 3.7 mV (ff_85) to 6.5 mV (ss_m40) below vbn by
+   the operating point, and the sink keeps 59 mV at ff_85, which the margin figure includes.
+   Booster mismatch moves it further; the margin rows are nominal, and the mismatch run of the
+   margin bench is not built (R6).
+
+G4, the booster's stack is tight at ss (medium, wrong)
+   The booster's tail keeps 129 mV and its input device 100 mV at ss_m40 (headroom table of the
+   vdba document). The skewed corners that the reviewer also raised are not in the
+   specification and were not run.
+
+G5, W dips at each enable (medium, open, for the enable bench)
+   A scratch enable transient of the vdba in a gyrator of ideal passives, after 200 us off,
+   shows W dipping to 0.30 V at tt_27, 0.16 V at ss_m40 and 0.24 V at ss_85 before it settles,
+   and to 6 mV at ff_85, where Z has also leaked down. Holding bs at VDD in power-down, as the
+   reviewer proposed, made the dip deeper (0.10, 0.03 and 0.12 V), so the dip comes from the
+   order in which the flipped follower's currents start and not from bs. The fix belongs with
+   the fast start, and the enable bench must probe W. Neither is built.
+
+G6, Z leaks away in power-down (high, open, listed)
+   It holds, as the second review's first case: 0.38 nA at tt_27 and 10 nA at ff_85 through the
+   nfet cascode at Z. The reviewer's remedy, pulling the folded node up in power-down so that the
+   cascode is reverse-biased, is noted for the fast-start issue. Listed as
+   ``lougyr:miss:long_powerdown``.
+
+G7, the 45-degree argument leans on the buffer's ringing row (remark, fixed)
+   The booster's loop sits in the transconductor and the buffer's ringing row does not see it.
+   The row stands on its own as the customary least margin of a local loop. The loop gain also
+   crosses one on its way up near 50 Hz, where Z is open; the measure reads only crossings on
+   the way down (``tests/test_booster_loop.py``).
+
+The reviewer found these cases sound: start-up from any Z has no wrong stable state, the new
+nodes draw no current in power-down (12 pA more at ff_27), the booster's doublet costs 0.2 to
+0.5% at f0, the booster's noise and offset reach the input scaled by about 0.07, the supply
+arithmetic (22.0 uA for the filter with its bias), and the input pair's headroom at
+VCM = 0.294 V. It also asked for the plan to state the cascode's width, the finger sizes and
+the booster's well ties, which the sizing document's device table and the netlist give.

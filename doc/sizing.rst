@@ -31,27 +31,32 @@ CF and the drawn one is the effective Cz. A capacitance at Z acts mainly as a sh
 at X and a parallel loss, which is why CF, not C2, takes it.
 
 The currents follow gm. The pair's bias current is gm over the pair's gm/ID, each folded
-branch carries 1/1.7 of it, and the flipped voltage follower carries 4 uA on SKY130 and 6 uA on
+branch carries 1/1.7 of it on SKY130 and half of it on SG13G2, and the flipped voltage follower carries 4 uA on SKY130 and 6 uA on
 SG13G2 at the design target, scaled with the square root of gm for other targets, because its
 output impedance falls with the square of its current and must stay below 1% of R. The supply
 current counts every branch from VDD of the vdba, the two branches of the reference, and in the
 fast-start window the replica and its drive (8 uA on SKY130 and 6 uA on SG13G2 at the design
-target, scaled with the follower). A target whose window current exceeds 30 uA is refused.
+target, scaled with the follower). On SG13G2 each booster's tail and the bootstrap follower add
+a third of the pair's current, and the nfet cascode's gate branch is dropped. A target whose
+window current exceeds 30 uA is refused.
 
 Device widths come from the tool's own gm/ID tables. Every mirror and sink of one type runs at
 the density (ID/W) that the kit's table gives at the chosen gm/ID and the family's length, so a
 width is the device's current over that density. The pair's unit device is sized the same way
 at its own gm/ID and L = 2 um, four units a side. The follower, the cascode and bias diodes, the
 level shifter, the MOS capacitor and the switches keep the sizes of the first build, and so do
-the SG13G2 nfet cascode and pfet mirror and cascode of the fold. Those of them that carry a
-branch or follower current are scaled with that current from 1 uA a branch and the kit's
-follower current, so that their density and Vgs stay where the headroom chain put them.
+the SG13G2 nfet cascode, pfet mirror and cascode of the fold, the follower's source and cascode,
+and the boosters' pairs and mirrors. Those of them that carry a branch or follower current are
+scaled with that current from 1 uA a branch and the kit's follower current, so that their
+density and Vgs stay where the headroom chain put them. On SG13G2 the mirrors that the tables
+size are built of equal fingers, one for IBIAS/2 of an nfet and one for IBIAS/3 of a pfet, so
+that each copies its diode finger for finger.
 
 =================  ==============  ==============
 choice             SKY130          SG13G2
 =================  ==============  ==============
 mirror length      2 um            4 um
-nfet gm/ID         17.5 S/A        18.5 S/A
+nfet gm/ID         17.5 S/A        14.5 S/A
 pfet gm/ID         13.0 S/A        15.0 S/A
 pair gm/ID, L      13.5 S/A, 2 um  12.0 S/A, 2 um
 follower current   4 uA            6 uA
@@ -59,7 +64,8 @@ follower current   4 uA            6 uA
 
 On SKY130 the pair's gm/ID is set by the tail's headroom at ss, -40 C. A denser pair needs more
 Vsg and leaves the tail less room. On SG13G2 the tail has room to spare, and the pair runs at
-the plan's 12 S/A, which keeps the folded branches near 1 uA.
+the plan's 12 S/A. Its nfet mirrors run at 14.5 S/A, so that the nfet diodes keep 50 mV of Vgs
+above their saturation voltage at ff, 85 C.
 
 The ratio of RB to R in unit resistors is chosen by ``sizing.rb_units`` from the input pair's gm
 times RB, simulated with the bias cell at tt and 27 C. Since the pair copies the reference's
@@ -123,12 +129,12 @@ Q uncompensated                 1.675   1.675
 L error at f0/10 from RDC (%)   2.47    2.47
 pair gm/ID (S/A)                13.5    12
 IBIAS, pair a side (uA)         1.472   1.656
-folded branch (uA)              0.8658  0.974
+folded branch (uA)              0.8658  0.8279
 follower (uA)                   4       6
-vdba (uA)                       14.22   17.49
+vdba (uA)                       14.22   17.59
 bias reference (uA)             2.944   3.312
-supply, steady (uA)             17.16   20.8
-supply, fast-start window (uA)  25.16   26.8
+supply, steady (uA)             17.16   20.9
+supply, fast-start window (uA)  25.16   26.9
 ==============================  ======  ======
 
 The tank's figures are the same on both kits, because the model holds the vdba ideal. After
@@ -140,29 +146,38 @@ Device sizes (W / L in um, one unit of the pair a side):
 =======  ===============  ===============
 device   SKY130 W/L (um)  SG13G2 W/L (um)
 =======  ===============  ===============
-mnb      2.85 / 2         6.66 / 4
-mnb2     2.85 / 2         6.66 / 4
+mnb      2.85 / 2         3.14 / 4
+mnb2     2.85 / 2         3.14 / 4
 mpb      5.59 / 2         13.68 / 4
-mpbn     3.29 / 2         8.04 / 4
-mnb3     1.68 / 2         3.92 / 4
+mpbn     3.29 / 2         none
+mnb3     1.68 / 2         1.57 / 4
 pair     1.6 / 2          0.94 / 2
-mpt      11.17 / 2        27.35 / 4
-mn       4.53 / 2         10.58 / 4
-mnc      1.68 / 1         3.9 / 8
-mpm      3.29 / 2         1.95 / 4
-mpc      3.29 / 1         7.79 / 2
-mpf      15.18 / 2        49.56 / 4
-mnf1     8 / 1            16 / 1
-mnf2     4 / 2            8 / 1
-mnls     3.46 / 1         0.49 / 8
+mpt      11.17 / 2        27.36 / 4
+mn       4.53 / 2         4.71 / 4
+mnc      1.68 / 1         6.62 / 1
+mpm      3.29 / 2         0.83 / 4
+mpc      3.29 / 1         6.62 / 2
+mpf      15.18 / 2        30 / 2
+mnf1     8 / 1            30 / 1
+mnf2     4 / 2            4 / 1
+mnls     3.46 / 1         0.37 / 8
 mncc     4 / 3.5          3 / 3
-mnbc     0.43 / 8         0.49 / 12
-mpbc     0.65 / 8         0.49 / 3
+mnbc     0.43 / 8         none
+mpbc     0.65 / 8         0.33 / 3.65
 nswitch  1 / 0.15         1 / 0.13
 pswitch  1 / 0.15         1 / 0.13
 ninv     1 / 0.15         1 / 0.13
 pinv     1 / 0.15         1 / 0.13
 mnfs     4 / 0.15         4 / 0.13
+mbt      none             4.56 / 4
+mbsi     none             4.56 / 4
+mnbx     none             3.31 / 8
+mba      none             0.5 / 2
+mbb      none             0.6 / 2
+mbm      none             0.3 / 4
+mbk      none             1 / 2
+mbs      none             1.5 / 1
+mnfc     none             48 / 1
 =======  ===============  ===============
 
 The L error at f0/10 from RDC is a^2/(1 + a^2) with a = 1/(w C2 RDC): 2.47% at 2 MOhm and
@@ -240,13 +255,13 @@ With 0.2 pF at Z and everything else ideal, ngspice reads 0.9486 MHz and Q = 1.7
 compensation and 1.0000 MHz and Q = 2.000 after it (drawn CF 1.776 pF, RF 194.5 kOhm at
 gm = 20 uS), as the model does (``tests/test_compensation.py``, 2026-12-25).
 
-In the vdba, gm falls short of G at tt, 27 C: the vdba bench reads 19.0 uS on SKY130 after
-extraction and 18.6 uS on SG13G2 against 19.87 uS (``signoff run`` of both configurations,
+In the vdba, gm departs from G at tt, 27 C: the vdba bench reads 19.0 uS on SKY130 after
+extraction and 20.7 uS on SG13G2 against 19.87 uS (``signoff run`` of both configurations,
 2026-12-25). On the SKY130 schematic the tail carries 2.63 uA against the 2.95 uA sized
 (``signoff sim signoff/bpf_sky130.toml vdba --schematic``), because its Vds differs from its
-diode's. On SG13G2 the tail carries its sized 3.31 uA, and the shortfall comes from the pair's
-units, 0.94 um wide against the tables' 5 um. The bias cell sets gm R by the ratio of RB to R,
-which takes both up.
+diode's. On SG13G2 the tail carries its sized 3.31 uA. The plain SG13G2 cell read 18.6 uS from
+the same pair, and the boosted one reads 11% more. The bias cell sets gm R by the ratio of RB
+to R, which takes up either.
 
 Sizing runs
 -----------

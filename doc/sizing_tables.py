@@ -56,8 +56,9 @@ def design():
 def devices():
     found = {kit: load(kit)["devices"] for kit in KITS}
     rows = [["device", "SKY130 W/L (um)", "SG13G2 W/L (um)"]]
-    for key in found["sky130"]:
-        rows.append([key, *(f"{found[kit][key]['w']:g} / {found[kit][key]['l']:g}" for kit in KITS)])
+    size = lambda kit, key: f"{found[kit][key]['w']:g} / {found[kit][key]['l']:g}" if key in found[kit] else "none"
+    for key in dict.fromkeys([*found["sky130"], *found["sg13g2"]]):
+        rows.append([key, *(size(kit, key) for kit in KITS)])
     return table(rows)
 
 

@@ -24,15 +24,41 @@ series switch that opens in power-down. A MOS capacitor of about 0.12 pF at the 
 (X1) sets the loop's dominant pole. Without it the loop rang at about 80 MHz, each swing 0.93 of
 the one before, after a 1 uA step into W (a scratch run on the schematic at tt, 27 C, not kept).
 
+On SG13G2 the nfet cascodes are gain-boosted and the follower's drain is bootstrapped to W,
+because the kit's nfet sink and cascode reach gm/gds of only 30 to 45 at 0.3 V of Vds and the
+plain cell stopped at A0 of 490 to 848 and a buffer gain of 0.959 to 0.975. The kit option
+``BOOSTED`` in ``lougyr/sizing.py`` switches both in, as ``VBP_CASCODE`` does the cascoded bias
+branch, and SKY130 keeps the plain cell.
+
+Each side has a booster whose output drives the gate of its nfet cascode. It is a pfet pair on a
+tail of IBIAS/3 from vbp, loaded by an nfet mirror, with its input on the folded node and its
+reference on vbn, the sinks' own gate. The booster holds the folded node at the sink's gate
+voltage, 0.25 V at ff, 85 C to 0.38 V at ss, -40 C, so the sink's Vds stays put as Z moves. A
+pfet pair works with its inputs this close to VSS. The reference device is 1.2 times as wide as
+the input device, which sets the folded node 4 to 7 mV below vbn and leaves that much more room
+to the cascode at Z. The pfet cascode is not boosted, since A0 exceeds 10000 with the nfet side
+alone. A pfet MOS capacitor of 1/2 um from each booster's output to VDD sets the booster's
+dominant pole. The cascode's own gate capacitance hardly loads that node, because its source
+follows its gate inside the loop, so without the capacitor the phase margin rested on the
+cascode's width and the wiring (58.6 to 62.4 degrees in a schematic run of all nine corners without it).
+
+The follower's drain is held at a fixed voltage above W. An nfet cascode (mnfc) between X1 and
+the follower's drain takes its gate from W plus one pfet Vsg, made by a pfet source follower
+(mpbs) in an n-well of its own and biased at IBIAS/3 from vbp. The follower's Vds is then the
+difference of two Vgs and does not follow W, which takes the follower's output conductance out of
+the buffer gain. mnfc sits in the follower's p-well, tied to W.
+
 The bias is taken from a current into IBIAS. An nfet diode makes the sink gate, a mirrored
-branch makes the pfet gate, and long diodes in strong inversion make the two cascode gates.
+branch makes the pfet gate, and a long pfet diode in strong inversion makes the pfet cascode
+gate. On SKY130 a long nfet diode makes the nfet cascode gate, and on SG13G2 the boosters do.
 On SG13G2 the branch that makes the pfet gate is cascoded, because the kit's nfet output
 conductance moves a mirror by 20% between 0.25 V and 0.75 V of Vds. Its cascode gate comes from
 a second diode stacked on the IBIAS diode, which leaves no loop through the pfet gate and so no
 zero-current state.
 
-Power-down opens the currents only. With EN low the nfet gates are pulled to VSS, the pfet gates
-to VDD, and the shunt path of W is opened. No switch touches P, N, Z or W.
+Power-down opens the currents only. With EN low the nfet gates are pulled to VSS (on SG13G2 the
+boosters' outputs as well), the pfet gates to VDD, which also turns off the boosters' tails and
+the bootstrap follower's source, and the shunt path of W is opened. No switch touches P, N, Z or W.
 
 Ports
 -----
@@ -55,22 +81,27 @@ The port order of the subcircuit is the order of this table.
 Operating point
 ---------------
 
-=========================  =============  =============
-quantity                   SKY130         SG13G2
-=========================  =============  =============
-VCM, the DC level of P, N  0.40 V         0.35 V
-IBIAS                      1.47 uA        1.66 uA
-input pair, each side      1.47 uA        1.66 uA
-each folded branch         0.87 uA        0.97 uA
-flipped voltage follower   4 uA           6 uA
-supply current             about 15 uA    about 18 uA
-=========================  =============  =============
+=========================  ===============  ===============
+quantity                   SKY130           SG13G2
+=========================  ===============  ===============
+VCM, the DC level of P, N  0.40 V           0.35 V
+IBIAS                      1.47 uA          1.66 uA
+input pair, each side      1.47 uA          1.66 uA
+each folded branch         0.87 uA          0.83 uA
+flipped voltage follower   4 uA             6 uA
+each booster's tail        none             0.55 uA
+bootstrap follower         none             0.55 uA
+supply current             14.4 to 14.8 uA  18.2 to 18.7 uA
+=========================  ===============  ===============
 
 Every mirror device of one kit has one length and one current density, so that each width is
 its current over the density. The generator gives SG13G2 devices fingers of at most 5 um,
 because the kit's model loses current on a single wider finger (in a scratch operating-point run
 at tt, 27 C, not kept, a 27.2 um device carried 2.3 uA where two of 13.6 um carried 4.0 uA at the
-same bias).
+same bias). On SG13G2 every mirror is also built of equal fingers, one finger for IBIAS/2 of an
+nfet and one for IBIAS/3 of a pfet, because a sink of wider fingers than its diode was 12% off its
+current in an earlier scratch run (tt, 27 C, not kept). The supply currents are the
+vdba bench's idd over the nine corners, IBIAS included.
 
 Headroom
 --------
@@ -108,25 +139,54 @@ SG13G2:
 ======  =======================  ======================  =====================
 device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
-Z       node                     0.675                   0.494
+Z       node                     0.668                   0.474
 W       node                     0.348                   0.337
-xmpt    tail, from VDD           0.316 / 0.117           0.462 / 0.161
-xmp2_0  input pair (N side)      0.653 / 0.132           0.460 / 0.179
-xmn2    folded sink              0.231 / 0.104           0.278 / 0.153
-xmnc2   nfet cascode at Z        0.444 / 0.116           0.216 / 0.178
-xmpc2   pfet cascode at Z        0.284 / 0.102           0.414 / 0.149
-xmpm2   pfet mirror              0.241 / 0.173           0.292 / 0.240
-xmnf1   follower, Z to W         0.616 / 0.091           0.359 / 0.138
-xmnf2   shunt at W               0.347 / 0.100           0.336 / 0.147
-xmpf    follower source into X1  0.237 / 0.117           0.504 / 0.161
-xmnls   level shifter            0.838 / 0.237           1.003 / 0.320
+xmpt    tail, from VDD           0.315 / 0.117           0.463 / 0.161
+xmp2_0  input pair (N side)      0.523 / 0.132           0.504 / 0.179
+xmn2    folded sink              0.362 / 0.120           0.233 / 0.174
+xmnc2   nfet cascode at Z        0.307 / 0.088           0.241 / 0.132
+xmpc2   pfet cascode at Z        0.253 / 0.103           0.372 / 0.145
+xmpm2   pfet mirror              0.279 / 0.224           0.354 / 0.282
+xmnf1   follower, Z to W         0.173 / 0.091           0.191 / 0.135
+xmnf2   shunt at W               0.347 / 0.115           0.336 / 0.167
+xmpf    follower source into X1  0.183 / 0.116           0.430 / 0.160
+xmnls   level shifter            0.799 / 0.244           0.945 / 0.333
+xmpbt2  booster tail             0.246 / 0.117           0.483 / 0.161
+xmpba2  booster input            0.243 / 0.143           0.340 / 0.194
+xmnbo2  booster output           0.710 / 0.140           0.377 / 0.200
+xmnfc   follower cascode         0.496 / 0.087           0.242 / 0.133
+xmpbs   bootstrap follower       0.838 / 0.108           0.668 / 0.153
+xmpbsi  bootstrap source         0.362 / 0.117           0.532 / 0.161
 ======  =======================  ======================  =====================
 
 On SKY130 the tail at ss, -40 C sets the ceiling (0.12 V of margin at VCM = 0.40 V), and every
 other device keeps 0.1 V or more. The row ``vdba_margin_swing`` holds the cell with W moved
 150 mV either side of its rest point, which covers the 70 mV signal swing at Z and the 82 mV that
-a three-sigma offset of 6 mV gives through RDC. On SG13G2 the window at Z is about 0.45 to 0.8 V,
-and the nfet cascode at Z leaves saturation at ff, 85 C when W moves 150 mV down.
+a three-sigma offset of 6 mV gives through RDC.
+
+On SG13G2 every device keeps 50 mV with W at rest, and the tightest are the pfet mirror at
+-40 C (52 mV at ff), the follower at ff, 85 C (55 mV) and the folded sink there (59 mV). The
+swing row is out of reach. The four devices of the stack at Z, sink and cascode below it and
+mirror and cascode above it, share VDD, so their Vds add up to 1.2 V at any Z. Less their four
+saturation voltages and 50 mV each, what is left is the room that Z can move in, had each bias
+been placed at its best:
+
+======  =============  ===============  ===========
+corner  Vdsat sum (V)  room for Z (mV)  needed (mV)
+======  =============  ===============  ===========
+ff_85   0.734          266              300
+ss_85   0.744          256              300
+tt_85   0.739          261              300
+tt_27   0.644          356              300
+ff_m40  0.529          471              300
+======  =============  ===============  ===========
+
+The sums are of the saturation voltages of xmn2, xmnc2, xmpc2 and xmpm2 in the same run, typed
+out by ``doc/vdba_tables.py``. At 85 C the stack leaves 256 to 266 mV for a swing of 300 mV,
+before the follower's cascode, which has 60 mV of room upward at ff, 85 C. The mirror holds most
+of the shortfall. Its gate is its cascode's drain, so its Vsg must cover both devices' saturation
+voltages and 100 mV, which keeps it in strong inversion with a saturation voltage of 0.28 V at
+ff, 85 C against 0.16 V in weak inversion.
 
 Figures
 -------
@@ -143,13 +203,26 @@ margin is the least Vds - Vdsat over the conducting devices, leaving out the pow
 the logic and the dummies. The bench takes the parameter ``wshift``, which moves W from its rest
 point as the offset current through RDC does, and ``vcm``.
 
+On SG13G2 a third run opens each booster's loop in its own copy of the cell, with Z on
+C2 = 5 pF. The booster's input gate is moved to a new node that reaches the folded node through
+1 GH, for the operating point, and an ac source through 1 F. A copy of the input device's gate
+stays on the folded node with its drain and source on the booster's tail, so the node keeps its
+load. The loop gain is -v(fold)/v(gate) from 10 Hz to 10 GHz, and the booster's phase margin is
+read where its magnitude falls through one, the lesser of the two sides. The Z-side loop is
+below one at 10 Hz, because Z is open there and the cascode's current cannot change, and rises
+to its mid-band gain of about 32 by 10 kHz.
+
 Each figure was compared once with a second calculation (``tests/test_vdba_a0.py`` and
 ``tests/test_vdba_bench.py``). A0 agrees with gm over the conductance at Z worked from the
 operating point within 25%, gm with the pair's operating-point gm within 10%, rout with a run
 that forces W with a voltage within 5%, the buffer gain with a run that drives Z within 0.3%, and
 the shift with the follower's Vgs within 2%. The ringing measure reproduces
 exp(-pi zeta / sqrt(1 - zeta^2)) on damped sines, and the drift is the leakage times 9 ms over
-5 pF.
+5 pF. The phase-margin measure reads a two-pole loop of ideal elements, opened as the bench opens
+a booster, within 0.5 degree and 2% of the margin and crossing worked from its poles
+(``tests/test_booster_loop.py``), and the booster loop's mid-band gain in the cell agrees within
+5% with the booster's gm over its output conductance times the cascode's follower gain, from the
+operating point (``tests/test_vdba_a0.py``, 32.2 against 31.9 at tt, 27 C).
 
 The rows of the cell, held at every corner, are:
 
@@ -160,6 +233,7 @@ vdba_a0            2000 min
 vdba_rout          500 Ohm max  at 1 MHz
 vdba_buffer_gain   0.99 min     at 1 MHz
 vdba_ringing       0.25 max     about 45 degrees of phase margin
+vdba_booster_pm    45 deg min   SG13G2, each booster's loop, Z on C2
 vdba_margin        50 mV min    at rest
 vdba_margin_swing  50 mV min    W 150 mV either side of rest
 vdba_margin_vcm    50 mV min    both inputs 56 mV either side of VCM
@@ -185,32 +259,36 @@ ff_85   7133  17.0     358         0.994  0.18     -567        14.8      192    
 
 SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25):
 
-======  ===  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
-corner  A0   gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
-======  ===  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
-tt_m40  835  22.2     257         0.973  0.21     -285        17.6      67           66          66        20.8
-tt_27   663  19.0     381         0.967  0.20     -240        17.8      61           28          60        726
-tt_85   536  16.9     522         0.962  0.19     -196        17.9      56           -79         11        6.3e+03
-ss_m40  848  22.0     251         0.975  0.21     -328        17.4      68           29          67        5.9
-ss_27   672  18.7     371         0.970  0.20     -282        17.6      63           16          62        254
-ss_85   551  16.6     505         0.965  0.19     -238        17.8      59           -51         43        2.63e+03
-ff_m40  823  22.5     266         0.971  0.21     -246        17.7      63           62          62        69.9
-ff_27   654  19.3     395         0.965  0.20     -200        17.9      57           -3          56        1.93e+03
-ff_85   490  17.2     542         0.959  0.19     -157        18.1      37           -106        -20       1.39e+04
-======  ===  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
+======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
+corner  A0     gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)  PM (deg)
+======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
+tt_m40  13374  24.1     85          0.999  0.21     -276        18.4      55           48          54        16.2        77
+tt_27   12137  20.7     121         0.998  0.20     -227        18.5      65           13          64        681         77
+tt_85   10501  18.4     164         0.998  0.19     -179        18.6      67           -29         65        6.73e+03    77
+ss_m40  12322  23.8     114         0.999  0.21     -321        18.2      55           0           53        4.23        75
+ss_27   11366  20.4     157         0.998  0.19     -271        18.3      61           -20         58        183         76
+ss_85   10087  18.1     213         0.997  0.18     -224        18.4      56           -33         53        2.2e+03     77
+ff_m40  13759  24.4     76          0.999  0.21     -235        18.5      52           51          52        66.5        77
+ff_27   12262  21.0     112         0.998  0.20     -185        18.6      62           2           61        2.27e+03    77
+ff_85   10086  18.7     154         0.998  0.19     -137        18.7      55           -42         52        1.84e+04    78
+======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 
-SKY130 meets every row of the cell after extraction. SG13G2 misses A0 and the buffer gain at
-every corner, rout at three corners, the margin at ff_85 and the swing and VCM rows at several
-points, and these rows stand on ``signoff/pending`` with their best figures. Its leakage into Z,
-0.40 nA at tt, 27 C, flows through the nfet cascode at Z with its gate at VSS.
+SKY130 meets every row of the cell after extraction. SG13G2 meets every row on the schematic
+but the swing row, which is out of reach (see Headroom), and the stretch row ``vdba_hold``. Its
+leakage into Z, 0.38 nA at tt, 27 C and 10 nA at ff, 85 C, flows through the nfet cascode at Z
+with its gate at VSS. The booster loops keep 75.2 to 77.6 degrees of phase margin at rest and
+cross unity at 9 to 15 MHz, 14 to 23 times above the vdba's own unity gain with Z on C2
+(gm/(2 pi C2), about 0.64 MHz), so the pole-zero doublet that a booster leaves in the
+transconductor lies far above f0.
 
 SG13G2 attempts
 ---------------
 
 Each attempt was run with ``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` at the nine
-corners, the last with ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25), which holds SG13G2
-to the schematic. In the last, the sizing tool set the pair's current for gm = G, and gm at
-tt_27 fell from 24.9 uS to 19.0 uS, which lowered A0 with it.
+corners, and the last of each kind also with ``signoff run signoff/bpf_sg13g2.toml``
+(2026-12-25), which holds SG13G2 to the schematic. The first seven changed the sizes of the
+plain cell. In the seventh, the sizing tool set the pair's current for gm = G, and gm at tt_27
+fell from 24.9 uS to 19.0 uS, which lowered A0 with it.
 
 =========================================================  ============  ============  ============
 change                                                     A0            rout (Ohm)    margin (mV)
@@ -223,14 +301,34 @@ level shifter before the shunt gate                        603 to 1074   444 to 
 pfet-gate branch cascoded, follower at 6 uA, wider         585 to 1088   244 to 523    30 to 69
 follower and shunt, nfet cascode of 4/8
 sizes from the gm/ID tables, gm = G, pair at 12 S/A        490 to 848    251 to 542    37 to 68
-(this release)
 =========================================================  ============  ============  ============
 
-The nfet sink and cascode of this kit reach gm/gds of only 30 to 45 at 0.3 V of Vds, so the
-conductance at Z comes from the nfet side. Longer sinks gain little and put their gate
-capacitance on the folded node, where a load of about 0.9 pF at L = 8 puts a pole near 4 MHz by estimate. The
-next attempt would raise the sink's Vds with a Z window widened by a lower-threshold follower, or
-regulate the nfet cascode.
+The nfet sink and cascode of this kit reach gm/gds of only 30 to 45 at 0.3 V of Vds, so sizes
+alone could not lift A0. The three topology attempts below each record every row's figure in
+``doc/attempts/vdba_sg13g2_1.txt`` to ``_3.txt``, with the sizes that differ from the committed
+ones, and the row ``vdba_margin_swing`` names the three as its ``out_of_reach`` records.
+
+===============================================  ==============  ================  ============  =============  =============
+change                                           A0              buffer gain       margin (mV)   swing (mV)     VCM (mV)
+===============================================  ==============  ================  ============  =============  =============
+1. boosted nfet cascodes, bootstrapped follower  8388 to 12339   0.9966 to 0.9986  -7.1 to 36.1  -67.8 to 40.7  -10.0 to 37.9
+2. nfet mirrors at 14.5 S/A, buffer resized      10173 to 13646  0.9974 to 0.9986  50.6 to 65.8  -43.3 to 55.4  49.8 to 63.5
+3. booster pair 1.2 to 1, mirror and follower    10086 to 13759  0.9975 to 0.9986  52.4 to 67.4  -41.7 to 55.7  51.5 to 65.7
+resized, booster capacitors (this release)
+===============================================  ==============  ================  ============  =============  =============
+
+The first attempt met A0, rout, the buffer gain and the ringing at once, and missed the margins
+at ff, 85 C, where the follower kept -7.1 mV and the nfet diodes and sinks less than 45 mV. The
+second held the nfet mirrors at lower inversion and missed the VCM row by 0.2 mV at ff, -40 C in
+the pfet mirror. The third lowered each folded node by the booster pair's offset, which gave the
+cascode at Z room below, and a wider follower moved Z down into part of it, away from the pfet
+cascode above. It also narrowed the pfet mirror for more Vsg and lengthened the cascode gate
+diode to share that Vsg between mirror and cascode, and after the review of the change it put a
+capacitor on each booster's output, which raised the least booster phase margin from 58.6 to 75.2
+degrees. The swing row needs 300 mV of room at Z where the stack leaves 256 to 266 mV at 85 C.
+The next attempt would free the pfet mirror's Vsg from its cascode, with a plain diode on the
+reference side or a level shift before the mirror's gate, so that the mirror can run in weak
+inversion.
 
 Layout
 ------

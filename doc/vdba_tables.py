@@ -2,6 +2,7 @@
 
     python doc/vdba_tables.py figures sky130      after signoff run signoff/bpf_sky130.toml
     python doc/vdba_tables.py headroom sky130     after signoff sim signoff/bpf_sky130.toml vdba --schematic
+    python doc/vdba_tables.py room sg13g2         after the same sim, the room that the stack at Z leaves
 """
 
 import re
@@ -19,6 +20,8 @@ CHAIN = [("xmpt", "tail, from VDD"), ("xmp2_0", "input pair (N side)"), ("xmn2",
          ("xmnc2", "nfet cascode at Z"), ("xmpc2", "pfet cascode at Z"), ("xmpm2", "pfet mirror"),
          ("xmnf1", "follower, Z to W"), ("xmnf2", "shunt at W"), ("xmpf", "follower source into X1"),
          ("xmnls", "level shifter")]
+BOOSTED = [("xmpbt2", "booster tail"), ("xmpba2", "booster input"), ("xmnbo2", "booster output"),
+           ("xmnfc", "follower cascode"), ("xmpbs", "bootstrap follower"), ("xmpbsi", "bootstrap source")]
 
 
 def table(rows):
@@ -35,8 +38,9 @@ def figures(kit):
         text = (base / folder / "command.log").read_text()
         return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
+    boosted = kit == "sg13g2"
     rows = [["corner", "A0", "gm (uS)", "rout (Ohm)", "gain", "ringing", "W - Z (mV)", "idd (uA)",
-             "margin (mV)", "swing (mV)", "VCM (mV)", "drift (mV)"]]
+             "margin (mV)", "swing (mV)", "VCM (mV)", "drift (mV)", *(["PM (deg)"] if boosted else [])]]
     for corner in CORNERS:
         found = read(corner)
         swing = min(read(f"{corner}_wshift_{shift}")["margin"] for shift in ("-0.15", "0.15"))
@@ -44,7 +48,7 @@ def figures(kit):
         rows.append([corner, f"{found['a0']:.0f}", f"{found['gm']:.1f}", f"{found['rout']:.0f}",
                      f"{found['buffer_gain']:.3f}", f"{found['ringing']:.2f}", f"{found['shift']:.0f}",
                      f"{found['idd']:.1f}", f"{found['margin']:.0f}", f"{swing:.0f}", f"{level:.0f}",
-                     f"{found['z_drift']:.3g}"])
+                     f"{found['z_drift']:.3g}", *([f"{found['booster_pm']:.0f}"] if boosted else [])])
     return table(rows)
 
 
@@ -62,12 +66,28 @@ def headroom(kit):
     rows = [["device", "role", "ss_m40 Vds / Vdsat (V)", "ff_85 Vds / Vdsat (V)"],
             ["Z", "node", *(f"{found[corner]['v(za)']:.3f}" for corner in found)],
             ["W", "node", *(f"{found[corner]['v(wa)']:.3f}" for corner in found)]]
-    for name, role in CHAIN:
+    for name, role in CHAIN + (BOOSTED if kit == "sg13g2" else []):
         rows.append([name, role, *(f"{device(corner, name, 'vds'):.3f} / {device(corner, name, saturation):.3f}" for corner in found)])
     return table(rows)
 
 
+def room(kit, corners=("ff_85", "ss_85", "tt_85", "tt_27", "ff_m40"), swing=0.3, margin=0.05):
+    saturation = "vdsat" if kit == "sky130" else "vdss"
+    rows = [["corner", "Vdsat sum (V)", "room for Z (mV)", "needed (mV)"]]
+    for corner in corners:
+        found = values((ROOT / f"build/signoff/bpf_{kit}.sim.vdba/spec/vdba/{corner}/vdba_char.log").read_text())
+        total = 0.0
+        for name in ("xmn2", "xmnc2", "xmpc2", "xmpm2"):
+            matches = [value for key, value in found.items() if re.match(rf"@[mn]\.xa\.{name}\.\w+\[{saturation}\]$", key)]
+            if len(matches) != 1:
+                raise SystemExit(f"{name} {saturation} is not in the {corner} log")
+            total += abs(matches[0])
+        vdd = {"sky130": 1.8, "sg13g2": 1.2}[kit]
+        rows.append([corner, f"{total:.3f}", f"{(vdd - total - 4 * margin) * 1e3:.0f}", f"{swing * 1e3:.0f}"])
+    return table(rows)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] not in ("figures", "headroom") or sys.argv[2] not in VCM_POINTS:
-        raise SystemExit("usage: vdba_tables.py figures|headroom sky130|sg13g2")
-    print({"figures": figures, "headroom": headroom}[sys.argv[1]](sys.argv[2]))
+    if len(sys.argv) != 3 or sys.argv[1] not in ("figures", "headroom", "room") or sys.argv[2] not in VCM_POINTS:
+        raise SystemExit("usage: vdba_tables.py figures|headroom|room sky130|sg13g2")
+    print({"figures": figures, "headroom": headroom, "room": room}[sys.argv[1]](sys.argv[2]))
