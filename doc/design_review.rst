@@ -60,9 +60,10 @@ R7, the parasitic at Z was compensated on the wrong capacitor (high)
    extracted capacitances wait for the gyrator_bpf layout.
 
 R8, CI time is near the 60 minute limit (medium)
-   ``.ci/run`` prints its own time. A clean clone of the landing that adds the sizing tool ran it
-   in 7 min 25 s held to two cores, of which the unit tests took 1 min 50 s. The vdba bench is
-   two ngspice runs for each of its 45 points a kit, and the gm/ID sweeps are four runs.
+   ``.ci/run`` prints its own time. A clean clone of the landing that adds the gain boosting ran
+   it in 6 min 09 s held to two cores, of which the unit tests took 1 min 24 s. The vdba bench
+   is two ngspice runs for each of its 45 points on SKY130 and three on SG13G2, and the gm/ID
+   sweeps are four runs.
 
 Buffer change
 -------------
