@@ -166,29 +166,30 @@ The SG13G2 vdba missed A0, the buffer gain, rout and the margins with its plain 
 nfet cascodes are now regulated by pfet-input boosters that hold each folded node at vbn, and
 the follower's drain rides a fixed voltage above W through a pfet follower and an nfet cascode
 (the vdba document). A new row, ``vdba_booster_pm``, holds each booster's loop to 45 degrees of
-phase margin. SKY130 keeps the plain cell. The change was given for review, with the
-specification, to a reviewer who had not seen the design. Its findings are in the next section.
+phase margin. SKY130 keeps the plain cell. The change went, with only the
+specification and the changed plan, to a fresh review that had not seen the design. Its findings
+are in the next section.
 
 Review of the gain-boosting change
 ----------------------------------
 
-The reviewer worked cases by hand and with ngspice benches of its own, with sizes it assumed
-where the plan gave none. Each finding was then checked on the project's cell, on the schematic
+The review worked cases by hand and with ngspice benches of its own, on sizes assumed where
+the plan gave none. Each finding was then checked on the project's cell, on the schematic
 at the nine corners (``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` and scratch decks
 on the same netlist, 2026-12-25).
 
 G1, the swing row fails and re-centring Z cannot fix it at 85 C (high, open, listed)
    It holds. The stack at Z leaves 256 to 266 mV at 85 C for a swing of 300 mV (the vdba
    document, Headroom), and the row stands unmet with its three attempts as ``out_of_reach``
-   records. The reviewer's second limit, the bootstrap source at ss with W high, does not hold
+   records. The review's second limit, the bootstrap source at ss with W high, does not hold
    on the project's sizes (96 mV of margin at ss_m40, 109 mV at ss_85). No limit is changed.
 
 G2, the booster's phase margin rests on the cascode's width (medium, fixed)
    It holds. The cascode's gate capacitance is bootstrapped by its source inside the loop, and
-   the reviewer's model fell to 7 to 13 degrees with a 2 um cascode. The project's 6.62 um
+   the review's model fell to 7 to 13 degrees with a 2 um cascode. The project's 6.62 um
    cascode gave 58.6 to 62.4 degrees. A pfet MOS capacitor of 1/2 um on each booster's output
    now sets the pole, and the row ``vdba_booster_pm`` reads 75.2 to 77.6 degrees, crossing at
-   9 to 15 MHz. The reviewer's current step into the folded node was not run.
+   9 to 15 MHz. The review's current step into the folded node was not run.
 
 G3, the booster pair's offset is 15 to 22 mV and eats the sink's margin (medium, wrong)
    On the project's sizes the folded node sits 3.7 mV (ff_85) to 6.5 mV (ss_m40) below vbn by
@@ -198,20 +199,20 @@ G3, the booster pair's offset is 15 to 22 mV and eats the sink's margin (medium,
 
 G4, the booster's stack is tight at ss (medium, wrong)
    The booster's tail keeps 129 mV and its input device 100 mV at ss_m40 (headroom table of the
-   vdba document). The skewed corners that the reviewer also raised are not in the
+   vdba document). The skewed corners that the review also raised are not in the
    specification and were not run.
 
 G5, W dips at each enable (medium, open, for the enable bench)
    A scratch enable transient of the vdba in a gyrator of ideal passives, after 200 us off,
    shows W dipping to 0.30 V at tt_27, 0.16 V at ss_m40 and 0.24 V at ss_85 before it settles,
    and to 6 mV at ff_85, where Z has also leaked down. Holding bs at VDD in power-down, as the
-   reviewer proposed, made the dip deeper (0.10, 0.03 and 0.12 V), so the dip comes from the
+   review proposed, made the dip deeper (0.10, 0.03 and 0.12 V), so the dip comes from the
    order in which the flipped follower's currents start and not from bs. The fix belongs with
    the fast start, and the enable bench must probe W. Neither is built.
 
 G6, Z leaks away in power-down (high, open, listed)
    It holds, as the second review's first case: 0.38 nA at tt_27 and 10 nA at ff_85 through the
-   nfet cascode at Z. The reviewer's remedy, pulling the folded node up in power-down so that the
+   nfet cascode at Z. The review's remedy, pulling the folded node up in power-down so that the
    cascode is reverse-biased, is noted for the fast-start issue. Listed as
    ``lougyr:miss:long_powerdown``.
 
@@ -221,7 +222,7 @@ G7, the 45-degree argument leans on the buffer's ringing row (remark, fixed)
    crosses one on its way up near 50 Hz, where Z is open; the measure reads only crossings on
    the way down (``tests/test_booster_loop.py``).
 
-The reviewer found these cases sound: start-up from any Z has no wrong stable state, the new
+The review found these cases sound: start-up from any Z has no wrong stable state, the new
 nodes draw no current in power-down (12 pA more at ff_27), the booster's doublet costs 0.2 to
 0.5% at f0, the booster's noise and offset reach the input scaled by about 0.07, the supply
 arithmetic (22.0 uA for the filter with its bias), and the input pair's headroom at

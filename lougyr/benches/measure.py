@@ -89,32 +89,29 @@ def ringing(times, volts, start, settled):
     return abs(opposite[0] / first) if opposite else 0.0
 
 
-def table_file(path):
-    """(times, values) from an ngspice wrdata file of one vector."""
-    times, found = [], []
+def _columns(path, count):
+    """Rows of numbers of an ngspice wrdata file, each of exactly count columns."""
+    rows = []
     for line in path.read_text().split("\n"):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if len(words) != 2:
+        if len(words) != count:
             raise BenchError(f"{path.name}: a line has {len(words)} columns")
-        times.append(float(words[0]))
-        found.append(float(words[1]))
-    return times, found
+        rows.append([float(word) for word in words])
+    return rows
+
+
+def table_file(path):
+    """(times, values) from an ngspice wrdata file of one vector."""
+    rows = _columns(path, 2)
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def complex_file(path):
     """(frequencies, complex values) from an ngspice wrdata file of one complex vector."""
-    frequencies, found = [], []
-    for line in path.read_text().split("\n"):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if len(words) != 3:
-            raise BenchError(f"{path.name}: a line has {len(words)} columns")
-        frequencies.append(float(words[0]))
-        found.append(complex(float(words[1]), float(words[2])))
-    return frequencies, found
+    rows = _columns(path, 3)
+    return [row[0] for row in rows], [complex(row[1], row[2]) for row in rows]
 
 
 def phase_margin(frequencies, gains):
