@@ -36,7 +36,9 @@ reference on vbn, the sinks' own gate. The booster holds the folded node at the 
 voltage, 0.25 V at ff, 85 C to 0.38 V at ss, -40 C, so the sink's Vds stays put as Z moves. A
 pfet pair works with its inputs this close to VSS. The reference device is 1.2 times as wide as
 the input device, which sets the folded node 4 to 7 mV below vbn and leaves that much more room
-to the cascode at Z. The pfet cascode is not boosted, since A0 exceeds 10000 with the nfet side
+to the cascode at Z. These voltages are the operating points of the bench's first copy at tt_27,
+ff_85 and ss_m40, printed by scratch decks on the run folders of ``signoff sim
+signoff/bpf_sg13g2.toml vdba --schematic`` (2026-12-25, not kept). The pfet cascode is not boosted, since A0 exceeds 10000 with the nfet side
 alone. A pfet MOS capacitor of 1/2 um from each booster's output to VDD sets the booster's
 dominant pole. The cascode's own gate capacitance hardly loads that node, because its source
 follows its gate inside the loop, so without the capacitor the phase margin rested on the
@@ -210,7 +212,8 @@ stays on the folded node with its drain and source on the booster's tail, so the
 load. The loop gain is -v(fold)/v(gate) from 10 Hz to 10 GHz, and the booster's phase margin is
 read where its magnitude falls through one, the lesser of the two sides. The Z-side loop is
 below one at 10 Hz, because Z is open there and the cascode's current cannot change, and rises
-to its mid-band gain of about 32 by 10 kHz.
+to its mid-band gain of about 32 by 10 kHz (``tests/fixtures/vdba_sg13g2_tt_27.loop2.txt``,
+recorded from the same run at tt_27).
 
 Each figure was compared once with a second calculation (``tests/test_vdba_a0.py`` and
 ``tests/test_vdba_bench.py``). A0 agrees with gm over the conductance at Z worked from the

@@ -10,11 +10,25 @@ from lougyr.circuits import vdba
 from lougyr.netlist import spice
 
 
-def run(tmp_path, kit, extra, replace=()):
+def cells(tmp_path, kit):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(spice(vdba(kit.name)))
     header = tmp_path / "header.spice"
     header.write_text("\n".join(kit.models("tt") + [".temp 27", f".param vdd={kit.vdd}"]) + "\n")
+    return netlist, header
+
+
+def simulate(tmp_path, kit, text):
+    (tmp_path / "deck.sp").write_text(text)
+    (tmp_path / ".spiceinit").write_text(kit.spiceinit())
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SPICE_USERINIT_DIR": str(tmp_path), **kit.environment()})
+    assert done.returncode == 0, done.stdout[-2000:]
+    return done.stdout
+
+
+def run(tmp_path, kit, extra, replace=()):
+    netlist, header = cells(tmp_path, kit)
     devices = mos_devices(subcircuit(netlist.read_text(), "vdba")[1], {kit.nmos.lower(), kit.pmos.lower()})
     text = bench.deck(kit, header, netlist, devices).replace("op\n", "op\n" + "\n".join(extra) + "\n", 1)
     # the step response is not needed here, and a forced W makes it slow
@@ -22,12 +36,8 @@ def run(tmp_path, kit, extra, replace=()):
     for old, new in replace:
         assert old in text
         text = text.replace(old, new, 1)
-    (tmp_path / "deck.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text(kit.spiceinit())
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SPICE_USERINIT_DIR": str(tmp_path), **kit.environment()})
-    assert done.returncode == 0, done.stdout[-2000:]
-    return bench.figures(kit, done.stdout, devices)[0], values(done.stdout)
+    output = simulate(tmp_path, kit, text)
+    return bench.figures(kit, output, devices)[0], values(output)
 
 
 @pytest.mark.parametrize("name", ["sky130", "sg13g2"])
@@ -86,10 +96,7 @@ def test_buffer_gain_against_a_driven_z(tmp_path, name):
 
 def test_booster_loop_gain_against_operating_point(tmp_path):
     kit = kits.kit("sg13g2")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(spice(vdba(kit.name)))
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(kit.models("tt") + [".temp 27", f".param vdd={kit.vdd}"]) + "\n")
+    netlist, header = cells(tmp_path, kit)
     ports, lines = subcircuit(netlist.read_text(), "vdba")
     base = lambda device, model: f"@n.xl1.{device}.n{model.lower()}"
     wanted = {"xmpba1": kit.pmos, "xmnbo1": kit.nmos, "xmnc1": kit.nmos, "xmn1": kit.nmos,
@@ -98,12 +105,7 @@ def test_booster_loop_gain_against_operating_point(tmp_path):
     text = bench.loop_deck(kit, header, netlist, ports, lines)
     text = text.replace(bench.LOOP_SWEEP, "op\n" + "\n".join(prints) + "\n" + bench.LOOP_SWEEP)
     text = text.replace(".endc", "let gain1 = mag(loop1)\nmeas ac mid find gain1 at=10k\n.endc")
-    (tmp_path / "deck.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text(kit.spiceinit())
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SPICE_USERINIT_DIR": str(tmp_path), **kit.environment()})
-    assert done.returncode == 0, done.stdout[-2000:]
-    table = values(done.stdout)
+    table = values(simulate(tmp_path, kit, text))
     get = lambda device, quantity: table[f"{base(device, wanted[device])}[{quantity}]".lower()]
 
     # mirror-loaded pair into the cascode's gate, then the cascode as a follower onto the folded node
