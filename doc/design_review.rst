@@ -193,8 +193,8 @@ G2, the booster's phase margin rests on the cascode's width (medium, fixed)
 
 G3, the booster pair's offset is 15 to 22 mV and eats the sink's margin (medium, wrong)
    On the project's sizes the folded node sits 3.7 mV (ff_85) to 6.5 mV (ss_m40) below vbn in
-   scratch operating-point decks on the run folders (not kept), and the sink keeps 59 mV at ff_85, which the margin figure includes.
-   Booster mismatch moves it further; the margin rows are nominal, and the mismatch run of the
+   scratch operating-point decks on the run folders (not kept), and the sink keeps 59 mV at
+   ff_85, which the margin figure includes. Booster mismatch moves it further; the margin rows are nominal, and the mismatch run of the
    margin bench is not built (R6).
 
 G4, the booster's stack is tight at ss (medium, wrong)
