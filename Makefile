@@ -35,13 +35,15 @@ $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-NETLISTS := $(foreach kit,$(KITS),build/netlists/$(kit)/vdba.spice)
+CELLS := vdba gyrator cgm_bias gyrator_bpf
+NETLISTS := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/netlists/$(kit)/$(cell).spice))
 TABLES := $(foreach kit,$(KITS),$(foreach type,nmos pmos,gmid_$(kit)_$(type).csv))
 
 netlists: $(NETLISTS)
 
 # the design target: f0 = 1 MHz, Q = 2, C1 = C2 = 5 pF, CF = 2 pF, with the plan's parasitic estimates
-$(NETLISTS) &: $(VENV)/stamp $(wildcard lougyr/*.py lougyr/circuits/*.py lougyr/tables/*.csv)
+# and the committed centring of lougyr centre
+$(NETLISTS) &: $(VENV)/stamp $(wildcard lougyr/*.py lougyr/circuits/*.py lougyr/tables/*.csv lougyr/tables/*.json)
 	$(PYTHON) -m lougyr.cli size --out build/netlists
 
 # fresh sweeps beside the committed tables, which signoff compares

@@ -16,39 +16,53 @@ R1, a cascoded mirror load alone cannot give A0 = 1000 (high)
    corners of both kits (vdba bench). In ``signoff run`` of both configurations (2026-12-25)
    SKY130 gives 7133 to 8387 after extraction. SG13G2 gave 490 to 848 on the schematic with
    plain cascodes and gives 10086 to 13759 with the boosted ones (see the gain-boosting change).
-   The inductance error of the gyrator is not measured yet, because the zin bench and the
-   gyrator cell are not built.
+   The zin bench now gives the inductance error of the gyrator at every corner, 3.6 to 5.8% on
+   SKY130 and 0.5 to 6.4% on SG13G2 on the schematic (``signoff run`` of both configurations,
+   2026-12-25, and the filter document, Results).
 
 R2, a level-shifting buffer leaves no room on SG13G2 (high)
    The plan's fix, a pfet follower driving an nfet flipped voltage follower, was worked through
-   and replaced: see the buffer finding of the second review (case 5) and the change below.
+   and replaced: see S5 of the second review and the change below.
    Covered by the headroom tables of the vdba document and the rows ``vdba_margin`` and
    ``vdba_margin_swing`` at the nine corners of both kits. SKY130 meets both after extraction.
    SG13G2 meets the margin (52 mV at worst) and misses the swing row at fourteen of eighteen
    points, which is out of reach on its stack (the vdba document, Headroom).
 
 R3, a bias that never starts passes the enable rows (high)
-   Not built yet. The enable bench, the cgm_bias cell and the startup_removed fault are open
-   items on the pending list.
+   The cgm_bias cell is built with its start-up, which pulls the reference out of its
+   zero-current state and is starved once the loop runs (the filter document, Bias). The enable
+   bench, which must compare the final bias current with the design's, and the startup_removed
+   fault are not built and stand on the pending list.
 
 R4, the beta multiplier does not give gm = G with RB = R (high)
-   The sizing tool chooses the ratio of RB to R in unit resistors from a simulated gm RB
-   (``sizing.rb_units``): the fewest units in R for which a whole number of units in RB puts
-   gm R within 1% of its target. ``tests/test_sizing.py`` holds it to the case's SKY130 figures
-   (gm RB = 0.833, 0.876 and 0.922 give 6:5, 8:7 and 12:11) and to a target of 0.975. The
-   cgm_bias cell that supplies the simulated gm RB, the zin bench's gm_r and the c2_shrunk fault
-   are open items.
+   The bias is built, and the ratio of RB to R is chosen by simulation of the zin bench's
+   circuit at tt and 27 C, not at gm R = 1. ``lougyr centre`` finds the gm R that centres the
+   L error within 0.9 to 1.1, and ``sizing.rb_units`` takes the fewest units in R for which a
+   whole number of units in RB lands there within 1%, or within 0.5% of L error at the measured
+   lever (the filter document, Centring). ``tests/test_sizing.py`` still holds the function to
+   the case's SKY130 figures (gm RB = 0.833, 0.876 and 0.922 give 6:5, 8:7 and 12:11). The
+   simulated gm RB is 1.123 on SKY130 and 1.381 on SG13G2 (``lougyr centre``, 2026-12-25),
+   against the case's 0.83 to 0.92, because the degenerated device now sits in its own well and
+   the pair runs at gm/ID near 12 to 13.5 S/A. The zin bench prints gm_r at every corner, 1.06 to
+   1.15 on SKY130 and 1.04 to 1.19 on SG13G2 (``signoff run`` of both configurations,
+   2026-12-25, schematic). With gm R above 1 the c2_shrunk fault raises Q to 3.51 to 4.68 on
+   SKY130, where signoff caught it. On SG13G2 it reads 3.34 to 6.84, and the CI run of the
+   closing landing decides whether the fault is caught (the filter document, Fault).
 
 R5, power-down that pulls Z to a rail settles too slowly (high)
    The vdba's power-down opens the currents only, and no switch touches P, N, Z or W
    (``tests/test_vdba_netlist.py`` checks that no gate on EN drives a switch onto those ports).
-   The enable and standby benches are not built yet, nor the datasheet row for the longest
-   power-down.
+   The bias's power-down also opens currents only, by holding its reference in the zero-current
+   state. ``tests/test_filter_netlist.py`` checks that no device gated by EN or its inverse
+   touches X, OUT, IN, VCM, P, Z, W or M in any of the three new cells. The enable and standby
+   benches are not built yet, nor the datasheet row for the longest power-down.
 
 R6, RDC multiplies the input offset at Z (high)
-   The row ``vdba_margin_swing`` holds the vdba with W 150 mV either side of its rest point,
-   which covers 13.6 times a three-sigma offset of 6 mV and the signal swing. The Monte Carlo run
-   of the margin bench and q_mismatch are not built yet.
+   CC in series with RF removes the multiplication, because no DC current flows through RDC,
+   and the pair's offset moves X and W by the offset alone. The row ``vdba_margin_swing`` holds
+   the vdba with W 150 mV either side of its rest point. q_mismatch is met with 30 samples, 1.70
+   to 2.60 on SKY130 and 1.86 to 2.14 on SG13G2 (``signoff run`` of both configurations,
+   2026-12-25, schematic). The Monte Carlo run of the margin bench is still not built.
 
 R7, the parasitic at Z was compensated on the wrong capacitor (high)
    ``lougyr size`` keeps C2 = gm C1/G, takes the effective Cz out of CF and raises RF, on a
@@ -56,8 +70,12 @@ R7, the parasitic at Z was compensated on the wrong capacitor (high)
    Z an ngspice AC run of the same tank with ideal elements reads 0.9486 MHz and Q = 1.765 before
    compensation and 1.0000 MHz and Q = 2.000 after it (``tests/test_compensation.py``). At the
    design target, with 0.1 pF at P as well, the drawn CF is 1.626 pF and RF 219.8 kOhm (sizing
-   document). The ac rows on the extracted netlist and the repeat of the compensation with the
-   extracted capacitances wait for the gyrator_bpf layout.
+   document). With the capacitors drawn in units, CF takes the effective Cz and gm takes the
+   rounding of CF to whole units (3 units, about 1.5 pF against the 1.626 pF of the model), with
+   RF moved to hold Q (the filter document, Passives). The ac rows now run on the schematic at
+   every corner, f0 0.979 to 1.013 MHz and Q 1.83 to 2.10 on SKY130, f0 0.969 to 1.034 MHz and Q
+   1.80 to 2.29 on SG13G2 (``signoff run`` of both configurations, 2026-12-25). Extraction and
+   the repeat of the compensation with the extracted capacitances wait for the layouts.
 
 R8, CI time is near the 60 minute limit (medium)
    ``.ci/run`` prints its own time. A clean clone of the landing that adds the gain boosting ran
@@ -81,10 +99,10 @@ to a reviewer who had not seen the design. Its findings are in the third section
 Second review
 -------------
 
-Five cases came from a second reading of the plan. Each was worked on the vdba where it is
-built, and otherwise stands as a rule for the part that will carry it.
+Five cases, S1 to S5, came from a second reading of the plan. Each was worked on the part that
+carries it where that part is built, and otherwise stands as a rule for it.
 
-1. After a long power-down the filter needs about 50 us (open, listed)
+S1, after a long power-down the filter needs about 50 us (open, listed)
    The vdba bench now powers one copy down with its ports held at their rest voltages and gives
    the leakage into Z and the drift of Z on 5 pF over 9 ms (stretch row ``vdba_hold``, 50 mV at
    most). In ``signoff run`` of both configurations (2026-12-25) SKY130 drifts 0.4 to 3.4 mV
@@ -94,29 +112,38 @@ built, and otherwise stands as a rule for the part that will carry it.
    VCM plus a follower Vgs. The enable bench must also measure the first enable and one after a
    long power-down, and report the worst. Listed as ``lougyr:miss:long_powerdown``.
 
-2. A few tens of millivolts between IN and VCM drive Z out of its window (open, listed)
+S2, a few tens of millivolts between IN and VCM drive Z out of its window (fixed)
    The vdba bench with W moved 253 mV either side of rest (``signoff sim
-   signoff/bpf_sky130.toml vdba --at wshift=-0.253,0.253``, extracted, 2026-12-25) keeps A0
-   above 3700 but leaves -7.1 mV of saturation margin at ss_85 and under 50 mV at twelve of
-   eighteen points. A
-   coupling capacitor in series with RF belongs to gyrator_bpf, which is not built. Listed as
-   ``lougyr:miss:in_offset``.
+   signoff/bpf_sky130.toml vdba --at wshift=-0.253,0.253``, extracted, 2026-12-25) kept A0
+   above 3700 but left -7.1 mV of saturation margin at ss_85 and under 50 mV at twelve of
+   eighteen points. gyrator_bpf is now built with CC in series with RF, so no DC current flows
+   through RDC. The project's rows ``f0_in_offset`` and ``q_in_offset`` run the ac bench with IN
+   50 mV either side of VCM at every corner, and X, W and Z read the same as with IN at VCM
+   (``signoff run`` of both configurations, 2026-12-25, schematic). ``lougyr:miss:in_offset`` is
+   dropped from the pending list.
 
-3. On SKY130 no nominal f0 fits 0.7 to 1.4 MHz once temperature is added (open, listed)
+S3, on SKY130 no nominal f0 fits 0.7 to 1.4 MHz once temperature is added (open, listed)
    The arithmetic holds: 0.776 x 0.91 = 0.706 and 1.337 x 1.09 = 1.457 of nominal, so the low
-   limit needs 0.99 MHz and the high one 0.96 MHz. It was not simulated, because the passives
-   and the ac and temperature benches are not built. The resistors' temperature coefficients
-   must be part of the sizing. Listed as ``lougyr:miss:f0_process_temperature``.
+   limit needs 0.99 MHz and the high one 0.96 MHz. The passives and the ac bench are now built,
+   and at the specification's nine corners, where the kits keep the passives typical, f0 stays
+   within 0.979 to 1.013 MHz on SKY130 (``signoff run``, 2026-12-25, schematic). The case needs
+   the passives at their own corners, which only the crossing study runs. Listed as
+   ``lougyr:miss:f0_process_temperature``.
 
-4. The 15% gm/G budget breaks the 10% inductance row (open, listed)
+S4, the 15% gm/G budget breaks the 10% inductance row (fixed)
    A linear nodal model of the gyrator with RDC = 2 MOhm (``python doc/gyrator_linear.py``)
    gives Lsim/Lcalc of 0.975 at gm = G, 0.827 at gm = 1.15 G and 1.124 at gm = 0.85 G at
    100 kHz, as the case states. ``tests/test_gyrator_linear.py`` holds the model to the case's
-   series formula. The gm/G budget
-   of the bias must come from the inductance row as well as from Q. Listed as
-   ``lougyr:miss:gm_g_budget``.
+   series formula. The bias and the centring are now built. RDC is as large as the area allows
+   (10 MOhm on SKY130, 4 MOhm on SG13G2), and the RB-to-R ratio is set by simulation of the zin
+   bench's circuit, at the edge of its window because the L error's zero lies beyond it (the
+   filter document, Centring). The zin bench gives gm_r and l_error at every corner, l_error 3.6
+   to 5.8% with gm R 1.06 to 1.15 on SKY130 and 0.5 to 6.4% with gm R 1.04 to 1.19 on SG13G2,
+   and the row ``l_error_mismatch`` holds 30 samples at tt_27 to 10%, 8.9% at most on SKY130 and
+   7.5% on SG13G2 (``signoff run`` of both configurations, 2026-12-25, schematic).
+   ``lougyr:miss:gm_g_budget`` is dropped from the pending list.
 
-5. The headroom chain leaves out the buffer (fixed)
+S5, the headroom chain leaves out the buffer (fixed)
    It held for the plan's buffer on both kits, and on SKY130 no VCM fits at all. Fixed by the
    buffer change above. The row ``vdba_margin_swing`` simulates every corner with W, and so Z,
    150 mV either side of rest. It is met on SKY130 after extraction (100 mV at worst) and missed
@@ -211,9 +238,9 @@ G5, W dips at each enable (medium, open, for the enable bench)
    the fast start, and the enable bench must probe W. Neither is built.
 
 G6, Z leaks away in power-down (high, open, listed)
-   It holds, as the second review's first case: 0.38 nA at tt_27 and 10 nA at ff_85 through the
-   nfet cascode at Z. The review's remedy, pulling the folded node up in power-down so that the
-   cascode is reverse-biased, is noted for the fast-start issue. Listed as
+   It holds, as S1: 0.38 nA at tt_27 and 10 nA at ff_85 through the nfet cascode at Z. The
+   review's remedy, pulling the folded node up in power-down so that the cascode is
+   reverse-biased, is noted for the fast-start issue. Listed as
    ``lougyr:miss:long_powerdown``.
 
 G7, the 45-degree argument leans on the buffer's ringing row (remark, fixed)
@@ -228,3 +255,66 @@ nodes draw no current in power-down (12 pA more at ff_27), the booster's doublet
 arithmetic (22.0 uA for the filter with its bias), and the input pair's headroom at
 VCM = 0.294 V. It also asked for the plan to state the cascode's width, the finger sizes and
 the booster's well ties, which the sizing document's device table and the netlist give.
+
+Review of the fast start, CC and RDC
+------------------------------------
+
+The plan's fast start, the coupling capacitor CC and the larger RDC went, with the
+specification, to one reviewer who worked them with a linear nodal model of the whole filter and
+a large-signal sketch of its own. Three faults came back. All three concern the enable, so they
+belong to the duty-cycle issue with the fast start and the enable bench, and none is built yet.
+
+T1, the fast start leaves CC wrongly charged, and the recharge lands on C2 (high, open)
+   After a long power-down M sits at X, and with X at VDD CC holds 1.4 V too much. Clamping X
+   alone recharges CC through RF with RF CC = 1.6 us, which leaves 0.4 V after a 2 us window. At
+   release that charge flows through RF into X and on into C2, and moves Z by CC/C2 times 0.4 V,
+   about 0.8 V, which the servo removes only in 10 to 50 us. Output settling then fails for every
+   window from 1 to 4 us. The plan switches M to VCM with X, through a switch that charges CC
+   within a small fraction of the shortest window, and keeps CC no larger than its input corner
+   needs. The enable bench must start X, M and Z at each rail and IN's DC at each end of its
+   range. CC is built with its bottom plate at IN and is the fewest whole units that put its
+   corner with RF at f0/10 (the filter document, CC). The switch at M and the enable bench are
+   not built.
+
+T2, the replica cannot raise Z within the window (high, open)
+   A diode-connected replica sources only its own bias current. With X held, Z carries about
+   5.2 pF, and 2 uA from the replica with 1.7 uA from the mirror slew it at 0.7 V/us, so Z needs
+   1.4 to 2.6 us from VSS against a window of 1 to 4 us. An error of Z left at release decays
+   only with the servo (10 mV is still 3.7 mV after 10 us at 2 MOhm). The plan runs the replica
+   at several times the follower's current during the window, or copies its voltage with a
+   class-AB stage. The shortest window must cover the worst slew and the longest must leave room
+   for the bias start and the ring-up, and the supply row holds during the window. The sizing
+   tool counts the window's current against the 30 uA budget (25.39 uA on SKY130 and 27.9 uA on
+   SG13G2, ``lougyr size``). The replica, the window and the enable bench with its rail cases
+   and peak supply current are not built.
+
+T3, the enable bench judges the output against its own final value (medium, open)
+   A filter left in a wrong state for the whole run, a timer that never ends or a bias that
+   settles at 55% of nominal all reach a steady value at once and pass. In the reviewer's sketch
+   Z released 0.6 V low at 10 MOhm held OUT at 10.2 mV for 30 us, where a correct start gave
+   37.6 mV. The plan judges the output amplitude against a run that starts at the operating point
+   with EN high, and the bias current against its operating-point value. This stands as a rule
+   for the enable bench, which is not built, and for the unit test of its measurement on a stuck
+   waveform.
+
+The reviewer found these sound: the RDC arithmetic and the zero of the L error near
+gm = 0.975 G, the stability of the servo with CC for gm/G from 0.85 to 1.15 and with C2 at 70%,
+both planted faults still failing their rows after the centring of gm R, the typical passives at
+the kits' process corners, switch charge injection of 0.2 to 0.8 fC, the 3 us ring-up, and CC's
+reactance taken from CF. The review noted that the centring must be repeated on the extracted
+netlist, because 0.2 pF at Z and 0.1 pF at P move the L error by about 10% at 2 MOhm. On the
+built cells the zero lies well above the linear model's, near gm R = 1.3 on SKY130, and the
+centring stops at the edge of its window (the filter document, Centring).
+
+Bias start-up at low temperature
+--------------------------------
+
+F1, the bias's start-up pull-up stays on at -40 C (high, fixed)
+   Found by the first signoff run of the filter, which read gm R = 0.56 and an L error of 15% at
+   ss_m40 on SKY130. The pull-up's gate was on the inverted enable. It drew 0.54 uA at 27 C and
+   left s high at -40 C, so msi kept drawing current from a into b and the reference ran at the
+   wrong current. The gate is now on b, which starves the pull-up once the loop runs, and s sits
+   below 1.3 mV at every temperature with 24 to 73 nA through msp (scratch operating-point runs
+   of the bias alone at -40, 27 and 85 C, tt). Covered by the zin and ac rows at every corner,
+   where ss_m40 now reads gm R = 1.058 and an L error of 5.72% (``signoff run
+   signoff/bpf_sky130.toml``, 2026-12-25, schematic).

@@ -34,3 +34,11 @@ def inductance_ratio(gm, frequency=FREQUENCY):
 if __name__ == "__main__":
     for ratio in (1.0, 1.15, 0.85):
         print(f"gm = {ratio:.2f} G: Lsim/Lcalc = {inductance_ratio(ratio / R):.3f}")
+
+
+def loaded_error(gm, g, c1, rdc, a0, buffer_gain, frequency, lcalc, cz=0.0, cp=0.0):
+    """Signed error in % of Im(Zin)/w against lcalc, with the vdba's finite A0 and buffer gain and C2 = C1."""
+    from lougyr.equations import Tank
+
+    tank = Tank(gm=gm, g=g, c1=c1, c2=c1, cf=1e-12, rf=1e5, rdc=rdc, cz=cz, cp=cp, a0=a0, buffer_gain=buffer_gain)
+    return (tank.zin(frequency).imag / (2 * math.pi * frequency) / lcalc - 1) * 100

@@ -13,7 +13,7 @@ generated netlist, so the three read one source.
 Method
 ------
 
-The gyrator is sized with gm = G and C1 = C2, which cancels the series terms of
+The gyrator is first sized with gm = G and C1 = C2, which cancels the series terms of
 
     Zin = 1/gm + s C1/(gm G) - C1/(C2 G)
 
@@ -71,8 +71,10 @@ The ratio of RB to R in unit resistors is chosen by ``sizing.rb_units`` from the
 times RB, simulated with the bias cell at tt and 27 C. Since the pair copies the reference's
 density, gm scales as 1/RB, and the function returns the fewest units in R for which a whole
 number of units in RB puts gm R within 1% of its target (1, or the value that centres the L
-error). The bias cell is not built yet, so the function is tested on the SKY130 figures of the
-plan's first review (gm RB = 0.833, 0.876 and 0.922).
+error). It is tested on the SKY130 figures of the plan's first review (gm RB = 0.833, 0.876 and
+0.922). The simulated gm RB, the centred gm R, the whole units of the capacitors and the trims of
+the simulated bandpass come from ``lougyr centre``, and the filter document describes how they
+move gm, G, RF and CC away from the first pass.
 
 Inputs
 ------
@@ -108,33 +110,35 @@ kit is unknown (``nokit``) or missing under ``PDK_ROOT``, or a gm/ID table is mi
 Results
 -------
 
-The design target on both kits, from ``make`` (``lougyr size --out build/netlists``,
-2026-12-25), typed out by ``doc/sizing_tables.py``:
+The design target on both kits, from ``make`` (``lougyr size --out build/netlists`` with the
+committed centring of 2026-12-25), typed out by ``doc/sizing_tables.py``:
 
 ==============================  ======  ======
 quantity                        SKY130  SG13G2
 ==============================  ======  ======
-gm = G (uS)                     19.87   19.87
-R (kOhm)                        50.33   50.33
-L (mH)                          12.67   12.67
-C1 = C2 (pF)                    5       5
-CF drawn (pF)                   1.626   1.626
-effective Cz (pF)               0.374   0.374
-RF (kOhm)                       219.8   219.8
+gm (uS)                         20.11   20.82
+gm R                            1.123   1.105
+R (kOhm)                        55.86   53.07
+L (mH)                          13.82   12.74
+C1 = C2 (pF)                    4.974   4.998
+CF drawn (pF)                   1.492   1.499
+CF target less CF drawn (pF)    0.508   0.501
+RF (kOhm)                       188.5   182.4
 RF without parasitics (kOhm)    159.2   159.2
-CC (pF)                         7.241   7.241
-RDC (MOhm)                      2       2
+CC (pF)                         8.456   8.496
+RB (kOhm)                       55.86   66.34
+RDC (MOhm)                      10      4
 f0 uncompensated (MHz)          0.9041  0.9041
 Q uncompensated                 1.675   1.675
-L error at f0/10 from RDC (%)   2.47    2.47
+L error at f0/10 from RDC (%)   0.102   0.63
 pair gm/ID (S/A)                13.5    12
-IBIAS, pair a side (uA)         1.472   1.656
-folded branch (uA)              0.8658  0.8279
-follower (uA)                   4       6
-vdba (uA)                       14.22   17.59
-bias reference (uA)             2.944   3.312
-supply, steady (uA)             17.16   20.9
-supply, fast-start window (uA)  25.16   26.9
+IBIAS, pair a side (uA)         1.489   1.735
+folded branch (uA)              0.8761  0.8676
+follower (uA)                   4.024   6.142
+vdba (uA)                       14.36   18.29
+bias reference (uA)             2.979   3.47
+supply, steady (uA)             17.34   21.76
+supply, fast-start window (uA)  25.39   27.9
 ==============================  ======  ======
 
 The tank's figures are the same on both kits, because the model holds the vdba ideal. After

@@ -18,15 +18,17 @@ from vdba_tables import table  # noqa: E402
 
 KITS = ("sky130", "sg13g2")
 ROWS = [
-    ("gm = G (uS)", lambda d: d["gm"] * 1e6, ".4g"),
+    ("gm (uS)", lambda d: d["gm"] * 1e6, ".4g"),
+    ("gm R", lambda d: d["gm_r"], ".4g"),
     ("R (kOhm)", lambda d: d["r"] / 1e3, ".4g"),
     ("L (mH)", lambda d: d["inductance"] * 1e3, ".4g"),
     ("C1 = C2 (pF)", lambda d: d["c1"] * 1e12, ".4g"),
     ("CF drawn (pF)", lambda d: d["cf"] * 1e12, ".4g"),
-    ("effective Cz (pF)", lambda d: d["cz_effective"] * 1e12, ".3g"),
+    ("CF target less CF drawn (pF)", lambda d: d["cz_effective"] * 1e12, ".3g"),
     ("RF (kOhm)", lambda d: d["rf"] / 1e3, ".4g"),
     ("RF without parasitics (kOhm)", lambda d: d["rf_plain"] / 1e3, ".4g"),
     ("CC (pF)", lambda d: d["cc"] * 1e12, ".4g"),
+    ("RB (kOhm)", lambda d: d["rb"] / 1e3, ".4g"),
     ("RDC (MOhm)", lambda d: d["rdc"] / 1e6, ".3g"),
     ("f0 uncompensated (MHz)", lambda d: d["plain"][0] / 1e6, ".4g"),
     ("Q uncompensated", lambda d: d["plain"][1], ".4g"),

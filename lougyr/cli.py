@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import equations, gmid, kits, sizing
+from . import centre, equations, gmid, kits, sizing
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -29,14 +29,18 @@ def _atomic(path, text):
 
 def _netlists(design):
     """{file name: text} of every cell that exists, for one Design."""
-    from .circuits import vdba
+    from .circuits import cgm_bias, gyrator, gyrator_bpf, vdba
     from .netlist import spice
 
     kit = design.kit
     table = {key: {"w": size.w, "l": size.l} for key, size in design.devices.items()}
+    written = f"for {kit}, written by lougyr from lougyr/circuits with the sizes of lougyr/sizing.py\n"
+    core = vdba(kit, design.devices)
     return {
-        "vdba.spice": f"* vdba for {kit}, written by lougyr from lougyr/circuits/vdba.py with the sizes of lougyr/sizing.py\n"
-                      + spice(vdba(kit, design.devices)),
+        "vdba.spice": "* vdba " + written + spice(core),
+        "gyrator.spice": "* gyrator and its vdba " + written + spice(gyrator(kit, design, core=core)),
+        "cgm_bias.spice": "* cgm_bias " + written + spice(cgm_bias(kit, design)),
+        "gyrator_bpf.spice": "* gyrator_bpf and every cell under it " + written + spice(gyrator_bpf(kit, design)),
         "vdba.sizes.json": json.dumps({"kit": kit, "vcm": kits.kit(kit).vcm, "ibias": design.ibias,
                                        "pair_units": sizing.PAIR_UNITS, "devices": table}, indent=1) + "\n",
     }
@@ -51,19 +55,27 @@ def report(design):
         ("Q target", f"{target.q:.4g}", ""),
         ("supply", f"{target.supply:.3g}", "V"),
         ("parasitics at Z, P, X", f"{target.cz * 1e12:.3g}, {target.cp * 1e12:.3g}, {target.cx * 1e12:.3g}", "pF"),
-        ("gm = G", f"{design.gm * 1e6:.4g}", "uS"),
+        ("gm", f"{design.gm * 1e6:.4g}", "uS"),
         ("R", f"{design.r / 1e3:.4g}", "kOhm"),
         ("L", f"{design.inductance * 1e3:.4g}", "mH"),
         ("C1", f"{design.c1 * 1e12:.4g}", "pF"),
         ("C2", f"{design.c2 * 1e12:.4g}", "pF"),
         ("CF drawn", f"{design.cf * 1e12:.4g}", "pF"),
-        ("effective Cz taken from CF", f"{design.cz_effective * 1e12:.4g}", "pF"),
+        ("CF target less CF drawn", f"{design.cz_effective * 1e12:.4g}", "pF"),
         ("RF", f"{design.rf / 1e3:.4g}", "kOhm"),
         ("RF without parasitics", f"{design.rf_plain / 1e3:.4g}", "kOhm"),
         ("CC", f"{design.cc * 1e12:.4g}", "pF"),
         ("RDC", f"{design.rdc / 1e6:.4g}", "MOhm"),
+        ("gm R set by the bias", f"{design.gm_r:.4g}", ""),
+        ("RB", f"{design.rb / 1e3:.4g}", "kOhm"),
+        ("unit resistor", f"{design.passives.unit_value / 1e3:.4g}", "kOhm"),
+        ("units in R, RB, RF", f"{design.passives.r_units}, {design.passives.rb_units}, {design.passives.rf_units}", ""),
+        ("unit capacitor", f"{design.passives.cap_unit * 1e12:.4g}", "pF"),
+        ("units in C1, C2, CF, CC", f"{design.passives.c1_units}, {design.passives.c2_units}, {design.passives.cf_units}, {design.passives.cc_units}", ""),
+        ("area estimate", f"{design.passives.area:.0f}", "um2"),
         ("f0 in the model", f"{design.model[0] / 1e6:.4g}", "MHz"),
         ("Q in the model", f"{design.model[1]:.4g}", ""),
+        ("gm and RF trims from the simulated bandpass", f"{design.gm_trim:.4g}, {design.rf_trim:.4g}", ""),
         ("f0 uncompensated", f"{design.plain[0] / 1e6:.4g}", "MHz"),
         ("Q uncompensated", f"{design.plain[1]:.4g}", ""),
         ("series resistance", f"{design.series:.3g}", "Ohm"),
@@ -87,7 +99,8 @@ def report(design):
 
 def record(design):
     found = {field.name: getattr(design, field.name) for field in dataclasses.fields(design)
-             if field.name not in ("target", "devices")}
+             if field.name not in ("target", "devices", "passives")}
+    found["passives"] = dataclasses.asdict(design.passives)
     found["target"] = dataclasses.asdict(design.target)
     found["devices"] = {key: {"w": size.w, "l": size.l} for key, size in design.devices.items()}
     found["pair_units"] = sizing.PAIR_UNITS
@@ -125,7 +138,7 @@ def netlist(args):
         files = _netlists(design)
         for file_name, text in files.items():
             _atomic(folder / file_name, text)
-        print(f"wrote {folder}/vdba.spice")
+        print(f"wrote the netlists of {folder}")
     return 0
 
 
@@ -149,7 +162,7 @@ def main(argv=None):
     one.add_argument("--cz", type=quantity, default=target["cz"], help="parasitic capacitance at Z in F")
     one.add_argument("--cp", type=quantity, default=target["cp"], help="parasitic capacitance at P in F")
     one.add_argument("--cx", type=quantity, default=target["cx"], help="parasitic capacitance at X in F")
-    one.add_argument("--rdc", type=quantity, default=target["rdc"], help="servo resistor in Ohm")
+    one.add_argument("--rdc", type=quantity, default=target["rdc"], help="servo resistor in Ohm (default: chosen against resistor area)")
     one.add_argument("--tables", help="folder of the gm/ID tables (default: lougyr/tables)")
     one.add_argument("--out", default="build/size")
     one.set_defaults(run=size)
@@ -158,6 +171,10 @@ def main(argv=None):
     one.add_argument("--kit", action="append", help="one kit (default: all)")
     one.add_argument("--out", default="build/netlists")
     one.set_defaults(run=netlist)
+
+    one = commands.add_parser("centre", help="simulate the passives, RB and the RB-to-R ratio that centres the L error")
+    centre.add_arguments(one)
+    one.set_defaults(run=centre.command)
 
     one = commands.add_parser("gmid", help="sweep the gm/ID tables of each kit")
     gmid.add_arguments(one)

@@ -305,3 +305,18 @@ def compensate(tank, f0, q):
         tank = dataclasses.replace(tank, cf=cf, rf=tank.rf * q / found_q)
     raise EquationError(f"compensation did not settle in {COMPENSATION_STEPS} steps "
                         f"(cf is {tank.cf:g} F, and the parasitic capacitance may exceed CF)")
+
+
+def compensate_gm(tank, f0, q):
+    """A copy of tank with gm, g and rf moved so that its centre() is f0 in Hz and q.
+
+    g keeps its ratio to gm, so f0 follows gm and rf takes the q error.
+    """
+    _positive(f0=f0, q=q)
+    for _ in range(COMPENSATION_STEPS):
+        found_f0, found_q = tank.centre()
+        if abs(found_f0 / f0 - 1) < COMPENSATED and abs(found_q / q - 1) < COMPENSATED:
+            return tank
+        scale = f0 / found_f0
+        tank = dataclasses.replace(tank, gm=tank.gm * scale, g=tank.g * scale, rf=tank.rf * q / found_q)
+    raise EquationError(f"gm and rf did not settle in {COMPENSATION_STEPS} steps")

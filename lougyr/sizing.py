@@ -2,7 +2,9 @@
 
 import dataclasses
 import functools
+import json
 import math
+from pathlib import Path
 
 from . import equations, gmid, kits
 
@@ -14,11 +16,32 @@ SUPPLY_BUDGET = 30e-6  # A, the filter with its bias, in the fast-start window t
 SUPPLY_RANGE = 0.1  # the supply may lie this fraction either side of the kit's nominal
 RATIO_TOLERANCE = 0.01  # gm R within this of its target after rounding RB to units
 RATIO_UNITS = 100  # most unit resistors in R
+L_TOLERANCE = 0.5  # %, L error that the rounding of RB to R may cost at the centring's lever
+RF_TOLERANCE = 0.005  # RF within this of its value after rounding to units
+
+BIAS_K = 4  # degenerated reference device over the plain one
+
+# passives
+CAP_UNIT = 0.5e-12  # F, unit of C1, C2, CF and CC
+RES_WIDTH = {"sky130": 0.69, "sg13g2": 0.5}  # um, unit of R, RB, RF and RDC
+RDC_RANGE = (2e6, 10e6)  # Ohm
+RDC_STEP = 0.1e6  # Ohm
+RDC_SEGMENT = 200.0  # um, longest strip of RDC
+RATIO_START = 0.975  # gm R where the linear model puts the L error's zero, before the first centring
+
+# area estimate for the choice of RDC, against the specification's area row
+AREA_LIMIT = 30000.0  # um2
+ACTIVE_AREA = 4000.0  # um2, vdba (2689 um2 drawn on SKY130) and bias
+CAP_FILL = 1.25  # drawn area over plate area
+RES_SPACE = {"sky130": 1.2, "sg13g2": 0.6}  # um beside each strip
+
+CENTRE_FOLDER = Path(__file__).parent / "tables"
 
 # On SG13G2 the nfet's output conductance moves the vbp branch by 20% between the diode's Vds
 # and its own, so that branch is cascoded. On SKY130 both already sit near 0.65 V.
 VBP_CASCODE = {"sky130": False, "sg13g2": True}
 BOOSTED = {"sky130": False, "sg13g2": True}
+LEAST_WIDTH = {"sky130": 0.42, "sg13g2": 0.15}  # um, narrowest device of the models' bins
 BOOSTER = 1.0 / 3.0  # booster tail over IBIAS
 BOOTSTRAP = 1.0 / 3.0  # bootstrap follower over IBIAS
 
@@ -59,12 +82,12 @@ FAMILIES = {
         fixed={"mnf1": Size(8, 1), "mnf2": Size(4, 2), "mnls": Size(4, 1), "mncc": Size(4, 3.5),
                "mnbc": Size(0.5, 8), "mpbc": Size(0.75, 8),
                "nswitch": Size(1, 0.15), "pswitch": Size(1, 0.15), "ninv": Size(1, 0.15), "pinv": Size(1, 0.15),
-               "mnfs": Size(4, 0.15)}),
+               "mnfs": Size(4, 0.15), "msp": Size(0.42, 20), "msn": Size(4, 1), "msi": Size(1, 1)}),
     "sg13g2": Family(
         length=4.0, nmos_gm_id=14.5, pmos_gm_id=15.0, pair_gm_id=12.0, follower=6e-6, fast_start=6e-6,
         fixed={"mnf1": Size(30, 1), "mnf2": Size(4, 1), "mnls": Size(0.45, 8), "mncc": Size(3, 3), "mpbc": Size(0.4, 3.65),
                "nswitch": Size(1, 0.13), "pswitch": Size(1, 0.13), "ninv": Size(1, 0.13), "pinv": Size(1, 0.13),
-               "mnfs": Size(4, 0.13)},
+               "mnfs": Size(4, 0.13), "msp": Size(0.15, 20), "msn": Size(4, 1), "msi": Size(1, 1)},
         branch_ratio=0.5, unit_fingers=(2, 3),
         override={"mnc": Size(8, 1), "mpm": Size(1.0, 4), "mpc": Size(8, 2), "mpf": Size(30, 2),
                   "mnbx": Size(4, 8), "mba": Size(0.5, 2), "mbb": Size(0.6, 2), "mbm": Size(0.3, 4), "mbk": Size(1, 2), "mbs": Size(1.5, 1),
@@ -78,8 +101,8 @@ FIRST_BRANCH = 1.0e-6  # A
 CARRIES = {"mnbc": "branch", "mpbc": "branch", "mnls": "branch", "mnc": "branch", "mpm": "branch", "mpc": "branch",
            "mnbx": "branch", "mnf1": "follower", "mnf2": "follower", "mnfc": "follower", "mpf": "follower"}
 
-# design target: the plan's parasitic estimates stand until the gyrator is extracted
-DESIGN_TARGET = {"f0": 1e6, "q": 2.0, "c1": 5e-12, "cf": 2e-12, "cz": 0.2e-12, "cp": 0.1e-12, "cx": 0.0, "rdc": 2e6}
+# design target: the plan's parasitic estimates stand until the gyrator is extracted; RDC is chosen by area
+DESIGN_TARGET = {"f0": 1e6, "q": 2.0, "c1": 5e-12, "cf": 2e-12, "cz": 0.2e-12, "cp": 0.1e-12, "cx": 0.0, "rdc": None}
 DESIGN_GM = equations.gm_for_f0(DESIGN_TARGET["f0"], DESIGN_TARGET["c1"], DESIGN_TARGET["cf"])
 
 
@@ -94,7 +117,40 @@ class Target:
     cz: float = 0.0  # F, parasitic at Z
     cp: float = 0.0  # F, parasitic at P
     cx: float = 0.0  # F, parasitic at X
-    rdc: float = 2e6  # Ohm
+    rdc: float | None = None  # Ohm, or chosen against resistor area
+
+
+@dataclasses.dataclass(frozen=True)
+class Centre:
+    """What the centring simulations of one kit found at tt and 27 C (lougyr centre)."""
+    cap_unit: float  # F, one unit capacitor
+    res_slope: float  # Ohm/um, unit-width resistor
+    res_end: float  # Ohm, the same at zero length
+    gm_rb: float  # the pair's gm times RB, simulated with the bias
+    rho: float  # R over RB where the simulated L error crosses zero, or at the window's edge
+    lever: float  # %, change of the simulated L error for a change of gm R by 1
+    gm_trim: float  # the simulated bandpass's f0 error, taken back by gm
+    rf_trim: float  # and its Q error, taken back by RF
+    ibias: float  # A, the pair current that these were found at
+
+
+@dataclasses.dataclass(frozen=True)
+class Passives:
+    cap_side: float  # um, square unit capacitor
+    cap_unit: float  # F
+    c1_units: int
+    c2_units: int
+    cf_units: int
+    cc_units: int
+    res_width: float  # um
+    unit_length: float  # um, unit of R, RB and RF
+    unit_value: float  # Ohm
+    r_units: int
+    rb_units: int
+    rf_units: int
+    rdc_segments: int
+    rdc_length: float  # um, each segment
+    area: float  # um2, estimate of the filter with its bias
 
 
 @dataclasses.dataclass(frozen=True)
@@ -112,7 +168,9 @@ class Design:
     rf_plain: float  # Ohm, RF for the target Q without parasitics
     cc: float  # F
     rdc: float
-    model: tuple  # (f0, q) of the sized tank in the model
+    model: tuple  # (f0, q) of the sized tank in the model, before the trims
+    gm_trim: float
+    rf_trim: float
     plain: tuple  # (f0, q) with CF and RF of the plain equations
     series: float  # Ohm, residual series resistance
     a0_error_per_1000: float  # fraction of L lost at f0/10 for A0 = 1000
@@ -126,6 +184,9 @@ class Design:
     supply_current: float  # A, steady
     window_current: float  # A, in the fast-start window
     pair_gm_id: float
+    rb: float  # Ohm
+    gm_r: float  # gm R that the bias is set for
+    passives: Passives
     devices: dict
 
     @property
@@ -142,7 +203,8 @@ def _capacitor_floor(kit, name, value):
 def check_target(target):
     kit = kits.kit(target.kit)
     kit.check_installed()
-    for name in ("f0", "q", "c1", "cf", "supply", "rdc"):
+    names = ("f0", "q", "c1", "cf", "supply") + (() if target.rdc is None else ("rdc",))
+    for name in names:
         value = getattr(target, name)
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise SizingError(f"{name} must be a positive number, not {value}")
@@ -190,6 +252,8 @@ def vdba_devices(kit_name, ibias, follower, tables):
         "mpm": p(branch), "mpc": Size(p(branch).w, cascode),
         # buffer
         "mpf": p(follower),
+        # bias reference mirror
+        "mnr": n(ibias),
     }
     if BOOSTED[kit_name]:
         # the boosters' tails and the bootstrap follower's source replace the nfet cascode's gate branch
@@ -198,7 +262,7 @@ def vdba_devices(kit_name, ibias, follower, tables):
     scale = {"branch": branch / FIRST_BRANCH, "follower": follower / family.follower}
     for key, size in (family.fixed | family.override).items():
         factor = scale[CARRIES[key]] if key in CARRIES else 1.0
-        devices[key] = Size(round(size.w * factor, 2), size.l)
+        devices[key] = Size(max(LEAST_WIDTH[kit_name], round(size.w * factor, 2)), size.l)
     return devices
 
 
@@ -236,54 +300,153 @@ def currents(kit_name, gm):
             "fast_start": fast_start, "supply": vdba + bias, "window": vdba + bias + fast_start}
 
 
-def _model(target, gm, c2, cf, rf, cc):
-    return equations.Tank(gm=gm, g=gm, c1=target.c1, c2=c2, cf=cf, rf=rf, cc=cc, rdc=target.rdc,
-                          cz=target.cz, cp=target.cp)
+def centre_path(kit_name, folder=None):
+    return Path(folder or CENTRE_FOLDER) / f"centre_{kit_name}.json"
 
 
-def size(target, table_folder=None):
-    """The Design of one kit for a Target."""
+def load_centre(kit_name, folder=None):
+    """The committed centring of one kit."""
+    path = centre_path(kit_name, folder)
+    try:
+        found = json.loads(path.read_text())
+        centre = Centre(**{field.name: float(found[field.name]) for field in dataclasses.fields(Centre)})
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SizingError(f"{path}: no centring of {kit_name} can be read ({error}); run lougyr centre") from error
+    for field in dataclasses.fields(Centre):
+        value = getattr(centre, field.name)
+        # a resistor's end may read slightly negative where the fit of two lengths lands near zero
+        if not math.isfinite(value) or (value <= 0 and field.name != "res_end"):
+            raise SizingError(f"{path}: {field.name} = {value} is not a positive number")
+    return centre
+
+
+def first_centre(kit_name, ibias):
+    """A starting point for lougyr centre: the kit's typical passives and the linear model's zero."""
+    sheet = {"sky130": 2000.0, "sg13g2": 260.0}[kit_name]
+    gm_rb = 0.85
+    return Centre(cap_unit=CAP_UNIT, res_slope=sheet / RES_WIDTH[kit_name], res_end=0.0, gm_rb=gm_rb,
+                  rho=RATIO_START / gm_rb, lever=100.0, gm_trim=1.0, rf_trim=1.0, ibias=ibias)
+
+
+def cap_side(kit):
+    """Side in um of the square MIM unit of CAP_UNIT by the kit's typical area and fringe."""
+    area, fringe = kit.cap_area, kit.cap_perimeter
+    return round((-4 * fringe + math.sqrt(16 * fringe ** 2 + 4 * area * CAP_UNIT)) / (2 * area), 2)
+
+
+def _length(value, centre):
+    length = (value - centre.res_end) / centre.res_slope
+    if length <= 0:
+        raise SizingError(f"a resistor of {value:.4g} Ohm is shorter than the kit's contacts")
+    return round(length, 3)
+
+
+def _strips(kit_name, lengths):
+    return sum(lengths) * (RES_WIDTH[kit_name] + RES_SPACE[kit_name])
+
+
+def choose_rdc(kit_name, cap_units, cap_side_um, other_resistance, centre):
+    """The largest RDC in RDC_RANGE whose estimated filter area stays within AREA_LIMIT.
+
+    RDC costs L at f0/10 and turns gm/G error into L error less as it grows, so it is taken as
+    large as the area allows.
+    """
+    fixed = ACTIVE_AREA + CAP_FILL * cap_units * cap_side_um ** 2 + _strips(kit_name, [other_resistance / centre.res_slope])
+    steps = round((RDC_RANGE[1] - RDC_RANGE[0]) / RDC_STEP)
+    for step in range(steps, -1, -1):
+        rdc = RDC_RANGE[0] + step * RDC_STEP
+        if fixed + _strips(kit_name, [rdc / centre.res_slope]) <= AREA_LIMIT:
+            return rdc
+    raise SizingError(f"even RDC = {RDC_RANGE[0] / 1e6:g} MOhm leaves the filter over {AREA_LIMIT:.0f} um2")
+
+
+def _tank(target, gm, ratio, c1, cf, rf, cc, rdc):
+    return equations.Tank(gm=gm, g=gm / ratio, c1=c1, c2=c1, cf=cf, rf=rf, cc=cc, rdc=rdc, cz=target.cz, cp=target.cp)
+
+
+def size(target, table_folder=None, centre=None):
+    """The Design of one kit for a Target, with the centring of lougyr centre (default: the committed one)."""
     kit = check_target(target)
     family = FAMILIES[kit.name]
     folder = {} if table_folder is None else {"folder": table_folder}
     tables = (gmid.load(kit.name, "nmos", **folder), gmid.load(kit.name, "pmos", **folder))
+    centre = centre or load_centre(kit.name)
+    ratio = centre.rho * centre.gm_rb
 
-    # gyrator and tank
+    # first pass with gm = G, the drawn CF continuous
     gm = equations.gm_for_f0(target.f0, target.c1, target.cf)
     inductance = equations.inductance(target.c1, gm, gm)
-    c2 = target.c1  # C2 = gm C1 / G
     rf_plain = equations.rf_for_q(target.q, target.cf, inductance)
     cc = CORNER / (2 * math.pi * rf_plain * target.f0)
-    tank = _model(target, gm, c2, target.cf - target.cx, rf_plain, cc)
+    rdc = target.rdc or RDC_RANGE[0]
+    tank = equations.Tank(gm=gm, g=gm, c1=target.c1, c2=target.c1, cf=target.cf - target.cx, rf=rf_plain, cc=cc,
+                          rdc=rdc, cz=target.cz, cp=target.cp)
     plain = tank.centre()
-    for _ in range(equations.COMPENSATION_STEPS):
-        # CC follows RF, so that its corner stays at f0/10
-        tank = equations.compensate(tank, target.f0, target.q)
-        cc = CORNER / (2 * math.pi * tank.rf * target.f0)
-        if abs(cc / tank.cc - 1) < equations.COMPENSATED:
-            break
-        tank = dataclasses.replace(tank, cc=cc)
-    else:
-        raise SizingError("CC and RF did not settle together")
+    tank = equations.compensate(tank, target.f0, target.q)
     _capacitor_floor(kit, "the drawn CF", tank.cf)
-    _capacitor_floor(kit, "CC", tank.cc)
+
+    # whole unit capacitors; CC no smaller than its corner at f0/10 needs
+    side = cap_side(kit)
+    unit = centre.cap_unit
+    c1_units = max(1, round(target.c1 / CAP_UNIT))
+    cf_units = max(1, round(tank.cf / unit))
+    cc_units = max(1, math.ceil(CORNER / (2 * math.pi * tank.rf * centre.rf_trim * target.f0) / unit))
+    c1 = c1_units * unit
+    if target.rdc is None:
+        others = centre.gm_rb * (1 + centre.rho) / gm + tank.rf
+        rdc = choose_rdc(kit.name, 2 * c1_units + cf_units + cc_units, side, others, centre)
+
+    # gm R as whole units of RB and R allow it
+    r_units, rb_count, ratio = rb_units(centre.gm_rb, ratio, max(RATIO_TOLERANCE, L_TOLERANCE / centre.lever))
+
+    # gm, G = gm/(gm R) and RF place f0 and Q with the drawn capacitors
+    tank = _tank(target, gm, ratio, c1, cf_units * unit, tank.rf, cc_units * unit, rdc)
+    try:
+        tank = equations.compensate_gm(tank, target.f0, target.q)
+    except equations.EquationError as error:
+        raise SizingError(f"gm and RF do not place f0 and Q with {cf_units} units in CF ({error})") from error
+    model = tank.centre()
+    # what the model leaves out of the vdba, as the simulated bandpass at tt and 27 C reads it
+    tank = dataclasses.replace(tank, gm=tank.gm * centre.gm_trim, g=tank.g * centre.gm_trim, rf=tank.rf * centre.rf_trim)
+    gm = tank.gm
 
     found = currents(kit.name, gm)
     if found["window"] > SUPPLY_BUDGET:
         raise SizingError(f"the filter would draw {found['window'] * 1e6:.1f} uA in the fast-start window "
                           f"({found['supply'] * 1e6:.1f} uA steady), over the {SUPPLY_BUDGET * 1e6:.0f} uA budget")
 
+    # R and RB of one unit, RF of the same unit, RDC of strips of its width
+    rb = centre.gm_rb / gm
+    # more units of a shorter unit until RF is close to a whole number of them
+    for _ in range(RATIO_UNITS):
+        units = tank.rf * rb_count / rb
+        if abs(round(units) / units - 1) <= RF_TOLERANCE or r_units + rb_count > RATIO_UNITS:
+            break
+        common = math.gcd(r_units, rb_count)
+        r_units, rb_count = r_units + r_units // common, rb_count + rb_count // common
+    unit_value = rb / rb_count
+    r = r_units * unit_value
+    rf_units = max(1, round(tank.rf / unit_value))
+    segments = max(1, math.ceil(rdc / centre.res_slope / RDC_SEGMENT))
+    passives = Passives(
+        cap_side=side, cap_unit=unit, c1_units=c1_units, c2_units=c1_units, cf_units=cf_units, cc_units=cc_units,
+        res_width=RES_WIDTH[kit.name], unit_length=_length(unit_value, centre), unit_value=unit_value,
+        r_units=r_units, rb_units=rb_count, rf_units=rf_units, rdc_segments=segments,
+        rdc_length=_length(rdc / segments, centre),
+        area=ACTIVE_AREA + CAP_FILL * (2 * c1_units + cf_units + cc_units) * side ** 2
+        + _strips(kit.name, [(r + rb + rf_units * unit_value + rdc) / centre.res_slope]))
+
     frequency = target.f0 / 10
     return Design(
-        target=target, gm=gm, g=gm, r=1 / gm, inductance=inductance, c1=target.c1, c2=c2,
-        cf=tank.cf, cz_effective=target.cf - target.cx - tank.cf, rf=tank.rf, rf_plain=rf_plain, cc=tank.cc,
-        rdc=target.rdc, model=tank.centre(), plain=plain,
-        series=equations.series_resistance(gm, gm, target.c1, c2),
-        a0_error_per_1000=equations.a0_error(target.f0, frequency, target.cf, c2, 1000),
-        rdc_error=equations.rdc_error(frequency, c2, target.rdc),
+        target=target, gm=gm, g=1 / r, r=r, inductance=equations.inductance(c1, gm, 1 / r), c1=c1, c2=c1,
+        cf=tank.cf, cz_effective=target.cf - target.cx - tank.cf, rf=rf_units * unit_value, rf_plain=rf_plain, cc=tank.cc,
+        rdc=rdc, model=model, plain=plain, gm_trim=centre.gm_trim, rf_trim=centre.rf_trim,
+        series=equations.series_resistance(gm, 1 / r, c1, c1),
+        a0_error_per_1000=equations.a0_error(target.f0, frequency, target.cf, c1, 1000),
+        rdc_error=equations.rdc_error(frequency, c1, rdc),
         ibias=found["ibias"], branch=found["branch"], follower=found["follower"], vdba_current=found["vdba"],
         bias_current=found["bias"], fast_start_current=found["fast_start"], supply_current=found["supply"],
-        window_current=found["window"], pair_gm_id=family.pair_gm_id,
+        window_current=found["window"], pair_gm_id=family.pair_gm_id, rb=rb, gm_r=gm * r, passives=passives,
         devices=vdba_devices(kit.name, found["ibias"], found["follower"], tables))
 
 

@@ -22,23 +22,71 @@ def target(name, **changed):
 @pytest.mark.parametrize("name", KITS)
 def test_design_target_tank(name):
     design = sizing.design_target(name)
-    # gm = 2 pi f0 sqrt(C1 CF) = 2 pi 1e6 sqrt(5e-12 * 2e-12) = 19.87 uS, L = C1/gm^2 = 12.66 mH
-    assert design.gm == pytest.approx(19.869e-6, rel=1e-4)
-    assert design.r == pytest.approx(50.329e3, rel=1e-4)
-    assert design.inductance == pytest.approx(12.665e-3, rel=1e-3)
-    assert design.c2 == design.c1 == 5e-12
-    assert design.series == pytest.approx(0, abs=1e-6)
-    # 100 CF / (C2 A0) at f0/10, and a^2/(1 + a^2) with a = 1/(2 pi 1e5 5e-12 2e6) = 0.159
-    assert design.a0_error_per_1000 == pytest.approx(0.04)
-    assert design.rdc_error == pytest.approx(0.0247, rel=0.01)
-    assert design.model[0] == pytest.approx(1e6, rel=1e-4)
-    assert design.model[1] == pytest.approx(2, rel=1e-4)
-    # the parasitics lower f0 and Q until compensated, which takes CF down and RF up
+    centre = sizing.load_centre(name)
+    passive = design.passives
+    # whole unit capacitors, C2 = C1, CC near the corner with RF at f0/10
+    assert passive.c1_units == passive.c2_units == 10
+    assert design.c1 == design.c2 == pytest.approx(10 * centre.cap_unit)
+    assert design.cf == pytest.approx(passive.cf_units * centre.cap_unit)
+    assert design.cc == pytest.approx(passive.cc_units * centre.cap_unit)
+    assert 1 / (2 * math.pi * design.rf * design.cc) == pytest.approx(0.1e6, rel=0.05)
+    # R, RB and RF of one unit; gm R as the centring set it
+    assert design.r == pytest.approx(passive.r_units * passive.unit_value)
+    assert design.rb == pytest.approx(passive.rb_units * passive.unit_value)
+    assert design.rf == pytest.approx(passive.rf_units * passive.unit_value)
+    assert design.gm_r == pytest.approx(design.gm * design.r)
+    assert design.gm_r == pytest.approx(centre.gm_rb * passive.r_units / passive.rb_units)
+    assert design.rb == pytest.approx(centre.gm_rb / design.gm)
+    # L = C1/(gm G) and the series term 1/gm - C1/(C2 G), negative for gm R above 1
+    assert design.inductance == pytest.approx(design.c1 * design.r / design.gm)
+    assert design.series == pytest.approx((1 - design.gm_r) / design.gm)
+    # the model before the trims that the simulated bandpass asked of gm and RF
+    assert design.model == (pytest.approx(1e6, rel=1e-4), pytest.approx(2, rel=1e-4))
+    assert (design.gm_trim, design.rf_trim) == (centre.gm_trim, centre.rf_trim)
     assert design.plain[0] < 0.99e6 and design.plain[1] < 1.96
-    assert design.cf < 2e-12 and design.rf > design.rf_plain
-    assert design.cz_effective == pytest.approx(2e-12 - design.cf)
-    # CC sets a corner with RF at f0/10
-    assert 1 / (2 * math.pi * design.rf * design.cc) == pytest.approx(0.1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, top", [("sky130", True), ("sg13g2", False)])
+def test_rdc_chosen_against_area(name, top):
+    # xhigh_po has 2 kOhm a square and fits 10 MOhm; rppd has 260 Ohm and runs out of area first
+    design = sizing.design_target(name)
+    assert (design.rdc == sizing.RDC_RANGE[1]) == top
+    assert design.passives.area <= sizing.AREA_LIMIT
+    if not top:
+        larger = dataclasses.replace(sizing.design_target_for(name), rdc=design.rdc + sizing.RDC_STEP)
+        assert sizing.size(larger).passives.area > sizing.AREA_LIMIT
+
+
+def test_choose_rdc_just_inside_and_past_the_area():
+    centre = sizing.load_centre("sg13g2")
+    found = sizing.choose_rdc("sg13g2", 38, 18.26, 3.3e5, centre)
+    pitch = sizing.RES_WIDTH["sg13g2"] + sizing.RES_SPACE["sg13g2"]
+    used = sizing.ACTIVE_AREA + sizing.CAP_FILL * 38 * 18.26 ** 2 + (3.3e5 + found) / centre.res_slope * pitch
+    more = used + sizing.RDC_STEP / centre.res_slope * pitch
+    assert used <= sizing.AREA_LIMIT < more
+    with pytest.raises(sizing.SizingError, match="over"):
+        sizing.choose_rdc("sg13g2", 60, 18.26, 3.3e5, centre)
+    assert sizing.choose_rdc("sky130", 10, 15.0, 3.3e5, sizing.load_centre("sky130")) == sizing.RDC_RANGE[1]
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_committed_centring_is_of_this_design(name):
+    # a centring found at another bias current is stale: run lougyr centre again
+    assert sizing.load_centre(name).ibias == pytest.approx(sizing.design_target(name).ibias, rel=0.005)
+
+
+def test_missing_or_garbled_centring_is_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="lougyr centre"):
+        sizing.load_centre("sky130", tmp_path)
+    found = json.loads(sizing.centre_path("sky130").read_text())
+    for key, value in (("rho", "x"), ("gm_rb", -1.0), ("lever", float("nan"))):
+        (tmp_path / "centre_sky130.json").write_text(json.dumps({**found, key: value}))
+        with pytest.raises(sizing.SizingError):
+            sizing.load_centre("sky130", tmp_path)
+    del found["rf_trim"]
+    (tmp_path / "centre_sky130.json").write_text(json.dumps(found))
+    with pytest.raises(sizing.SizingError, match="rf_trim"):
+        sizing.load_centre("sky130", tmp_path)
 
 
 def test_rf_plain_is_q_sqrt_l_over_cf():
@@ -106,12 +154,16 @@ def test_currents_add_up():
 
 
 def _limit_f0(name):
-    """f0 at which the window current reaches the budget, by bisection over gm."""
-    low, high = 1e-6, 100e-6
-    for _ in range(100):
+    """f0 at which the window current reaches the budget, by bisection over the sized design."""
+    low, high = 1e6, 3e6
+    for _ in range(40):
         middle = (low + high) / 2
-        low, high = (middle, high) if sizing.currents(name, middle)["window"] < sizing.SUPPLY_BUDGET else (low, middle)
-    return 1e6 * low / sizing.DESIGN_GM
+        try:
+            sizing.size(target(name, f0=middle))
+            low = middle
+        except sizing.SizingError:
+            high = middle
+    return low
 
 
 @pytest.mark.parametrize("name", KITS)

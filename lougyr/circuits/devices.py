@@ -10,6 +10,21 @@ from ..kits import kit as find_kit
 FINGER_SG13G2 = 5.0  # um, widest finger
 
 
+@h.paramclass
+class PassiveParams:
+    w = h.Param(dtype=float, desc="width in um")
+    l = h.Param(dtype=float, desc="length in um")
+
+
+@h.paramclass
+class PassiveMetres:
+    w = h.Param(dtype=h.Scalar, desc="width")
+    l = h.Param(dtype=h.Scalar, desc="length")
+
+
+_PASSIVES = {}
+
+
 class Devices:
     """Makes instances of one kit's MOS devices from sizes in um."""
 
@@ -38,6 +53,28 @@ class Devices:
         # the kit's models lose current on single fingers wider than about 5 um
         fingers = size.fingers or max(1, math.ceil(size.w / FINGER_SG13G2 - 1e-9))
         return self._pdk.IhpMosParams(w=size.w * h.prefix.µ, l=size.l * h.prefix.µ, ng=fingers)
+
+    def capacitor(self, side):
+        """A square MIM capacitor of the given side in um, ports p (top plate) and n."""
+        module = self._passive("cap", ("p", "n"))
+        return module(self._passive_params(side, side))
+
+    def resistor(self, width, length):
+        """A poly resistor in um, ports p, n and b (substrate)."""
+        module = self._passive("res", ("p", "n", "b"))
+        return module(self._passive_params(width, length))
+
+    def _passive(self, kind, ports):
+        name = self.kit.cap if kind == "cap" else self.kit.res
+        if name not in _PASSIVES:
+            _PASSIVES[name] = h.ExternalModule(name=name, port_list=[h.Port(name=port) for port in ports],
+                                               paramtype=PassiveParams if self.kit.name == "sky130" else PassiveMetres)
+        return _PASSIVES[name]
+
+    def _passive_params(self, width, length):
+        if self.kit.name == "sky130":
+            return PassiveParams(w=round(width, 4), l=round(length, 4))
+        return PassiveMetres(w=round(width, 4) * h.prefix.µ, l=round(length, 4) * h.prefix.µ)
 
     def nmos(self, size):
         return self._modules["n"](self._params(size))

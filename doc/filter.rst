@@ -1,0 +1,378 @@
+Filter
+======
+
+The filter is the vdba closed into a grounded inductor and placed in a parallel tank. In the
+gyrator cell C1 runs from the vdba's P input to W, C2 from Z to the inductor node X, R from P to
+VCM and the servo resistor RDC from W to X. The bandpass adds CF from X to VSS and feeds X from
+IN through the coupling capacitor CC and RF in series, and OUT is X. A PMOS beta multiplier
+(cgm_bias) sources the input pair's current into IBIAS and holds the pair's gm at a fixed
+multiple of 1/RB, where RB is built of the same unit resistor as R, so gm R stays put over
+process and temperature. The generators ``gyrator``, ``cgm_bias`` and ``gyrator_bpf`` in
+``lougyr/circuits/gyrator.py`` write the three cells for both kits from the design of
+``lougyr size``. Every capacitor and resistor is a whole number of one kit device, and no cell
+contains an ideal element.
+
+Ports
+-----
+
+The port order of each subcircuit is the order of its table. VDD is 1.8 V on SKY130 and 1.2 V on
+SG13G2.
+
+gyrator:
+
+=====  =========  ==================================================
+port   direction  function
+=====  =========  ==================================================
+X      inout      inductor node, the vdba's N input
+VCM    input      common-mode reference, the far end of R
+IBIAS  input      bias current of the vdba
+EN     input      high to enable
+FS     input      fast start, connected to no device yet
+VDD    supply     supply
+VSS    supply     ground
+=====  =========  ==================================================
+
+cgm_bias:
+
+=====  =========  ==================================================
+port   direction  function
+=====  =========  ==================================================
+IBIAS  output     the pair's bias current, sourced into the vdba
+FS     output     fast-start window, held low
+EN     input      high to enable
+VDD    supply     supply
+VSS    supply     ground
+=====  =========  ==================================================
+
+gyrator_bpf:
+
+=====  =========  ==================================================
+port   direction  function
+=====  =========  ==================================================
+IN     input      filter input, through CC and RF to OUT
+OUT    output     bandpass output, the inductor node X
+VCM    input      common-mode reference, at most 1 kOhm of source
+                  resistance
+EN     input      high to enable
+VDD    supply     supply
+VSS    supply     ground
+=====  =========  ==================================================
+
+Gyrator
+-------
+
+The vdba is placed with P on the net p, N on X, Z on z and W on w. C1 is 10 unit capacitors with
+the top plate at P and the bottom plate at W, and C2 is 10 units with the top plate at Z and the
+bottom plate at X, so that the bottom-plate capacitance lands on the low-impedance nodes. R is a
+chain of unit resistors from P to VCM. RDC is a chain of strips of the unit resistor's width from
+W to X, each at most 200 um long. Every resistor has its body terminal on VSS. FS is a port of
+the cell but drives nothing, because the fast start belongs to the duty-cycle issue.
+
+Bias
+----
+
+The reference is a PMOS beta multiplier with K = 4. Its plain side is four diode-connected
+copies of the input pair's unit device, which is what one side of the pair is built of, so the
+reference runs at the pair's current density and the pair copies its gm/ID. The degenerated side
+is 16 units with their n-well tied to their own source (node rb), so that body effect does not
+move gm RB. RB is a chain of R's unit resistor from VDD to rb. An nfet mirror closes the loop,
+with mnr2 a diode on b and mnr1 from a with its gate on b. Four more pair units from VDD with
+their gate on a source the output current into IBIAS, and the vdba's mirrors carry it to the
+tail. The pair's gm R is then the reference's gm RB times the unit ratio R/RB.
+
+The start-up and power-down devices:
+
+=======  ============  =====  ==================================================
+device   drain/source  gate   function
+=======  ============  =====  ==================================================
+mpinv    enb, VDD      EN     inverter making enb
+mninv    enb, VSS      EN
+mspe     sp, VDD       enb    enables the pull-up
+msp      s, sp         b      pulls s up while b carries no current
+msn      s, VSS        b      pulls s low once the loop conducts
+msi      a, b          s      pulls a down into b while s is high
+mpsw_a   a, VDD        EN     power-down, turns the reference's pfets off
+mnsw_b   b, VSS        enb    power-down, turns the nfet mirror off
+mnsw_s   s, VSS        enb    power-down, holds the start-up off
+mnfs     FS, VSS       VDD    holds FS low until the timer is built
+=======  ============  =====  ==================================================
+
+While the loop is in its zero-current state b carries no current and sits near VSS, so msp pulls s
+high and msi draws current from a into b, which starts both branches. Once the loop conducts, b
+rises, msn pulls s low and msi turns off. With its gate on b the pull-up is starved once the loop
+runs. A first build had the pull-up's gate on the inverted enable. It drew 0.54 uA at 27 C and left
+s high at -40 C, where msi stole current from the loop and gm R fell to 0.56 at ss_m40 on SKY130.
+With the gate on b, s sits below 1.3 mV at every temperature and msp carries 24 to 73 nA (scratch
+operating-point runs of the bias alone at -40, 27 and 85 C, tt).
+
+With EN low, a is pulled to VDD and b and s to VSS, and mspe is off, so the reference holds its
+zero-current state and the start-up acts again at each enable. As in the vdba, power-down opens
+the currents only. No device gated by EN or enb in any of the three cells touches X, OUT, IN,
+VCM, P, Z, W or M, which ``tests/test_filter_netlist.py`` checks on the netlists.
+
+Passives
+--------
+
+Capacitors are units of the kit's MIM device (sky130_fd_pr__cap_mim_m3_1 on SKY130, cap_cmim on
+SG13G2), squares of 0.5 pF nominal whose side comes from the kit's typical area and fringe
+capacitance, about 15.6 um on SKY130 and 18.3 um on SG13G2. Resistors are strips of one width,
+0.69 um of sky130_fd_pr__res_xhigh_po on SKY130 and 0.5 um of rppd on SG13G2. R, RB and RF are
+whole numbers of one unit resistor whose length is continuous, and the length follows from the
+slope and end resistance that the centring measures. RDC is built of strips of the same width.
+In gyrator_bpf, CF is whole units with the top plate at OUT and the bottom plate at VSS, CC is
+whole units with the top plate at M and the bottom plate at IN, and RF is a chain of unit
+resistors from M to OUT.
+
+``lougyr size`` at the design target with the committed centring gives:
+
+===========================  ===============  ===============
+quantity                     SKY130           SG13G2
+===========================  ===============  ===============
+unit capacitor (pF)          0.4974           0.4998
+units in C1, C2, CF, CC      10, 10, 3, 17    10, 10, 3, 17
+CF drawn (pF)                1.492            1.499
+CC (pF)                      8.456            8.496
+unit resistor (kOhm)         6.982            3.317
+units in R, RB, RF           8, 8, 27         16, 20, 55
+R (kOhm)                     55.86            53.07
+RB (kOhm)                    55.86            66.34
+RF (kOhm)                    188.5            182.4
+RDC (MOhm)                   10               4
+gm (uS)                      20.11            20.82
+gm R set by the bias         1.123            1.105
+gm and RF trims              0.9822, 0.892    1.023, 0.8631
+area estimate (um2)          22370            29880
+===========================  ===============  ===============
+
+The sizing runs in four steps. First the compensation of the sizing document (Method) runs with a
+continuous CF. Then C1 = C2 is set to 10 units, CF is rounded to whole units (3 units, about
+1.5 pF, where the model asked for 1.626 pF) and CC is rounded up to the units that put its corner
+with RF near f0/10. Third, gm, with G = gm/(gm R), and RF are moved on the small-signal model so
+that f0 and Q land on the target with the drawn capacitors (``equations.compensate_gm``). This is
+why gm is no longer the 19.87 uS that the plain equations give. Last, the trims of the simulated
+bandpass at tt, 27 C scale gm and RF. RB is then gm RB/gm, and the unit resistor follows from RB
+and its unit count.
+
+RDC
+---
+
+``sizing.choose_rdc`` takes the largest RDC from 2 to 10 MOhm, in steps of 0.1 MOhm, whose
+estimated filter area stays within the 30000 um2 of the area row. RDC costs L at f0/10 (0.10% at
+10 MOhm, 0.63% at 4 MOhm), and the larger it is the less it turns a gm/G error into L error, so
+it is taken as large as the area allows. The estimate counts 4000 um2 for the vdba and the bias
+(the SKY130 vdba is 2689 um2 as drawn), the capacitors' plate area times 1.25, and the resistor
+strips at their width plus 1.2 um of spacing on SKY130 and 0.6 um on SG13G2. SKY130's
+res_xhigh_po of about 2 kOhm per square reaches 10 MOhm within about 22400 um2. SG13G2's rppd of
+about 260 Ohm per square runs out of area at 4.0 MOhm.
+
+CC
+--
+
+CC is the fewest whole units that put its corner with RF, 1/(2 pi RF CC), at f0/10 or just
+below, and no more, because the charge that CC holds at the end of a fast-start window reaches Z
+through C2. Its bottom plate is at IN, so that the plate's capacitance to the substrate loads
+the source that drives IN and not the node M. The tank model carries CC, so its reactance near f0
+is taken into the compensation with the parasitics. CC blocks every DC current into RF and RDC,
+so IN's DC level does not reach X or W.
+
+Centring
+--------
+
+gm R is not set to 1. The ratio of RB to R is set to centre the simulated L error at f0/10 within a
+window, by ``lougyr centre``, which writes ``lougyr/tables/centre_KIT.json`` for ``lougyr size`` to
+read. The files are committed with their generator. ``tests/test_sizing.py`` fails when the
+committed centring was found at another bias current than the current design's, and the centring
+must then be run again.
+
+Every run is at tt and 27 C. Each step of the centring:
+
+1. measures the unit capacitor, the unit resistor at two lengths (slope and end) and, for a first
+   RB, the reference's Vsg difference at the design current,
+2. runs the zin bench's circuit (the gyrator with its own cgm_bias and VCM through 1 kOhm) with R
+   scaled by 0.96, 1.0 and 1.04 and reads the signed L error against the pair's gm times R,
+3. runs the ac bench on gyrator_bpf.
+
+From these it updates gm RB from the simulated pair gm and RB and the ratio rho = R/RB, and moves
+the gm and RF trims by two thirds of the f0 and Q errors. It repeats until the pair's gm and rho
+move less than 0.2%, f0 less than 0.2% and Q less than 1%. ``sizing.rb_units`` then takes the
+fewest units in R whose whole number of units in RB puts gm R within 1% of the centred value, or
+within what 0.5% of L error allows at the measured lever. SKY130's lever of about 17.6% per unit of
+gm R allows R = RB, 8 and 8 units.
+
+The zero of the L error lies outside the window that the centring allows. The centring clamps
+gm R to 0.9 to 1.1 (``WINDOW`` in ``lougyr/centre.py``), and both kits stop at the upper edge.
+At RDC = 10 MOhm the L error moves only about 0.18% per 1% of gm R, and on SKY130 it is about +5%
+near gm R = 1. The error is made of:
+
+- the pair's effective gm, 1.7% below its devices' own (vdba bench gm 16.51 uS against 16.79 uS
+  of device gm in a scratch run),
+- the 1 kOhm source resistance of VCM, +1.6% of L (a scratch run with it at 1 mOhm),
+- RDC's own distributed capacitance, +0.7% (a scratch run with an ideal RDC),
+- the capacitance at Z and at P, about 0.05 pF each by the linear model.
+
+Reaching zero would need gm R near 1.3, which puts a large negative series resistance into the
+inductor. gm R is therefore set at the window's edge, which whole units put at 1.123 on SKY130
+(R = RB) and 1.105 on SG13G2, and the residual L error at tt, 27 C is 4.3% and 3.1%.
+
+The last step of each kit (``lougyr centre``, 2026-12-25):
+
+=========================  ===============  ===============
+quantity                   SKY130           SG13G2
+=========================  ===============  ===============
+gm RB                      1.123            1.381
+rho = R/RB                 0.9795           0.7963
+lever (% per unit gm R)    17.57            46.30
+gm trim                    0.9822           1.023
+RF trim                    0.8920           0.8631
+design IBIAS (uA)          1.490            1.734
+L error at gm R (%)        5.13 at 1.078    5.07 at 1.063
+                           4.31 at 1.123    3.07 at 1.105
+                           3.55 at 1.168    1.19 at 1.147
+=========================  ===============  ===============
+
+Benches
+-------
+
+The benches are command benches in ``lougyr/benches/filter.py``, which signoff runs at each
+corner and sample. Every bench drives VCM through 1 kOhm, the largest source resistance allowed.
+
+=======  ===========  ==================  ==================================================
+bench    cell         figure              definition
+=======  ===========  ==================  ==================================================
+ac       gyrator_bpf  f0 (MHz), q         f0 at the peak of abs(OUT/IN), q as f0 over the
+                                          -3 dB width
+zin      gyrator,     l_error (%), gm_r   abs(Lsim - Lcalc)/Lcalc at f0/10, and gm/G
+         cgm_bias
+supply   gyrator_bpf  idd (uA), ibias     current from VDD, and the bias's output current
+=======  ===========  ==================  ==================================================
+
+The ac bench holds IN at VCM, or at VCM plus ``SIGNOFF_INDC`` for the rows with IN off VCM, and
+sweeps 100 kHz to 10 MHz at 1000 points a decade. f0 is refined from the peak sample by a
+parabola in log f and dB, and the -3 dB edges are interpolated log-linearly
+(``lougyr/benches/tank.py``). The bench also prints the DC voltages of Z, W and X (z_dc, w_dc,
+x_dc).
+
+The zin bench drives 1 A ac into X at f0/10 = 100 kHz, with Lsim = Im(Zin)/w. Lcalc = C1/(gm G)
+takes gm as the sum of the pair's device gm over both sides, halved, at the operating point. G
+and C1 are read from copies of the netlist's own R and C1 elements driven in the same deck, so
+they hold the kit's values at the corner. gm_r is gm/G. The bench also prints the signed error,
+gm, R, C1, Lsim and Lcalc.
+
+The supply bench gives idd with EN high, and ibias as the sum of the drain currents of the bias's
+four output devices.
+
+Every deck carries ``.option noopiter``. Plain Newton from the initial guess failed at ss_m40 on
+SG13G2 with C2 shrunk, and the gmin stepping that followed from its last iterate did not recover.
+A scratch run with gminsteps=20 instead found a second state at the same point, with Z at
+0.525 V where every other attempt gave 0.664 V. That state is not explained and stands as an open
+observation.
+
+Results
+-------
+
+Rows of the filter:
+
+================  ==============  ===================================  ======
+row               limit           points                               bench
+================  ==============  ===================================  ======
+f0                0.7 to 1.4 MHz  every corner                         ac
+q                 1.4 to 2.8      every corner                         ac
+q_mismatch        1.4 to 2.8      30 samples at tt_27                  ac
+supply_current    30 uA at most   every corner                         supply
+inductance_error  10% at most     every corner                         zin
+f0_in_offset      0.7 to 1.4 MHz  every corner, IN 50 mV either side   ac
+                                  of VCM
+q_in_offset       1.4 to 2.8      every corner, IN 50 mV either side   ac
+                                  of VCM
+l_error_mismatch  10% at most     30 samples at tt_27                  zin
+================  ==============  ===================================  ======
+
+The last three are the project's own. Every row is met on the schematic of both kits. The rows
+stand on ``signoff/pending`` because the layouts do not exist. The SKY130 gyrator_bpf layout is
+not drawn yet, and the SG13G2 layout belongs to the next release.
+
+SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-25), schematic:
+
+======  ========  ====  ===========  =====  ========  ==========
+corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
+======  ========  ====  ===========  =====  ========  ==========
+tt_m40  0.981     1.85  5.73         1.067  14.7      1.29
+tt_27   1.001     2.01  4.31         1.124  19.6      1.69
+tt_85   1.013     2.10  3.63         1.151  23.7      2.02
+ss_m40  0.979     1.83  5.72         1.058  14.7      1.29
+ss_27   0.999     1.99  4.34         1.116  19.7      1.70
+ss_85   1.011     2.08  3.65         1.146  23.8      2.03
+ff_m40  0.984     1.87  5.77         1.075  14.6      1.29
+ff_27   1.003     2.03  4.30         1.131  19.6      1.69
+ff_85   1.012     2.09  3.74         1.150  23.5      2.00
+======  ========  ====  ===========  =====  ========  ==========
+
+SG13G2, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25), schematic:
+
+======  ========  ====  ===========  =====  ========  ==========
+corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
+======  ========  ====  ===========  =====  ========  ==========
+tt_m40  1.015     2.07  1.64         1.129  17.2      1.32
+tt_27   0.999     2.00  3.06         1.105  21.2      1.62
+tt_85   0.985     1.94  4.08         1.090  24.7      1.89
+ss_m40  0.996     1.89  4.55         1.070  15.9      1.23
+ss_27   0.983     1.84  5.53         1.055  20.0      1.54
+ss_85   0.969     1.80  6.36         1.045  23.5      1.81
+ff_m40  1.034     2.29  1.44         1.190  18.5      1.41
+ff_27   1.016     2.17  0.50         1.157  22.4      1.71
+ff_85   0.999     2.09  1.95         1.134  25.8      1.96
+======  ========  ====  ===========  =====  ========  ==========
+
+The bias sets gm, not the current. At tt_27 it delivers 1.69 uA on SKY130 and 1.62 uA on SG13G2,
+where the size report's IBIAS is 1.489 uA and 1.735 uA.
+The vdba bench still feeds the size report's IBIAS at every corner, while the bias delivers 1.29
+to 2.03 uA on SKY130 over the corners. With 1.692 uA at every corner (a scratch ``signoff sim``
+of the vdba bench, extracted), ``vdba_margin_vcm`` reads 38.5 mV at ss_m40, where the bias
+gives only 1.29 uA. The vdba bench must take its current from the bias, and the case stands on
+the pending list as ``lougyr:miss:vdba_bench_current``.
+
+Least and greatest of each row over its points, from the same two runs:
+
+====================  ============  ===============  ============  ===============
+row                   SKY130 least  SKY130 greatest  SG13G2 least  SG13G2 greatest
+====================  ============  ===============  ============  ===============
+f0 (MHz)              0.979 ss_m40  1.013 tt_85      0.969 ss_85   1.034 ff_m40
+q                     1.83 ss_m40   2.10 tt_85       1.80 ss_85    2.29 ff_m40
+q_mismatch            1.70          2.60             1.86          2.14
+supply_current (uA)   14.6 ff_m40   23.8 ss_85       15.9 ss_m40   25.8 ff_85
+inductance_error (%)  3.63 tt_85    5.77 ff_m40      0.50 ff_27    6.36 ss_85
+f0_in_offset (MHz)    0.979 ss_m40  1.013 tt_85      0.969 ss_85   1.034 ff_m40
+q_in_offset           1.83 ss_m40   2.10 tt_85       1.80 ss_85    2.29 ff_m40
+l_error_mismatch (%)  0.32          8.91             0.02          7.54
+====================  ============  ===============  ============  ===============
+
+With CC in place IN's DC does not reach X or W. X, W and Z read the same with IN at VCM and at
+VCM plus or minus 50 mV at every corner (the ac bench's z_dc, w_dc and x_dc), and the offset rows
+give the same extremes as f0 and q.
+
+The mismatch rows are met with little margin on SKY130, where q spans 1.70 to 2.60 and l_error
+reaches 8.9%. In an earlier build gm over the 30 samples at tt_27 on SKY130 spread from 18.2 to
+22.6 uS (sigma about 6%). The spread comes from the mismatch of the mirror chain from the bias's
+output through the vdba's IBIAS mirrors to the tail.
+
+Fault
+-----
+
+The fault ``c2_shrunk`` (``tests/faults/c2_shrunk.patch``) draws C2 with 7 of its 10 units. It is
+built with ``make netlists`` and must fail ``spec:q``. In the fault runs of the two signoff runs Q
+reads 3.51 to 4.68 on SKY130 (4.26 at tt_27, 4.68 at ss_85, 3.51 at ff_m40) and 3.34 to 6.84 on
+SG13G2 (4.33 at tt_27, 3.34 at ss_85, 6.84 at ff_m40), against the limit of 2.8. SKY130 caught
+the fault. The SG13G2 fault run lost its operating point at ss_m40 before the convergence option
+was added, and the CI run of the closing landing decides it. If the fault is not caught,
+``signoff/pending`` carries ``bpf_sg13g2:faults:c2_shrunk``.
+
+Not built
+---------
+
+These parts of the filter are not built yet:
+
+- the enable and standby benches, and with them the rows bias_settling, output_settling and
+  powerdown_current and the fault startup_removed,
+- the fast start (the timer in cgm_bias, the replica at Z and the switches at X and M),
+- the layouts of gyrator, cgm_bias and gyrator_bpf, and with them the repeat of the compensation
+  and the centring with the extracted capacitances.

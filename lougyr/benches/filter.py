@@ -1,0 +1,194 @@
+"""Benches of the gyrator and the bandpass: ac (f0, q), zin (l_error, gm_r) and supply (idd).
+
+Run by signoff as command benches at each corner and sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set, and SIGNOFF_INDC where a row moves IN's DC away from VCM.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from .. import kits, sizing, spice
+from .measure import BenchError, mos_devices, need, subcircuit, values
+from .tank import centre, inductance_error, read_ac
+from .vdba import CURRENT, SATURATION
+
+AC_SWEEP = "ac dec 1000 100k 10meg"
+VCM_SOURCE = "1k"  # the benches drive VCM through the largest source resistance allowed
+
+
+def supplies(kit, vcm=None):
+    return [
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        f"vcms vcms 0 {kit.vcm if vcm is None else vcm}",
+        f"rvcm vcms vcm {VCM_SOURCE}",
+    ]
+
+
+def device_probe(kit, path, model, quantity):
+    letter = SATURATION[kit.name][0]
+    return f"@{letter}.{path}.{letter}{model}[{quantity}]"
+
+
+def pair_devices(kit, netlist_text, vdba_path):
+    """[(side, probe path, model)] of the input pair, side 1 on P and 2 on N."""
+    _, lines = subcircuit(netlist_text, "vdba")
+    found = []
+    for device, nets, model in mos_devices(lines, {kit.pmos.lower()}):
+        if nets[1] in ("p", "n"):
+            found.append((1 if nets[1] == "p" else 2, f"{vdba_path}.{device}", model))
+    if sorted(side for side, _, _ in found).count(1) != sizing.PAIR_UNITS or len(found) != 2 * sizing.PAIR_UNITS:
+        raise BenchError(f"the vdba netlist has {len(found)} pair devices, not {2 * sizing.PAIR_UNITS}")
+    return found
+
+
+def instance_of(lines, cell):
+    """The name of the one instance of cell among the element lines."""
+    names = [line.split()[0].lower() for line in lines if [word for word in line.split() if "=" not in word][-1].lower() == cell]
+    if len(names) != 1:
+        raise BenchError(f"{len(names)} instances of {cell}")
+    return names[0]
+
+
+def copies(kit, lines, prefix, ends):
+    """Copies of the element lines whose names start with prefix, on nets renamed by ends or kept apart."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith(prefix):
+            continue
+        model = [word for word in words if "=" not in word][-1]
+        count = 3 if model.lower() == kit.res.lower() else 2
+        nodes = [ends.get(node.lower(), f"copy_{node}") for node in words[1:1 + count]]
+        found.append(" ".join([f"xcopy_{words[0][1:]}", *nodes, *words[1 + count:]]))
+    if not found:
+        raise BenchError(f"the gyrator netlist has no element named {prefix}*")
+    return found
+
+
+def zin_circuit(kit, netlist_text, frequency):
+    """Deck lines of the gyrator and its bias with a current into X, and the probes of gm, G and C1."""
+    ports, lines = subcircuit(netlist_text, "gyrator")
+    vdba_path = f"xg.{instance_of(lines, 'vdba')}"
+    pair = pair_devices(kit, netlist_text, vdba_path)
+    if [port.lower() for port in ports[:2]] != ["x", "vcm"]:
+        raise BenchError("the gyrator's ports do not start with X and VCM")
+    body = [
+        *supplies(kit),
+        "xb ibias fs en vdd 0 cgm_bias",
+        "xg x vcm ibias en fs vdd 0 gyrator",
+        "iin 0 x dc 0 ac 1",
+        # copies of R and C1 give the kit devices' values at the corner
+        f"vrt rt 0 dc {kit.vcm} ac 1",
+        f"vrq rq 0 dc {kit.vcm}",
+        *copies(kit, lines, "xr_", {"p": "rt", "vcm": "rq", "vss": "0"}),
+        f"vct ct 0 dc {kit.vcm} ac 1",
+        f"vcq cq 0 dc {kit.vcm}",
+        *copies(kit, lines, "xc1_", {"p": "ct", "w": "cq"}),
+    ]
+    probes = [device_probe(kit, path, model, "gm") for _, path, model in pair]
+    control = [
+        "op",
+        *(f"print {probe}" for probe in probes),
+        f"ac lin 1 {frequency:g} {frequency:g}",
+        "let zr = real(v(x))",
+        "let zi = imag(v(x))",
+        "let gr = real(i(vrq))",
+        "let ci = imag(i(vcq))",
+        "print zr zi gr ci",
+    ]
+    return body, control, probes
+
+
+def zin_figures(table, probes, frequency):
+    gm = sum(need(table, probe) for probe in probes) / 2
+    g = abs(need(table, "gr"))
+    c1 = abs(need(table, "ci")) / (2 * math.pi * frequency)
+    zin = complex(need(table, "zr"), need(table, "zi"))
+    found = inductance_error(frequency, zin, gm, g, c1)
+    return {"l_error": found["l_error"], "l_signed": found["signed"], "gm_r": gm / g, "gm": gm * 1e6,
+            "r": 1e-3 / g, "c1": c1 * 1e12, "l_sim": found["l_sim"] * 1e3, "l_calc": found["l_calc"] * 1e3}
+
+
+# Plain Newton from the initial guess fails at ss_m40 on SG13G2 with C2 shrunk, and the gmin
+# stepping that follows from its last iterate lands nowhere; starting with gmin stepping finds the
+# operating point that the other corners have.
+OPTIONS = ".option noopiter"
+
+
+def deck(title, header, netlist, body, control):
+    return "\n".join([title, f".include {header}", f".include {netlist}", OPTIONS, *body, ".control", *control, ".endc",
+                      ".end"]) + "\n"
+
+
+def ac_deck(kit, header, netlist, indc=0.0):
+    body = [*supplies(kit), f"vin in 0 dc {kit.vcm + indc:.6g} ac 1", "xf in out vcm en vdd 0 gyrator_bpf"]
+    control = ["op", "print v(out) v(xf.xgyrator.z) v(xf.xgyrator.w)", AC_SWEEP, "wrdata ac.txt v(out)"]
+    return deck("* bandpass response", header, netlist, body, control)
+
+
+def supply_deck(kit, header, netlist, output):
+    body = [*supplies(kit), f"vin in 0 dc {kit.vcm}", "xf in out vcm en vdd 0 gyrator_bpf"]
+    probes = [device_probe(kit, f"xf.xbias.{device}", model, CURRENT[kit.name]) for device, _, model in output]
+    control = ["op", "print i(vdd)", *(f"print {probe}" for probe in probes)]
+    return deck("* supply current", header, netlist, body, control), probes
+
+
+def bias_output(kit, netlist_text):
+    """The bias cell's output devices, whose drains are IBIAS."""
+    _, lines = subcircuit(netlist_text, "cgm_bias")
+    found = [device for device in mos_devices(lines, {kit.pmos.lower()}) if device[1][0] == "ibias"]
+    if len(found) != sizing.PAIR_UNITS:
+        raise BenchError(f"the bias has {len(found)} output devices on IBIAS, not {sizing.PAIR_UNITS}")
+    return found
+
+
+def run(kit, folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        return spice.run(kit, text, folder, name)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lougyr.benches.filter")
+    parser.add_argument("bench", choices=("ac", "zin", "supply"))
+    parser.add_argument("kit")
+    args = parser.parse_args(argv)
+    try:
+        kit = kits.kit(args.kit)
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        text = netlist.read_text()
+        design = sizing.design_target(kit.name)
+        if args.bench == "ac":
+            indc = float(os.environ.get("SIGNOFF_INDC", "0"))
+            log = run(kit, folder, "ac", ac_deck(kit, header, netlist, indc))
+            f0, q = centre(*read_ac(folder / "ac.txt"))
+            table = values(log)
+            found = {"f0": f0 * 1e-6, "q": q, "z_dc": need(table, "v(xf.xgyrator.z)"), "w_dc": need(table, "v(xf.xgyrator.w)"),
+                     "x_dc": need(table, "v(out)")}
+        elif args.bench == "zin":
+            frequency = design.target.f0 / 10
+            body, control, probes = zin_circuit(kit, text, frequency)
+            log = run(kit, folder, "zin", deck("* gyrator input impedance", header, netlist, body, control))
+            found = zin_figures(values(log), probes, frequency)
+        else:
+            deck_text, probes = supply_deck(kit, header, netlist, bias_output(kit, text))
+            table = values(run(kit, folder, "supply", deck_text))
+            found = {"idd": -need(table, "i(vdd)") * 1e6, "ibias": sum(abs(need(table, probe)) for probe in probes) * 1e6}
+    except (BenchError, KeyError, OSError, ValueError, kits.KitError) as error:
+        print(f"{args.bench} bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

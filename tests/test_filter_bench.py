@@ -1,0 +1,142 @@
+import math
+import sys
+
+import pytest
+
+from lougyr import kits, sizing
+from lougyr.benches import filter as bench
+from lougyr.benches.measure import BenchError, values
+from lougyr.centre import SCALES, read_zin, scaled, spice_number, zero
+from lougyr.circuits import cgm_bias, gyrator
+from lougyr.netlist import spice
+from conftest import FIXTURES, ROOT
+
+sys.path.insert(0, str(ROOT / "doc"))
+
+from gyrator_linear import loaded_error  # noqa: E402
+
+KIT = kits.kit("sky130")
+FREQUENCY = 1e5
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return spice(gyrator("sky130")) + spice(cgm_bias("sky130"))
+
+
+@pytest.fixture(scope="module")
+def recorded(cells):
+    _, _, probes = bench.zin_circuit(KIT, cells, FREQUENCY)
+    return values((FIXTURES / "zin_sky130_tt_27.ngspice.txt").read_text()), probes
+
+
+# a recorded zin run: signoff run signoff/bpf_sky130.toml, tt_27, schematic
+
+def test_l_error_by_hand(recorded):
+    table, probes = recorded
+    gm = sum(table[probe.lower()] for probe in probes) / 2
+    g = table["gr"]
+    c1 = table["ci"] / (2 * math.pi * FREQUENCY)
+    l_calc = c1 / (gm * g)
+    l_sim = table["zi"] / (2 * math.pi * FREQUENCY)
+    # 4 x 5.032 uS a side, 55.84 kOhm, 4.974 pF: 13.80 mH against 14.39 mH simulated
+    assert gm == pytest.approx(20.13e-6, rel=1e-3)
+    assert l_calc == pytest.approx(13.80e-3, rel=1e-3)
+    found = bench.zin_figures(table, probes, FREQUENCY)
+    assert found["l_calc"] == pytest.approx(l_calc * 1e3, rel=1e-9)
+    assert found["l_error"] == pytest.approx(abs(l_sim / l_calc - 1) * 100, rel=1e-9)
+    assert found["gm_r"] == pytest.approx(gm / g, rel=1e-9)
+    printed = values((FIXTURES / "zin_sky130_tt_27.out").read_text())
+    for name in ("l_error", "gm_r", "l_calc", "l_sim"):
+        assert printed[name] == pytest.approx(found[name], rel=1e-5)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss l_error_model: the model reads 1.6% against 4.3% simulated")
+def test_l_error_against_the_linear_model(recorded):
+    # the vdba's own figures at the bias's tt_27 current of 1.692 uA (schematic vdba bench, and an ac
+    # deck of the vdba alone for the capacitance at Z and P; scratch runs), R with VCM's 1 kOhm
+    table, probes = recorded
+    found = bench.zin_figures(table, probes, FREQUENCY)
+    model = loaded_error(gm=19.794e-6, g=1 / (found["r"] * 1e3 + 1e3), c1=found["c1"] * 1e-12, rdc=10e6, a0=7299.1,
+                         buffer_gain=0.99489, frequency=FREQUENCY, lcalc=found["l_calc"] * 1e-3, cz=5.27e-15, cp=31.3e-15)
+    assert model == pytest.approx(1.63, abs=0.01)
+    assert found["l_signed"] == pytest.approx(model, abs=1.0)
+
+
+def test_zin_figures_refuse_garbled_and_missing_values(recorded):
+    table, probes = recorded
+    for name in ("zr", "zi", "gr", "ci", probes[0]):
+        broken = dict(table)
+        del broken[name.lower()]
+        with pytest.raises(BenchError, match="no value"):
+            bench.zin_figures(broken, probes, FREQUENCY)
+    with pytest.raises(BenchError):
+        bench.zin_figures({**table, "zi": math.nan}, probes, FREQUENCY)
+    with pytest.raises(BenchError):
+        bench.zin_figures({**table, "zi": -table["zi"]}, probes, FREQUENCY)
+
+
+def test_l_error_just_inside_and_past_the_row(recorded):
+    table, probes = recorded
+    calc = bench.zin_figures(table, probes, FREQUENCY)["l_calc"] * 1e-3
+    for ratio, inside in ((1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)):
+        zi = ratio * calc * 2 * math.pi * FREQUENCY
+        assert (bench.zin_figures({**table, "zi": zi}, probes, FREQUENCY)["l_error"] <= 10) == inside
+
+
+# deck building
+
+def test_copies_rename_nets_and_keep_devices(cells):
+    _, lines = bench.subcircuit(cells, "gyrator")
+    found = bench.copies(KIT, lines, "xr_", {"p": "rt", "vcm": "rq", "vss": "0"})
+    design = sizing.design_target("sky130")
+    assert len(found) == design.passives.r_units
+    assert found[0].split()[1] == "rt" and found[-1].split()[2] == "rq"
+    assert all(line.split()[3] == "0" and KIT.res in line for line in found)
+    with pytest.raises(BenchError, match="no element"):
+        bench.copies(KIT, lines, "xnothing_", {})
+
+
+def test_instance_and_pair_lookups_fail_loudly(cells):
+    _, lines = bench.subcircuit(cells, "gyrator")
+    assert bench.instance_of(lines, "vdba") == "xvdba"
+    with pytest.raises(BenchError):
+        bench.instance_of(lines + lines, "vdba")
+    with pytest.raises(BenchError):
+        bench.instance_of(lines, "cgm_bias")
+    with pytest.raises(BenchError, match="pair devices"):
+        bench.pair_devices(KIT, cells.replace(" P tail ", " q tail "), "xg.xvdba")
+    with pytest.raises(BenchError, match="output devices"):
+        bench.bias_output(KIT, cells.replace("xmpo_0 IBIAS", "xmpo_0 a"))
+
+
+# centring
+
+def test_zero_crossing_in_both_orders_and_beyond():
+    points = [{"gm_r": 1.0, "l_signed": 2.0}, {"gm_r": 1.1, "l_signed": -2.0}, {"gm_r": 1.05, "l_signed": 0.5}]
+    assert zero(points) == pytest.approx(1.05 + 0.05 * 0.5 / 2.5)
+    assert zero(list(reversed(points))) == pytest.approx(zero(points))
+    # no crossing inside: the nearest two extrapolate
+    beyond = [{"gm_r": 1.0, "l_signed": 6.0}, {"gm_r": 1.1, "l_signed": 4.0}, {"gm_r": 1.05, "l_signed": 5.0}]
+    assert zero(beyond) == pytest.approx(1.3)
+    with pytest.raises(Exception, match="does not move"):
+        zero([{"gm_r": 1.0, "l_signed": 3.0}, {"gm_r": 1.1, "l_signed": 3.0}])
+
+
+def test_scaled_lengths_only_of_r():
+    text = "xr_0 p r_n1 VSS  sky130_fd_pr__res_xhigh_po w='0.69' l='4.128'\nxrdc_0 w n VSS  rppd w='0.5u' l='190u'\n"
+    done = scaled(text)
+    assert "l={4.128*rscale}" in done and "l='190u'" in done
+    assert spice_number("12.5u") == pytest.approx(12.5e-6)
+    with pytest.raises(Exception):
+        spice_number("12.5x")
+
+
+def test_zin_sweep_needs_every_point(recorded):
+    table, probes = recorded
+    text = "".join(f"point {scale}\n" + "\n".join(f"{key} = {value}" for key, value in table.items()) + "\n"
+                   for scale in SCALES)
+    assert len(read_zin(text + "\n", probes, [probes[0]], FREQUENCY)) == len(SCALES)
+    with pytest.raises(Exception, match="points"):
+        read_zin(text.split("point ")[0] + "point " + text.split("point ")[1], probes, [probes[0]], FREQUENCY)
+
