@@ -260,7 +260,7 @@ Review of the fast start, CC and RDC
 ------------------------------------
 
 The plan's fast start, the coupling capacitor CC and the larger RDC went, with the
-specification, to one reviewer who worked them with a linear nodal model of the whole filter and
+specification, to one review that worked them with a linear nodal model of the whole filter and
 a large-signal sketch of its own. Three faults came back. All three concern the enable, so they
 belong to the duty-cycle issue with the fast start and the enable bench, and none is built yet.
 
@@ -290,14 +290,14 @@ T2, the replica cannot raise Z within the window (high, open)
 
 T3, the enable bench judges the output against its own final value (medium, open)
    A filter left in a wrong state for the whole run, a timer that never ends or a bias that
-   settles at 55% of nominal all reach a steady value at once and pass. In the reviewer's sketch
+   settles at 55% of nominal all reach a steady value at once and pass. In the review's sketch
    Z released 0.6 V low at 10 MOhm held OUT at 10.2 mV for 30 us, where a correct start gave
    37.6 mV. The plan judges the output amplitude against a run that starts at the operating point
    with EN high, and the bias current against its operating-point value. This stands as a rule
    for the enable bench, which is not built, and for the unit test of its measurement on a stuck
    waveform.
 
-The reviewer found these sound: the RDC arithmetic and the zero of the L error near
+The review found these sound: the RDC arithmetic and the zero of the L error near
 gm = 0.975 G, the stability of the servo with CC for gm/G from 0.85 to 1.15 and with C2 at 70%,
 both planted faults still failing their rows after the centring of gm R, the typical passives at
 the kits' process corners, switch charge injection of 0.2 to 0.8 fC, the 3 us ring-up, and CC's

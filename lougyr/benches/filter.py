@@ -8,10 +8,9 @@ import argparse
 import math
 import os
 import sys
-from pathlib import Path
 
 from .. import kits, sizing, spice
-from .measure import BenchError, mos_devices, need, subcircuit, values
+from .measure import BenchError, mos_devices, need, signoff_files, subcircuit, values
 from .tank import centre, inductance_error, read_ac
 from .vdba import CURRENT, SATURATION
 
@@ -161,9 +160,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = kits.kit(args.kit)
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
+        folder, netlist, header = signoff_files()
         text = netlist.read_text()
         design = sizing.design_target(kit.name)
         if args.bench == "ac":

@@ -1,7 +1,9 @@
 """Reading ngspice logs and MOS operating points."""
 
 import math
+import os
 import re
+from pathlib import Path
 
 RESPONSE = 1e-5  # V, least excursion of a step response
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -17,6 +19,11 @@ def values(text):
     for name, word in re.findall(rf"(?m)^\s*([@\w.\[\]#()]+)\s*=\s*({NUMBER})\s*$", text):
         found[name.lower()] = float(word)
     return found
+
+
+def signoff_files():
+    """(run folder, netlist, header) that signoff hands a command bench."""
+    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
 
 
 def need(table, name):

@@ -9,11 +9,10 @@ import argparse
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 from .. import kits, sizing
-from .measure import (BenchError, complex_file, mos_devices, need, phase_margin, ringing, saturation_margin, subcircuit,
-                      table_file, values)
+from .measure import (BenchError, complex_file, mos_devices, need, phase_margin, ringing, saturation_margin, signoff_files,
+                      subcircuit, table_file, values)
 
 LOGIC = ("en", "enb")
 HOLD = 9e-3  # s, power-down of a 1 ms burst in 10 ms
@@ -215,9 +214,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = kits.kit(args.kit)
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
+        folder, netlist, header = signoff_files()
         ports, lines = subcircuit(netlist.read_text(), "vdba")
         devices = mos_devices(lines, {kit.nmos.lower(), kit.pmos.lower()})
         if not devices:
