@@ -46,8 +46,8 @@ R4, the beta multiplier does not give gm = G with RB = R (high)
    the pair runs at gm/ID near 12 to 13.5 S/A. The zin bench prints gm_r at every corner, 1.06 to
    1.15 on SKY130 and 1.04 to 1.19 on SG13G2 (``signoff run`` of both configurations,
    2026-12-25, schematic). With gm R above 1 the c2_shrunk fault raises Q to 3.51 to 4.68 on
-   SKY130, where signoff caught it. On SG13G2 it reads 3.34 to 6.84, and the CI run of the
-   closing landing decides whether the fault is caught (the filter document, Fault).
+   SKY130 and 3.34 to 6.84 on SG13G2, and signoff catches it on both kits in ``.ci/run`` of this
+   landing (the filter document, Fault).
 
 R5, power-down that pulls Z to a rail settles too slowly (high)
    The vdba's power-down opens the currents only, and no switch touches P, N, Z or W
@@ -78,8 +78,10 @@ R7, the parasitic at Z was compensated on the wrong capacitor (high)
    the repeat of the compensation with the extracted capacitances wait for the layouts.
 
 R8, CI time is near the 60 minute limit (medium)
-   ``.ci/run`` prints its own time. A clean clone of the landing that adds the gain boosting ran
-   it in 6 min 09 s held to two cores, of which the unit tests took 1 min 24 s. The vdba bench
+   ``.ci/run`` prints its own time. A clean clone of the landing that adds the filter cells ran
+   it in 8 min 55 s held to two cores, of which the unit tests took 1 min 31 s. The ac,
+   zin and supply benches are one ngspice run for each of their points, 57 on ac with its 30
+   samples and the IN offsets, 39 on zin and 9 on supply for each kit. The vdba bench
    is two ngspice runs for each of its 45 points on SKY130 and three on SG13G2, and the gm/ID
    sweeps are four runs.
 

@@ -363,8 +363,8 @@ built with ``make netlists`` and must fail ``spec:q``. In the fault runs of the 
 reads 3.51 to 4.68 on SKY130 (4.26 at tt_27, 4.68 at ss_85, 3.51 at ff_m40) and 3.34 to 6.84 on
 SG13G2 (4.33 at tt_27, 3.34 at ss_85, 6.84 at ff_m40), against the limit of 2.8. SKY130 caught
 the fault. The SG13G2 fault run lost its operating point at ss_m40 before the convergence option
-was added, and the CI run of the closing landing decides it. If the fault is not caught,
-``signoff/pending`` carries ``bpf_sg13g2:faults:c2_shrunk``.
+was added. With the option, ``.ci/run`` on a clean clone of this landing caught the fault on
+both kits (faults 2 of 2 on SKY130 and 1 of 1 on SG13G2).
 
 Not built
 ---------
