@@ -106,20 +106,8 @@ def scaled(text, prefix="xr_"):
         line = match[0]
         if not line.lower().startswith(prefix):
             return line
-        return re.sub(r"\bl='?([^'\s]+)'?", lambda found: f"l={{{_number(found[1])}*rscale}}", line)
+        return re.sub(r"\bl='?([^'\s]+)'?", lambda found: f"l={{{spice.number(found[1]):.9g}*rscale}}", line)
     return re.sub(r"(?m)^x\S+ .*$", scale, text)
-
-
-def _number(word):
-    return f"{spice_number(word):.9g}"
-
-
-def spice_number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", word.strip(), re.IGNORECASE)
-    if not match:
-        raise CentreError(f"{word!r} is not a number")
-    suffix = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    return float(match[1]) * (suffix[match[2].lower()] if match[2] else 1.0)
 
 
 def zin_deck(kit, design, folder):

@@ -3,21 +3,17 @@
 import argparse
 import dataclasses
 import json
-import re
 import sys
 from pathlib import Path
 
-from . import centre, equations, gmid, kits, sizing
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
+from . import centre, equations, gmid, kits, sizing, spice
 
 def quantity(text):
     """A number with an optional SPICE scale suffix: 1meg, 5p, 0.2e-12."""
-    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?\s*", text, re.IGNORECASE)
-    if not match:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
-    return float(match[1]) * SUFFIXES[(match[2] or "").lower()] if match[2] else float(match[1])
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def _atomic(path, text):

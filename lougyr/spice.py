@@ -15,8 +15,19 @@ ERRORS = re.compile(r"(?im)^(?:\s*error\b.*|.*(?:\berror:|could not find a valid
                     r"|fatal error|no simulations run).*)$")
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
 class SpiceError(Exception):
     pass
+
+
+def number(text):
+    """A number with an optional SPICE scale suffix: 1meg, 5p, 0.2e-12."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?\s*", text, re.IGNORECASE)
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match[1]) * (SUFFIXES[match[2].lower()] if match[2] else 1.0)
 
 
 def run(kit, deck_text, folder, name):

@@ -6,7 +6,8 @@ import pytest
 from lougyr import kits, sizing
 from lougyr.benches import filter as bench
 from lougyr.benches.measure import BenchError, values
-from lougyr.centre import SCALES, read_zin, scaled, spice_number, zero
+from lougyr import spice as ngspice
+from lougyr.centre import SCALES, read_zin, scaled, zero
 from lougyr.circuits import cgm_bias, gyrator
 from lougyr.netlist import spice
 from conftest import FIXTURES, ROOT
@@ -127,9 +128,9 @@ def test_scaled_lengths_only_of_r():
     text = "xr_0 p r_n1 VSS  sky130_fd_pr__res_xhigh_po w='0.69' l='4.128'\nxrdc_0 w n VSS  rppd w='0.5u' l='190u'\n"
     done = scaled(text)
     assert "l={4.128*rscale}" in done and "l='190u'" in done
-    assert spice_number("12.5u") == pytest.approx(12.5e-6)
-    with pytest.raises(Exception):
-        spice_number("12.5x")
+    assert ngspice.number("12.5u") == pytest.approx(12.5e-6)
+    with pytest.raises(ValueError):
+        ngspice.number("12.5x")
 
 
 def test_zin_sweep_needs_every_point(recorded):

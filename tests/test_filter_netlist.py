@@ -145,31 +145,22 @@ def test_capacitors_are_the_unit_square(kit, design, netlists, name):
             assert um(kit, params["w"]) == um(kit, params["l"]) == pytest.approx(design.passives.cap_side, abs=1e-4)
 
 
-def test_gyrator_chains(kit, design, netlists):
-    left = resistors(kit, elements(cell(netlists["gyrator"], "gyrator")[1]))
+# each cell's resistors, as (start, end, count field, length field) chains
+CHAINS = {
+    "gyrator": [("p", "VCM", "r_units", "unit_length"), ("w", "X", "rdc_segments", "rdc_length")],
+    "cgm_bias": [("VDD", "rb", "rb_units", "unit_length")],
+    "gyrator_bpf": [("m", "OUT", "rf_units", "unit_length")],
+}
+
+
+@pytest.mark.parametrize("name", list(CHAINS))
+def test_resistor_chains(kit, design, netlists, name):
+    left = resistors(kit, elements(cell(netlists[name], name)[1]))
     passive = design.passives
     assert {nodes[2] for nodes, _ in left.values()} == {"VSS"}
 
-    check_chain(kit, walk(left, "p", "VCM"), passive.r_units, passive.res_width, passive.unit_length)
-    check_chain(kit, walk(left, "w", "X"), passive.rdc_segments, passive.res_width, passive.rdc_length)
-    assert not left
-
-
-def test_bias_chain(kit, design, netlists):
-    left = resistors(kit, elements(cell(netlists["cgm_bias"], "cgm_bias")[1]))
-    passive = design.passives
-    assert {nodes[2] for nodes, _ in left.values()} == {"VSS"}
-
-    check_chain(kit, walk(left, "VDD", "rb"), passive.rb_units, passive.res_width, passive.unit_length)
-    assert not left
-
-
-def test_bpf_chain(kit, design, netlists):
-    left = resistors(kit, elements(cell(netlists["gyrator_bpf"], "gyrator_bpf")[1]))
-    passive = design.passives
-    assert {nodes[2] for nodes, _ in left.values()} == {"VSS"}
-
-    check_chain(kit, walk(left, "m", "OUT"), passive.rf_units, passive.res_width, passive.unit_length)
+    for start, end, count, length in CHAINS[name]:
+        check_chain(kit, walk(left, start, end), getattr(passive, count), passive.res_width, getattr(passive, length))
     assert not left
 
 

@@ -146,7 +146,6 @@ def bias_output(kit, netlist_text):
 
 
 def run(kit, folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
     try:
         return spice.run(kit, text, folder, name)
     except spice.SpiceError as error:
