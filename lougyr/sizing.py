@@ -80,7 +80,7 @@ FAMILIES = {
     "sky130": Family(
         length=2.0, nmos_gm_id=17.5, pmos_gm_id=13.0, pair_gm_id=13.5, follower=4e-6, fast_start=8e-6,
         fixed={"mnf1": Size(8, 1), "mnf2": Size(4, 2), "mnls": Size(4, 1), "mncc": Size(4, 3.5),
-               "mnbc": Size(0.5, 8), "mpbc": Size(0.75, 8),
+               "mnbc": Size(0.5, 8), "mpbc": Size(1.05, 8),
                "nswitch": Size(1, 0.15), "pswitch": Size(1, 0.15), "ninv": Size(1, 0.15), "pinv": Size(1, 0.15),
                "mnfs": Size(4, 0.15), "msp": Size(0.42, 20), "msn": Size(4, 1), "msi": Size(1, 1)}),
     "sg13g2": Family(

@@ -6,13 +6,13 @@ import pytest
 from lougyr import kits
 from lougyr.benches import vdba as bench
 from lougyr.benches.measure import mos_devices, subcircuit, values
-from lougyr.circuits import vdba
+from lougyr.circuits import cgm_bias, vdba
 from lougyr.netlist import spice
 
 
 def cells(tmp_path, kit):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(spice(vdba(kit.name)))
+    netlist.write_text(spice(vdba(kit.name)) + spice(cgm_bias(kit.name)))
     header = tmp_path / "header.spice"
     header.write_text("\n".join(kit.models("tt") + [".temp 27", f".param vdd={kit.vdd}"]) + "\n")
     return netlist, header

@@ -20,7 +20,10 @@ C2 = 5e-12  # F, design target
 STEP, STEP_END, KICK, STEP_SETTLED = "0.05n", "0.6u", 0.2e-6, 0.5e-6
 SATURATION = {"sky130": ("m", "vdsat"), "sg13g2": ("n", "vdss")}
 CURRENT = {"sky130": "id", "sg13g2": "ids"}
+BIAS = "build/netlists/{kit}/cgm_bias.spice"  # the bias's schematic, from the project's root
 
+# Each dut takes IBIAS from a cgm_bias of its own, so that its current follows the corner as in the
+# filter; vdda feeds dut a alone, so idd leaves the bias out.
 # dut a: open Z for A0; dut b: Z on a large capacitor for gm; dut c: current into W for rout.
 # Each servo loop holds N at VCM and W at VCM + wshift, as the offset current through RDC does in the filter.
 # dut d is powered down with its ports held at dut a's voltages, for the leakage that C2 must hold at Z.
@@ -34,7 +37,7 @@ vpa pa cm dc 0 ac 1
 vsha wa wsa dc {wshift}
 rla wsa na 1g
 cla na cm 1
-iia vdda ia {ibias}
+xbiasa ia fsa en vdd 0 cgm_bias
 xb pb nb zb wb ib en vdd 0 vdba
 vpb pb cm dc 0 ac 1
 vshb wb wsb dc {wshift}
@@ -42,7 +45,7 @@ rlb wsb nb 1g
 clb nb cm 1
 vsz zb zc 0
 clz zc 0 1
-iib vdd ib {ibias}
+xbiasb ib fsb en vdd 0 cgm_bias
 xc pc nc zcc wc ic en vdd 0 vdba
 vpc pc cm dc 0
 vshc wc wsc dc {wshift}
@@ -50,7 +53,7 @@ rlc wsc nc 1g
 clc nc cm 1
 clzc zcc 0 1
 iw 0 wc dc 0 ac 1
-iic vdd ic {ibias}
+xbiasc ic fsc en vdd 0 cgm_bias
 xd pd nd zd wd id 0 vddd 0 vdba
 vddd vddd 0 {vdd}
 edp pd 0 cm 0 1
@@ -73,7 +76,7 @@ cze ze 0 1
 c1e we le 5p
 rre le cm 50k
 ike 0 we pulse(0 1u 200n 1n 1n 1u 10u)
-iie vdd ie {ibias}
+xbiase ie fse en vdd 0 cgm_bias
 """
 
 
@@ -87,7 +90,7 @@ vshl{side} wl{side} wsl{side} dc {{wshift}}
 rll{side} wsl{side} nl{side} 1g
 cll{side} nl{side} cm 1
 czl{side} zl{side} 0 {c2}
-iil{side} vdd il{side} {{ibias}}
+xbiasl{side} il{side} fsl{side} en vdd 0 cgm_bias
 vinjl{side} injl{side} 0 dc 0 ac 1
 """
 BOOSTER_INPUT = "xmpba{side}"
@@ -111,7 +114,7 @@ def opened_loop(ports, lines, side):
     return "\n".join([f".subckt vdba_loop{side} {' '.join(ports)} INJ", *body, f".ends vdba_loop{side}"]), gate
 
 
-def loop_deck(kit, header, netlist, ports, lines, wshift=0.0, vcm=None):
+def loop_deck(kit, header, netlist, ports, lines, wshift=0.0, vcm=None, bias=None):
     cells, probes = [], []
     for side in (1, 2):
         cell, gate = opened_loop(ports, lines, side)
@@ -121,8 +124,9 @@ def loop_deck(kit, header, netlist, ports, lines, wshift=0.0, vcm=None):
         "* vdba booster loops",
         f".include {header}",
         f".include {netlist}",
+        *([f".include {bias}"] if bias else []),
         *cells,
-        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizing.design_target(kit.name).ibias:.6g} wshift={wshift}",
+        f".param vcm={kit.vcm if vcm is None else vcm} wshift={wshift}",
         "vdd vdd 0 {vdd}",
         "vcm cm 0 {vcm}",
         "ven en 0 {vdd}",
@@ -140,7 +144,7 @@ def booster_margin(folder):
     return min(phase_margin(*complex_file(folder / f"loop{side}.txt")) for side in (1, 2))
 
 
-def deck(kit, header, netlist, devices, wshift=0.0, vcm=None):
+def deck(kit, header, netlist, devices, wshift=0.0, vcm=None, bias=None):
     letter, saturation = SATURATION[kit.name]
     probes = []
     for device, _, model in devices:
@@ -150,7 +154,8 @@ def deck(kit, header, netlist, devices, wshift=0.0, vcm=None):
         "* vdba characterisation",
         f".include {header}",
         f".include {netlist}",
-        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizing.design_target(kit.name).ibias:.6g} wshift={wshift}",
+        *([f".include {bias}"] if bias else []),
+        f".param vcm={kit.vcm if vcm is None else vcm} wshift={wshift}",
         DUTS,
         ".control",
         "op",
@@ -169,12 +174,13 @@ def deck(kit, header, netlist, devices, wshift=0.0, vcm=None):
     ]) + "\n"
 
 
-def step_deck(kit, header, netlist, wshift=0.0, vcm=None):
+def step_deck(kit, header, netlist, wshift=0.0, vcm=None, bias=None):
     return "\n".join([
         "* vdba step response",
         f".include {header}",
         f".include {netlist}",
-        f".param vcm={kit.vcm if vcm is None else vcm} ibias={sizing.design_target(kit.name).ibias:.6g} wshift={wshift}",
+        *([f".include {bias}"] if bias else []),
+        f".param vcm={kit.vcm if vcm is None else vcm} wshift={wshift}",
         STEP_DUT,
         ".control",
         f"tran {STEP} {STEP_END}",
@@ -221,11 +227,15 @@ def main(argv=None):
             raise BenchError("the vdba netlist has no kit MOS device")
         shift = float(os.environ.get("SIGNOFF_WSHIFT", "0"))
         level = float(os.environ["SIGNOFF_VCM"]) if "SIGNOFF_VCM" in os.environ else None
+        bias = BIAS.format(kit=kit.name)
+        if not os.path.isfile(bias):
+            raise BenchError(f"{bias} is missing; make netlists writes it")
+        bias = os.path.abspath(bias)
         logs = {}
-        decks = [("vdba_char", deck(kit, header, netlist, devices, shift, level)),
-                 ("vdba_step", step_deck(kit, header, netlist, shift, level))]
+        decks = [("vdba_char", deck(kit, header, netlist, devices, shift, level, bias)),
+                 ("vdba_step", step_deck(kit, header, netlist, shift, level, bias))]
         if sizing.BOOSTED[kit.name]:
-            decks.append(("vdba_loop", loop_deck(kit, header, netlist, ports, lines, shift, level)))
+            decks.append(("vdba_loop", loop_deck(kit, header, netlist, ports, lines, shift, level, bias)))
         for name, text in decks:
             (folder / f"{name}.sp").write_text(text)
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
