@@ -14,8 +14,9 @@ R1, a cascoded mirror load alone cannot give A0 = 1000 (high)
    1/2 um, and L reads 30 to 40% low at f0/10. The pair's drains are cascoded too (folded
    cascode), with A0 of 2000 or more as the target. Covered by the rows ``vdba_a0`` at the nine
    corners of both kits (vdba bench). In ``signoff run`` of both configurations (2026-12-25)
-   SKY130 gives 7133 to 8387 after extraction. SG13G2 gave 490 to 848 on the schematic with
-   plain cascodes and gives 10086 to 13759 with the boosted ones (see the gain-boosting change).
+   SKY130 gives 7097 to 8053 after extraction. SG13G2 gave 490 to 848 on the schematic with
+   plain cascodes and gives 9588 to 15496 with the boosted ones (see the gain-boosting change),
+   both with IBIAS from cgm_bias.
    The zin bench now gives the inductance error of the gyrator at every corner, 3.6 to 5.8% on
    SKY130 and 0.5 to 6.4% on SG13G2 on the schematic (``signoff run`` of both configurations,
    2026-12-25, and the filter document, Results).
@@ -25,8 +26,9 @@ R2, a level-shifting buffer leaves no room on SG13G2 (high)
    and replaced: see S5 of the second review and the change below.
    Covered by the headroom tables of the vdba document and the rows ``vdba_margin`` and
    ``vdba_margin_swing`` at the nine corners of both kits. SKY130 meets both after extraction.
-   SG13G2 meets the margin (52 mV at worst) and misses the swing row at fourteen of eighteen
-   points, which is out of reach on its stack (the vdba document, Headroom).
+   SG13G2 met the margin (52 mV at worst) at the size report's IBIAS. Since the vdba bench takes
+   IBIAS from cgm_bias it misses the margin at four corners (43.6 mV at ss_85) and the swing row at
+   every point, which is out of reach on its stack (the vdba document, Headroom, and F2 below).
 
 R3, a bias that never starts passes the enable rows (high)
    The cgm_bias cell is built with its start-up, which pulls the reference out of its
@@ -109,7 +111,7 @@ S1, after a long power-down the filter needs about 50 us (open, listed)
    the leakage into Z and the drift of Z on 5 pF over 9 ms (stretch row ``vdba_hold``, 50 mV at
    most). In ``signoff run`` of both configurations (2026-12-25) SKY130 drifts 0.4 to 3.4 mV
    after extraction, so the case does not hold there. SG13G2
-   leaks 0.38 nA at tt, 27 C and 10 nA at ff, 85 C, through the nfet cascode at Z with its gate at
+   leaks 0.40 nA at tt, 27 C and 10.8 nA at ff, 85 C, through the nfet cascode at Z with its gate at
    VSS, so Z runs to a rail within a 9 ms gap, and the case holds. The suggested hold of Z at VCM does not fit the new buffer, because Z rests at
    VCM plus a follower Vgs. The enable bench must also measure the first enable and one after a
    long power-down, and report the worst. Listed as ``lougyr:miss:long_powerdown``.
@@ -180,7 +182,8 @@ B3, the SG13G2 windows at Z and W do not close with offset and swing (high, open
 
 B4, VCM = 0.40 V leaves the SKY130 tail no headroom at ss, -40 C (wrong)
    The estimate took 0.2 V for the tail. The vdba with both inputs at 0.456 V, the peak of X with
-   signal and offset, keeps 52 mV of margin at ss_m40 after extraction. The row
+   signal and offset, kept 52 mV of margin at ss_m40 after extraction at the size report's IBIAS
+   and keeps 66 mV with IBIAS from cgm_bias. The row
    ``vdba_margin_vcm`` holds both inputs 56 mV either side of VCM at every corner.
 
 The reviewer found these cases sound: the SKY130 window at Z with offset and swing, the SKY130
@@ -208,7 +211,7 @@ at the nine corners (``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` an
 on the same netlist, 2026-12-25).
 
 G1, the swing row fails and re-centring Z cannot fix it at 85 C (high, open, listed)
-   It holds. The stack at Z leaves 256 to 266 mV at 85 C for a swing of 300 mV (the vdba
+   It holds. The stack at Z leaves 245 to 248 mV at 85 C for a swing of 300 mV (the vdba
    document, Headroom), and the row stands unmet with its three attempts as ``out_of_reach``
    records. The review's second limit, the bootstrap source at ss with W high, does not hold
    on the project's sizes (96 mV of margin at ss_m40, 109 mV at ss_85). No limit is changed.
@@ -240,7 +243,7 @@ G5, W dips at each enable (medium, open, for the enable bench)
    the fast start, and the enable bench must probe W. Neither is built.
 
 G6, Z leaks away in power-down (high, open, listed)
-   It holds, as S1: 0.38 nA at tt_27 and 10 nA at ff_85 through the nfet cascode at Z. The
+   It holds, as S1: 0.40 nA at tt_27 and 10.8 nA at ff_85 through the nfet cascode at Z. The
    review's remedy, pulling the folded node up in power-down so that the cascode is
    reverse-biased, is noted for the fast-start issue. Listed as
    ``lougyr:miss:long_powerdown``.
@@ -308,8 +311,8 @@ netlist, because 0.2 pF at Z and 0.1 pF at P move the L error by about 10% at 2 
 built cells the zero lies well above the linear model's, near gm R = 1.3 on SKY130, and the
 centring stops at the edge of its window (the filter document, Centring).
 
-Bias start-up at low temperature
---------------------------------
+Findings of the filter's runs
+-----------------------------
 
 F1, the bias's start-up pull-up stays on at -40 C (high, fixed)
    Found by the first signoff run of the filter, which read gm R = 0.56 and an L error of 15% at
@@ -320,3 +323,16 @@ F1, the bias's start-up pull-up stays on at -40 C (high, fixed)
    of the bias alone at -40, 27 and 85 C, tt). Covered by the zin and ac rows at every corner,
    where ss_m40 now reads gm R = 1.058 and an L error of 5.72% (``signoff run
    signoff/bpf_sky130.toml``, 2026-12-25, schematic).
+
+F2, the vdba rows were judged at a bias current that the filter never sees (high, fixed on SKY130, listed on SG13G2)
+   The vdba bench fed every copy of the cell the size report's IBIAS (1.489 uA on SKY130,
+   1.735 uA on SG13G2) at every corner, while cgm_bias holds gm and raises the current with
+   temperature, from 1.29 to 2.03 uA on SKY130 over the corners (supply bench). Found by
+   comparing the supply bench's bias current with the vdba bench's. The bench now takes IBIAS
+   from a cgm_bias for each copy. On SKY130 this first left the swing row at 32.9 mV at ss_85
+   with W 150 mV high, in the pfet cascode at Z, after extraction (``signoff sim
+   signoff/bpf_sky130.toml vdba``, 2026-12-25). The cascode's bias diode mpbc was widened from
+   0.75/8 to 1.05/8 (at 1 uA a branch), which raises vbpc and shares VDD - Z more evenly between
+   the pfet mirror and its cascode. On SG13G2 the rows vdba_margin and vdba_margin_vcm now miss on
+   the schematic in the follower's current source at ss_85. Covered by the vdba rows at every
+   corner of both kits, with the SG13G2 misses on the pending list.

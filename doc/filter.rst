@@ -325,11 +325,10 @@ ff_85   0.999     2.09  1.95         1.134  25.8      1.96
 
 The bias sets gm, not the current. At tt_27 it delivers 1.69 uA on SKY130 and 1.62 uA on SG13G2,
 where the size report's IBIAS is 1.489 uA and 1.735 uA.
-The vdba bench still feeds the size report's IBIAS at every corner, while the bias delivers 1.29
-to 2.03 uA on SKY130 over the corners. With 1.692 uA at every corner (a scratch ``signoff sim``
-of the vdba bench, extracted), ``vdba_margin_vcm`` reads 38.5 mV at ss_m40, where the bias
-gives only 1.29 uA. The vdba bench must take its current from the bias, and the case stands on
-the pending list as ``lougyr:miss:vdba_bench_current``.
+Since the bias holds gm and not the current, the current rises with temperature, from 1.29 uA at
+-40 C to 2.03 uA at 85 C on SKY130 (supply bench). The vdba bench therefore feeds each copy of
+the cell from a cgm_bias of its own (the vdba document, Figures). Its first runs with the fixed
+IBIAS of the size report had hidden the hot corners' extra current.
 
 Least and greatest of each row over its points, from the same two runs:
 

@@ -87,14 +87,20 @@ Operating point
 quantity                   SKY130           SG13G2
 =========================  ===============  ===============
 VCM, the DC level of P, N  0.40 V           0.35 V
-IBIAS                      1.47 uA          1.66 uA
-input pair, each side      1.47 uA          1.66 uA
-each folded branch         0.87 uA          0.83 uA
-flipped voltage follower   4 uA             6 uA
-each booster's tail        none             0.55 uA
-bootstrap follower         none             0.55 uA
-supply current             14.4 to 14.8 uA  18.2 to 18.7 uA
+IBIAS, sized               1.49 uA          1.74 uA
+IBIAS from cgm_bias        1.29 to 2.03 uA  1.23 to 1.96 uA
+input pair, each side      IBIAS            IBIAS
+each folded branch         0.59 IBIAS       IBIAS/2
+flipped voltage follower   4.0 uA           6.1 uA
+each booster's tail        none             IBIAS/3
+bootstrap follower         none             IBIAS/3
+supply current             11.4 to 18.2 uA  12.3 to 20.0 uA
 =========================  ===============  ===============
+
+The sized currents are those of ``lougyr size``, from which the widths follow. The bias holds gm
+and not the current, so the current from cgm_bias rises with temperature (the supply bench's
+ibias over the nine corners, ``signoff run`` of both configurations, 2026-12-25), and the
+follower and the folded branches follow it.
 
 Every mirror device of one kit has one length and one current density, so that each width is
 its current over the density. The generator gives SG13G2 devices fingers of at most 5 um,
@@ -103,7 +109,8 @@ at tt, 27 C, not kept, a 27.2 um device carried 2.3 uA where two of 13.6 um carr
 same bias). On SG13G2 every mirror is also built of equal fingers, one finger for IBIAS/2 of an
 nfet and one for IBIAS/3 of a pfet, because a sink of wider fingers than its diode was 12% off its
 current in an earlier scratch run (tt, 27 C, not kept). The supply currents are the
-vdba bench's idd over the nine corners, IBIAS included.
+vdba bench's idd over the nine corners, with IBIAS from cgm_bias and the bias's own branches
+left out.
 
 Headroom
 --------
@@ -114,7 +121,8 @@ term, and Z one follower Vgs above W. Z must leave the nfet sink and cascode sat
 and the pfet mirror and cascode saturated above it, and W must leave the shunt device saturated.
 The tables give each device's Vds against its saturation voltage with W at rest, from
 ``signoff sim signoff/bpf_sky130.toml vdba --schematic`` and
-``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` (schematic, 2026-12-25). They and the
+``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` (schematic, 2026-12-25, IBIAS from
+cgm_bias). They and the
 tables of figures below were typed out from those runs' folders by ``doc/vdba_tables.py``.
 
 SKY130:
@@ -122,18 +130,18 @@ SKY130:
 ======  =======================  ======================  =====================
 device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
-Z       node                     1.064                   0.958
+Z       node                     1.058                   0.975
 W       node                     0.400                   0.400
-xmpt    tail, from VDD           0.218 / 0.099           0.433 / 0.130
-xmp2_0  input pair (N side)      1.319 / 0.097           1.064 / 0.127
-xmn2    folded sink              0.262 / 0.079           0.303 / 0.115
-xmnc2   nfet cascode at Z        0.802 / 0.071           0.655 / 0.099
-xmpc2   pfet cascode at Z        0.447 / 0.100           0.457 / 0.121
-xmpm2   pfet mirror              0.288 / 0.125           0.384 / 0.151
-xmnf1   follower, Z to W         1.108 / 0.056           0.885 / 0.084
-xmnf2   shunt at W               0.399 / 0.093           0.399 / 0.138
-xmpf    follower source into X1  0.292 / 0.099           0.515 / 0.129
-xmnls   level shifter            1.076 / 0.050           1.171 / 0.076
+xmpt    tail, from VDD           0.226 / 0.094           0.406 / 0.147
+xmp2_0  input pair (N side)      1.329 / 0.091           1.045 / 0.142
+xmn2    folded sink              0.244 / 0.075           0.348 / 0.128
+xmnc2   nfet cascode at Z        0.814 / 0.068           0.627 / 0.109
+xmpc2   pfet cascode at Z        0.509 / 0.094           0.445 / 0.135
+xmpm2   pfet mirror              0.232 / 0.117           0.379 / 0.171
+xmnf1   follower, Z to W         1.093 / 0.053           0.929 / 0.092
+xmnf2   shunt at W               0.399 / 0.088           0.398 / 0.156
+xmpf    follower source into X1  0.307 / 0.093           0.471 / 0.146
+xmnls   level shifter            1.084 / 0.049           1.147 / 0.082
 ======  =======================  ======================  =====================
 
 SG13G2:
@@ -141,34 +149,35 @@ SG13G2:
 ======  =======================  ======================  =====================
 device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
-Z       node                     0.668                   0.474
-W       node                     0.348                   0.337
-xmpt    tail, from VDD           0.315 / 0.117           0.463 / 0.161
-xmp2_0  input pair (N side)      0.523 / 0.132           0.504 / 0.179
-xmn2    folded sink              0.362 / 0.120           0.233 / 0.174
-xmnc2   nfet cascode at Z        0.307 / 0.088           0.241 / 0.132
-xmpc2   pfet cascode at Z        0.253 / 0.103           0.372 / 0.145
-xmpm2   pfet mirror              0.279 / 0.224           0.354 / 0.282
-xmnf1   follower, Z to W         0.173 / 0.091           0.191 / 0.135
-xmnf2   shunt at W               0.347 / 0.115           0.336 / 0.167
-xmpf    follower source into X1  0.183 / 0.116           0.430 / 0.160
-xmnls   level shifter            0.799 / 0.244           0.945 / 0.333
-xmpbt2  booster tail             0.246 / 0.117           0.483 / 0.161
-xmpba2  booster input            0.243 / 0.143           0.340 / 0.194
-xmnbo2  booster output           0.710 / 0.140           0.377 / 0.200
-xmnfc   follower cascode         0.496 / 0.087           0.242 / 0.133
-xmpbs   bootstrap follower       0.838 / 0.108           0.668 / 0.153
-xmpbsi  bootstrap source         0.362 / 0.117           0.532 / 0.161
+Z       node                     0.662                   0.480
+W       node                     0.348                   0.335
+xmpt    tail, from VDD           0.337 / 0.108           0.451 / 0.165
+xmp2_0  input pair (N side)      0.518 / 0.121           0.507 / 0.185
+xmn2    folded sink              0.345 / 0.111           0.242 / 0.179
+xmnc2   nfet cascode at Z        0.317 / 0.087           0.238 / 0.132
+xmpc2   pfet cascode at Z        0.294 / 0.097           0.350 / 0.148
+xmpm2   pfet mirror              0.244 / 0.196           0.370 / 0.296
+xmnf1   follower, Z to W         0.168 / 0.089           0.198 / 0.136
+xmnf2   shunt at W               0.347 / 0.108           0.333 / 0.172
+xmpf    follower source into X1  0.249 / 0.107           0.393 / 0.164
+xmnls   level shifter            0.816 / 0.212           0.934 / 0.349
+xmpbt2  booster tail             0.279 / 0.108           0.461 / 0.165
+xmpba2  booster input            0.241 / 0.132           0.348 / 0.203
+xmnbo2  booster output           0.680 / 0.130           0.391 / 0.209
+xmnfc   follower cascode         0.435 / 0.087           0.275 / 0.133
+xmpbs   bootstrap follower       0.825 / 0.102           0.677 / 0.157
+xmpbsi  bootstrap source         0.375 / 0.108           0.523 / 0.165
 ======  =======================  ======================  =====================
 
-On SKY130 the tail at ss, -40 C sets the ceiling (0.12 V of margin at VCM = 0.40 V), and every
+On SKY130 the tail at ss, -40 C sets the ceiling (0.13 V of margin at VCM = 0.40 V), and every
 other device keeps 0.1 V or more. The row ``vdba_margin_swing`` holds the cell with W moved
 150 mV either side of its rest point, which covers the 70 mV signal swing at Z and the 82 mV that
 a three-sigma offset of 6 mV gives through RDC.
 
-On SG13G2 every device keeps 50 mV with W at rest, and the tightest are the pfet mirror at
--40 C (52 mV at ff), the follower at ff, 85 C (55 mV) and the folded sink there (59 mV). The
-swing row is out of reach. The four devices of the stack at Z, sink and cascode below it and
+On SG13G2, with IBIAS from cgm_bias, the cell misses 50 mV with W at rest at four corners: the
+follower's current source (xmpf) at ss, 85 C (44 mV), where the bias carries 1.81 uA against the
+1.735 uA of the sizing, and the pfet mirror at -40 C (47 to 49 mV). The swing row is out of
+reach. The four devices of the stack at Z, sink and cascode below it and
 mirror and cascode above it, share VDD, so their Vds add up to 1.2 V at any Z. Less their four
 saturation voltages and 50 mV each, what is left is the room that Z can move in, had each bias
 been placed at its best:
@@ -176,25 +185,27 @@ been placed at its best:
 ======  =============  ===============  ===========
 corner  Vdsat sum (V)  room for Z (mV)  needed (mV)
 ======  =============  ===============  ===========
-ff_85   0.734          266              300
-ss_85   0.744          256              300
-tt_85   0.739          261              300
-tt_27   0.644          356              300
-ff_m40  0.529          471              300
+ff_85   0.755          245              300
+ss_85   0.752          248              300
+tt_85   0.754          246              300
+tt_27   0.634          366              300
+ff_m40  0.503          497              300
 ======  =============  ===============  ===========
 
 The sums are of the saturation voltages of xmn2, xmnc2, xmpc2 and xmpm2 in the same run, typed
-out by ``doc/vdba_tables.py``. At 85 C the stack leaves 256 to 266 mV for a swing of 300 mV,
+out by ``doc/vdba_tables.py``. At 85 C the stack leaves 245 to 248 mV for a swing of 300 mV,
 before the follower's cascode, which has 60 mV of room upward at ff, 85 C. The mirror holds most
 of the shortfall. Its gate is its cascode's drain, so its Vsg must cover both devices' saturation
-voltages and 100 mV, which keeps it in strong inversion with a saturation voltage of 0.28 V at
+voltages and 100 mV, which keeps it in strong inversion with a saturation voltage of 0.30 V at
 ff, 85 C against 0.16 V in weak inversion.
 
 Figures
 -------
 
 The vdba bench (``lougyr/benches/vdba.py``) runs copies of the cell at each corner, each with
-its DC loop closed from W to N through 1 GOhm and N held at VCM by 1 F. The first has Z open and
+its DC loop closed from W to N through 1 GOhm and N held at VCM by 1 F. Each copy takes IBIAS
+from a cgm_bias of its own (its schematic, ``build/netlists/KIT/cgm_bias.spice``), so that the
+current follows the corner as it does in the filter, and idd leaves the bias out. The first has Z open and
 gives A0 as the magnitude of v(Z)/v(P) at 10 Hz, and the buffer gain as that of v(W)/v(Z) at 1 MHz. The second holds Z on
 1 F and gives gm from the current into it. The third holds Z on 1 F, injects an ac current into W
 and gives the buffer's output impedance at 1 MHz. The fourth is powered down with its ports held
@@ -249,15 +260,15 @@ columns swing and VCM give the least margin of the two conditions of each row.
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 corner  A0    gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
-tt_m40  8082  22.4     246         0.994  0.21     -659        14.4      120          120         65        0.571
-tt_27   7967  19.0     301         0.994  0.19     -616        14.6      194          123         147       0.418
-tt_85   7471  16.9     364         0.994  0.18     -584        14.8      213          101         196       2.02
-ss_m40  8387  22.1     260         0.994  0.21     -675        14.4      108          107         52        0.63
-ss_27   8227  18.8     311         0.994  0.19     -633        14.6      189          123         133       0.478
-ss_85   7712  16.8     374         0.994  0.18     -600        14.7      207          100         195       1.16
-ff_m40  7732  22.7     237         0.994  0.21     -642        14.4      133          133         78        0.511
-ff_27   7656  19.2     293         0.994  0.19     -600        14.7      177          124         160       0.359
-ff_85   7133  17.0     358         0.994  0.18     -567        14.8      192          102         192       3.43
+tt_m40  7680  20.5     284         0.994  0.22     -652        11.4      134          134         79        0.549
+tt_27   7877  21.1     259         0.994  0.19     -623        15.1      181          116         130       0.442
+tt_85   7285  21.4     259         0.994  0.18     -601        18.1      200          81          177       2.12
+ss_m40  7950  20.2     296         0.994  0.21     -669        11.4      121          121         66        0.608
+ss_27   8053  20.9     268         0.994  0.19     -640        15.1      172          116         116       0.502
+ss_85   7362  21.2     268         0.994  0.18     -618        18.2      181          80          162       1.25
+ff_m40  7359  20.7     275         0.994  0.22     -636        11.4      140          140         91        0.489
+ff_27   7636  21.3     252         0.994  0.19     -606        15.1      186          117         144       0.381
+ff_85   7097  21.4     254         0.994  0.18     -584        18.0      222          83          178       3.55
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 
 SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25):
@@ -265,22 +276,24 @@ SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 corner  A0     gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)  PM (deg)
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
-tt_m40  13374  24.1     85          0.999  0.21     -276        18.4      55           48          54        16.2        77
-tt_27   12137  20.7     121         0.998  0.20     -227        18.5      65           13          64        681         77
-tt_85   10501  18.4     164         0.998  0.19     -179        18.6      67           -29         65        6.73e+03    77
-ss_m40  12322  23.8     114         0.999  0.21     -321        18.2      55           0           53        4.23        75
-ss_27   11366  20.4     157         0.998  0.19     -271        18.3      61           -20         58        183         76
-ss_85   10087  18.1     213         0.997  0.18     -224        18.4      56           -33         53        2.2e+03     77
-ff_m40  13759  24.4     76          0.999  0.21     -235        18.5      52           51          52        66.5        77
-ff_27   12262  21.0     112         0.998  0.20     -185        18.6      62           2           61        2.27e+03    77
-ff_85   10086  18.7     154         0.998  0.19     -137        18.7      55           -42         52        1.84e+04    78
+tt_m40  15496  21.4     106         0.999  0.21     -271        13.3      49           48          48        16.1        77
+tt_27   12433  20.8     123         0.998  0.20     -227        16.4      62           19          61        725         77
+tt_85   10001  20.3     147         0.998  0.19     -186        19.1      72           -29         65        7.15e+03    77
+ss_m40  15263  20.3     125         0.999  0.21     -314        12.3      48           47          47        3.88        76
+ss_27   12130  19.8     150         0.998  0.20     -270        15.5      60           -1          59        196         77
+ss_85   9689   19.5     217         0.997  0.17     -229        18.2      44           -42         41        2.35e+03    77
+ff_m40  15197  22.5     92          0.999  0.21     -231        14.3      47           33          47        68.5        77
+ff_27   12238  21.8     109         0.998  0.20     -187        17.4      60           5           60        2.4e+03     78
+ff_85   9588   21.2     129         0.998  0.19     -146        20.0      61           -45         49        1.94e+04    78
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 
-SKY130 meets every row of the cell after extraction. SG13G2 meets every row on the schematic
-but the swing row, which is out of reach (see Headroom), and the stretch row ``vdba_hold``. Its
-leakage into Z, 0.38 nA at tt, 27 C and 10 nA at ff, 85 C, flows through the nfet cascode at Z
-with its gate at VSS. The booster loops keep 75.2 to 77.6 degrees of phase margin at rest and
-cross unity at 9 to 15 MHz, 14 to 23 times above the vdba's own unity gain with Z on C2
+SKY130 meets every row of the cell after extraction, with the pfet cascode's bias diode (mpbc)
+widened from 0.75/8 to 1.05/8 for the current that the bias carries at 85 C. SG13G2 meets every
+row on the schematic but the margin at rest and with VCM moved (see Headroom), the swing row,
+which is out of reach, and the stretch row ``vdba_hold``. Its leakage into Z, 0.40 nA at tt,
+27 C and 10.8 nA at ff, 85 C, flows through the nfet cascode at Z with its gate at VSS. The
+booster loops keep 75.8 to 77.7 degrees of phase margin at rest and cross unity at 9.9 to
+12 MHz, 15 to 19 times above the vdba's own unity gain with Z on C2
 (gm/(2 pi C2), about 0.64 MHz), so the pole-zero doublet that a booster leaves in the
 transconductor lies far above f0.
 
@@ -328,7 +341,7 @@ cascode at Z room below, and a wider follower moved Z down into part of it, away
 cascode above. It also narrowed the pfet mirror for more Vsg and lengthened the cascode gate
 diode to share that Vsg between mirror and cascode, and after the review of the change it put a
 capacitor on each booster's output, which raised the least booster phase margin from 58.6 to 75.2
-degrees. The swing row needs 300 mV of room at Z where the stack leaves 256 to 266 mV at 85 C.
+degrees. The swing row needs 300 mV of room at Z where the stack leaves 245 to 248 mV at 85 C.
 The next attempt would free the pfet mirror's Vsg from its cascode, with a plain diode on the
 reference side or a level shift before the mirror's gate, so that the mirror can run in weak
 inversion.

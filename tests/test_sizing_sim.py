@@ -6,7 +6,7 @@ import pytest
 from lougyr import kits, sizing, spice
 from lougyr.benches import vdba as bench
 from lougyr.benches.measure import mos_devices, subcircuit, values
-from lougyr.circuits import Devices, vdba
+from lougyr.circuits import Devices, cgm_bias, vdba
 from lougyr.netlist import spice as netlist
 
 KITS = list(kits.KITS)
@@ -60,12 +60,16 @@ def test_vdba_supply_current_against_the_estimate(tmp_path, name):
     kit = kits.kit(name)
     design = sizing.design_target(name)
     cells = tmp_path / "cells.spice"
-    cells.write_text(netlist(vdba(name)))
+    cells.write_text(netlist(vdba(name)) + netlist(cgm_bias(name)))
     models = tmp_path / "header.spice"
     models.write_text(header(kit) + f"\n.param vdd={kit.vdd}\n")
     devices = mos_devices(subcircuit(cells.read_text(), "vdba")[1], {kit.nmos.lower(), kit.pmos.lower()})
     text = bench.deck(kit, models, cells, devices)
     text = text[:text.index("ac dec")] + ".endc\n.end\n"
+    # the estimate counts IBIAS at the sized current, drawn from the cell's own supply
+    bias = "xbiasa ia fsa en vdd 0 cgm_bias"
+    assert bias in text
+    text = text.replace(bias, f"iia vdda ia {design.ibias:.6g}")
     found = abs(values(spice.run(kit, text, tmp_path, "idd"))["i(vdda)"])
     assert found == pytest.approx(design.vdba_current, rel=0.1)
     assert not math.isclose(found, design.supply_current, rel_tol=0.1)
