@@ -69,7 +69,7 @@ class Family:
     pmos_gm_id: float
     pair_gm_id: float
     follower: float  # A, flipped voltage follower at the design target, for rout below 1% of R
-    fast_start: float  # A, replica and drive in the fast-start window at the design target
+    boost: float  # follower current added while the fast start slews Z, as a fraction of the follower's
     fixed: dict  # devices not sized from the tables
     override: dict = dataclasses.field(default_factory=dict)
     branch_ratio: float = BRANCH_RATIO
@@ -78,16 +78,20 @@ class Family:
 
 FAMILIES = {
     "sky130": Family(
-        length=2.0, nmos_gm_id=17.5, pmos_gm_id=13.0, pair_gm_id=13.5, follower=4e-6, fast_start=8e-6,
+        length=2.0, nmos_gm_id=17.5, pmos_gm_id=13.0, pair_gm_id=13.5, follower=4e-6, boost=0.5,
         fixed={"mnf1": Size(8, 1), "mnf2": Size(4, 2), "mnls": Size(4, 1), "mncc": Size(4, 3.5),
                "mnbc": Size(0.5, 8), "mpbc": Size(1.05, 8),
                "nswitch": Size(1, 0.15), "pswitch": Size(1, 0.15), "ninv": Size(1, 0.15), "pinv": Size(1, 0.15),
-               "mnfs": Size(4, 0.15), "msp": Size(0.42, 20), "msn": Size(4, 1), "msi": Size(1, 1)}),
+               "mnfs": Size(4, 0.15), "msp": Size(0.42, 20), "msn": Size(0.42, 2), "msi": Size(4, 1),
+               "zswitch_n": Size(2, 0.15), "zswitch_p": Size(2, 0.15), "clamp": Size(1, 0.15), "slow_clamp": Size(1, 0.5), "boost_switch": Size(1, 0.5),
+               "mtc": Size(1.62, 8), "mtk": Size(14.7, 14.7), "mtn": Size(1, 1)}),
     "sg13g2": Family(
-        length=4.0, nmos_gm_id=14.5, pmos_gm_id=15.0, pair_gm_id=12.0, follower=6e-6, fast_start=6e-6,
+        length=4.0, nmos_gm_id=14.5, pmos_gm_id=15.0, pair_gm_id=12.0, follower=6e-6, boost=0.0,
         fixed={"mnf1": Size(30, 1), "mnf2": Size(4, 1), "mnls": Size(0.45, 8), "mncc": Size(3, 3), "mpbc": Size(0.4, 3.65),
                "nswitch": Size(1, 0.13), "pswitch": Size(1, 0.13), "ninv": Size(1, 0.13), "pinv": Size(1, 0.13),
-               "mnfs": Size(4, 0.13), "msp": Size(0.15, 20), "msn": Size(4, 1), "msi": Size(1, 1)},
+               "mnfs": Size(4, 0.13), "msp": Size(0.15, 20), "msn": Size(4, 1), "msi": Size(1, 1),
+               "zswitch_n": Size(1, 0.13), "zswitch_p": Size(1, 0.13), "clamp": Size(1, 0.13), "slow_clamp": Size(1, 0.5),
+               "mtc": Size(1.0, 32), "mtk": Size(9.5, 9.5), "mtn": Size(0.15, 4)},
         branch_ratio=0.5, unit_fingers=(2, 3),
         override={"mnc": Size(8, 1), "mpm": Size(1.0, 4), "mpc": Size(8, 2), "mpf": Size(30, 2),
                   "mnbx": Size(4, 8), "mba": Size(0.5, 2), "mbb": Size(0.6, 2), "mbm": Size(0.3, 4), "mbk": Size(1, 2), "mbs": Size(1.5, 1),
@@ -99,7 +103,7 @@ FAMILIES = {
 # Vgs stays where the headroom chain put it.
 FIRST_BRANCH = 1.0e-6  # A
 CARRIES = {"mnbc": "branch", "mpbc": "branch", "mnls": "branch", "mnc": "branch", "mpm": "branch", "mpc": "branch",
-           "mnbx": "branch", "mnf1": "follower", "mnf2": "follower", "mnfc": "follower", "mpf": "follower"}
+           "mnbx": "branch", "mnf1": "follower", "mpfb": "follower", "mnf2": "follower", "mnfc": "follower", "mpf": "follower"}
 
 # design target: the plan's parasitic estimates stand until the gyrator is extracted; RDC is chosen by area
 DESIGN_TARGET = {"f0": 1e6, "q": 2.0, "c1": 5e-12, "cf": 2e-12, "cz": 0.2e-12, "cp": 0.1e-12, "cx": 0.0, "rdc": None}
@@ -263,6 +267,10 @@ def vdba_devices(kit_name, ibias, follower, tables):
     for key, size in (family.fixed | family.override).items():
         factor = scale[CARRIES[key]] if key in CARRIES else 1.0
         devices[key] = Size(max(LEAST_WIDTH[kit_name], round(size.w * factor, 2)), size.l)
+    if family.boost:
+        # a second follower diode at the same density carries the boost, so Z lands where the follower sets it
+        devices["mpfb"] = p(follower * family.boost)
+        devices["mnf1b"] = Size(round(devices["mnf1"].w * family.boost, 2), devices["mnf1"].l)
     return devices
 
 
@@ -295,7 +303,8 @@ def currents(kit_name, gm):
         # the boosters replace the nfet cascode gate's branch
         vdba += 2 * ibias * BOOSTER + ibias * BOOTSTRAP - branch
     bias = 2 * ibias
-    fast_start = family.fast_start * follower / family.follower
+    # the boost, and the timer's charging source and starved inverter
+    fast_start = follower * family.boost + ibias / PAIR_UNITS
     return {"ibias": ibias, "branch": branch, "follower": follower, "vdba": vdba, "bias": bias,
             "fast_start": fast_start, "supply": vdba + bias, "window": vdba + bias + fast_start}
 

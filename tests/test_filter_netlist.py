@@ -141,8 +141,10 @@ def test_bpf_plates(kit, design, netlists):
 def test_capacitors_are_the_unit_square(kit, design, netlists, name):
     found = elements(cell(netlists[name], name)[1])
     for label, (_, model, params) in found.items():
+        # the fast-start timer's capacitor is no unit of the tank's
+        side = design.devices["mtk"].w if label == "xctk" else design.passives.cap_side
         if model == kit.cap:
-            assert um(kit, params["w"]) == um(kit, params["l"]) == pytest.approx(design.passives.cap_side, abs=1e-4)
+            assert um(kit, params["w"]) == um(kit, params["l"]) == pytest.approx(side, abs=1e-4)
 
 
 # each cell's resistors, as (start, end, count field, length field) chains
@@ -172,7 +174,7 @@ def test_vdba_sits_on_the_gyrator_nets(netlists):
     [nodes] = [nodes for nodes, model, _ in elements(cell(text, "gyrator")[1]).values() if model == "vdba"]
     assert ports == list(VDBA_PORTS)
     assert dict(zip(ports, nodes)) == {"P": "p", "N": "X", "Z": "z", "W": "w",
-                                       "IBIAS": "IBIAS", "EN": "EN", "VDD": "VDD", "VSS": "VSS"}
+                                       "IBIAS": "IBIAS", "EN": "EN", "FS": "FS", "VDD": "VDD", "VSS": "VSS"}
 
 
 def test_bpf_wires_the_bias_into_the_gyrator(netlists):
@@ -227,7 +229,8 @@ def test_power_down_switches_no_signal_node(kit, netlists, name):
 
 def test_bias_enable_low_holds_zero_current(kit, netlists):
     found = elements(cell(netlists["cgm_bias"], "cgm_bias")[1])
-    switches = {(model, nodes[1], frozenset((nodes[0], nodes[2]))) for nodes, model, _ in found.values()}
+    switches = {(model, nodes[1], frozenset((nodes[0], nodes[2]))) for nodes, model, _ in found.values()
+                if model in (kit.nmos, kit.pmos)}
 
     assert (kit.pmos, "EN", frozenset(("enb", "VDD"))) in switches
     assert (kit.nmos, "EN", frozenset(("enb", "VSS"))) in switches

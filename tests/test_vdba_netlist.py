@@ -18,7 +18,7 @@ def netlist(request):
 def test_port_order_is_the_documented_one(netlist):
     _, text = netlist
     head = re.search(r"(?m)^\.SUBCKT vdba (.*)$", text)[1].split()
-    assert head == list(PORTS) == ["P", "N", "Z", "W", "IBIAS", "EN", "VDD", "VSS"]
+    assert head == list(PORTS) == ["P", "N", "Z", "W", "IBIAS", "EN", "FS", "VDD", "VSS"]
 
 
 def test_netlist_names_only_the_kits_devices(netlist):

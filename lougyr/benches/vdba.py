@@ -14,7 +14,7 @@ from .. import kits, sizing
 from .measure import (BenchError, complex_file, mos_devices, need, phase_margin, ringing, saturation_margin, signoff_files,
                       subcircuit, table_file, values)
 
-LOGIC = ("en", "enb")
+LOGIC = ("en", "enb", "fs", "fsb")
 HOLD = 9e-3  # s, power-down of a 1 ms burst in 10 ms
 C2 = 5e-12  # F, design target
 STEP, STEP_END, KICK, STEP_SETTLED = "0.05n", "0.6u", 0.2e-6, 0.5e-6
@@ -32,13 +32,13 @@ vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
 ven en 0 {vdd}
-xa pa na za wa ia en vdda 0 vdba
+xa pa na za wa ia en 0 vdda 0 vdba
 vpa pa cm dc 0 ac 1
 vsha wa wsa dc {wshift}
 rla wsa na 1g
 cla na cm 1
 xbiasa ia fsa en vdd 0 cgm_bias
-xb pb nb zb wb ib en vdd 0 vdba
+xb pb nb zb wb ib en 0 vdd 0 vdba
 vpb pb cm dc 0 ac 1
 vshb wb wsb dc {wshift}
 rlb wsb nb 1g
@@ -46,7 +46,7 @@ clb nb cm 1
 vsz zb zc 0
 clz zc 0 1
 xbiasb ib fsb en vdd 0 cgm_bias
-xc pc nc zcc wc ic en vdd 0 vdba
+xc pc nc zcc wc ic en 0 vdd 0 vdba
 vpc pc cm dc 0
 vshc wc wsc dc {wshift}
 rlc wsc nc 1g
@@ -54,7 +54,7 @@ clc nc cm 1
 clzc zcc 0 1
 iw 0 wc dc 0 ac 1
 xbiasc ic fsc en vdd 0 cgm_bias
-xd pd nd zd wd id 0 vddd 0 vdba
+xd pd nd zd wd id 0 0 vddd 0 vdba
 vddd vddd 0 {vdd}
 edp pd 0 cm 0 1
 edn nd 0 cm 0 1
@@ -67,7 +67,7 @@ STEP_DUT = """\
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
 ven en 0 {vdd}
-xe pe ne ze we ie en vdd 0 vdba
+xe pe ne ze we ie en 0 vdd 0 vdba
 vpe pe cm dc 0
 vshe we wse dc {wshift}
 rle wse ne 1g
@@ -84,7 +84,7 @@ xbiase ie fse en vdd 0 cgm_bias
 # L closes the loop for the operating point, C injects the test signal; a replica of the opened
 # gate stays on the folded node, so that the node keeps its load.
 LOOP_DUT = """\
-xl{side} pl{side} nl{side} zl{side} wl{side} il{side} en vdd 0 injl{side} vdba_loop{side}
+xl{side} pl{side} nl{side} zl{side} wl{side} il{side} en 0 vdd 0 injl{side} vdba_loop{side}
 vpl{side} pl{side} cm dc 0
 vshl{side} wl{side} wsl{side} dc {{wshift}}
 rll{side} wsl{side} nl{side} 1g

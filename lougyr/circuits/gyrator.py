@@ -44,7 +44,11 @@ def gyrator(kit, design=None, name="gyrator", core=None):
     X, VCM, IBIAS, EN, FS, VDD, VSS = (getattr(module, port) for port in GYRATOR_PORTS)
     p, z, w = module.p, module.z, module.w
 
-    module.vdba = core(P=p, N=X, Z=z, W=w, IBIAS=IBIAS, EN=EN, VDD=VDD, VSS=VSS)
+    module.vdba = core(P=p, N=X, Z=z, W=w, IBIAS=IBIAS, EN=EN, FS=FS, VDD=VDD, VSS=VSS)
+    # fast start: X and W held at VCM, so that the follower sets Z. The switch at X is long, so that
+    # the charge that X gives up at an enable reaches VCM over tens of nanoseconds.
+    module.mnxs = devices.nmos(design.devices["slow_clamp"])(d=X, g=FS, s=VCM, b=VSS)
+    module.mnws = devices.nmos(design.devices["clamp"])(d=w, g=FS, s=VCM, b=VSS)
     # top plates on the high-impedance nodes, bottom plates on W and X
     _capacitors(module, devices, design, "c1", passive.c1_units, p, w)
     _capacitors(module, devices, design, "c2", passive.c2_units, z, X)
@@ -59,9 +63,10 @@ def cgm_bias(kit, design=None, name="cgm_bias"):
     design = design or sizing.design_target(devices.kit.name)
     size = design.devices
     passive = design.passives
-    module = _module(name, BIAS_PORTS, ("a", "b", "s", "sp", "rb", "enb"))
+    module = _module(name, BIAS_PORTS, ("a", "b", "s", "sp", "rb", "enb", "t", "u", "uu", "fsb", "nd", "su", "sf"))
     IBIAS, FS, EN, VDD, VSS = (getattr(module, port) for port in BIAS_PORTS)
     a, b, s, sp, rb, enb = module.a, module.b, module.s, module.sp, module.rb, module.enb
+    t, u, uu, fsb, nd, su, sf = (getattr(module, net) for net in ("t", "u", "uu", "fsb", "nd", "su", "sf"))
 
     def nmos(label, key, d, g, s, bulk=VSS):
         setattr(module, label, devices.nmos(size[key])(d=d, g=g, s=s, b=bulk))
@@ -96,8 +101,27 @@ def cgm_bias(kit, design=None, name="cgm_bias"):
     nmos("mnsw_b", "nswitch", b, enb, VSS)
     nmos("mnsw_s", "nswitch", s, enb, VSS)
 
-    # FS stays low until the fast-start timer is built
-    nmos("mnfs", "nswitch", FS, VDD, VSS)
+    # fast-start timer: a copy of the bias current charges the capacitor at t, and FS falls when the
+    # starved inverter mtn/mtu trips. t goes on to VDD, where mts opens the pull-up, so the inverter
+    # draws nothing afterwards and u needs no latch that power-up could leave set. The capacitor
+    # is a MIM to VSS: a MOS capacitor to VDD carried the supply's ramp into t when EN is tied
+    # high, and on SG13G2 its gate leaked about 20 nA in power-down.
+    pmos("mtc", "mtc", t, a, VDD)
+    module.ctk = devices.capacitor(size["mtk"].w)(p=t, n=VSS)
+    nmos("mtr", "nswitch", t, enb, VSS)
+    pmos("mtu", "pair", uu, a, VDD)
+    pmos("mts", "pswitch", u, t, uu)
+    nmos("mtn", "mtn", u, t, VSS)
+    pmos("mtp", "pswitch", u, EN, VDD)
+    # u and fsb pass their thresholds slowly, so the pull-ups that they gate are starved by bias copies
+    pmos("mnap", "pinv", fsb, EN, VDD)
+    pmos("mfss", "pair", su, a, VDD)
+    pmos("mnbp", "pinv", fsb, u, su)
+    nmos("mnan", "ninv", fsb, EN, nd)
+    nmos("mnbn", "ninv", nd, u, VSS)
+    pmos("mfsi", "pair", sf, a, VDD)
+    pmos("mfsp", "pinv", FS, fsb, sf)
+    nmos("mfsn", "ninv", FS, fsb, VSS)
     return module
 
 
@@ -115,4 +139,6 @@ def gyrator_bpf(kit, design=None, name="gyrator_bpf"):
     _capacitors(module, devices, design, "cf", passive.cf_units, OUT, VSS)
     _capacitors(module, devices, design, "cc", passive.cc_units, m, IN)
     _chain(module, devices, "rf", passive.res_width, passive.unit_length, passive.rf_units, m, OUT, VSS)
+    # fast start: CC charges to IN's DC through this switch, not through RF
+    module.mnms = devices.nmos(design.devices["slow_clamp"])(d=m, g=fs, s=VCM, b=VSS)
     return module

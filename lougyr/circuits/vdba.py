@@ -5,8 +5,8 @@ import hdl21 as h
 from .. import sizing
 from .devices import Devices
 
-PORTS = ("P", "N", "Z", "W", "IBIAS", "EN", "VDD", "VSS")
-NETS = ("vbn", "vbp", "b2", "vbnc", "vbpc", "tail", "f1", "f2", "d1", "k1", "k2", "x1", "g2", "fs", "enb")
+PORTS = ("P", "N", "Z", "W", "IBIAS", "EN", "FS", "VDD", "VSS")
+NETS = ("vbn", "vbp", "b2", "vbnc", "vbpc", "tail", "f1", "f2", "d1", "k1", "k2", "x1", "g2", "foot", "enb", "fsb", "xb", "yb")
 BOOSTER_NETS = ("vg1", "vg2", "t1", "t2", "m1", "m2", "fd", "bs")
 
 
@@ -20,14 +20,14 @@ def vdba(kit, sizes=None, name="vdba"):
     cascoded = sizing.VBP_CASCODE[devices.kit.name]
     boosted = sizing.BOOSTED[devices.kit.name]
     for net in NETS:
-        if (cascoded or net not in ("vbn", "b2")) and not (boosted and net == "vbnc"):
+        if (cascoded or net not in ("vbn", "b2")) and not (boosted and net == "vbnc") and (net not in ("xb", "yb") or "mpfb" in size):
             setattr(module, net, h.Signal(name=net))
     if boosted:
         for net in BOOSTER_NETS:
             setattr(module, net, h.Signal(name=net))
     net = lambda label: getattr(module, label)
-    P, N, Z, W, IBIAS, EN, VDD, VSS = (net(port) for port in PORTS)
-    vbn, vbp, b2, vbnc, vbpc, tail, f1, f2, d1, k1, k2, x1, g2, fs, enb = (getattr(module, label, None) for label in NETS)
+    P, N, Z, W, IBIAS, EN, FS, VDD, VSS = (net(port) for port in PORTS)
+    vbn, vbp, b2, vbnc, vbpc, tail, f1, f2, d1, k1, k2, x1, g2, foot, enb, fsb, xb, yb = (getattr(module, label, None) for label in NETS)
 
     def nmos(label, key, d, g, s, b=VSS):
         setattr(module, label, devices.nmos(size[key])(d=d, g=g, s=s, b=b))
@@ -96,12 +96,27 @@ def vdba(kit, sizes=None, name="vdba"):
         pmos("mpbsi", "mbsi", bs, vbp, VDD)
     else:
         nmos("mnf1", "mnf1", x1, Z, W, W)
-    nmos("mnf2", "mnf2", W, g2, fs)
+    nmos("mnf2", "mnf2", W, g2, foot)
     nmos("mnls", "mnls", VDD, x1, g2)
     nmos("mnlsb", "mnb3", g2, vbn, VSS)
     # the follower's loop rings near 80 MHz with only its own capacitance at x1
     nmos("mncc", "mncc", VSS, x1, VSS)
-    nmos("mnfs", "mnfs", fs, EN, VSS)
+    nmos("mnfs", "mnfs", foot, EN, VSS)
+
+    # fast start: the follower, its source held at VCM outside, becomes the diode that sets Z
+    pmos("mpfsi", "pinv", fsb, FS, VDD)
+    nmos("mnfsi", "ninv", fsb, FS, VSS)
+    nmos("mnzs", "zswitch_n", Z, FS, x1)
+    pmos("mpzs", "zswitch_p", Z, fsb, x1)
+    if "mpfb" in size:
+        # a second diode at the follower's density takes the boost while Z slews
+        # the switch sits on the supply side, so that the idle source conducts no leakage of its own
+        yb = net("yb")
+        pmos("mpfbs", "boost_switch", yb, fsb, VDD)
+        pmos("mpfb", "mpfb", xb, vbp, yb)
+        nmos("mnf1b", "mnf1b", xb, xb, W, W)
+        nmos("mnxb", "zswitch_n", x1, FS, xb)
+        pmos("mpxb", "zswitch_p", x1, fsb, xb)
 
     # power-down opens the currents only
     pmos("mpinv", "pinv", enb, EN, VDD)
