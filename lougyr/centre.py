@@ -119,7 +119,7 @@ def zin_deck(kit, design, folder):
     body, control, probes = bench.zin_circuit(kit, core, frequency)
     copies = [line for line in body if line.startswith("xcopy_r_")]
     body = [line for line in body if not line.startswith("xcopy_r_")] + [scaled(line, "xcopy_r_") for line in copies]
-    output = bench.bias_output(kit, core)
+    output, _ = bench.bias_output(kit, core)
     currents = [bench.device_probe(kit, f"xb.{device}", model, bench.CURRENT[kit.name]) for device, _, model in output]
     # the loop's variable must not be named scale, which ngspice reads as its option
     loop = [f"foreach factor {' '.join(f'{value:g}' for value in SCALES)}", "alterparam rscale = $factor", "reset",

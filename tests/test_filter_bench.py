@@ -109,6 +109,8 @@ def test_instance_and_pair_lookups_fail_loudly(cells):
         bench.pair_devices(KIT, cells.replace(" P tail ", " q tail "), "xg.xvdba")
     with pytest.raises(BenchError, match="output devices"):
         bench.bias_output(KIT, cells.replace("xmpo_0 IBIAS", "xmpo_0 a"))
+    with pytest.raises(BenchError, match="start-up"):
+        bench.bias_output(KIT, cells.replace("xmsi ", "xmsq "))
 
 
 # centring

@@ -1,4 +1,4 @@
-"""Benches of the gyrator and the bandpass: ac (f0, q), zin (l_error, gm_r) and supply (idd).
+"""Benches of the gyrator and the bandpass: ac (f0, q), zin (l_error, gm_r), supply (idd) and standby (ipd).
 
 Run by signoff as command benches at each corner and sample, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set, and SIGNOFF_INDC where a row moves IN's DC away from VCM.
@@ -18,10 +18,10 @@ AC_SWEEP = "ac dec 1000 100k 10meg"
 VCM_SOURCE = "1k"  # the benches drive VCM through the largest source resistance allowed
 
 
-def supplies(kit, vcm=None):
+def supplies(kit, vcm=None, enable="{vdd}"):
     return [
         "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
+        f"ven en 0 {enable}",
         f"vcms vcms 0 {kit.vcm if vcm is None else vcm}",
         f"rvcm vcms vcm {VCM_SOURCE}",
     ]
@@ -129,20 +129,29 @@ def ac_deck(kit, header, netlist, indc=0.0):
     return deck("* bandpass response", header, netlist, body, control)
 
 
-def supply_deck(kit, header, netlist, output):
+def supply_deck(kit, header, netlist, output, startup):
     body = [*supplies(kit), f"vin in 0 dc {kit.vcm}", "xf in out vcm en vdd 0 gyrator_bpf"]
     probes = [device_probe(kit, f"xf.xbias.{device}", model, CURRENT[kit.name]) for device, _, model in output]
-    control = ["op", "print i(vdd)", *(f"print {probe}" for probe in probes)]
-    return deck("* supply current", header, netlist, body, control), probes
+    injection = device_probe(kit, f"xf.xbias.{startup[0]}", startup[2], CURRENT[kit.name])
+    control = ["op", "print i(vdd) v(xf.xbias.s)", *(f"print {probe}" for probe in [*probes, injection])]
+    return deck("* supply current", header, netlist, body, control), probes, injection
+
+
+def standby_deck(kit, header, netlist):
+    body = [*supplies(kit, enable=0), f"vin in 0 dc {kit.vcm}", "xf in out vcm en vdd 0 gyrator_bpf"]
+    return deck("* power-down current", header, netlist, body, ["op", "print i(vdd) i(vcms)"])
 
 
 def bias_output(kit, netlist_text):
-    """The bias cell's output devices, whose drains are IBIAS."""
+    """The bias cell's output devices, whose drains are IBIAS, and its start-up device msi."""
     _, lines = subcircuit(netlist_text, "cgm_bias")
     found = [device for device in mos_devices(lines, {kit.pmos.lower()}) if device[1][0] == "ibias"]
     if len(found) != sizing.PAIR_UNITS:
         raise BenchError(f"the bias has {len(found)} output devices on IBIAS, not {sizing.PAIR_UNITS}")
-    return found
+    startup = [device for device in mos_devices(lines, {kit.nmos.lower()}) if device[0] == "xmsi"]
+    if len(startup) != 1:
+        raise BenchError("the bias has no start-up device xmsi")
+    return found, startup[0]
 
 
 def run(kit, folder, name, text):
@@ -154,7 +163,7 @@ def run(kit, folder, name, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lougyr.benches.filter")
-    parser.add_argument("bench", choices=("ac", "zin", "supply"))
+    parser.add_argument("bench", choices=("ac", "zin", "supply", "standby"))
     parser.add_argument("kit")
     args = parser.parse_args(argv)
     try:
@@ -174,10 +183,16 @@ def main(argv=None):
             body, control, probes = zin_circuit(kit, text, frequency)
             log = run(kit, folder, "zin", deck("* gyrator input impedance", header, netlist, body, control))
             found = zin_figures(values(log), probes, frequency)
+        elif args.bench == "standby":
+            table = values(run(kit, folder, "standby", standby_deck(kit, header, netlist)))
+            supply, reference = need(table, "i(vdd)"), need(table, "i(vcms)")
+            # whatever flows from VCM counts as well, in either direction
+            found = {"ipd": (abs(supply) + abs(reference)) * 1e9, "ipd_vdd": -supply * 1e9, "ipd_vcm": -reference * 1e9}
         else:
-            deck_text, probes = supply_deck(kit, header, netlist, bias_output(kit, text))
+            deck_text, probes, injection = supply_deck(kit, header, netlist, *bias_output(kit, text))
             table = values(run(kit, folder, "supply", deck_text))
-            found = {"idd": -need(table, "i(vdd)") * 1e6, "ibias": sum(abs(need(table, probe)) for probe in probes) * 1e6}
+            found = {"idd": -need(table, "i(vdd)") * 1e6, "ibias": sum(abs(need(table, probe)) for probe in probes) * 1e6,
+                     "startup_pa": abs(need(table, injection)) * 1e12, "startup_gate": need(table, "v(xf.xbias.s)") * 1e3}
     except (BenchError, KeyError, OSError, ValueError, kits.KitError) as error:
         print(f"{args.bench} bench: {error}", file=sys.stderr)
         return 1
