@@ -137,8 +137,14 @@ def supply_deck(kit, header, netlist, output, startup):
     return deck("* supply current", header, netlist, body, control), probes, injection
 
 
+# With EN low most nodes of the filter float, and the operating point of SG13G2 at ss_27 fell into a
+# state drawing 248 nA that two 0 V probes in the supply lines made vanish. 1 TOhm from each node to
+# ground settles them where their leakage puts them and adds at most 1.8 pA a node.
+STANDBY_SHUNT = ".option rshunt=1e12"
+
+
 def standby_deck(kit, header, netlist):
-    body = [*supplies(kit, enable=0), f"vin in 0 dc {kit.vcm}", "xf in out vcm en vdd 0 gyrator_bpf"]
+    body = [STANDBY_SHUNT, *supplies(kit, enable=0), f"vin in 0 dc {kit.vcm}", "xf in out vcm en vdd 0 gyrator_bpf"]
     return deck("* power-down current", header, netlist, body, ["op", "print i(vdd) i(vcms)"])
 
 
