@@ -30,11 +30,15 @@ R2, a level-shifting buffer leaves no room on SG13G2 (high)
    IBIAS from cgm_bias it misses the margin at four corners (43.6 mV at ss_85) and the swing row at
    every point, which is out of reach on its stack (the vdba document, Headroom, and F2 below).
 
-R3, a bias that never starts passes the enable rows (high)
-   The cgm_bias cell is built with its start-up, which pulls the reference out of its
-   zero-current state and is starved once the loop runs (the filter document, Bias). The enable
-   bench, which must compare the final bias current with the design's, and the startup_removed
-   fault are not built and stand on the pending list.
+R3, a bias that never starts passes the enable rows (high, fixed)
+   The enable bench compares the bias current with its operating-point value, and reads a
+   reference whose operating-point value is below half the size report's IBIAS as one that never
+   started, giving the observation window plus 1 us (15 us). The output is compared with a
+   reference run, not with its own final value (T3). The fault ``startup_removed`` deletes msi
+   from the bias generator and must fail ``spec:bias_settling``. It is caught on both kits in
+   ``signoff run`` (2026-12-25), where a dead reference leaves FS low and the bias at leakage.
+   ``tests/test_settle.py`` and ``tests/test_fast_start.py`` hold the measure to a dead bias and to
+   a bias that stays at leakage after a healthy operating point.
 
 R4, the beta multiplier does not give gm = G with RB = R (high)
    The bias is built, and the ratio of RB to R is chosen by simulation of the zin bench's
@@ -51,13 +55,17 @@ R4, the beta multiplier does not give gm = G with RB = R (high)
    SKY130 and 3.34 to 6.84 on SG13G2, and signoff catches it on both kits in ``.ci/run`` of this
    landing (the filter document, Fault).
 
-R5, power-down that pulls Z to a rail settles too slowly (high)
+R5, power-down that pulls Z to a rail settles too slowly (high, fixed)
    The vdba's power-down opens the currents only, and no switch touches P, N, Z or W
    (``tests/test_vdba_netlist.py`` checks that no gate on EN drives a switch onto those ports).
    The bias's power-down also opens currents only, by holding its reference in the zero-current
    state. ``tests/test_filter_netlist.py`` checks that no device gated by EN or its inverse
-   touches X, OUT, IN, VCM, P, Z, W or M in any of the three new cells. The enable and standby
-   benches are not built yet, nor the datasheet row for the longest power-down.
+   touches X, OUT, IN, VCM, P, Z, W or M in any of the cells. The fast start sets X, M and Z at
+   every enable, so no length of power-down is assumed, and the enable bench's second enable at
+   10% duty and its starts from either rail cover it (the duty-cycle document). The standby bench
+   counts the current from VCM with that from VDD: SKY130 0.89 nA and SG13G2 11.4 nA at ff, 27 C
+   (``signoff sim`` of the standby bench on both configurations, 2026-12-25, schematic). The datasheet, which must state
+   that no power-down length is assumed, is not written yet.
 
 R6, RDC multiplies the input offset at Z (high)
    CC in series with RF removes the multiplication, because no DC current flows through RDC,
@@ -106,15 +114,18 @@ Second review
 Five cases, S1 to S5, came from a second reading of the plan. Each was worked on the part that
 carries it where that part is built, and otherwise stands as a rule for it.
 
-S1, after a long power-down the filter needs about 50 us (open, listed)
+S1, after a long power-down the filter needs about 50 us (fixed)
    The vdba bench now powers one copy down with its ports held at their rest voltages and gives
    the leakage into Z and the drift of Z on 5 pF over 9 ms (stretch row ``vdba_hold``, 50 mV at
    most). In ``signoff run`` of both configurations (2026-12-25) SKY130 drifts 0.4 to 3.4 mV
    after extraction, so the case does not hold there. SG13G2
    leaks 0.40 nA at tt, 27 C and 10.8 nA at ff, 85 C, through the nfet cascode at Z with its gate at
    VSS, so Z runs to a rail within a 9 ms gap, and the case holds. The suggested hold of Z at VCM does not fit the new buffer, because Z rests at
-   VCM plus a follower Vgs. The enable bench must also measure the first enable and one after a
-   long power-down, and report the worst. Listed as ``lougyr:miss:long_powerdown``.
+   VCM plus a follower Vgs. The fast start now sets Z at every enable whatever it drifted to,
+   and the enable bench starts Z at either rail with X and M at either rail, as well as the first
+   enable after power-up and the second of a 10% duty, and reports the worst (the duty-cycle
+   document). ``lougyr:miss:long_powerdown`` is dropped. The stretch row ``vdba_hold`` still
+   reads the drift and stays missed on SG13G2.
 
 S2, a few tens of millivolts between IN and VCM drive Z out of its window (fixed)
    The vdba bench with W moved 253 mV either side of rest (``signoff sim
@@ -234,19 +245,19 @@ G4, the booster's stack is tight at ss (medium, wrong)
    vdba document). The skewed corners that the review also raised are not in the
    specification and were not run.
 
-G5, W dips at each enable (medium, open, for the enable bench)
+G5, W dips at each enable (medium, fixed)
    A scratch enable transient of the vdba in a gyrator of ideal passives, after 200 us off,
    shows W dipping to 0.30 V at tt_27, 0.16 V at ss_m40 and 0.24 V at ss_85 before it settles,
    and to 6 mV at ff_85, where Z has also leaked down. Holding bs at VDD in power-down, as the
    review proposed, made the dip deeper (0.10, 0.03 and 0.12 V), so the dip comes from the
-   order in which the flipped follower's currents start and not from bs. The fix belongs with
-   the fast start, and the enable bench must probe W. Neither is built.
+   order in which the flipped follower's currents start and not from bs. The fast start now
+   holds W at VCM for the window after the bias is up, and the enable bench judges what follows
+   by the output's amplitude. W itself is not probed by the bench.
 
-G6, Z leaks away in power-down (high, open, listed)
-   It holds, as S1: 0.40 nA at tt_27 and 10.8 nA at ff_85 through the nfet cascode at Z. The
-   review's remedy, pulling the folded node up in power-down so that the cascode is
-   reverse-biased, is noted for the fast-start issue. Listed as
-   ``lougyr:miss:long_powerdown``.
+G6, Z leaks away in power-down (high, fixed by the fast start)
+   It holds, as S1: 0.40 nA at tt_27 and 10.8 nA at ff_85 through the nfet cascode at Z. The fast
+   start sets Z at every enable, so the leak no longer reaches the enable rows, and the review's
+   remedy was not built. The stretch row ``vdba_hold`` still reads the drift.
 
 G7, the 45-degree argument leans on the buffer's ringing row (remark, fixed)
    The booster's loop sits in the transconductor and the buffer's ringing row does not see it.
@@ -269,7 +280,7 @@ specification, to one review that worked them with a linear nodal model of the w
 a large-signal sketch of its own. Three faults came back. All three concern the enable, so they
 belong to the duty-cycle issue with the fast start and the enable bench, and none is built yet.
 
-T1, the fast start leaves CC wrongly charged, and the recharge lands on C2 (high, open)
+T1, the fast start leaves CC wrongly charged, and the recharge lands on C2 (high, fixed)
    After a long power-down M sits at X, and with X at VDD CC holds 1.4 V too much. Clamping X
    alone recharges CC through RF with RF CC = 1.6 us, which leaves 0.4 V after a 2 us window. At
    release that charge flows through RF into X and on into C2, and moves Z by CC/C2 times 0.4 V,
@@ -278,29 +289,35 @@ T1, the fast start leaves CC wrongly charged, and the recharge lands on C2 (high
    within a small fraction of the shortest window, and keeps CC no larger than its input corner
    needs. The enable bench must start X, M and Z at each rail and IN's DC at each end of its
    range. CC is built with its bottom plate at IN and is the fewest whole units that put its
-   corner with RF at f0/10 (the filter document, CC). The switch at M and the enable bench are
-   not built.
+   corner with RF at f0/10 (the filter document, CC). The switch at M (mnms, 1 um by the least
+   length) charges CC while FS is high. The enable bench starts X, M and Z at each rail in both
+   polarities and IN's DC at 0.1 V and VDD - 0.1 V, and every case settles within the row's
+   10 us on both kits (the duty-cycle document).
 
-T2, the replica cannot raise Z within the window (high, open)
+T2, the replica cannot raise Z within the window (high, fixed, listed for the whole supply)
    A diode-connected replica sources only its own bias current. With X held, Z carries about
    5.2 pF, and 2 uA from the replica with 1.7 uA from the mirror slew it at 0.7 V/us, so Z needs
    1.4 to 2.6 us from VSS against a window of 1 to 4 us. An error of Z left at release decays
    only with the servo (10 mV is still 3.7 mV after 10 us at 2 MOhm). The plan runs the replica
    at several times the follower's current during the window, or copies its voltage with a
    class-AB stage. The shortest window must cover the worst slew and the longest must leave room
-   for the bias start and the ring-up, and the supply row holds during the window. The sizing
-   tool counts the window's current against the 30 uA budget (25.39 uA on SKY130 and 27.9 uA on
-   SG13G2, ``lougyr size``). The replica, the window and the enable bench with its rail cases
-   and peak supply current are not built.
+   for the bias start and the ring-up, and the supply row holds during the window. The build
+   makes the follower itself the replica (the fast-start change below), so the drive is the
+   follower's own current, with half of it more on SKY130. The row ``fast_start_slew`` holds the
+   worst case that the bench runs, Z from about -0.5 V after the kick of X, within half of the
+   window after the bias is up, and ``fast_start_current`` holds the peak supply current during
+   the window to 30 uA (the duty-cycle document). The rule as the plan words it, the whole supply
+   within half the shortest window, is not met on SKY130, where the drive covers 1.25 V of the
+   1.8 V at ff, 85 C, and stands as ``lougyr:miss:z_slew_whole_supply``.
 
-T3, the enable bench judges the output against its own final value (medium, open)
+T3, the enable bench judges the output against its own final value (medium, fixed)
    A filter left in a wrong state for the whole run, a timer that never ends or a bias that
    settles at 55% of nominal all reach a steady value at once and pass. In the review's sketch
    Z released 0.6 V low at 10 MOhm held OUT at 10.2 mV for 30 us, where a correct start gave
    37.6 mV. The plan judges the output amplitude against a run that starts at the operating point
-   with EN high, and the bias current against its operating-point value. This stands as a rule
-   for the enable bench, which is not built, and for the unit test of its measurement on a stuck
-   waveform.
+   with EN high, and the bias current against its operating-point value. The enable bench does
+   so, and ``tests/test_settle.py`` reads a stuck output at 30% of the reference and a dead bias
+   as the window plus 1 us.
 
 The review found these sound: the RDC arithmetic and the zero of the L error near
 gm = 0.975 G, the stability of the servo with CC for gm/G from 0.85 to 1.15 and with C2 at 70%,
@@ -336,3 +353,87 @@ F2, the vdba rows were judged at a bias current that the filter never sees (high
    the pfet mirror and its cascode. On SG13G2 the rows vdba_margin and vdba_margin_vcm now miss on
    the schematic in the follower's current source at ss_85. Covered by the vdba rows at every
    corner of both kits, with the SG13G2 misses on the pending list.
+
+Fast-start change
+-----------------
+
+The plan drives Z from a separate diode-connected replica of the follower whose source sits at
+VCM. Its pull-up is only its own bias current, which is current added in the window, while the
+supply leaves about 4 uA of room at 85 C (U1). The build makes the follower itself the replica
+instead. During the window the gyrator holds W at VCM, and a transmission gate in the vdba joins
+Z to the follower's drain, so the follower is a diode from Z to VCM fed by its own current
+source. The drive is then the follower's current, which already flows, and Z lands where the
+follower will hold W at VCM. On SKY130 a second, diode-connected follower device of half the
+width takes half the follower's current more, at the same density, during the window. The vdba
+gains the port FS. The timer charges a MIM capacitor to VSS from a copy of the bias current up
+to the trip of an inverter starved by another copy, and the logic after it is starved as well.
+The start-up of the reference was made faster on SKY130 (msi 4/1 um, msn 0.42/2 um), because the
+bias took about 2 us to come up. The switches at X and M are 0.5 um long (V9). The change went, with only the specification and the changed
+plan, to a fresh review that had not seen the design. Its findings are in the next section.
+
+Review of the fast-start change
+-------------------------------
+
+The review worked cases with ngspice models of its own on the kits' devices, with a follower of
+assumed size and an ideal transconductor, and by hand. Each finding was then checked on the
+project's cells on the schematic (``signoff sim`` of the enable bench on both configurations and
+scratch decks on the same netlists, 2026-12-25).
+
+V1, the supply peak in the window passes 30 uA on SKY130 at 85 C with the resistor's coefficient (medium, open, listed)
+   The review added the boost, the starved inverter's crossing current and the 8% that
+   res_xhigh_po's coefficient adds at 85 C to the 25.7 uA of the plan, about 30.5 uA. The
+   project's schematic reads a peak of 27.7 to 28.3 uA at 85 C (``fast_start_current``, ``signoff
+   run``, 2026-12-25), without the coefficient that signoff's library drops. Scratch runs of the
+   enable bench with sky130.lib.spice read 30.2 uA at ff, 85 C and 30.4 uA at ss, 85 C, so the
+   finding holds, and it stands as ``lougyr:miss:fast_start_coefficient``.
+
+V2, no bench judges the supply during the window (high, wrong)
+   The project's row ``fast_start_current`` does, and it found the crossing current the review
+   describes: the NAND after the starved inverter drew up to 83 uA for about 50 ns as u fell, at
+   ff, 85 C. Its pull-up and that of FS are now starved by copies of the bias current.
+
+V3, the timer's latch is set only while EN is low (medium, fixed)
+   It held, and worse. With EN wired to VDD the first build's MOS capacitor to VDD carried the
+   supply's ramp into t, and FS never rose on SG13G2 (a scratch run of a 1 us ramp). The latch is
+   gone: the inverter's pull-up is opened by t itself once t nears VDD. The capacitor is a MIM to
+   VSS. The enable bench runs the first enable with EN wired to a supply that ramps in 1 us, and
+   the duty-cycle document states the interface. Slower ramps were not run.
+
+V4, VCM must sink the follower's current during the window (medium, stated)
+   It holds: 6.7 to 9 uA in the cases that start at rest and 0.2 us means of up to 70 uA where
+   X and M start at VDD (``vcm_sink`` of the enable bench). The duty-cycle document states it as
+   an interface requirement, and the settling rows include the rise of VCM through its 1 kOhm.
+
+V5, out_settle at -40 C grows with the resistor's coefficient (medium, open, listed)
+   The scratch run with sky130.lib.spice at ss, -40 C read 9.33 us, within the row, and a slew
+   share of 0.54, past the project's 0.5 (``lougyr:miss:fast_start_coefficient``). With signoff's
+   library the same corner reads 8.76 us for the cases that enable from rest and 9.43 us with the
+   1 us supply ramp (``signoff run``, 2026-12-25).
+
+V6, the start-up's release threshold rose with the new sizes (low, wrong)
+   The supply bench prints the current of msi and the voltage of its gate s at every corner.
+   msi carries less than 1e-19 A on SKY130 and at most 4.8 pA on SG13G2 (ff, 85 C), with s at 7 to
+   24 mV and 1 to 2.2 mV (``signoff run`` of both configurations, 2026-12-25).
+
+V7, the tone's value left on CC at release moves Z, and the bench tests one phase (low, open)
+   It holds. Z stands 20 to 70 mV from its operating point 10 us after release. A sweep of the
+   tone's phase in steps of 45 degrees at ss, -40 C on SG13G2 moved out_settle from 7.5 to
+   8.0 us (scratch runs of the rails deck, 2026-12-25). The bench keeps one phase a corner, and
+   the headroom chain does not yet carry the residual.
+
+V8, the SG13G2 timer's MOS capacitor leaks through its gate in power-down (high, fixed)
+   It held: SG13G2 read 23.2 nA at ff, 27 C with the first build's 1.1 pF MOS capacitor and
+   14.2 nA with a smaller one (``signoff sim`` of the standby bench). With the MIM capacitor SG13G2
+   reads 11.4 nA at ff, 27 C (``signoff sim`` of the standby bench, 2026-12-25).
+
+V9, the kick of X forward-biases Z's junctions to the substrate (low, open)
+   It holds on the schematic. The switches at X and M are now 0.5 um long, which spreads the
+   charge over tens of nanoseconds, and Z still reaches -0.44 V at ss, -40 C and -0.24 V at
+   ff, 85 C in the case with X at VDD and Z at VSS (``signoff run``, 2026-12-25). No row covers
+   it. The guard rings of the layout issue must take the injected charge into account.
+
+The review found these sound: the follower as its own replica, the capacitance that the gate and
+the boost add at Z (0.4 fF with the gate open), charge injection at Z, X and M within 1 mV, the
+gate's resistance at the final settling, the switch at M, power-down with every switch open and
+no static current in the timer once it has run, and the startup_removed fault still caught in
+the cases that enable from rest.

@@ -27,7 +27,7 @@ X      inout      inductor node, the vdba's N input
 VCM    input      common-mode reference, the far end of R
 IBIAS  input      bias current of the vdba
 EN     input      high to enable
-FS     input      fast start, connected to no device yet
+FS     input      fast start, high for the window after each enable
 VDD    supply     supply
 VSS    supply     ground
 =====  =========  ==================================================
@@ -38,7 +38,8 @@ cgm_bias:
 port   direction  function
 =====  =========  ==================================================
 IBIAS  output     the pair's bias current, sourced into the vdba
-FS     output     fast-start window, held low
+FS     output     fast start, high for a timed window after each
+                  enable once the bias is up
 EN     input      high to enable
 VDD    supply     supply
 VSS    supply     ground
@@ -65,8 +66,8 @@ The vdba is placed with P on the net p, N on X, Z on z and W on w. C1 is 10 unit
 the top plate at P and the bottom plate at W, and C2 is 10 units with the top plate at Z and the
 bottom plate at X, so that the bottom-plate capacitance lands on the low-impedance nodes. R is a
 chain of unit resistors from P to VCM. RDC is a chain of strips of the unit resistor's width from
-W to X, each at most 200 um long. Every resistor has its body terminal on VSS. FS is a port of
-the cell but drives nothing, because the fast start belongs to the duty-cycle issue.
+W to X, each at most 200 um long. Every resistor has its body terminal on VSS. While FS is high, mnxs and mnws hold X and W at
+VCM and the vdba joins Z to its follower's drain (the duty-cycle document).
 
 Bias
 ----
@@ -94,16 +95,19 @@ msi      a, b          s      pulls a down into b while s is high
 mpsw_a   a, VDD        EN     power-down, turns the reference's pfets off
 mnsw_b   b, VSS        enb    power-down, turns the nfet mirror off
 mnsw_s   s, VSS        enb    power-down, holds the start-up off
-mnfs     FS, VSS       VDD    holds FS low until the timer is built
 =======  ============  =====  ==================================================
+
+The fast-start timer, which drives FS, is described in the duty-cycle document.
 
 While the loop is in its zero-current state b carries no current and sits near VSS, so msp pulls s
 high and msi draws current from a into b, which starts both branches. Once the loop conducts, b
 rises, msn pulls s low and msi turns off. With its gate on b the pull-up is starved once the loop
 runs. A first build had the pull-up's gate on the inverted enable. It drew 0.54 uA at 27 C and left
 s high at -40 C, where msi stole current from the loop and gm R fell to 0.56 at ss_m40 on SKY130.
-With the gate on b, s sits below 1.3 mV at every temperature and msp carries 24 to 73 nA (scratch
-operating-point runs of the bias alone at -40, 27 and 85 C, tt).
+With the gate on b, s sat below 1.3 mV at every temperature and msp carried 24 to 73 nA (scratch
+operating-point runs of the bias alone at -40, 27 and 85 C, tt, with the first sizes of msi and
+msn). The supply bench prints the gate of msi (``startup_gate``) and its current (``startup_pa``)
+at every corner, and the duty-cycle document gives them for the present sizes.
 
 With EN low, a is pulled to VDD and b and s to VSS, and mspe is off, so the reference holds its
 zero-current state and the start-up acts again at each enable. As in the vdba, power-down opens
@@ -330,27 +334,29 @@ Since the bias holds gm and not the current, the current rises with temperature,
 the cell from a cgm_bias of its own (the vdba document, Figures). Its first runs with the fixed
 IBIAS of the size report had hidden the hot corners' extra current.
 
-Least and greatest of each row over its points, from the same two runs:
+Least and greatest of each row over its points, from the same two runs but for the mismatch rows:
 
 ====================  ============  ===============  ============  ===============
 row                   SKY130 least  SKY130 greatest  SG13G2 least  SG13G2 greatest
 ====================  ============  ===============  ============  ===============
 f0 (MHz)              0.979 ss_m40  1.013 tt_85      0.969 ss_85   1.034 ff_m40
 q                     1.83 ss_m40   2.10 tt_85       1.80 ss_85    2.29 ff_m40
-q_mismatch            1.70          2.60             1.86          2.14
+q_mismatch            1.45          2.40             1.78          2.30
 supply_current (uA)   14.6 ff_m40   23.8 ss_85       15.9 ss_m40   25.8 ff_85
 inductance_error (%)  3.63 tt_85    5.77 ff_m40      0.50 ff_27    6.36 ss_85
 f0_in_offset (MHz)    0.979 ss_m40  1.013 tt_85      0.969 ss_85   1.034 ff_m40
 q_in_offset           1.83 ss_m40   2.10 tt_85       1.80 ss_85    2.29 ff_m40
-l_error_mismatch (%)  0.32          8.91             0.02          7.54
+l_error_mismatch (%)  0.09          8.81             0.06          9.07
 ====================  ============  ===============  ============  ===============
 
 With CC in place IN's DC does not reach X or W. X, W and Z read the same with IN at VCM and at
 VCM plus or minus 50 mV at every corner (the ac bench's z_dc, w_dc and x_dc), and the offset rows
 give the same extremes as f0 and q.
 
-The mismatch rows are met with little margin on SKY130, where q spans 1.70 to 2.60 and l_error
-reaches 8.9%. In an earlier build gm over the 30 samples at tt_27 on SKY130 spread from 18.2 to
+The mismatch rows are met with little margin, where q spans 1.45 to 2.40 on SKY130 and l_error
+reaches 9.1% on SG13G2. The mismatch rows are those of the duty-cycle landing's runs (2026-12-25),
+whose 30 samples are not the first runs' draw (1.70 to 2.60 and 8.9% on SKY130) since the
+netlists gained the fast start's devices. In an earlier build gm over the 30 samples at tt_27 on SKY130 spread from 18.2 to
 22.6 uS (sigma about 6%). The spread comes from the mismatch of the mirror chain from the bias's
 output through the vdba's IBIAS mirrors to the tail.
 
@@ -368,10 +374,6 @@ both kits (faults 2 of 2 on SKY130 and 1 of 1 on SG13G2).
 Not built
 ---------
 
-These parts of the filter are not built yet:
-
-- the enable and standby benches, and with them the rows bias_settling, output_settling and
-  powerdown_current and the fault startup_removed,
-- the fast start (the timer in cgm_bias, the replica at Z and the switches at X and M),
-- the layouts of gyrator, cgm_bias and gyrator_bpf, and with them the repeat of the compensation
-  and the centring with the extracted capacitances.
+These parts of the filter are not built yet: the layouts of gyrator, cgm_bias and gyrator_bpf,
+and with them the repeat of the compensation and the centring with the extracted capacitances.
+Enable, power-down and the fast start are built and are described in the duty-cycle document.

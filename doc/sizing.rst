@@ -35,8 +35,8 @@ branch carries 1/1.7 of it on SKY130 and half of it on SG13G2, and the flipped v
 SG13G2 at the design target, scaled with the square root of gm for other targets, because its
 output impedance falls with the square of its current and must stay below 1% of R. The supply
 current counts every branch from VDD of the vdba, the two branches of the reference, and in the
-fast-start window the replica and its drive (8 uA on SKY130 and 6 uA on SG13G2 at the design
-target, scaled with the follower). On SG13G2 each booster's tail and the bootstrap follower add
+fast-start window the timer's charging and inverter currents (a quarter of the pair's current)
+and on SKY130 the boost of half the follower's current (the duty-cycle document). On SG13G2 each booster's tail and the bootstrap follower add
 a third of the pair's current, and the nfet cascode's gate branch is dropped. A target whose
 window current exceeds 30 uA is refused.
 
@@ -138,7 +138,7 @@ follower (uA)                   4.024   6.142
 vdba (uA)                       14.36   18.29
 bias reference (uA)             2.979   3.47
 supply, steady (uA)             17.34   21.76
-supply, fast-start window (uA)  25.39   27.9
+supply, fast-start window (uA)  19.72   22.19
 ==============================  ======  ======
 
 The tank's figures are the same on both kits, because the model holds the vdba ideal. After

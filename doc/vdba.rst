@@ -62,6 +62,13 @@ Power-down opens the currents only. With EN low the nfet gates are pulled to VSS
 boosters' outputs as well), the pfet gates to VDD, which also turns off the boosters' tails and
 the bootstrap follower's source, and the shunt path of W is opened. No switch touches P, N, Z or W.
 
+While FS is high, a transmission gate joins Z to X1, the follower's drain, so that the follower,
+whose source the gyrator then holds at VCM, is the diode that sets Z at every enable. On SKY130 a
+second follower device of half the width, diode-connected on a node that its own switch joins to
+X1, takes half the follower's current more from a source of half mpf's width, so that Z slews
+faster at the same current density. The cell makes fsb from FS with an inverter of its own.
+With FS low every one of these devices is off or floats (the duty-cycle document).
+
 Ports
 -----
 
@@ -74,6 +81,7 @@ Z      output     current output, Iz = gm (Vp - Vn)
 W      output     buffered copy of Z, one nfet Vgs lower
 IBIAS  input      bias current into the cell, 1.47 uA (SKY130), 1.66 uA (SG13G2)
 EN     input      high to enable
+FS     input      fast start, high for the window after each enable
 VDD    supply     1.8 V on SKY130, 1.2 V on SG13G2
 VSS    supply     ground
 =====  =========  ======================================================
@@ -260,15 +268,15 @@ columns swing and VCM give the least margin of the two conditions of each row.
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 corner  A0    gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
-tt_m40  7680  20.5     284         0.994  0.22     -652        11.4      134          134         79        0.549
-tt_27   7877  21.1     259         0.994  0.19     -623        15.1      181          116         130       0.442
-tt_85   7285  21.4     259         0.994  0.18     -601        18.1      200          81          177       2.12
-ss_m40  7950  20.2     296         0.994  0.21     -669        11.4      121          121         66        0.608
-ss_27   8053  20.9     268         0.994  0.19     -640        15.1      172          116         116       0.502
-ss_85   7362  21.2     268         0.994  0.18     -618        18.2      181          80          162       1.25
-ff_m40  7359  20.7     275         0.994  0.22     -636        11.4      140          140         91        0.489
-ff_27   7636  21.3     252         0.994  0.19     -606        15.1      186          117         144       0.381
-ff_85   7097  21.4     254         0.994  0.18     -584        18.0      222          83          178       3.55
+tt_m40  7675  20.5     310         0.994  0.20     -652        11.4      134          134         79        1.1
+tt_27   7871  21.1     281         0.994  0.18     -623        15.1      181          116         130       0.885
+tt_85   7280  21.4     280         0.994  0.16     -601        18.1      200          81          177       2.94
+ss_m40  7944  20.2     322         0.994  0.20     -669        11.4      121          121         66        1.22
+ss_27   8047  20.9     291         0.994  0.18     -640        15.1      172          116         116       1.01
+ss_85   7357  21.2     290         0.994  0.16     -618        18.2      181          80          162       2.13
+ff_m40  7354  20.7     300         0.994  0.20     -636        11.4      140          140         91        0.978
+ff_27   7631  21.3     274         0.994  0.18     -606        15.1      186          117         144       0.765
+ff_85   7092  21.4     275         0.994  0.16     -584        18.0      222          83          178       4.32
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 
 SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25):
@@ -276,15 +284,15 @@ SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 corner  A0     gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)  PM (deg)
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
-tt_m40  15496  21.4     106         0.999  0.21     -271        13.3      49           48          48        16.1        77
-tt_27   12433  20.8     123         0.998  0.20     -227        16.4      62           19          61        725         77
-tt_85   10001  20.3     147         0.998  0.19     -186        19.1      72           -29         65        7.15e+03    77
-ss_m40  15263  20.3     125         0.999  0.21     -314        12.3      48           47          47        3.88        76
-ss_27   12130  19.8     150         0.998  0.20     -270        15.5      60           -1          59        196         77
-ss_85   9689   19.5     217         0.997  0.17     -229        18.2      44           -42         41        2.35e+03    77
-ff_m40  15197  22.5     92          0.999  0.21     -231        14.3      47           33          47        68.5        77
-ff_27   12238  21.8     109         0.998  0.20     -187        17.4      60           5           60        2.4e+03     78
-ff_85   9588   21.2     129         0.998  0.19     -146        20.0      61           -45         49        1.94e+04    78
+tt_m40  15490  21.4     106         0.999  0.21     -271        13.3      49           48          48        16          77
+tt_27   12425  20.8     124         0.998  0.20     -227        16.4      62           19          61        725         77
+tt_85   9967   20.3     148         0.998  0.19     -186        19.1      72           -29         65        7.15e+03    77
+ss_m40  15262  20.3     126         0.999  0.21     -314        12.3      48           47          47        3.86        76
+ss_27   12128  19.8     150         0.998  0.19     -270        15.5      60           -1          59        196         77
+ss_85   9663   19.5     218         0.997  0.17     -229        18.2      44           -42         41        2.35e+03    77
+ff_m40  15176  22.5     93          0.999  0.21     -231        14.3      47           33          46        67.8        77
+ff_27   12212  21.8     109         0.998  0.20     -187        17.4      60           5           60        2.4e+03     78
+ff_85   9537   21.2     130         0.998  0.19     -146        20.0      61           -45         49        1.94e+04    78
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 
 SKY130 meets every row of the cell after extraction, with the pfet cascode's bias diode (mpbc)
