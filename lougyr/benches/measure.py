@@ -109,6 +109,20 @@ def _columns(path, count):
     return rows
 
 
+def rows_of(path, count):
+    """Rows of an ngspice wrdata file, each of count numbers; a missing, garbled or empty file is a BenchError."""
+    path = Path(path)
+    try:
+        rows = _columns(path, count)
+    except OSError as error:
+        raise BenchError(f"{path.name} can't be read ({error.strerror or error})") from error
+    except ValueError as error:
+        raise BenchError(f"{path.name} has a line that is not numbers") from error
+    if not rows:
+        raise BenchError(f"{path.name} holds no points")
+    return rows
+
+
 def table_file(path):
     """(times, values) from an ngspice wrdata file of one vector."""
     rows = _columns(path, 2)

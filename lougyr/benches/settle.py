@@ -4,7 +4,7 @@ import cmath
 import math
 from pathlib import Path
 
-from lougyr.benches.measure import BenchError, _columns
+from lougyr.benches.measure import BenchError, rows_of
 
 LATE = 1e-6  # s, added to the window of a figure that never settles
 STEP = 2e-9  # s, grid of the amplitude
@@ -46,14 +46,7 @@ def waveforms(path, count):
     path = Path(path)
     if not (isinstance(count, int) and count > 0):
         raise BenchError("the count of vectors is not a positive whole number")
-    try:
-        rows = _columns(path, 2 * count)
-    except OSError as error:
-        raise BenchError(f"{path.name} can't be read ({error.strerror or error})") from error
-    except ValueError as error:
-        raise BenchError(f"{path.name} has a line that is not numbers") from error
-    if not rows:
-        raise BenchError(f"{path.name} holds no points")
+    rows = rows_of(path, 2 * count)
     if any(row[column] != row[0] for row in rows for column in range(2, 2 * count, 2)):
         raise BenchError(f"{path.name}: the vectors have different times")
     return [row[0] for row in rows], [[row[column] for row in rows] for column in range(1, 2 * count, 2)]

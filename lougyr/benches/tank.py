@@ -2,9 +2,8 @@
 
 import cmath
 import math
-from pathlib import Path
 
-from lougyr.benches.measure import BenchError, complex_file
+from lougyr.benches.measure import BenchError, rows_of
 
 HALF_POWER = 10 * math.log10(2)  # dB, 3.0103
 
@@ -95,13 +94,5 @@ def inductance_error(frequency, zin, gm, g, c1):
 
 def read_ac(path):
     """(frequencies, complex gains) of an ngspice 'wrdata FILE v(out)' file of an ac run."""
-    path = Path(path)
-    try:
-        frequencies, gains = complex_file(path)
-    except OSError as error:
-        raise BenchError(f"{path.name} can't be read ({error.strerror or error})") from error
-    except ValueError as error:
-        raise BenchError(f"{path.name} has a line that is not numbers") from error
-    if not gains:
-        raise BenchError(f"{path.name} holds no points")
-    return frequencies, gains
+    rows = rows_of(path, 3)
+    return [row[0] for row in rows], [complex(row[1], row[2]) for row in rows]
