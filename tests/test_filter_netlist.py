@@ -142,7 +142,7 @@ def test_capacitors_are_the_unit_square(kit, design, netlists, name):
     found = elements(cell(netlists[name], name)[1])
     for label, (_, model, params) in found.items():
         # the fast-start timer's capacitor is no unit of the tank's
-        side = design.devices["mtk"].w if label == "xctk" else design.passives.cap_side
+        side = design.devices["ctk"].w if label == "xctk" else design.passives.cap_side
         if model == kit.cap:
             assert um(kit, params["w"]) == um(kit, params["l"]) == pytest.approx(side, abs=1e-4)
 

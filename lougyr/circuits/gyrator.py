@@ -107,7 +107,7 @@ def cgm_bias(kit, design=None, name="cgm_bias"):
     # is a MIM to VSS: a MOS capacitor to VDD carried the supply's ramp into t when EN is tied
     # high, and on SG13G2 its gate leaked about 20 nA in power-down.
     pmos("mtc", "mtc", t, a, VDD)
-    module.ctk = devices.capacitor(size["mtk"].w)(p=t, n=VSS)
+    module.ctk = devices.capacitor(size["ctk"].w)(p=t, n=VSS)
     nmos("mtr", "nswitch", t, enb, VSS)
     pmos("mtu", "pair", uu, a, VDD)
     pmos("mts", "pswitch", u, t, uu)
