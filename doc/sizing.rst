@@ -147,42 +147,56 @@ RF = 159.2 kOhm, the same parasitics, RDC and CC give 0.904 MHz and Q = 1.68.
 
 Device sizes (W / L in um, one unit of the pair a side):
 
-=======  ===============  ===============
-device   SKY130 W/L (um)  SG13G2 W/L (um)
-=======  ===============  ===============
-mnb      2.85 / 2         3.14 / 4
-mnb2     2.85 / 2         3.14 / 4
-mpb      5.59 / 2         13.68 / 4
-mpbn     3.29 / 2         none
-mnb3     1.68 / 2         1.57 / 4
-pair     1.6 / 2          0.94 / 2
-mpt      11.17 / 2        27.36 / 4
-mn       4.53 / 2         4.71 / 4
-mnc      1.68 / 1         6.62 / 1
-mpm      3.29 / 2         0.83 / 4
-mpc      3.29 / 1         6.62 / 2
-mpf      15.18 / 2        30 / 2
-mnf1     8 / 1            30 / 1
-mnf2     4 / 2            4 / 1
-mnls     3.46 / 1         0.37 / 8
-mncc     4 / 3.5          3 / 3
-mnbc     0.43 / 8         none
-mpbc     0.65 / 8         0.33 / 3.65
-nswitch  1 / 0.15         1 / 0.13
-pswitch  1 / 0.15         1 / 0.13
-ninv     1 / 0.15         1 / 0.13
-pinv     1 / 0.15         1 / 0.13
-mnfs     4 / 0.15         4 / 0.13
-mbt      none             4.56 / 4
-mbsi     none             4.56 / 4
-mnbx     none             3.31 / 8
-mba      none             0.5 / 2
-mbb      none             0.6 / 2
-mbm      none             0.3 / 4
-mbk      none             1 / 2
-mbs      none             1.5 / 1
-mnfc     none             48 / 1
-=======  ===============  ===============
+============  ===============  ===============
+device        SKY130 W/L (um)  SG13G2 W/L (um)
+============  ===============  ===============
+mnb           2.89 / 2         3.3 / 4
+mnb2          2.89 / 2         3.3 / 4
+mpb           5.65 / 2         14.34 / 4
+mpbn          3.33 / 2         none
+mnb3          1.7 / 2          1.65 / 4
+pair          1.62 / 2         0.99 / 2
+mpt           11.31 / 2        28.68 / 4
+mn            4.58 / 2         4.95 / 4
+mnc           1.7 / 1          6.94 / 1
+mpm           3.33 / 2         0.87 / 4
+mpc           3.33 / 1         6.94 / 2
+mpf           15.27 / 2        30.71 / 2
+mnr           2.89 / 2         3.3 / 4
+mnf1          8.05 / 1         30.71 / 1
+mnf2          4.02 / 2         4.09 / 1
+mnls          3.5 / 1          0.39 / 8
+mncc          4 / 3.5          3 / 3
+mnbc          0.44 / 8         none
+mpbc          0.92 / 8         0.35 / 3.65
+nswitch       1 / 0.15         1 / 0.13
+pswitch       1 / 0.15         1 / 0.13
+ninv          1 / 0.15         1 / 0.13
+pinv          1 / 0.15         1 / 0.13
+mnfs          4 / 0.15         4 / 0.13
+msp           0.42 / 20        0.15 / 20
+msn           0.42 / 2         4 / 1
+msi           4 / 1            1 / 1
+zswitch_n     2 / 0.15         1 / 0.13
+zswitch_p     2 / 0.15         1 / 0.13
+clamp         1 / 0.15         1 / 0.13
+slow_clamp    1 / 0.5          1 / 0.5
+boost_switch  1 / 0.5          none
+mtc           1.62 / 8         1 / 32
+mtk           14.7 / 14.7      9.5 / 9.5
+mtn           1 / 1            0.15 / 4
+mpfb          7.64 / 2         none
+mnf1b         4.03 / 1         none
+mbt           none             4.78 / 4
+mbsi          none             4.78 / 4
+mnbx          none             3.47 / 8
+mba           none             0.5 / 2
+mbb           none             0.6 / 2
+mbm           none             0.3 / 4
+mbk           none             1 / 2
+mbs           none             1.5 / 1
+mnfc          none             49.14 / 1
+============  ===============  ===============
 
 The L error at f0/10 from RDC is a^2/(1 + a^2) with a = 1/(w C2 RDC): 2.47% at 2 MOhm and
 0.10% at 10 MOhm. The plan quotes 0.5% at 10 MOhm, which does not follow from this expression.
