@@ -146,9 +146,10 @@ Interface
 - EN may rise at any time after VDD is up, or be wired to VDD. With EN wired to VDD the window
   starts when the bias comes up on a supply that ramps in 1 us (the enable bench's tied case).
   Slower ramps were not run.
-- VCM must sink the follower's current during the window, about 7 uA at tt, 27 C, and the charge
-  that X and M give up at the first enable, up to about 10 pC at the window's start (0.2 us means
-  of 50 to 70 uA on SKY130 in the cases with X and M at VDD).
+- VCM must sink the follower's current during the window, 6 to 11 uA over the corners in the
+  cases that start at rest, and the charge that X and M give up at an enable, up to about 10 pC
+  at the window's start (0.2 us means of 38 to 70 uA in the cases with X and M at VDD, the
+  ``vcm_sink`` column below).
 - VCM's source resistance of 1 kOhm lets it rise by that current times 1 kOhm during the window;
   the settling figures below include it.
 
