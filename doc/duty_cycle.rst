@@ -21,8 +21,9 @@ EN or its inverse touches X, OUT, IN, VCM, P, Z, W or M, and ``tests/test_fast_s
 every switch of the fast start is open with FS low.
 
 The start-up device msi injects current from a into b only while s is high, and s is high only
-while b carries no current. In operation s sits within 24 mV of VSS and msi carries at most a few picoamperes (Results). On SKY130 msi is 4/1 um and the device msn that turns it off once b conducts
-is 0.42/2 um, so that the start-up keeps injecting until the loop carries current. With the
+while b carries no current. In operation s sits within 24 mV of VSS and msi carries at most a
+few picoamperes (Results). On SKY130 msi is 4/1 um and the device msn that turns it off once b
+conducts is 0.42/2 um, so that the start-up keeps injecting until the loop carries current. With the
 first build's 1/1 and 4/1 the bias took about 2 us to come up at tt, 27 C in a scratch enable
 run, and now takes about 0.5 us.
 
@@ -69,8 +70,8 @@ mpxb      vdba, boost to X1    2/0.15                  none                    f
 The vdba makes fsb from FS with an inverter of its own, so the cell has the port FS
 (P N Z W IBIAS EN FS VDD VSS). The switches at X and M are 0.5 um long, so that the charge that X
 and M give up at an enable, up to about 10 pC, reaches VCM over tens of nanoseconds rather than
-a few. With minimum length the kick drove Z some 0.5 V below VSS for nanoseconds and the SG13G2
-transients lost their time step there. Charge injection is small against the nodes'
+a few. With minimum length the kick was sharper, and several SG13G2 transients lost their time
+step on it. Z is still kicked below VSS (Not covered). Charge injection is small against the nodes'
 capacitance. Half the channel charge of the 2/0.15 gate at Z, about 0.4 fC, moves Z by 0.08 mV on
 C2, and half that of a 1/0.5 clamp, about 1.9 fC, moves M by 0.22 mV on CC and X by 0.29 mV on C2
 and CF (hand figures from the kit's oxide capacitance, about 8.4 fF/um2 on SKY130).
@@ -96,18 +97,18 @@ mfss    starves the NAND's pull-up on u        1.62/2              0.99/2
 mfsi    starves FS's pull-up                   1.62/2              0.99/2
 ======  =====================================  ==================  ===================
 
-A NAND of EN and u gives fsb, and an inverter gives FS. When the bias comes up, the starved
-pull-ups raise FS and the charging of t begins. FS falls when t passes the trip of mtn against
-mtu's current, about 0.63 V on SKY130 and 0.41 to 0.55 V on SG13G2 (0.46 V at tt, 27 C). t then goes on to VDD, where
-mts opens the pull-up, so the inverter draws no current once the window is over and u needs no
-latch that a power-up could leave set. The pull-ups that u and fsb gate are starved by copies of
-the bias current, because both nodes pass their thresholds slowly. A NAND of minimum devices
-drew up to 83 uA for about 50 ns as u fell, in a scratch run at ff, 85 C. A dead bias leaves FS
-low, so the switches never close and the enable rows read the dead filter.
+A NAND of EN and u gives fsb, and an inverter gives FS. When the bias comes up, the starved pull-ups
+raise FS and the charging of t begins. FS falls when t passes the trip of mtn against mtu's current,
+about 0.63 V on SKY130 and 0.41 to 0.55 V on SG13G2 (0.46 V at tt, 27 C). t then goes on to VDD,
+where mts opens the pull-up, so the inverter draws no current once the window is over and u needs no
+latch that a power-up could leave set. The pull-ups that u and fsb gate are starved by copies of the
+bias current, because both nodes pass their thresholds slowly. A NAND of minimum devices drew up to
+83 uA for about 50 ns as u fell, in a scratch run at ff, 85 C. A dead bias leaves FS low, so the
+switches never close and the enable rows read the dead filter.
 
 The capacitor is a MIM to VSS. A pfet MOS capacitor to VDD, the first build, carried the supply's
 ramp into t when EN was tied high, so that the window had ended before the bias was up, and on
-SG13G2 its gate leaked about 20 nA in power-down (the review of the fast start, V3 and V8).
+SG13G2 its gate leaked about 20 nA in power-down (the design review, V3 and V8).
 
 The window was compared once with C V / I worked from the timer's operating point
 (``tests/test_fast_start.py``, test of the window against charge over current). C is all the
@@ -191,7 +192,8 @@ out_settle (us)        time after which the amplitude of the tone at OUT, a one-
 fs_window (us)         longest time from an enable to FS's last fall
 fs_window_least (us)   shortest of the same
 fs_slew_share          greatest share of the window after the bias is up that Z takes to come
-                       within 20 mV of its level at the window's end
+                       within 20 mV of its level 0.1 us before the window's end, ahead of the
+                       switches' opening
 fs_idd_peak (uA)       greatest mean over 0.2 us of the current from VDD within a window, the
                        tied case left out
 ramp_idd_peak (uA)     the same in the tied case, whose window overlaps the supply's ramp
@@ -207,21 +209,24 @@ tau ln(100) (``tests/test_settle.py``), and the bench's figures on synthetic run
 orders of two cases (``tests/test_fast_start.py``).
 
 The standby bench (``lougyr/benches/filter.py standby``) gives ipd as the magnitude of the
-current from VDD plus that from VCM, at the operating point with EN low.
+current from VDD plus that from VCM, at the operating point with EN low. Most nodes float in
+power-down, and 1 TOhm from each node to ground settles them where their leakage puts them;
+without it the operating point of SG13G2 at ss, 27 C fell into a state that drew 248 nA and that
+two 0 V probes in the supply lines made vanish.
 
 Rows
 ----
 
-=================  ===========  ==================  ==============================================
-row                limit        points              figure
-=================  ===========  ==================  ==============================================
-bias_settling      10 us max    every corner        enable.bias_settle
-output_settling    10 us max    every corner        enable.out_settle
-powerdown_current  100 nA max   tt, ss, ff at 27 C  standby.ipd
-fast_start_window  7 us max     every corner        enable.fs_window
-fast_start_slew    0.5 max      every corner        enable.fs_slew_share
-fast_start_current 30 uA max    every corner        enable.fs_idd_peak
-=================  ===========  ==================  ==============================================
+==================  ==========  ==================  ====================
+row                 limit       points              figure
+==================  ==========  ==================  ====================
+bias_settling       10 us max   every corner        enable.bias_settle
+output_settling     10 us max   every corner        enable.out_settle
+powerdown_current   100 nA max  tt, ss, ff at 27 C  standby.ipd
+fast_start_window   7 us max    every corner        enable.fs_window
+fast_start_slew     0.5 max     every corner        enable.fs_slew_share
+fast_start_current  30 uA max   every corner        enable.fs_idd_peak
+==================  ==========  ==================  ====================
 
 The last three are the project's own. The window's limit leaves 3 us of ring-up inside 10 us.
 The slew row is the plan's rule that the drive covers its slew within half the shortest
@@ -271,10 +276,10 @@ ff_85   1.09       5.83         3.12         2.84           0.21        27.0    
 
 The longest output settling, 9.43 us on SKY130 and 8.74 us on SG13G2 at ss, -40 C, is the case
 with EN wired to a supply that ramps for 1 us, timed from the start of the ramp. The cases that
-enable from rest settle within 8.76 us on SKY130 and 7.78 us on SG13G2 at that corner. The
-peak supply current holds the window's own currents: the follower's, the boost on SKY130, and
-the timer's. The peak over 0.2 us falls just after the bias comes up, some 2 uA above the window's steady
-current for about 0.3 us (scratch runs at 85 C).
+enable from rest settle within 8.76 us on SKY130 and 7.78 us on SG13G2 at that corner. Within
+the window the supply carries the follower's current, the boost on SKY130 and the timer's
+current. The peak over 0.2 us falls just after the bias comes up, some 2 uA above the window's
+steady current for about 0.3 us (scratch runs at 85 C).
 
 The kinds of enable at ss, -40 C on SKY130:
 
