@@ -361,19 +361,19 @@ F2, the vdba rows were judged at a bias current that the filter never sees (high
 Fast-start change
 -----------------
 
-The plan drives Z from a separate diode-connected replica of the follower whose source sits at
-VCM. Its pull-up is only its own bias current, which is current added in the window, while the
-supply leaves about 4 uA of room at 85 C (U1). The build makes the follower itself the replica
-instead. During the window the gyrator holds W at VCM, and a transmission gate in the vdba joins
-Z to the follower's drain, so the follower is a diode from Z to VCM fed by its own current
-source. The drive is then the follower's current, which already flows, and Z lands where the
-follower will hold W at VCM. On SKY130 a second, diode-connected follower device of half the
-width takes half the follower's current more, at the same density, during the window. The vdba
-gains the port FS. The timer charges a MIM capacitor to VSS from a copy of the bias current up
-to the trip of an inverter starved by another copy, and the logic after it is starved as well.
-The start-up of the reference was made faster on SKY130 (msi 4/1 um, msn 0.42/2 um), because the
-bias took about 2 us to come up. The switches at X and M are 0.5 um long (V9). The change went, with only the specification and the changed
-plan, to a fresh review that had not seen the design. Its findings are in the next section.
+The plan drives Z from a separate diode-connected replica of the follower whose source sits at VCM.
+Its pull-up is only its own bias current, which is current added in the window, while the supply
+leaves about 4 uA of room at 85 C (U1). The build makes the follower itself the replica instead.
+During the window the gyrator holds W at VCM, and a transmission gate in the vdba joins Z to the
+follower's drain, so the follower is a diode from Z to VCM fed by its own current source. The drive
+is then the follower's current, which already flows, and Z lands where the follower will hold W at
+VCM. On SKY130 a second, diode-connected follower device of half the width takes half the follower's
+current more, at the same density, during the window. The vdba gains the port FS. The timer charges
+a MIM capacitor to VSS from a copy of the bias current up to the trip of an inverter starved by
+another copy, and the logic after it is starved as well. The start-up of the reference was made
+faster on SKY130 (msi 4/1 um, msn 0.42/2 um), because the bias took about 2 us to come up. The
+switches at X and M are 0.5 um long (V9). The change went, with only the specification and the
+changed plan, to a fresh review that had not seen the design. Its findings are in the next section.
 
 Review of the fast-start change
 -------------------------------
@@ -392,8 +392,8 @@ V1, the supply peak in the window passes 30 uA on SKY130 at 85 C with the resist
    finding holds, and it stands as ``lougyr:miss:fast_start_coefficient``.
 
 V2, no bench judges the supply during the window (high, wrong)
-   The project's row ``fast_start_current`` does, and it found the crossing current the review
-   describes: the NAND after the starved inverter drew up to 83 uA for about 50 ns as u fell, at
+   The project's row ``fast_start_current`` does, and its first runs, 29.8 uA at ff, 85 C, led to
+   the crossing current that the review describes: the NAND after the starved inverter drew up to 83 uA for about 50 ns as u fell, at
    ff, 85 C. Its pull-up and that of FS are now starved by copies of the bias current.
 
 V3, the timer's latch is set only while EN is low (medium, fixed)
