@@ -92,7 +92,7 @@ R8, CI time is near the 60 minute limit (medium)
    it in 12 min 46 s held to two cores, of which the unit tests took 1 min 53 s. The duty-cycle
    landing adds the enable bench, four ngspice runs a corner of up to 215 us each, its
    startup_removed fault and the standby bench, and a clean clone held to two cores ran in
-   30 min 43 s (unit tests 2 min 25 s). In the fault run the enable bench stops after its first
+   32 min 37 s (unit tests 2 min 27 s). In the fault run the enable bench stops after its first
    deck once a case shows a dead bias. The ac,
    zin and supply benches are one ngspice run for each of their points, 57 on ac with its 30
    samples and the IN offsets, 39 on zin and 9 on supply for each kit. The vdba bench
