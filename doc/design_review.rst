@@ -358,6 +358,51 @@ F2, the vdba rows were judged at a bias current that the filter never sees (high
    the schematic in the follower's current source at ss_85. Covered by the vdba rows at every
    corner of both kits, with the SG13G2 misses on the pending list.
 
+Review of the layout step, the temperature study and the Jinja2 path
+--------------------------------------------------------------------
+
+After the filter was built and measured on the schematic, a reviewer read the specification, the
+changed plan and the filter and vdba documents, and worked five cases through them. The plan took
+each fix. What covers each finding is below, and where that is not built yet the item stands on
+``signoff/pending``.
+
+U1, the fast-start window breaks the 30 uA row at 85 C (high, fixed, listed with the coefficient)
+   The window's drive reuses the follower's current, and the timer's inverter, its NAND and the
+   FS pull-up are starved from copies of IBIAS (the fast-start change above). Covered by the
+   project's row ``fast_start_current``, the enable bench's peak supply current over the window
+   averaged over 0.2 us, at every corner of both kits: 28.3 uA at most on SKY130 and 27.0 uA on
+   SG13G2 on the schematic (``signoff run`` of both configurations, 2026-12-25). With
+   sky130.lib.spice, which applies res_xhigh_po's coefficient, scratch runs read 30.2 and 30.4 uA
+   at ff and ss, 85 C (V1, ``lougyr:miss:fast_start_coefficient``). The temperature study's 85 C
+   rows from that library are not run yet (``lougyr:study:temperature``).
+
+U2, extracted capacitance at Z raises an L error that the centring can no longer move (high, open)
+   The budget of 40 fF at Z from the layout is checked on the extracted netlist by a check of the
+   layout issue, which is not built, and ``inductance_error`` and ``l_error_mismatch`` are then
+   judged after extraction. Both rows stand on ``signoff/pending`` until the gyrator and
+   cgm_bias layouts exist. The zin bench now reads G and C1 from the circuit's own devices, so its
+   mismatch rows no longer carry the 1.4% sigma of a copy's own R. Over 100 samples at tt_27 on
+   SKY130 the L error reads 0.43 to 9.19% (``signoff sim signoff/bpf_sky130.toml zin --schematic
+   --corner tt_27 --samples 100``, 2026-12-25; the filter document, Mismatch).
+
+U3, re-sizing the mirrors to a low gm/ID breaks the headroom (high, open)
+   The mirror chain is not re-sized yet. Covered by the gm sigma row over 30 samples of the
+   matching issue, run before and after the re-size on both kits, and by ``vdba_margin`` and
+   ``vdba_margin_vcm`` at every corner of both kits, which run with IBIAS from cgm_bias.
+
+U4, the half_input_pair fault can pass the L row on the extracted netlist (high, open, listed)
+   Lcalc on the extracted netlist must take gm from a schematic run at the same corner, which is
+   not built. The zin bench finds R and C1 by the kit's model and the nets P and W, not by name,
+   so the reading survives the renumbering of an extracted netlist as long as P and W keep their
+   names. Covered by the fault ``half_input_pair`` failing ``spec:inductance_error`` at every
+   corner, which stands as ``lougyr:fault:half_input_pair``. The naming of res_xhigh_po in LVS is
+   for the cgm_bias layout.
+
+U5, the Jinja2 path's comparison has nothing to compare on the machine that uses it (high, open)
+   Covered by the path comparison test against netlists of the Hdl21 path committed in
+   ``tests/cases`` with the digest of their size report, and by a run of ``c2_shrunk`` on the
+   Jinja2 path. Neither is built, and the Jinja2 path itself is not built.
+
 Fast-start change
 -----------------
 

@@ -161,7 +161,10 @@ RDC
 ---
 
 ``sizing.choose_rdc`` takes the largest RDC from 2 to 10 MOhm, in steps of 0.1 MOhm, whose
-estimated filter area stays within the 30000 um2 of the area row. RDC costs L at f0/10 (0.10% at
+estimated filter area stays within the 30000 um2 of the area row. The area row is a stretch row,
+so a target that passes 30000 um2 even at 2 MOhm is sized with RDC at that floor, and the size
+report prints the estimate as over the stretch row. Only the supply budget, the kit's smallest
+capacitor and the supply range refuse a target. RDC costs L at f0/10 (0.10% at
 10 MOhm, 0.63% at 4 MOhm), and the larger it is the less it turns a gm/G error into L error, so
 it is taken as large as the area allows. The estimate counts 4000 um2 for the vdba and the bias
 (the SKY130 vdba is 2689 um2 as drawn), the capacitors' plate area times 1.25, and the resistor
@@ -258,9 +261,19 @@ x_dc).
 
 The zin bench drives 1 A ac into X at f0/10 = 100 kHz, with Lsim = Im(Zin)/w. Lcalc = C1/(gm G)
 takes gm as the sum of the pair's device gm over both sides, halved, at the operating point. G
-and C1 are read from copies of the netlist's own R and C1 elements driven in the same deck, so
-they hold the kit's values at the corner. gm_r is gm/G. The bench also prints the signed error,
-gm, R, C1, Lsim and Lcalc.
+and C1 are read from the circuit's own R and C1, in every run, corner and mismatch sample alike.
+The bench instantiates the gyrator as ``gyrator_probe``, a copy of its subcircuit with a 0 V source
+between P and the one resistor of the kit's model on P (the end of R), and another between P and
+every capacitor of the kit's model from P to W (C1). G is the real part of the first source's
+current over V(P) - V(VCM), and C1 the imaginary part of the second's over V(P) - V(W), divided by
+w. The devices are found by model and nets, not by name. gm_r is gm/G. The bench also prints the
+signed error, gm, R, C1, Lsim and Lcalc.
+
+Until this release G and C1 came from copies of R and C1 driven in the same deck. In a mismatch
+run each copy drew mismatch of its own, so about 2% sigma of the L error over samples belonged to
+the bench and not to the filter. At tt, 27 C without mismatch the two readings agree within 0.1% on
+both kits (``tests/test_zin_reading.py``, which builds both in one deck), and on SKY130 both give
+55.8402 kOhm and 4.97386 pF.
 
 The supply bench gives idd with EN high, and ibias as the sum of the drain currents of the bias's
 four output devices.
@@ -270,6 +283,13 @@ SG13G2 with C2 shrunk, and the gmin stepping that followed from its last iterate
 A scratch run with gminsteps=20 instead found a second state at the same point, with Z at
 0.525 V where every other attempt gave 0.664 V. That state is not explained and stands as an open
 observation.
+
+A deck whose run fails is run once more with ``gminfactor=3`` added to that option. In sample 60 of
+a 100-sample SKY130 zin draw, dynamic gmin stepping evaluated the voltage term of one
+res_xhigh_po unit of RDC out of range, and ngspice printed the error before true gmin stepping
+recovered. With the smaller factor the same deck converges without an error to the same
+operating point (Zin of 8.636156 kOhm reactance in both). ``tests/test_filter_bench.py`` holds the
+retry and a run that fails both settings.
 
 Results
 -------
@@ -353,12 +373,32 @@ With CC in place IN's DC does not reach X or W. X, W and Z read the same with IN
 VCM plus or minus 50 mV at every corner (the ac bench's z_dc, w_dc and x_dc), and the offset rows
 give the same extremes as f0 and q.
 
+Mismatch
+--------
+
 The mismatch rows are met with little margin, where q spans 1.45 to 2.40 on SKY130 and l_error
-reaches 9.1% on SG13G2. The mismatch rows are those of the duty-cycle landing's runs (2026-12-25),
-whose 30 samples are not the first runs' draw (1.70 to 2.60 and 8.9% on SKY130) since the
-netlists gained the fast start's devices. In an earlier build gm over the 30 samples at tt_27 on SKY130 spread from 18.2 to
-22.6 uS (sigma about 6%). The spread comes from the mismatch of the mirror chain from the bias's
-output through the vdba's IBIAS mirrors to the tail.
+reaches 9.1% on SG13G2 over the 30 samples of ``signoff run`` (2026-12-25). In an earlier build gm
+over the 30 samples at tt_27 on SKY130 spread from 18.2 to 22.6 uS (sigma about 6%). The spread
+comes from the mismatch of the mirror chain from the bias's output through the vdba's IBIAS
+mirrors to the tail, which the matching issue re-sizes.
+
+A larger draw of 100 samples at tt_27 was run on SKY130 after the zin bench took G and C1 from
+the circuit's own devices (``signoff sim signoff/bpf_sky130.toml zin --schematic --corner tt_27
+--samples 100`` and the same for ac, 2026-12-25):
+
+==============  ===============  =================  ===========  =====================
+figure          least            greatest           sigma        limit
+==============  ===============  =================  ===========  =====================
+l_error (%)     0.43             9.19 (sample 63)   2.14         10 at most
+gm_r            0.964            1.356              0.086
+R (kOhm)        53.82            57.68              0.70
+q               1.449 (sample 5) 2.639              0.253        1.4 to 2.8
+f0 (MHz)        0.919            1.070              0.031        0.7 to 1.4
+==============  ===============  =================  ===========  =====================
+
+Every one of the 100 samples meets both rows, so no miss is listed. The first 30 samples are
+those of the signoff runs' rows. R's spread is that of the circuit's own R, which Lcalc now
+uses, so R's mismatch reaches the L error only through gm R, where it meets the mismatch of RB.
 
 Fault
 -----

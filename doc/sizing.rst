@@ -107,6 +107,11 @@ smallest MIM capacitor (a square of the least width of its rules, 2.76 fF on SKY
 2.13 fF on SG13G2), the parasitics take all of CF, the supply current exceeds the budget, the
 kit is unknown (``nokit``) or missing under ``PDK_ROOT``, or a gm/ID table is missing or garbled.
 
+The area row of the specification is a stretch row, so it refuses nothing. A target whose area
+estimate passes 30000 um2 even with RDC at its 2 MOhm floor is sized there, and the size report
+prints the estimate as over the stretch row (``tests/test_sizing.py`` sizes SG13G2 with
+C1 = 7 pF just under and just past it).
+
 Results
 -------
 

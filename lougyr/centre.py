@@ -17,7 +17,7 @@ import hdl21 as h
 from . import kits, sizing, spice
 from .benches import filter as bench
 from .benches.measure import BenchError, need, subcircuit, values
-from .circuits.devices import Devices
+from .devices import Devices
 from .circuits.gyrator import cgm_bias, gyrator, gyrator_bpf
 from .netlist import spice as netlist_text
 
@@ -116,9 +116,7 @@ def zin_deck(kit, design, folder):
     cells.write_text(".param rscale=1\n" + scaled(core))
     (folder / "header.spice").write_text("\n".join(header(kit)) + "\n")
     frequency = design.target.f0 / 10
-    body, control, probes = bench.zin_circuit(kit, core, frequency)
-    copies = [line for line in body if line.startswith("xcopy_r_")]
-    body = [line for line in body if not line.startswith("xcopy_r_")] + [scaled(line, "xcopy_r_") for line in copies]
+    body, control, probes = bench.zin_circuit(kit, scaled(core), frequency)
     output, _ = bench.bias_output(kit, core)
     currents = [bench.device_probe(kit, f"xb.{device}", model, bench.CURRENT[kit.name]) for device, _, model in output]
     # the loop's variable must not be named scale, which ngspice reads as its option

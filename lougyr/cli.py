@@ -68,7 +68,8 @@ def report(design):
         ("units in R, RB, RF", f"{design.passives.r_units}, {design.passives.rb_units}, {design.passives.rf_units}", ""),
         ("unit capacitor", f"{design.passives.cap_unit * 1e12:.4g}", "pF"),
         ("units in C1, C2, CF, CC", f"{design.passives.c1_units}, {design.passives.c2_units}, {design.passives.cf_units}, {design.passives.cc_units}", ""),
-        ("area estimate", f"{design.passives.area:.0f}", "um2"),
+        ("area estimate", f"{design.passives.area:.0f}", f"um2, {'over' if design.passives.area > sizing.AREA_LIMIT else 'within'} "
+         f"the stretch row's {sizing.AREA_LIMIT:.0f}"),
         ("f0 in the model", f"{design.model[0] / 1e6:.4g}", "MHz"),
         ("Q in the model", f"{design.model[1]:.4g}", ""),
         ("gm and RF trims from the simulated bandpass", f"{design.gm_trim:.4g}, {design.rf_trim:.4g}", ""),

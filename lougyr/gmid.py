@@ -91,9 +91,8 @@ def deck(kit, device_type, process="tt", temp=27, lengths=None, width=WIDTH):
     import hdl21 as h
 
     from .benches.measure import subcircuit
-    from .circuits.devices import Devices
+    from .devices import Devices
     from .netlist import spice as netlist_text
-    from .sizing import Size
 
     lengths = LENGTHS[kit.name] if lengths is None else lengths
     make = getattr(Devices(kit.name), device_type)
@@ -103,7 +102,7 @@ def deck(kit, device_type, process="tt", temp=27, lengths=None, width=WIDTH):
         drain, gate = h.Port(name=f"d{index}"), h.Port(name=f"g{index}")
         setattr(module, f"d{index}", drain)
         setattr(module, f"g{index}", gate)
-        setattr(module, f"m{index}", make(Size(width, length))(d=drain, g=gate, s=module.vss, b=module.vss))
+        setattr(module, f"m{index}", make(kits.Size(width, length))(d=drain, g=gate, s=module.vss, b=module.vss))
 
     # hdl21 chooses the port order, so the call follows the .subckt line
     cell = netlist_text(module).strip()

@@ -13,6 +13,14 @@ class KitError(Exception):
 
 
 @dataclasses.dataclass(frozen=True)
+class Size:
+    """Drawn size of one MOS device in um."""
+    w: float
+    l: float
+    fingers: int = 0  # 0: as the generator splits it
+
+
+@dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
     folder: str

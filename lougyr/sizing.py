@@ -7,6 +7,7 @@ import math
 from pathlib import Path
 
 from . import equations, gmid, kits
+from .kits import Size
 
 PAIR_UNITS = 4  # unit devices a side, in one common-centroid row
 PAIR_LENGTH = 2.0  # um, both kits
@@ -48,13 +49,6 @@ BOOTSTRAP = 1.0 / 3.0  # bootstrap follower over IBIAS
 
 class SizingError(ValueError):
     pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Size:
-    w: float
-    l: float
-    fingers: int = 0  # 0: as the generator splits it
 
 
 @dataclasses.dataclass(frozen=True)
@@ -355,18 +349,19 @@ def _strips(kit_name, lengths):
 
 
 def choose_rdc(kit_name, cap_units, cap_side_um, other_resistance, centre):
-    """The largest RDC in RDC_RANGE whose estimated filter area stays within AREA_LIMIT.
+    """The largest RDC in RDC_RANGE whose estimated filter area stays within AREA_LIMIT, or the range's floor.
 
     RDC costs L at f0/10 and turns gm/G error into L error less as it grows, so it is taken as
-    large as the area allows.
+    large as the area allows. The area row is a stretch row, so a filter over it at the floor is
+    still sized, and the size report prints its estimate against the row.
     """
     fixed = ACTIVE_AREA + CAP_FILL * cap_units * cap_side_um ** 2 + _strips(kit_name, [other_resistance / centre.res_slope])
     steps = round((RDC_RANGE[1] - RDC_RANGE[0]) / RDC_STEP)
-    for step in range(steps, -1, -1):
+    for step in range(steps, 0, -1):
         rdc = RDC_RANGE[0] + step * RDC_STEP
         if fixed + _strips(kit_name, [rdc / centre.res_slope]) <= AREA_LIMIT:
             return rdc
-    raise SizingError(f"even RDC = {RDC_RANGE[0] / 1e6:g} MOhm leaves the filter over {AREA_LIMIT:.0f} um2")
+    return RDC_RANGE[0]
 
 
 def _tank(target, gm, ratio, c1, cf, rf, cc, rdc):

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 
 import pytest
@@ -31,7 +32,7 @@ def recorded(cells):
     return values((FIXTURES / "zin_sky130_tt_27.ngspice.txt").read_text()), probes
 
 
-# a recorded zin run: signoff run signoff/bpf_sky130.toml, tt_27, schematic
+# a recorded zin run: signoff sim signoff/bpf_sky130.toml zin --schematic --corner tt_27
 
 def test_l_error_by_hand(recorded):
     table, probes = recorded
@@ -40,7 +41,7 @@ def test_l_error_by_hand(recorded):
     c1 = table["ci"] / (2 * math.pi * FREQUENCY)
     l_calc = c1 / (gm * g)
     l_sim = table["zi"] / (2 * math.pi * FREQUENCY)
-    # 4 x 5.032 uS a side, 55.84 kOhm, 4.974 pF: 13.80 mH against 14.39 mH simulated
+    # 4 x 5.032 uS a side, 55.84 kOhm, 4.974 pF: 13.80 mH against 14.40 mH simulated
     assert gm == pytest.approx(20.13e-6, rel=1e-3)
     assert l_calc == pytest.approx(13.80e-3, rel=1e-3)
     found = bench.zin_figures(table, probes, FREQUENCY)
@@ -75,6 +76,17 @@ def test_zin_figures_refuse_garbled_and_missing_values(recorded):
         bench.zin_figures({**table, "zi": math.nan}, probes, FREQUENCY)
     with pytest.raises(BenchError):
         bench.zin_figures({**table, "zi": -table["zi"]}, probes, FREQUENCY)
+    # a reading of the wrong sense is a broken probe
+    for name in ("gr", "ci"):
+        with pytest.raises(BenchError, match="not positive"):
+            bench.zin_figures({**table, name: -table[name]}, probes, FREQUENCY)
+    with pytest.raises(BenchError):
+        bench.zin_figures({**table, "gr": math.nan}, probes, FREQUENCY)
+    text = (FIXTURES / "zin_sky130_tt_27.ngspice.txt").read_text()
+    garbled = re.sub(r"(?m)^gr = (\S+)$", r"gr = \1x", text)
+    assert garbled != text
+    with pytest.raises(BenchError, match="no value for gr"):
+        bench.zin_figures(values(garbled), probes, FREQUENCY)
 
 
 def test_l_error_just_inside_and_past_the_row(recorded):
@@ -87,15 +99,28 @@ def test_l_error_just_inside_and_past_the_row(recorded):
 
 # deck building
 
-def test_copies_rename_nets_and_keep_devices(cells):
-    _, lines = bench.subcircuit(cells, "gyrator")
-    found = bench.copies(KIT, lines, "xr_", {"p": "rt", "vcm": "rq", "vss": "0"})
+def test_probes_sit_at_the_circuits_own_r_and_c1(cells):
+    ports, lines = bench.subcircuit(cells, "gyrator")
+    found = bench.probed_gyrator(KIT, ports, lines)
     design = sizing.design_target("sky130")
-    assert len(found) == design.passives.r_units
-    assert found[0].split()[1] == "rt" and found[-1].split()[2] == "rq"
-    assert all(line.split()[3] == "0" and KIT.res in line for line in found)
-    with pytest.raises(BenchError, match="no element"):
-        bench.copies(KIT, lines, "xnothing_", {})
+    assert found[0].split()[:2] == [".subckt", bench.PROBED] and found[-1] == f".ends {bench.PROBED}"
+    assert "vgr p p_r 0" in found and "vgc p p_c1 0" in found
+    assert sum(line.split()[1] == "p_c1" for line in found) == design.passives.c1_units
+    assert [line.split()[0] for line in found if "p_r" in line.split()[1:3]] == ["xr_0", "vgr"]
+    # nothing else moved
+    assert len(found) == len(lines) + 4
+
+
+def test_probes_refuse_a_netlist_without_their_devices(cells):
+    ports, lines = bench.subcircuit(cells, "gyrator")
+    without_r = [line for line in lines if not line.startswith("xr_0 ")]
+    with pytest.raises(BenchError, match="0 .* on P"):
+        bench.probed_gyrator(KIT, ports, without_r)
+    twice = lines + [line.replace("xr_0 ", "xr_9x ", 1) for line in lines if line.startswith("xr_0 ")]
+    with pytest.raises(BenchError, match="2 .* on P"):
+        bench.probed_gyrator(KIT, ports, twice)
+    with pytest.raises(BenchError, match="from P to W"):
+        bench.probed_gyrator(KIT, ports, [line for line in lines if not line.startswith("xc1_")])
 
 
 def test_instance_and_pair_lookups_fail_loudly(cells):
@@ -143,3 +168,28 @@ def test_zin_sweep_needs_every_point(recorded):
     with pytest.raises(Exception, match="points"):
         read_zin(text.split("point ")[0] + "point " + text.split("point ")[1], probes, [probes[0]], FREQUENCY)
 
+
+
+# retries
+
+def test_a_failed_run_is_tried_once_more_with_the_smaller_gmin_factor(monkeypatch, tmp_path):
+    decks = []
+
+    def fake(kit, text, folder, name):
+        decks.append(text)
+        if len(decks) == 1:
+            raise ngspice.SpiceError("Error: out of range for ^")
+        return "done"
+
+    monkeypatch.setattr(bench.spice, "run", fake)
+    assert bench.run(KIT, tmp_path, "zin", f"* t\n{bench.OPTIONS}\n.end\n") == "done"
+    assert [deck.splitlines()[1] for deck in decks] == [bench.OPTIONS, f"{bench.OPTIONS} gminfactor=3"]
+
+
+def test_a_run_that_fails_every_setting_fails(monkeypatch, tmp_path):
+    def fake(kit, text, folder, name):
+        raise ngspice.SpiceError(text.splitlines()[1])
+
+    monkeypatch.setattr(bench.spice, "run", fake)
+    with pytest.raises(BenchError, match="every setting.*noopiter; .*gminfactor=3"):
+        bench.run(KIT, tmp_path, "zin", f"* t\n{bench.OPTIONS}\n.end\n")

@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import json
 import math
 import shutil
@@ -64,8 +65,8 @@ def test_choose_rdc_just_inside_and_past_the_area():
     used = sizing.ACTIVE_AREA + sizing.CAP_FILL * 38 * 18.26 ** 2 + (3.3e5 + found) / centre.res_slope * pitch
     more = used + sizing.RDC_STEP / centre.res_slope * pitch
     assert used <= sizing.AREA_LIMIT < more
-    with pytest.raises(sizing.SizingError, match="over"):
-        sizing.choose_rdc("sg13g2", 60, 18.26, 3.3e5, centre)
+    # over the stretch row even at the floor: sized at the floor
+    assert sizing.choose_rdc("sg13g2", 60, 18.26, 3.3e5, centre) == sizing.RDC_RANGE[0]
     assert sizing.choose_rdc("sky130", 10, 15.0, 3.3e5, sizing.load_centre("sky130")) == sizing.RDC_RANGE[1]
 
 
@@ -299,3 +300,57 @@ def test_size_refuses_a_garbled_table(tmp_path):
     assert done.returncode == 2 and "gmid_sky130_nmos.csv" in done.stderr
     assert done.stderr.strip().count("\n") == 0
     assert not (tmp_path / "out").exists()
+
+
+# the area row is a stretch row; the supply budget is binding
+
+@functools.lru_cache(maxsize=None)
+def _area_edge():
+    """{side: f0 in Hz} of sg13g2 with C1 = 7 pF just under and just past the stretch area at RDC's floor."""
+    under, past = 0.7e6, 0.55e6
+    while under - past > 1.0:
+        middle = (under + past) / 2
+        if sizing.size(target("sg13g2", c1=7e-12, f0=middle)).passives.area <= sizing.AREA_LIMIT:
+            under = middle
+        else:
+            past = middle
+    return {"under": round(under, 1) + 0.1, "past": round(past, 1) - 0.1}
+
+
+@pytest.mark.parametrize("side", ["under", "past"])
+def test_size_at_the_stretch_area_sizes_both_sides(tmp_path, side):
+    done = run("size", "--kit", "sg13g2", "--c1", "7p", "--f0", f"{_area_edge()[side]:.1f}", "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    record = json.loads((tmp_path / "sg13g2" / "size.json").read_text())
+    assert record["rdc"] == sizing.RDC_RANGE[0]
+    area = record["passives"]["area"]
+    assert (area <= sizing.AREA_LIMIT) == (side == "under")
+    assert abs(area - sizing.AREA_LIMIT) < 5
+    word = "within" if side == "under" else "over"
+    assert f"um2, {word} the stretch row's 30000" in (tmp_path / "sg13g2" / "size.txt").read_text()
+
+
+def _budget_edge(name):
+    """(f0 just inside, f0 just past) the supply budget, in Hz."""
+    inside, past = 1e6, 2e6
+    while past - inside > 1.0:
+        middle = (inside + past) / 2
+        try:
+            sizing.size(target(name, f0=middle))
+            inside = middle
+        except sizing.SizingError as error:
+            assert "budget" in str(error)
+            past = middle
+    return inside, past
+
+
+def test_size_just_past_the_supply_budget_is_refused(tmp_path):
+    inside, past = _budget_edge("sky130")
+    design = sizing.size(target("sky130", f0=inside))
+    assert sizing.SUPPLY_BUDGET * 0.999 < design.window_current <= sizing.SUPPLY_BUDGET
+    done = run("size", "--kit", "sky130", "--f0", f"{past:.1f}", "--out", str(tmp_path / "out"))
+    assert done.returncode == 2 and "budget" in done.stderr and "30 uA" in done.stderr
+    assert done.stderr.strip().count("\n") == 0
+    assert not (tmp_path / "out").exists()
+    done = run("size", "--kit", "sky130", "--f0", f"{inside:.1f}", "--out", str(tmp_path / "out"))
+    assert done.returncode == 0, done.stderr

@@ -6,7 +6,8 @@ import pytest
 from lougyr import kits, sizing, spice
 from lougyr.benches import vdba as bench
 from lougyr.benches.measure import mos_devices, subcircuit, values
-from lougyr.circuits import Devices, cgm_bias, vdba
+from lougyr.circuits import cgm_bias, vdba
+from lougyr.devices import Devices
 from lougyr.netlist import spice as netlist
 
 KITS = list(kits.KITS)

@@ -52,20 +52,36 @@ def instance_of(lines, cell):
     return names[0]
 
 
-def copies(kit, lines, prefix, ends):
-    """Copies of the element lines whose names start with prefix, on nets renamed by ends or kept apart."""
-    found = []
+def element_model(words):
+    return [word for word in words if "=" not in word][-1].lower()
+
+
+def probed_gyrator(kit, ports, lines):
+    """The gyrator as gyrator_probe, with 0 V sources vgr into R and vgc into C1 at P.
+
+    R and C1 are found by model and nets, so that the readings come from the circuit's own devices
+    in every run, mismatch samples included.
+    """
+    body, resistors, capacitors = [], 0, 0
     for line in lines:
         words = line.split()
-        if not words[0].lower().startswith(prefix):
-            continue
-        model = [word for word in words if "=" not in word][-1]
-        count = 3 if model.lower() == kit.res.lower() else 2
-        nodes = [ends.get(node.lower(), f"copy_{node}") for node in words[1:1 + count]]
-        found.append(" ".join([f"xcopy_{words[0][1:]}", *nodes, *words[1 + count:]]))
-    if not found:
-        raise BenchError(f"the gyrator netlist has no element named {prefix}*")
-    return found
+        model = element_model(words)
+        nets = [net.lower() for net in words[1:3]]
+        if model == kit.res.lower() and "p" in nets:
+            words[1 + nets.index("p")] = "p_r"
+            resistors += 1
+        elif model == kit.cap.lower() and sorted(nets) == ["p", "w"]:
+            words[1 + nets.index("p")] = "p_c1"
+            capacitors += 1
+        body.append(" ".join(words))
+    if resistors != 1:
+        raise BenchError(f"the gyrator has {resistors} {kit.res} elements on P, not one end of R")
+    if not capacitors:
+        raise BenchError(f"the gyrator has no {kit.cap} from P to W")
+    return [f".subckt {PROBED} {' '.join(ports)}", *body, "vgr p p_r 0", "vgc p p_c1 0", f".ends {PROBED}"]
+
+
+PROBED = "gyrator_probe"
 
 
 def zin_circuit(kit, netlist_text, frequency):
@@ -76,17 +92,11 @@ def zin_circuit(kit, netlist_text, frequency):
     if [port.lower() for port in ports[:2]] != ["x", "vcm"]:
         raise BenchError("the gyrator's ports do not start with X and VCM")
     body = [
+        *probed_gyrator(kit, ports, lines),
         *supplies(kit),
         "xb ibias fs en vdd 0 cgm_bias",
-        "xg x vcm ibias en fs vdd 0 gyrator",
+        f"xg x vcm ibias en fs vdd 0 {PROBED}",
         "iin 0 x dc 0 ac 1",
-        # copies of R and C1 give the kit devices' values at the corner
-        f"vrt rt 0 dc {kit.vcm} ac 1",
-        f"vrq rq 0 dc {kit.vcm}",
-        *copies(kit, lines, "xr_", {"p": "rt", "vcm": "rq", "vss": "0"}),
-        f"vct ct 0 dc {kit.vcm} ac 1",
-        f"vcq cq 0 dc {kit.vcm}",
-        *copies(kit, lines, "xc1_", {"p": "ct", "w": "cq"}),
     ]
     probes = [device_probe(kit, path, model, "gm") for _, path, model in pair]
     control = [
@@ -95,8 +105,9 @@ def zin_circuit(kit, netlist_text, frequency):
         f"ac lin 1 {frequency:g} {frequency:g}",
         "let zr = real(v(x))",
         "let zi = imag(v(x))",
-        "let gr = real(i(vrq))",
-        "let ci = imag(i(vcq))",
+        # G and C1 from the currents into them over the voltages across them
+        "let gr = real(i(v.xg.vgr) / (v(xg.p) - v(vcm)))",
+        "let ci = imag(i(v.xg.vgc) / (v(xg.p) - v(xg.w)))",
         "print zr zi gr ci",
     ]
     return body, control, probes
@@ -104,8 +115,9 @@ def zin_circuit(kit, netlist_text, frequency):
 
 def zin_figures(table, probes, frequency):
     gm = sum(need(table, probe) for probe in probes) / 2
-    g = abs(need(table, "gr"))
-    c1 = abs(need(table, "ci")) / (2 * math.pi * frequency)
+    g, c1 = need(table, "gr"), need(table, "ci") / (2 * math.pi * frequency)
+    if g <= 0 or c1 <= 0:
+        raise BenchError(f"R and C1 read {g:g} S and {c1:g} F, not positive")
     zin = complex(need(table, "zr"), need(table, "zi"))
     found = inductance_error(frequency, zin, gm, g, c1)
     return {"l_error": found["l_error"], "l_signed": found["signed"], "gm_r": gm / g, "gm": gm * 1e6,
@@ -116,6 +128,10 @@ def zin_figures(table, probes, frequency):
 # stepping that follows from its last iterate lands nowhere; starting with gmin stepping finds the
 # operating point that the other corners have.
 OPTIONS = ".option noopiter"
+# Dynamic gmin stepping overflowed the voltage term of one res_xhigh_po unit of RDC in sample 60 of a
+# 100-sample SKY130 zin draw, and ngspice printed the error before true gmin stepping recovered. A
+# smaller gmin factor steps past it to the same operating point, so a failed run is tried once more so.
+RETRIES = ("", "gminfactor=3")
 
 
 def deck(title, header, netlist, body, control):
@@ -161,10 +177,13 @@ def bias_output(kit, netlist_text):
 
 
 def run(kit, folder, name, text):
-    try:
-        return spice.run(kit, text, folder, name)
-    except spice.SpiceError as error:
-        raise BenchError(str(error)) from error
+    failures = []
+    for extra in RETRIES:
+        try:
+            return spice.run(kit, text.replace(OPTIONS, f"{OPTIONS} {extra}".rstrip(), 1), folder, name)
+        except spice.SpiceError as error:
+            failures.append(str(error))
+    raise BenchError(f"{name} failed with every setting: " + "; ".join(failures))
 
 
 def main(argv=None):

@@ -1,5 +1,4 @@
 """Hdl21 generators of the filter's cells."""
 
-from .devices import Devices
 from .gyrator import cgm_bias, gyrator, gyrator_bpf
 from .vdba import vdba

@@ -3,7 +3,7 @@
 import hdl21 as h
 
 from .. import sizing
-from .devices import Devices
+from ..devices import Devices
 from .vdba import vdba
 
 GYRATOR_PORTS = ("X", "VCM", "IBIAS", "EN", "FS", "VDD", "VSS")

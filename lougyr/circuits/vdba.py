@@ -3,7 +3,7 @@
 import hdl21 as h
 
 from .. import sizing
-from .devices import Devices
+from ..devices import Devices
 
 PORTS = ("P", "N", "Z", "W", "IBIAS", "EN", "FS", "VDD", "VSS")
 NETS = ("vbn", "vbp", "b2", "vbnc", "vbpc", "tail", "f1", "f2", "d1", "k1", "k2", "x1", "g2", "foot", "enb", "fsb", "xb", "yb")

@@ -4,7 +4,7 @@ import math
 
 import hdl21 as h
 
-from ..kits import kit as find_kit
+from .kits import kit as find_kit
 
 
 FINGER_SG13G2 = 5.0  # um, widest finger
