@@ -87,14 +87,14 @@ FAMILIES = {
                "mtc": Size(1.62, 8), "ctk": Size(14.7, 14.7), "mtn": Size(1, 1)}),
     "sg13g2": Family(
         length=4.0, nmos_gm_id=14.5, pmos_gm_id=15.0, pair_gm_id=12.0, follower=6e-6, boost=0.0,
-        fixed={"mnf1": Size(36, 1), "mnf2": Size(4, 1), "mnls": Size(0.5, 8), "mncc": Size(3, 3), "mpbc": Size(0.4, 3.8),
+        fixed={"mnf1": Size(33, 1), "mnf2": Size(4, 1), "mnls": Size(0.5, 8), "mncc": Size(3, 3), "mpbc": Size(0.4, 3.72),
                "nswitch": Size(1, 0.13), "pswitch": Size(1, 0.13), "ninv": Size(1, 0.13), "pinv": Size(1, 0.13),
                "mnfs": Size(4, 0.13), "msp": Size(0.15, 20), "msn": Size(4, 1), "msi": Size(1, 1),
                "zswitch_n": Size(1, 0.13), "zswitch_p": Size(1, 0.13), "clamp": Size(1, 0.13), "slow_clamp": Size(1, 0.5),
                "mtc": Size(1.0, 32), "ctk": Size(9.5, 9.5), "mtn": Size(0.15, 4)},
         branch_ratio=0.5, unit_fingers=(2, 3),
-        override={"mnc": Size(8, 1), "mpm": Size(1.0, 4), "mpc": Size(8, 2), "mpf": Size(30, 2),
-                  "mnbx": Size(4, 8), "mba": Size(0.5, 2), "mbb": Size(0.7, 2), "mbm": Size(0.3, 4), "mbk": Size(1, 2), "mbs": Size(1.5, 1),
+        override={"mnc": Size(8, 1), "mpm": Size(1.05, 4), "mpc": Size(8, 2), "mpf": Size(30, 2),
+                  "mnbx": Size(4, 8), "mba": Size(0.5, 2), "mbb": Size(0.7, 2), "mbm": Size(0.3, 4), "mbk": Size(1.1, 2), "mbs": Size(1.5, 1),
                   "mnfc": Size(48, 1)}),
 }
 
