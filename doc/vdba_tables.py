@@ -3,6 +3,8 @@
     python doc/vdba_tables.py figures sky130      after signoff run signoff/bpf_sky130.toml
     python doc/vdba_tables.py headroom sky130     after signoff sim signoff/bpf_sky130.toml vdba --schematic
     python doc/vdba_tables.py room sg13g2         after the same sim, the room that the stack at Z leaves
+
+headroom and room take the sim's folder as a third argument where it was run with --out.
 """
 
 import re
@@ -52,9 +54,13 @@ def figures(kit):
     return table(rows)
 
 
-def headroom(kit):
+def sim_folder(kit, folder=None):
+    return Path(folder).resolve() if folder else ROOT / f"build/signoff/bpf_{kit}.sim.vdba"
+
+
+def headroom(kit, folder=None):
     saturation = "vdsat" if kit == "sky130" else "vdss"
-    found = {corner: values((ROOT / f"build/signoff/bpf_{kit}.sim.vdba/spec/vdba/{corner}/vdba_char.log").read_text())
+    found = {corner: values((sim_folder(kit, folder) / f"spec/vdba/{corner}/vdba_char.log").read_text())
              for corner in ("ss_m40", "ff_85")}
 
     def device(corner, name, quantity):
@@ -71,11 +77,11 @@ def headroom(kit):
     return table(rows)
 
 
-def room(kit, corners=("ff_85", "ss_85", "tt_85", "tt_27", "ff_m40"), swing=0.3, margin=0.05):
+def room(kit, folder=None, corners=("ff_85", "ss_85", "tt_85", "tt_27", "ff_m40"), swing=0.3, margin=0.05):
     saturation = "vdsat" if kit == "sky130" else "vdss"
     rows = [["corner", "Vdsat sum (V)", "room for Z (mV)", "needed (mV)"]]
     for corner in corners:
-        found = values((ROOT / f"build/signoff/bpf_{kit}.sim.vdba/spec/vdba/{corner}/vdba_char.log").read_text())
+        found = values((sim_folder(kit, folder) / f"spec/vdba/{corner}/vdba_char.log").read_text())
         total = 0.0
         for name in ("xmn2", "xmnc2", "xmpc2", "xmpm2"):
             matches = [value for key, value in found.items() if re.match(rf"@[mn]\.xa\.{name}\.\w+\[{saturation}\]$", key)]
@@ -88,6 +94,7 @@ def room(kit, corners=("ff_85", "ss_85", "tt_85", "tt_27", "ff_m40"), swing=0.3,
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] not in ("figures", "headroom", "room") or sys.argv[2] not in VCM_POINTS:
-        raise SystemExit("usage: vdba_tables.py figures|headroom|room sky130|sg13g2")
-    print({"figures": figures, "headroom": headroom, "room": room}[sys.argv[1]](sys.argv[2]))
+    if (len(sys.argv) not in (3, 4) or sys.argv[1] not in ("figures", "headroom", "room") or sys.argv[2] not in VCM_POINTS
+            or (len(sys.argv) == 4 and sys.argv[1] == "figures")):
+        raise SystemExit("usage: vdba_tables.py figures|headroom|room sky130|sg13g2 [sim folder]")
+    print({"figures": figures, "headroom": headroom, "room": room}[sys.argv[1]](*sys.argv[2:]))
