@@ -159,16 +159,16 @@ pair          1.62 / 2         0.99 / 2
 mpt           11.31 / 2        28.68 / 4
 mn            4.58 / 2         4.95 / 4
 mnc           1.7 / 1          6.94 / 1
-mpm           3.33 / 2         0.87 / 4
+mpm           3.33 / 2         0.91 / 4
 mpc           3.33 / 1         6.94 / 2
 mpf           15.27 / 2        30.71 / 2
 mnr           2.89 / 2         3.3 / 4
-mnf1          8.05 / 1         30.71 / 1
+mnf1          8.05 / 1         33.78 / 1
 mnf2          4.02 / 2         4.09 / 1
-mnls          3.5 / 1          0.39 / 8
+mnls          3.5 / 1          0.43 / 8
 mncc          4 / 3.5          3 / 3
 mnbc          0.44 / 8         none
-mpbc          0.92 / 8         0.35 / 3.65
+mpbc          0.92 / 8         0.35 / 3.72
 nswitch       1 / 0.15         1 / 0.13
 pswitch       1 / 0.15         1 / 0.13
 ninv          1 / 0.15         1 / 0.13
@@ -191,9 +191,9 @@ mbt           none             4.78 / 4
 mbsi          none             4.78 / 4
 mnbx          none             3.47 / 8
 mba           none             0.5 / 2
-mbb           none             0.6 / 2
+mbb           none             0.7 / 2
 mbm           none             0.3 / 4
-mbk           none             1 / 2
+mbk           none             1.1 / 2
 mbs           none             1.5 / 1
 mnfc          none             49.14 / 1
 ============  ===============  ===============

@@ -33,14 +33,14 @@ branch, and SKY130 keeps the plain cell.
 Each side has a booster whose output drives the gate of its nfet cascode. It is a pfet pair on a
 tail of IBIAS/3 from vbp, loaded by an nfet mirror, with its input on the folded node and its
 reference on vbn, the sinks' own gate. The booster holds the folded node at the sink's gate
-voltage, 0.25 V at ff, 85 C to 0.38 V at ss, -40 C, so the sink's Vds stays put as Z moves. A
-pfet pair works with its inputs this close to VSS. The reference device is 1.2 times as wide as
-the input device, which sets the folded node 4 to 7 mV below vbn and leaves that much more room
-to the cascode at Z. These voltages are the operating points of the bench's first copy at tt_27,
-ff_85 and ss_m40, printed by scratch decks on the run folders of ``signoff sim
-signoff/bpf_sg13g2.toml vdba --schematic`` (2026-12-25, not kept). The pfet cascode is not boosted, since A0 exceeds 10000 with the nfet side
-alone. A pfet MOS capacitor of 1/2 um from each booster's output to VDD sets the booster's
-dominant pole. The cascode's own gate capacitance hardly loads that node, because its source
+voltage, 0.26 V at ff, 85 C to 0.36 V at ss, -40 C, so the sink's Vds stays put as Z moves. A
+pfet pair works with its inputs this close to VSS. The reference device is 1.4 times as wide as
+the input device, which sets the folded node 25 to 29 mV below vbn and leaves that much more room
+to the cascode at Z. These voltages are the Vds of mnb, mn1 and mn2 in the bench's first copy at
+tt_27, ff_85 and ss_m40, from ``signoff sim signoff/bpf_sg13g2.toml vdba --schematic --out
+build/signoff/vdba_sg13g2_5`` (2026-12-25). The pfet cascode is not boosted, since A0 exceeds
+10000 with the nfet side alone. A pfet MOS capacitor of 1.1/2 um from each booster's output to
+VDD sets the booster's dominant pole. The cascode's own gate capacitance hardly loads that node, because its source
 follows its gate inside the loop, so without the capacitor the phase margin rested on the
 cascode's width and the wiring (58.6 to 62.4 degrees in a schematic run of all nine corners without it).
 
@@ -128,10 +128,10 @@ Vds and its own Vsg below VDD, which bounds VCM from above. W sits at VCM plus t
 term, and Z one follower Vgs above W. Z must leave the nfet sink and cascode saturated below it
 and the pfet mirror and cascode saturated above it, and W must leave the shunt device saturated.
 The tables give each device's Vds against its saturation voltage with W at rest, from
-``signoff sim signoff/bpf_sky130.toml vdba --schematic`` and
-``signoff sim signoff/bpf_sg13g2.toml vdba --schematic`` (schematic, 2026-12-25, IBIAS from
-cgm_bias). They and the
-tables of figures below were typed out from those runs' folders by ``doc/vdba_tables.py``.
+``signoff sim signoff/bpf_sky130.toml vdba --schematic`` and ``signoff sim
+signoff/bpf_sg13g2.toml vdba --schematic --out build/signoff/vdba_sg13g2_5`` (schematic,
+2026-12-25, IBIAS from cgm_bias). They and the tables of figures below were typed out from
+those runs' folders by ``doc/vdba_tables.py``.
 
 SKY130:
 
@@ -157,22 +157,22 @@ SG13G2:
 ======  =======================  ======================  =====================
 device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
-Z       node                     0.662                   0.480
+Z       node                     0.657                   0.474
 W       node                     0.348                   0.335
 xmpt    tail, from VDD           0.337 / 0.108           0.451 / 0.165
-xmp2_0  input pair (N side)      0.518 / 0.121           0.507 / 0.185
-xmn2    folded sink              0.345 / 0.111           0.242 / 0.179
-xmnc2   nfet cascode at Z        0.317 / 0.087           0.238 / 0.132
-xmpc2   pfet cascode at Z        0.294 / 0.097           0.350 / 0.148
-xmpm2   pfet mirror              0.244 / 0.196           0.370 / 0.296
-xmnf1   follower, Z to W         0.168 / 0.089           0.198 / 0.136
+xmp2_0  input pair (N side)      0.526 / 0.121           0.518 / 0.184
+xmn2    folded sink              0.336 / 0.111           0.231 / 0.179
+xmnc2   nfet cascode at Z        0.321 / 0.087           0.243 / 0.132
+xmpc2   pfet cascode at Z        0.296 / 0.097           0.351 / 0.148
+xmpm2   pfet mirror              0.247 / 0.192           0.375 / 0.290
+xmnf1   follower, Z to W         0.168 / 0.089           0.197 / 0.136
 xmnf2   shunt at W               0.347 / 0.108           0.333 / 0.172
-xmpf    follower source into X1  0.249 / 0.107           0.393 / 0.164
-xmnls   level shifter            0.816 / 0.212           0.934 / 0.349
-xmpbt2  booster tail             0.279 / 0.108           0.461 / 0.165
-xmpba2  booster input            0.241 / 0.132           0.348 / 0.203
-xmnbo2  booster output           0.680 / 0.130           0.391 / 0.209
-xmnfc   follower cascode         0.435 / 0.087           0.275 / 0.133
+xmpf    follower source into X1  0.261 / 0.107           0.410 / 0.164
+xmnls   level shifter            0.816 / 0.204           0.934 / 0.335
+xmpbt2  booster tail             0.287 / 0.108           0.471 / 0.165
+xmpba2  booster input            0.243 / 0.132           0.351 / 0.203
+xmnbo2  booster output           0.671 / 0.130           0.378 / 0.209
+xmnfc   follower cascode         0.423 / 0.087           0.259 / 0.133
 xmpbs   bootstrap follower       0.825 / 0.102           0.677 / 0.157
 xmpbsi  bootstrap source         0.375 / 0.108           0.523 / 0.165
 ======  =======================  ======================  =====================
@@ -182,10 +182,14 @@ other device keeps 0.1 V or more. The row ``vdba_margin_swing`` holds the cell w
 150 mV either side of its rest point, which covers the 70 mV signal swing at Z and the 82 mV that
 a three-sigma offset of 6 mV gives through RDC.
 
-On SG13G2, with IBIAS from cgm_bias, the cell misses 50 mV with W at rest at four corners: the
-follower's current source (xmpf) at ss, 85 C (44 mV), where the bias carries 1.81 uA against the
-1.735 uA of the sizing, and the pfet mirror at -40 C (47 to 49 mV). The swing row is out of
-reach. The four devices of the stack at Z, sink and cascode below it and
+On SG13G2 every conducting device keeps 50 mV with W at rest and with VCM moved, with IBIAS from
+cgm_bias, but with little to spare at 85 C. The bias carries 1.81 uA at ss, 85 C against the
+1.735 uA of the sizing, and 1.23 uA at ss, -40 C, so the sizes were set on its own current over
+temperature (attempts 4 and 5 below). The level shifter (mnls) holds X1 low enough to leave the
+follower's source (xmpf) saturated at ss, 85 C, where the nfet Vgs are largest, and the cascode
+gate diode (mpbc) is long enough to give the pfet mirror its Vds at -40 C. The least margins are
+51.7 to 51.9 mV in the sink (xmn2) at ff, 85 C and 52.7 mV in the pfet cascode at Z (xmpc2) at
+ss, 85 C with VCM at 0.406 V. The swing row is out of reach. The four devices of the stack at Z, sink and cascode below it and
 mirror and cascode above it, share VDD, so their Vds add up to 1.2 V at any Z. Less their four
 saturation voltages and 50 mV each, what is left is the room that Z can move in, had each bias
 been placed at its best:
@@ -193,18 +197,18 @@ been placed at its best:
 ======  =============  ===============  ===========
 corner  Vdsat sum (V)  room for Z (mV)  needed (mV)
 ======  =============  ===============  ===========
-ff_85   0.755          245              300
-ss_85   0.752          248              300
-tt_85   0.754          246              300
-tt_27   0.634          366              300
-ff_m40  0.503          497              300
+ff_85   0.749          251              300
+ss_85   0.745          255              300
+tt_85   0.748          252              300
+tt_27   0.628          372              300
+ff_m40  0.499          501              300
 ======  =============  ===============  ===========
 
 The sums are of the saturation voltages of xmn2, xmnc2, xmpc2 and xmpm2 in the same run, typed
-out by ``doc/vdba_tables.py``. At 85 C the stack leaves 245 to 248 mV for a swing of 300 mV,
-before the follower's cascode, which has 60 mV of room upward at ff, 85 C. The mirror holds most
+out by ``doc/vdba_tables.py``. At 85 C the stack leaves 251 to 255 mV for a swing of 300 mV,
+before the follower's cascode, which has 76 mV of room upward at ff, 85 C. The mirror holds most
 of the shortfall. Its gate is its cascode's drain, so its Vsg must cover both devices' saturation
-voltages and 100 mV, which keeps it in strong inversion with a saturation voltage of 0.30 V at
+voltages and 100 mV, which keeps it in strong inversion with a saturation voltage of 0.29 V at
 ff, 85 C against 0.16 V in weak inversion.
 
 Figures
@@ -284,25 +288,24 @@ SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 corner  A0     gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)  PM (deg)
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
-tt_m40  15490  21.4     106         0.999  0.21     -271        13.3      49           48          48        16          77
-tt_27   12425  20.8     124         0.998  0.20     -227        16.4      62           19          61        725         77
-tt_85   9967   20.3     148         0.998  0.19     -186        19.1      72           -29         65        7.15e+03    77
-ss_m40  15262  20.3     126         0.999  0.21     -314        12.3      48           47          47        3.86        76
-ss_27   12128  19.8     150         0.998  0.19     -270        15.5      60           -1          59        196         77
-ss_85   9663   19.5     218         0.997  0.17     -229        18.2      44           -42         41        2.35e+03    77
-ff_m40  15176  22.5     93          0.999  0.21     -231        14.3      47           33          46        67.8        77
-ff_27   12212  21.8     109         0.998  0.20     -187        17.4      60           5           60        2.4e+03     78
-ff_85   9537   21.2     130         0.998  0.19     -146        20.0      61           -45         49        1.94e+04    78
+tt_m40  16423  21.4     104         0.999  0.21     -266        13.3      56           55          55        15.9        77
+tt_27   13117  20.8     121         0.998  0.20     -222        16.4      71           23          70        724         77
+tt_85   10428  20.3     142         0.998  0.19     -179        19.1      72           -23         70        7.14e+03    78
+ss_m40  16276  20.3     122         0.999  0.21     -309        12.3      55           50          53        3.81        76
+ss_27   12917  19.9     143         0.998  0.19     -265        15.5      69           1           68        196         77
+ss_85   10264  19.5     187         0.997  0.18     -222        18.2      63           -40         53        2.34e+03    77
+ff_m40  16030  22.5     91          0.999  0.21     -227        14.3      54           24          54        67.5        77
+ff_27   12804  21.8     107         0.998  0.20     -182        17.4      65           -8          63        2.4e+03     78
+ff_85   9775   21.2     127         0.998  0.19     -139        20.0      52           -40         52        1.94e+04    78
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 
 SKY130 meets every row of the cell after extraction, with the pfet cascode's bias diode (mpbc)
 widened from 0.75/8 to 1.05/8 for the current that the bias carries at 85 C. SG13G2 meets every
-row on the schematic but the margin at rest and with VCM moved (see Headroom), the swing row,
-which is out of reach, and the stretch row ``vdba_hold``. Its leakage into Z, 0.40 nA at tt,
-27 C and 10.8 nA at ff, 85 C, flows through the nfet cascode at Z with its gate at VSS. The
-booster loops keep 75.8 to 77.7 degrees of phase margin at rest and cross unity at 9.9 to
-12 MHz, 15 to 19 times above the vdba's own unity gain with Z on C2
-(gm/(2 pi C2), about 0.64 MHz), so the pole-zero doublet that a booster leaves in the
+row on the schematic but the swing row, which is out of reach (see Headroom), and the stretch
+row ``vdba_hold``. Its leakage into Z, 0.40 nA at tt, 27 C and 10.8 nA at ff, 85 C, flows
+through the nfet cascode at Z with its gate at VSS. The booster loops keep 76.1 to 77.9 degrees
+of phase margin at rest and cross unity at 9.6 to 11.3 MHz, 15 to 18 times above the vdba's own
+unity gain with Z on C2 (gm/(2 pi C2), about 0.64 MHz), so the pole-zero doublet that a booster leaves in the
 transconductor lies far above f0.
 
 SG13G2 attempts
@@ -330,7 +333,10 @@ sizes from the gm/ID tables, gm = G, pair at 12 S/A        490 to 848    251 to 
 The nfet sink and cascode of this kit reach gm/gds of only 30 to 45 at 0.3 V of Vds, so sizes
 alone could not lift A0. The three topology attempts below each record every row's figure in
 ``doc/attempts/vdba_sg13g2_1.txt`` to ``_3.txt``, with the sizes that differ from the committed
-ones, and the row ``vdba_margin_swing`` names the three as its ``out_of_reach`` records.
+ones, and the row ``vdba_margin_swing`` names the three as its ``out_of_reach`` records. They ran
+with IBIAS from a fixed source. Attempts 4 and 5 resized the cell after the bench took IBIAS
+from cgm_bias, and record their runs (``--out build/signoff/vdba_sg13g2_4`` and ``_5``) in
+``_4.txt`` and ``_5.txt``.
 
 ===============================================  ==============  ================  ============  =============  =============
 change                                           A0              buffer gain       margin (mV)   swing (mV)     VCM (mV)
@@ -338,7 +344,11 @@ change                                           A0              buffer gain    
 1. boosted nfet cascodes, bootstrapped follower  8388 to 12339   0.9966 to 0.9986  -7.1 to 36.1  -67.8 to 40.7  -10.0 to 37.9
 2. nfet mirrors at 14.5 S/A, buffer resized      10173 to 13646  0.9974 to 0.9986  50.6 to 65.8  -43.3 to 55.4  49.8 to 63.5
 3. booster pair 1.2 to 1, mirror and follower    10086 to 13759  0.9975 to 0.9986  52.4 to 67.4  -41.7 to 55.7  51.5 to 65.7
-resized, booster capacitors (this release)
+resized, booster capacitors
+4. IBIAS from cgm_bias, sizes for its current    9737 to 16378   0.9975 to 0.9987  51.8 to 72.9  -43.1 to 56.1  51.1 to 71.5
+over temperature
+5. attempt 4 with the follower at 33/1 and a     9775 to 16423   0.9975 to 0.9987  51.8 to 72.3  -39.8 to 56.2  51.7 to 71.6
+wider mirror (this release)
 ===============================================  ==============  ================  ============  =============  =============
 
 The first attempt met A0, rout, the buffer gain and the ringing at once, and missed the margins
@@ -349,10 +359,25 @@ cascode at Z room below, and a wider follower moved Z down into part of it, away
 cascode above. It also narrowed the pfet mirror for more Vsg and lengthened the cascode gate
 diode to share that Vsg between mirror and cascode, and after the review of the change it put a
 capacitor on each booster's output, which raised the least booster phase margin from 58.6 to 75.2
-degrees. The swing row needs 300 mV of room at Z where the stack leaves 245 to 248 mV at 85 C.
-The next attempt would free the pfet mirror's Vsg from its cascode, with a plain diode on the
-reference side or a level shift before the mirror's gate, so that the mirror can run in weak
-inversion.
+degrees.
+
+With IBIAS from cgm_bias the sizes of attempt 3 missed 50 mV at rest at four corners, in the
+follower's source at ss, 85 C (43.6 mV) and in the pfet mirror at -40 C (47.3 to 49.2 mV), and
+with VCM moved at 8 of 18 points (40.6 mV). Attempt 4 widened the level shifter from 0.45/8 to
+0.5/8, which lowers X1 by about 20 mV, lengthened the cascode gate diode from 0.4/3.65 to 0.4/3.8
+for the mirror's Vds at -40 C, moved Z down at 85 C with a follower of 36/1, and lowered the
+folded nodes with a booster pair of 1.4 to 1. It met both margin rows, but the ringing rose
+from 0.210 to 0.219 and the least booster phase margin fell from 75.8 to 75.4 degrees. Attempt 5
+took the follower back to 33/1, widened the pfet mirror from 1.0/4 to 1.05/4 and set the cascode
+gate diode to 0.4/3.72, and a booster capacitor of 1.1/2 restored the phase margin. It meets both
+margin rows and leaves every other row of the cell at or better than its figure with the sizes of
+attempt 3 under the same bias. The widths are given as the family holds them, at 1 uA a branch
+and the kit's follower current (the sizing document).
+
+The swing row needs 300 mV of room at Z where the stack leaves 251 to 255 mV at 85 C, and stays
+out of reach at -39.8 mV. The next attempt would free the pfet mirror's Vsg from its cascode, with
+a plain diode on the reference side or a level shift before the mirror's gate, so that the mirror
+can run in weak inversion.
 
 Layout
 ------
