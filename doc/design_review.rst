@@ -26,9 +26,11 @@ R2, a level-shifting buffer leaves no room on SG13G2 (high)
    and replaced: see S5 of the second review and the change below.
    Covered by the headroom tables of the vdba document and the rows ``vdba_margin`` and
    ``vdba_margin_swing`` at the nine corners of both kits. SKY130 meets both after extraction.
-   SG13G2 met the margin (52 mV at worst) at the size report's IBIAS. Since the vdba bench takes
-   IBIAS from cgm_bias it misses the margin at four corners (43.6 mV at ss_85) and the swing row at
-   every point, which is out of reach on its stack (the vdba document, Headroom, and F2 below).
+   SG13G2 met the margin (52 mV at worst) at the size report's IBIAS. Once the vdba bench took
+   IBIAS from cgm_bias it missed the margin at four corners (43.6 mV at ss_85), and two more
+   sizing attempts for the bias's current over temperature meet it again (51.8 mV at worst, the
+   vdba document, SG13G2 attempts). The swing row misses at 14 of 18 points (-39.8 mV at
+   ff_85) and is out of reach on its stack (the vdba document, Headroom, and F2 below).
 
 R3, a bias that never starts passes the enable rows (high, fixed)
    The enable bench compares the bias current with its operating-point value, and reads a
@@ -345,7 +347,7 @@ F1, the bias's start-up pull-up stays on at -40 C (high, fixed)
    where ss_m40 now reads gm R = 1.058 and an L error of 5.72% (``signoff run
    signoff/bpf_sky130.toml``, 2026-12-25, schematic).
 
-F2, the vdba rows were judged at a bias current that the filter never sees (high, fixed on SKY130, listed on SG13G2)
+F2, the vdba rows were judged at a bias current that the filter never sees (high, fixed)
    The vdba bench fed every copy of the cell the size report's IBIAS (1.489 uA on SKY130,
    1.735 uA on SG13G2) at every corner, while cgm_bias holds gm and raises the current with
    temperature, from 1.29 to 2.03 uA on SKY130 over the corners (supply bench). Found by
@@ -354,9 +356,12 @@ F2, the vdba rows were judged at a bias current that the filter never sees (high
    with W 150 mV high, in the pfet cascode at Z, after extraction (``signoff sim
    signoff/bpf_sky130.toml vdba``, 2026-12-25). The cascode's bias diode mpbc was widened from
    0.75/8 to 1.05/8 (at 1 uA a branch), which raises vbpc and shares VDD - Z more evenly between
-   the pfet mirror and its cascode. On SG13G2 the rows vdba_margin and vdba_margin_vcm now miss on
-   the schematic in the follower's current source at ss_85. Covered by the vdba rows at every
-   corner of both kits, with the SG13G2 misses on the pending list.
+   the pfet mirror and its cascode. On SG13G2 the rows vdba_margin and vdba_margin_vcm then missed
+   on the schematic, by 6.4 mV in the follower's current source at ss_85 and by up to 2.7 mV in
+   the pfet mirror at -40 C. The level shifter, the cascode gate diode, the pfet mirror, the
+   follower and the booster pair were resized for the bias's current over temperature (attempts
+   4 and 5 of the vdba document), and both rows hold 51.7 mV or more at every point. Covered by
+   the vdba rows at every corner of both kits.
 
 Review of the layout step, the temperature study and the Jinja2 path
 --------------------------------------------------------------------

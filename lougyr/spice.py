@@ -13,6 +13,11 @@ ERRORS = re.compile(r"(?im)^(?:\s*error\b.*|.*(?:\berror:|could not find a valid
                     r"|no such vector|is not available or has zero length|not a valid .* line"
                     r"|doanalyses:|simulation\(s\) aborted|dc solution failed|timestep too small"
                     r"|fatal error|no simulations run).*)$")
+# Where Newton, gmin and source stepping all fail, ngspice 45 falls back to 10 us of transient and
+# takes its last point as the operating point. The gyrator's DC servo has not settled by then, and
+# the same SG13G2 deck read 14.0 to 18.4 uA of supply current by this fallback under different
+# options where its settled value is 15.9 uA, so the fallback is a failed run.
+FALLBACK = re.compile(r"(?im)^.*transient op started.*$")
 
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -52,6 +57,8 @@ def run(kit, deck_text, folder, name):
         raise SpiceError(f"ngspice exited {done.returncode} on {folder / name}.sp{reason}")
     if error:
         raise SpiceError(f"ngspice on {folder / name}.sp: {error[0].strip()}")
+    if FALLBACK.search(text):
+        raise SpiceError(f"ngspice on {folder / name}.sp found no operating point but by its transient fallback")
     return text
 
 

@@ -172,18 +172,20 @@ def test_zin_sweep_needs_every_point(recorded):
 
 # retries
 
-def test_a_failed_run_is_tried_once_more_with_the_smaller_gmin_factor(monkeypatch, tmp_path):
+@pytest.mark.parametrize("failures", [1, 2])
+def test_a_failed_run_is_tried_again_with_the_next_setting(monkeypatch, tmp_path, failures):
     decks = []
 
     def fake(kit, text, folder, name):
         decks.append(text)
-        if len(decks) == 1:
+        if len(decks) <= failures:
             raise ngspice.SpiceError("Error: out of range for ^")
         return "done"
 
     monkeypatch.setattr(bench.spice, "run", fake)
     assert bench.run(KIT, tmp_path, "zin", f"* t\n{bench.OPTIONS}\n.end\n") == "done"
-    assert [deck.splitlines()[1] for deck in decks] == [bench.OPTIONS, f"{bench.OPTIONS} gminfactor=3"]
+    settings = [bench.OPTIONS, f"{bench.OPTIONS} gminfactor=3", f"{bench.OPTIONS} vntol=1e-4"]
+    assert [deck.splitlines()[1] for deck in decks] == settings[:failures + 1]
 
 
 def test_a_run_that_fails_every_setting_fails(monkeypatch, tmp_path):
@@ -191,5 +193,5 @@ def test_a_run_that_fails_every_setting_fails(monkeypatch, tmp_path):
         raise ngspice.SpiceError(text.splitlines()[1])
 
     monkeypatch.setattr(bench.spice, "run", fake)
-    with pytest.raises(BenchError, match="every setting.*noopiter; .*gminfactor=3"):
+    with pytest.raises(BenchError, match="every setting.*noopiter; .*gminfactor=3; .*vntol=1e-4"):
         bench.run(KIT, tmp_path, "zin", f"* t\n{bench.OPTIONS}\n.end\n")

@@ -49,6 +49,13 @@ def test_an_error_line_raises_when_ngspice_exits_zero(tmp_path):
         spice.run(KIT, BROKEN["vector"], tmp_path, "vector")
 
 
+def test_the_transient_operating_point_fallback_raises(tmp_path):
+    text = DIVIDER.format(lower="3k").replace("v1 a 0 1", ".option noopiter gminsteps=0 srcsteps=0\nv1 a 0 1")
+    with pytest.raises(spice.SpiceError, match="transient fallback"):
+        spice.run(KIT, text, tmp_path, "fallback")
+    assert "Transient op started" in (tmp_path / "fallback.log").read_text()
+
+
 def test_a_missing_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(spice.SpiceError, match="not on the PATH"):

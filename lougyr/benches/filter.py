@@ -128,10 +128,13 @@ def zin_figures(table, probes, frequency):
 # stepping that follows from its last iterate lands nowhere; starting with gmin stepping finds the
 # operating point that the other corners have.
 OPTIONS = ".option noopiter"
-# Dynamic gmin stepping overflowed the voltage term of one res_xhigh_po unit of RDC in sample 60 of a
-# 100-sample SKY130 zin draw, and ngspice printed the error before true gmin stepping recovered. A
-# smaller gmin factor steps past it to the same operating point, so a failed run is tried once more so.
-RETRIES = ("", "gminfactor=3")
+# A run that fails is tried again with each of RETRIES added to OPTIONS. Dynamic gmin stepping
+# overflowed the voltage term of one res_xhigh_po unit of RDC in sample 60 of a 100-sample SKY130 zin
+# draw, and a smaller gmin factor steps past it to the same operating point. On SG13G2 at ss_m40
+# every stepping failed, on nodes that only leakage holds (the timer's t, the NAND's stack), and with
+# 100 uV of node tolerance source stepping finishes at the state where a transient from power-up
+# settles (15.90 uA of supply current in both).
+RETRIES = ("", "gminfactor=3", "vntol=1e-4")
 
 
 def deck(title, header, netlist, body, control):
