@@ -349,6 +349,8 @@ resized, booster capacitors
 over temperature
 5. attempt 4 with the follower at 33/1 and a     9775 to 16423   0.9975 to 0.9987  51.8 to 72.3  -39.8 to 56.2  51.7 to 71.6
 wider mirror (this release)
+6. attempt 5 with the follower at 30/1           9796 to 16414   0.9975 to 0.9987  51.8 to 71.6  -45.8 to 56.2  46.2 to 74.2
+(abandoned)
 ===============================================  ==============  ================  ============  =============  =============
 
 The first attempt met A0, rout, the buffer gain and the ringing at once, and missed the margins
@@ -373,6 +375,17 @@ gate diode to 0.4/3.72, and a booster capacitor of 1.1/2 restored the phase marg
 margin rows and leaves every other row of the cell at or better than its figure with the sizes of
 attempt 3 under the same bias. The widths are given as the family holds them, at 1 uA a branch
 and the kit's follower current (the sizing document).
+
+Of the filter's rows, attempt 5 leaves two a little worse than the sizes of attempt 3 under the
+same benches: l_error_mismatch reads 9.20% against 9.15% (sample 1 of 30 at tt_27) and
+output_settling 8.7388 us against 8.7379 us (ss_m40), both well within their rows (``signoff sim``
+of the zin and enable benches on both sizings, 2026-12-25). Attempt 6 took the follower back to
+30/1 (``doc/attempts/vdba_sg13g2_6.txt``, run kept as ``build/signoff/vdba_sg13g2_6``). It left
+the L error at 9.20% and missed the VCM row at ss, 85 C (46.2 mV in the pfet cascode), so it was
+abandoned. Scratch zin runs that took back one more change each (the booster pair at 0.6/2, the
+pfet mirror at 1.0/4, the level shifter and the cascode gate diode together) read 9.19%, 9.18% and
+9.20%, so the rise is shared by the changes that the margins need and is not held to the last
+hundredth.
 
 The swing row needs 300 mV of room at Z where the stack leaves 251 to 255 mV at 85 C, and stays
 out of reach at -39.8 mV. The next attempt would free the pfet mirror's Vsg from its cascode, with
