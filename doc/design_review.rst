@@ -65,7 +65,7 @@ R5, power-down that pulls Z to a rail settles too slowly (high, fixed)
    touches X, OUT, IN, VCM, P, Z, W or M in any of the cells. The fast start sets X, M and Z at
    every enable, so no length of power-down is assumed, and the enable bench's second enable at
    10% duty and its starts from either rail cover it (the duty-cycle document). The standby bench
-   counts the current from VCM with that from VDD: SKY130 0.89 nA and SG13G2 11.4 nA at ff, 27 C
+   counts the current from VCM with that from VDD: SKY130 0.89 nA and SG13G2 11.5 nA at ff, 27 C
    (``signoff sim`` of the standby bench on both configurations, 2026-12-25, schematic). The datasheet, which must state
    that no power-down length is assumed, is not written yet.
 
@@ -375,7 +375,7 @@ U1, the fast-start window breaks the 30 uA row at 85 C (high, fixed, listed with
    The window's drive reuses the follower's current, and the timer's inverter, its NAND and the
    FS pull-up are starved from copies of IBIAS (the fast-start change above). Covered by the
    project's row ``fast_start_current``, the enable bench's peak supply current over the window
-   averaged over 0.2 us, at every corner of both kits: 28.3 uA at most on SKY130 and 27.0 uA on
+   averaged over 0.2 us, at every corner of both kits: 28.3 uA at most on SKY130 and 26.6 uA on
    SG13G2 on the schematic (``signoff run`` of both configurations, 2026-12-25). With
    sky130.lib.spice, which applies res_xhigh_po's coefficient, scratch runs read 30.2 and 30.4 uA
    at ff and ss, 85 C (V1, ``lougyr:miss:fast_start_coefficient``). The temperature study's 85 C
@@ -478,7 +478,7 @@ V7, the tone's value left on CC at release moves Z, and the bench tests one phas
 V8, the SG13G2 timer's MOS capacitor leaks through its gate in power-down (high, fixed)
    It held: SG13G2 read 23.2 nA at ff, 27 C with the first build's 1.1 pF MOS capacitor and
    14.2 nA with a smaller one (``signoff sim`` of the standby bench). With the MIM capacitor SG13G2
-   reads 11.4 nA at ff, 27 C (``signoff sim`` of the standby bench, 2026-12-25).
+   reads 11.5 nA at ff, 27 C (``signoff sim`` of the standby bench, 2026-12-25).
 
 V9, the kick of X forward-biases Z's junctions to the substrate (low, open)
    It holds on the schematic. The switches at X and M are now 0.5 um long, which spreads the

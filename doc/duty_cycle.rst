@@ -263,20 +263,20 @@ SG13G2:
 ======  =========  ===========  ===========  =============  ==========  =========  =============  ==============
 corner  bias (us)  output (us)  window (us)  shortest (us)  slew share  peak (uA)  VCM sink (uA)  ramp peak (uA)
 ======  =========  ===========  ===========  =============  ==========  =========  =============  ==============
-tt_m40  1.60       8.24         4.60         3.94           0.31        18.4       48.9           17.8
-tt_27   1.58       7.32         4.17         3.57           0.25        22.6       44.2           21.9
-tt_85   1.36       7.68         3.74         3.36           0.22        25.8       42.2           25.4
-ss_m40  1.76       8.74         5.45         4.73           0.30        17.3       47.2           16.4
-ss_27   1.76       7.32         4.87         4.25           0.25        21.7       43.2           20.6
-ss_85   1.67       7.37         4.47         3.94           0.22        24.6       38.2           24.1
-ff_m40  1.46       7.31         3.86         3.24           0.34        19.6       51.2           19.2
-ff_27   1.36       7.23         3.48         2.99           0.26        23.6       47.4           23.2
-ff_85   1.09       5.83         3.12         2.84           0.21        27.0       45.1           27.4
+tt_m40  1.60       8.20         4.59         3.94           0.31        18.4       49.0           17.7
+tt_27   1.58       7.33         4.18         3.58           0.25        22.6       44.2           21.9
+tt_85   1.36       7.67         3.74         3.36           0.21        25.6       42.2           25.4
+ss_m40  1.76       8.74         5.45         4.73           0.30        17.3       47.4           16.4
+ss_27   1.76       7.33         4.87         4.25           0.25        21.7       43.2           20.6
+ss_85   1.67       7.38         4.47         3.94           0.21        24.7       38.1           24.2
+ff_m40  1.46       7.31         3.86         3.24           0.34        19.6       51.4           19.1
+ff_27   1.36       7.25         3.48         2.98           0.26        23.5       47.4           23.4
+ff_85   1.09       6.27         3.12         2.84           0.20        26.6       45.1           26.6
 ======  =========  ===========  ===========  =============  ==========  =========  =============  ==============
 
 The longest output settling, 9.43 us on SKY130 and 8.74 us on SG13G2 at ss, -40 C, is the case
 with EN wired to a supply that ramps for 1 us, timed from the start of the ramp. The cases that
-enable from rest settle within 8.76 us on SKY130 and 7.78 us on SG13G2 at that corner. Within
+enable from rest settle within 8.76 us on SKY130 and 7.82 us on SG13G2 at that corner. Within
 the window the supply carries the follower's current, the boost on SKY130 and the timer's
 current. The peak over 0.2 us falls just after the bias comes up, some 2 uA above the window's
 steady current for about 0.3 us (scratch runs at 85 C).
@@ -314,9 +314,9 @@ SG13G2:
 ======  ========  =============  =============
 corner  ipd (nA)  from VDD (nA)  from VCM (nA)
 ======  ========  =============  =============
-tt_27   3.2       3.16           0.035
-ss_27   0.965     0.938          0.027
-ff_27   11.4      11.3           0.083
+tt_27   3.23      3.2            0.035
+ss_27   0.978     0.951          0.027
+ff_27   11.5      11.4           0.0829
 ======  ========  =============  =============
 
 The standby bench's 1 TOhm shunts add at most 1.8 pA a node, some 0.5 nA on SKY130, which the

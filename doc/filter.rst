@@ -321,20 +321,22 @@ The last three are the project's own. Every row is met on the schematic of both 
 stand on ``signoff/pending`` because the layouts do not exist. The SKY130 gyrator_bpf layout is
 not drawn yet, and the SG13G2 layout belongs to the next release.
 
+The tables of this section are typed out from the runs' folders by ``doc/filter_tables.py``.
+
 SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-25), schematic:
 
 ======  ========  ====  ===========  =====  ========  ==========
 corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
 ======  ========  ====  ===========  =====  ========  ==========
-tt_m40  0.981     1.85  5.73         1.067  14.7      1.29
-tt_27   1.001     2.01  4.31         1.124  19.6      1.69
-tt_85   1.013     2.10  3.63         1.151  23.7      2.02
-ss_m40  0.979     1.83  5.72         1.058  14.7      1.29
-ss_27   0.999     1.99  4.34         1.116  19.7      1.70
-ss_85   1.011     2.08  3.65         1.146  23.8      2.03
-ff_m40  0.984     1.87  5.77         1.075  14.6      1.29
-ff_27   1.003     2.03  4.30         1.131  19.6      1.69
-ff_85   1.012     2.09  3.74         1.150  23.5      2.00
+tt_m40  0.980     1.85  5.79         1.067  14.7      1.29
+tt_27   1.000     2.01  4.37         1.124  19.6      1.69
+tt_85   1.011     2.10  3.69         1.151  23.7      2.02
+ss_m40  0.977     1.83  5.79         1.058  14.7      1.29
+ss_27   0.998     1.99  4.41         1.116  19.7      1.70
+ss_85   1.010     2.08  3.72         1.146  23.8      2.03
+ff_m40  0.982     1.87  5.83         1.075  14.7      1.29
+ff_27   1.002     2.03  4.35         1.131  19.6      1.69
+ff_85   1.011     2.09  3.80         1.150  23.6      2.00
 ======  ========  ====  ===========  =====  ========  ==========
 
 SG13G2, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25), schematic:
@@ -342,15 +344,15 @@ SG13G2, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25), schematic:
 ======  ========  ====  ===========  =====  ========  ==========
 corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
 ======  ========  ====  ===========  =====  ========  ==========
-tt_m40  1.015     2.07  1.64         1.129  17.2      1.32
-tt_27   0.999     2.00  3.06         1.105  21.2      1.62
-tt_85   0.985     1.94  4.08         1.090  24.7      1.89
-ss_m40  0.996     1.89  4.55         1.070  15.9      1.23
-ss_27   0.983     1.84  5.53         1.055  20.0      1.54
-ss_85   0.969     1.80  6.36         1.045  23.5      1.81
-ff_m40  1.034     2.29  1.44         1.190  18.5      1.41
-ff_27   1.016     2.17  0.50         1.157  22.4      1.71
-ff_85   0.999     2.09  1.95         1.134  25.8      1.96
+tt_m40  1.014     2.08  1.75         1.129  17.2      1.32
+tt_27   0.998     2.00  3.17         1.105  21.2      1.62
+tt_85   0.984     1.95  4.20         1.090  24.7      1.89
+ss_m40  0.994     1.90  4.65         1.070  15.9      1.23
+ss_27   0.982     1.85  5.63         1.055  20.0      1.54
+ss_85   0.969     1.81  6.39         1.045  23.5      1.81
+ff_m40  1.033     2.30  1.33         1.190  18.4      1.41
+ff_27   1.015     2.17  0.61         1.157  22.4      1.71
+ff_85   0.998     2.09  2.08         1.135  25.8      1.96
 ======  ========  ====  ===========  =====  ========  ==========
 
 The bias sets gm, not the current. At tt_27 it delivers 1.69 uA on SKY130 and 1.62 uA on SG13G2,
@@ -365,14 +367,14 @@ Least and greatest of each row over its points, from the same two runs but for t
 ====================  ============  ===============  ============  ===============
 row                   SKY130 least  SKY130 greatest  SG13G2 least  SG13G2 greatest
 ====================  ============  ===============  ============  ===============
-f0 (MHz)              0.979 ss_m40  1.013 tt_85      0.969 ss_85   1.034 ff_m40
-q                     1.83 ss_m40   2.10 tt_85       1.80 ss_85    2.29 ff_m40
-q_mismatch            1.45          2.40             1.78          2.30
-supply_current (uA)   14.6 ff_m40   23.8 ss_85       15.9 ss_m40   25.8 ff_85
-inductance_error (%)  3.63 tt_85    5.77 ff_m40      0.50 ff_27    6.36 ss_85
-f0_in_offset (MHz)    0.979 ss_m40  1.013 tt_85      0.969 ss_85   1.034 ff_m40
-q_in_offset           1.83 ss_m40   2.10 tt_85       1.80 ss_85    2.29 ff_m40
-l_error_mismatch (%)  0.09          8.81             0.06          9.07
+f0 (MHz)              0.977 ss_m40  1.011 tt_85      0.969 ss_85   1.033 ff_m40
+q                     1.83 ss_m40   2.10 tt_85       1.81 ss_85    2.30 ff_m40
+q_mismatch            1.45          2.40             1.78          2.31
+supply_current (uA)   14.7 ff_m40   23.8 ss_85       15.9 ss_m40   25.8 ff_85
+inductance_error (%)  3.69 tt_85    5.83 ff_m40      0.61 ff_27    6.39 ss_85
+f0_in_offset (MHz)    0.977 ss_m40  1.011 tt_85      0.969 ss_85   1.033 ff_m40
+q_in_offset           1.83 ss_m40   2.10 tt_85       1.81 ss_85    2.30 ff_m40
+l_error_mismatch (%)  1.04          8.83             0.29          9.20
 ====================  ============  ===============  ============  ===============
 
 With CC in place IN's DC does not reach X or W. X, W and Z read the same with IN at VCM and at
@@ -383,10 +385,11 @@ Mismatch
 --------
 
 The mismatch rows are met with little margin, where q spans 1.45 to 2.40 on SKY130 and l_error
-reaches 9.1% on SG13G2 over the 30 samples of ``signoff run`` (2026-12-25). In an earlier build gm
+reaches 9.2% on SG13G2 over the 30 samples of ``signoff run`` (2026-12-25). In an earlier build gm
 over the 30 samples at tt_27 on SKY130 spread from 18.2 to 22.6 uS (sigma about 6%). The spread
 comes from the mismatch of the mirror chain from the bias's output through the vdba's IBIAS
-mirrors to the tail, which the matching issue re-sizes.
+mirrors to the tail, which is to be re-sized for matching before the layout freezes it (the
+design review, U3).
 
 A larger draw of 100 samples at tt_27 was run on SKY130 after the zin bench took G and C1 from
 the circuit's own devices (``signoff sim signoff/bpf_sky130.toml zin --schematic --corner tt_27
