@@ -391,21 +391,21 @@ comes from the mismatch of the mirror chain from the bias's output through the v
 mirrors to the tail, which is to be re-sized for matching before the layout freezes it (the
 design review, U3).
 
-A larger draw of 100 samples at tt_27 was run on SKY130 after the zin bench took G and C1 from
-the circuit's own devices (``signoff sim signoff/bpf_sky130.toml zin --schematic --corner tt_27
---samples 100`` and the same for ac, 2026-12-25):
+A larger draw of 100 samples at tt_27 was run on both kits after the zin bench took G and C1 from
+the circuit's own devices (``signoff sim signoff/bpf_KIT.toml zin --schematic --corner tt_27
+--samples 100`` and the same for ac, 2026-12-25, SG13G2 with the vdba sizes of this release):
 
-==============  ===============  =================  ===========  =====================
-figure          least            greatest           sigma        limit
-==============  ===============  =================  ===========  =====================
-l_error (%)     0.43             9.19 (sample 63)   2.14         10 at most
-gm_r            0.964            1.356              0.086
-R (kOhm)        53.82            57.68              0.70
-q               1.449 (sample 5) 2.639              0.253        1.4 to 2.8
-f0 (MHz)        0.919            1.070              0.031        0.7 to 1.4
-==============  ===============  =================  ===========  =====================
+==============  ================  ================  ======  ================  ================  ======  ==========
+figure          SKY130 least      SKY130 greatest   sigma   SG13G2 least      SG13G2 greatest   sigma   limit
+==============  ================  ================  ======  ================  ================  ======  ==========
+l_error (%)     0.43              9.19 (sample 63)  2.14    0.16              9.20 (sample 1)   1.84    10 at most
+gm_r            0.964             1.356             0.086   1.007             1.189             0.037
+R (kOhm)        53.82             57.68             0.70    52.62             53.52             0.15
+q               1.449 (sample 5)  2.639             0.253   1.720 (sample 95) 2.330             0.123   1.4 to 2.8
+f0 (MHz)        0.919             1.070             0.031   0.964             1.027             0.013   0.7 to 1.4
+==============  ================  ================  ======  ================  ================  ======  ==========
 
-Every one of the 100 samples meets both rows, so no miss is listed. The first 30 samples are
+Every one of the 100 samples meets both rows on both kits, so no miss is listed. The first 30 samples are
 those of the signoff runs' rows. R's spread is that of the circuit's own R, which Lcalc now
 uses, so R's mismatch reaches the L error only through gm R, where it meets the mismatch of RB.
 
