@@ -363,6 +363,19 @@ F2, the vdba rows were judged at a bias current that the filter never sees (high
    4 and 5 of the vdba document), and both rows hold 51.7 mV or more at every point. Covered by
    the vdba rows at every corner of both kits.
 
+F3, the SG13G2 filter's operating point at ss_m40 was an unsettled transient (medium, fixed)
+   Found when the vdba sizes of this release made the ac, zin and supply benches at ss_m40 read
+   W 2.5 mV off X and an idd of 18.1 uA where the other -40 C corners read 17.2 and 18.4 uA.
+   Newton, gmin stepping and source stepping had all failed, and ngspice had taken the last point
+   of its 10 us transient fallback, before the DC servo settles. Under different options the
+   same deck read 14.0 to 18.4 uA by that fallback, against 15.90 uA after a 60 us transient from
+   power-up (scratch decks on the signoff run's folder, 2026-12-25). ``lougyr/spice.py`` now
+   fails any run that takes the fallback, and the filter benches retry with 100 uV of node
+   tolerance, with which source stepping finishes at 15.90 uA and W within 0.01 mV of X. Covered by
+   ``tests/test_spice.py`` (a deck that can only reach the fallback must fail) and
+   ``tests/test_filter_bench.py`` (the retries), and by the SG13G2 ss_m40 figures of ``signoff
+   run`` (2026-12-25).
+
 Review of the layout step, the temperature study and the Jinja2 path
 --------------------------------------------------------------------
 
