@@ -52,6 +52,9 @@ def instance_of(lines, cell):
     return names[0]
 
 
+PROBED = "gyrator_probe"
+
+
 def element_model(words):
     return [word for word in words if "=" not in word][-1].lower()
 
@@ -79,9 +82,6 @@ def probed_gyrator(kit, ports, lines):
     if not capacitors:
         raise BenchError(f"the gyrator has no {kit.cap} from P to W")
     return [f".subckt {PROBED} {' '.join(ports)}", *body, "vgr p p_r 0", "vgc p p_c1 0", f".ends {PROBED}"]
-
-
-PROBED = "gyrator_probe"
 
 
 def zin_circuit(kit, netlist_text, frequency):
