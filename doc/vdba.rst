@@ -226,7 +226,9 @@ C2 = 5 pF over 9 ms of power-down. A second run drives the gyrator's C1 and R fr
 and steps 1 uA into W; the ringing is the second extremum of W over the first. The saturation
 margin is the least Vds - Vdsat over the conducting devices, leaving out the power-down switches,
 the logic and the dummies. The bench takes the parameter ``wshift``, which moves W from its rest
-point as the offset current through RDC does, and ``vcm``.
+point as the offset current through RDC does, and ``vcm``. At those points only the
+first run is made, because their rows read the margin alone, and the step and the booster loops
+run at rest.
 
 On SG13G2 a third run opens each booster's loop in its own copy of the cell, with Z on
 C2 = 5 pF. The booster's input gate is moved to a new node that reaches the folded node through

@@ -153,3 +153,40 @@ def test_a_short_or_garbled_step_response_fails(tmp_path):
         table_file(tmp_path / "step.txt")
     with pytest.raises(BenchError):
         ringing(*damped(0.3, end=1.2e-6), 1e-6, 1.4e-6)
+
+
+# runs at each point
+
+@pytest.mark.parametrize("environment, expected", [
+    ({}, ["vdba_char", "vdba_step", "vdba_loop"]),
+    ({"SIGNOFF_WSHIFT": "0.15"}, ["vdba_char"]),
+    ({"SIGNOFF_VCM": "0.294"}, ["vdba_char"]),
+])
+def test_moved_points_run_the_operating_point_alone(tmp_path, monkeypatch, capsys, environment, expected):
+    decks, handed = [], {}
+
+    def fake_run(words, cwd, capture_output, text):
+        decks.append(words[-1].removesuffix(".sp"))
+        return subprocess.CompletedProcess(words, 0, stdout="", stderr="")
+
+    def fake_figures(kit, text, devices, step=None, loop=None):
+        handed.update(step=step, loop=loop)
+        return {"margin": 60.0}, devices[0][0]
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    monkeypatch.setattr(bench, "figures", fake_figures)
+    monkeypatch.setattr(bench, "booster_margin", lambda folder: (70.0, 1e7))
+    monkeypatch.setattr(bench, "table_file", lambda path: ([0.0], [0.0]))
+    monkeypatch.chdir(ROOT)
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(FIXTURES / "vdba_sg13g2.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    for name in ("SIGNOFF_WSHIFT", "SIGNOFF_VCM"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert bench.main(["sg13g2"]) == 0
+    assert decks == expected
+    assert (handed["step"] is None, handed["loop"] is None) == ((True, True) if environment else (False, False))
+    assert "margin = 60" in capsys.readouterr().out

@@ -232,9 +232,12 @@ def main(argv=None):
             raise BenchError(f"{bias} is missing; make netlists writes it")
         bias = os.path.abspath(bias)
         logs = {}
-        decks = [("vdba_char", deck(kit, header, netlist, devices, shift, level, bias)),
-                 ("vdba_step", step_deck(kit, header, netlist, shift, level, bias))]
-        if sizing.BOOSTED[kit.name]:
+        decks = [("vdba_char", deck(kit, header, netlist, devices, shift, level, bias))]
+        # the rows at a moved W or VCM read the margin alone, so the step and the loop run at rest only
+        rest = shift == 0 and level is None
+        if rest:
+            decks.append(("vdba_step", step_deck(kit, header, netlist, shift, level, bias)))
+        if rest and sizing.BOOSTED[kit.name]:
             decks.append(("vdba_loop", loop_deck(kit, header, netlist, ports, lines, shift, level, bias)))
         for name, text in decks:
             (folder / f"{name}.sp").write_text(text)
@@ -243,8 +246,9 @@ def main(argv=None):
             if done.returncode:
                 raise BenchError(f"ngspice exited {done.returncode}; see {folder}/{name}.log")
             logs[name] = done.stdout
-        loop = booster_margin(folder) if sizing.BOOSTED[kit.name] else None
-        found, worst = figures(kit, logs["vdba_char"], devices, table_file(folder / "step.txt"), loop)
+        loop = booster_margin(folder) if "vdba_loop" in logs else None
+        step = table_file(folder / "step.txt") if "vdba_step" in logs else None
+        found, worst = figures(kit, logs["vdba_char"], devices, step, loop)
     except (BenchError, KeyError, OSError, ValueError, kits.KitError) as error:
         print(f"vdba bench: {error}", file=sys.stderr)
         return 1
