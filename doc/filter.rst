@@ -288,13 +288,15 @@ A deck whose run fails is run again with ``gminfactor=3`` added to that option, 
 ``vntol=1e-4``. In sample 60 of a 100-sample SKY130 zin draw, dynamic gmin stepping evaluated the
 voltage term of one res_xhigh_po unit of RDC out of range, and ngspice printed the error before
 true gmin stepping recovered. With the smaller factor the same deck converges without an error to
-the same operating point (a reactance of 8.636156 kOhm in both). On SG13G2 at ss_m40, with the
+the same operating point (a reactance of 8.636156 kOhm in both, scratch runs of that sample's
+deck, 2026-12-25). On SG13G2 at ss_m40, with the
 vdba sizes of this release, Newton, gmin stepping and source stepping all failed on nodes that only
 leakage holds (the timer's t and the stack of its NAND). ngspice then falls back to 10 us of
 transient and takes its last point, before the DC servo has settled, and that fallback read 14.0
 to 18.4 uA of supply current under different options. With 100 uV of node tolerance source
 stepping finishes at 15.90 uA, where a 60 us transient from power-up settles, with W within
-0.01 mV of X. ``lougyr/spice.py`` therefore fails every run that takes the fallback, and
+0.01 mV of X (scratch decks on the supply and ac run folders of ``signoff run
+signoff/bpf_sg13g2.toml``, 2026-12-25, not kept). ``lougyr/spice.py`` therefore fails every run that takes the fallback, and
 ``tests/test_spice.py`` and ``tests/test_filter_bench.py`` hold the fallback and the retries.
 
 Results

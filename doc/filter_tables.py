@@ -5,9 +5,9 @@
 """
 
 import csv
-import re
 import sys
 
+from duty_cycle_tables import read as read_log
 from vdba_tables import CORNERS, ROOT, table
 
 KITS = ("sky130", "sg13g2")
@@ -17,8 +17,7 @@ ROWS = [("f0", "f0 (MHz)", 3), ("q", "q", 2), ("q_mismatch", "q_mismatch", 2), (
 
 
 def read(kit, bench, corner):
-    text = (ROOT / f"build/signoff/bpf_{kit}/spec/{bench}/{corner}/command.log").read_text()
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    return read_log(kit, bench, corner)[1]
 
 
 def results(kit):

@@ -51,15 +51,21 @@ def run(kit, deck_text, folder, name):
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
 
-    error = ERRORS.search(text)
     if done.returncode:
+        error = ERRORS.search(text)
         reason = f": {error[0].strip()}" if error else ""
         raise SpiceError(f"ngspice exited {done.returncode} on {folder / name}.sp{reason}")
-    if error:
-        raise SpiceError(f"ngspice on {folder / name}.sp: {error[0].strip()}")
-    if FALLBACK.search(text):
-        raise SpiceError(f"ngspice on {folder / name}.sp found no operating point but by its transient fallback")
+    check(text, folder / f"{name}.sp")
     return text
+
+
+def check(text, deck):
+    """Raises where ngspice's output holds an error line or its transient operating-point fallback."""
+    error = ERRORS.search(text)
+    if error:
+        raise SpiceError(f"ngspice on {deck}: {error[0].strip()}")
+    if FALLBACK.search(text):
+        raise SpiceError(f"ngspice on {deck} found no operating point but by its transient fallback")
 
 
 def run_many(jobs, workers=None):

@@ -182,7 +182,7 @@ def test_a_failed_run_is_tried_again_with_the_next_setting(monkeypatch, tmp_path
             raise ngspice.SpiceError("Error: out of range for ^")
         return "done"
 
-    monkeypatch.setattr(bench.spice, "run", fake)
+    monkeypatch.setattr(ngspice, "run", fake)
     assert bench.run(KIT, tmp_path, "zin", f"* t\n{bench.OPTIONS}\n.end\n") == "done"
     settings = [bench.OPTIONS, f"{bench.OPTIONS} gminfactor=3", f"{bench.OPTIONS} vntol=1e-4"]
     assert [deck.splitlines()[1] for deck in decks] == settings[:failures + 1]
@@ -192,6 +192,19 @@ def test_a_run_that_fails_every_setting_fails(monkeypatch, tmp_path):
     def fake(kit, text, folder, name):
         raise ngspice.SpiceError(text.splitlines()[1])
 
-    monkeypatch.setattr(bench.spice, "run", fake)
+    monkeypatch.setattr(ngspice, "run", fake)
     with pytest.raises(BenchError, match="every setting.*noopiter; .*gminfactor=3; .*vntol=1e-4"):
         bench.run(KIT, tmp_path, "zin", f"* t\n{bench.OPTIONS}\n.end\n")
+
+
+def test_a_check_that_fails_moves_on_to_the_next_setting(monkeypatch, tmp_path):
+    checks = []
+
+    def check():
+        checks.append(1)
+        if len(checks) == 1:
+            raise BenchError("OUT runs outside the supply")
+
+    monkeypatch.setattr(ngspice, "run", lambda kit, text, folder, name: text.splitlines()[1])
+    log, setting = bench.tried(KIT, f"* t\n{bench.OPTIONS}\n.end\n", tmp_path, "rails", bench.OPTIONS, ("", "method=gear"), check)
+    assert (log, setting) == (f"{bench.OPTIONS} method=gear", "method=gear")

@@ -92,3 +92,12 @@ def test_fewer_than_one_worker_is_refused(tmp_path, workers):
 
 def test_no_jobs_give_no_outputs():
     assert spice.run_many([]) == []
+
+
+@pytest.mark.parametrize("text, message", [("Error: -1e158, 2 out of range for ^\n", "out of range"),
+                                           ("Note: Transient op started\nNote: Transient op finished successfully\n",
+                                            "transient fallback")])
+def test_output_checks_catch_errors_and_the_fallback(text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.check("v(b) = 7.5e-01\n" + text, "deck.sp")
+    spice.check("v(b) = 7.5e-01\nNote: Dynamic gmin stepping completed\n", "deck.sp")

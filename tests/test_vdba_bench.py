@@ -190,3 +190,17 @@ def test_moved_points_run_the_operating_point_alone(tmp_path, monkeypatch, capsy
     assert decks == expected
     assert (handed["step"] is None, handed["loop"] is None) == ((True, True) if environment else (False, False))
     assert "margin = 60" in capsys.readouterr().out
+
+
+def test_a_deck_that_took_the_transient_fallback_fails(tmp_path, monkeypatch, capsys):
+    def fake_run(words, cwd, capture_output, text):
+        return subprocess.CompletedProcess(words, 0, stdout="a0 = 1\n", stderr="Note: Transient op started\n")
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    monkeypatch.chdir(ROOT)
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(FIXTURES / "vdba_sg13g2.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    assert bench.main(["sg13g2"]) == 1
+    assert "transient fallback" in capsys.readouterr().err

@@ -9,7 +9,7 @@ import sys
 
 from .. import kits, sizing, spice
 from .filter import OPTIONS, VCM_SOURCE, instance_of
-from .measure import BenchError, need, signoff_files, subcircuit, values
+from .measure import BenchError, need, signoff_files, subcircuit, tried, values
 from .settle import (LATE, amplitude, bias_settle, out_settle, reference_amplitude, settle_time, trailing_mean,
                      waveforms, window)
 
@@ -274,15 +274,7 @@ def physical(kit, folder, names):
 def simulate(kit, folder, name, text, names):
     """Runs one deck, again with each of RETRIES where ngspice loses its time step or the result is not
     physical, and returns its output and the setting that carried it."""
-    failures = []
-    for extra in RETRIES:
-        try:
-            log = spice.run(kit, text.replace(SHUNT, f"{SHUNT} {extra}".rstrip()), folder, name)
-            physical(kit, folder, names)
-            return log, extra
-        except (spice.SpiceError, BenchError) as error:
-            failures.append(str(error))
-    raise BenchError(f"{name} failed with every setting: " + "; ".join(failures))
+    return tried(kit, text, folder, name, SHUNT, RETRIES, lambda: physical(kit, folder, names))
 
 
 def run(kit, folder, header, netlist, nominal):

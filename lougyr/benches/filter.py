@@ -9,8 +9,8 @@ import math
 import os
 import sys
 
-from .. import kits, sizing, spice
-from .measure import BenchError, mos_devices, need, signoff_files, subcircuit, values
+from .. import kits, sizing
+from .measure import BenchError, mos_devices, need, signoff_files, subcircuit, tried, values
 from .tank import centre, inductance_error, read_ac
 from .vdba import CURRENT, SATURATION
 
@@ -180,13 +180,7 @@ def bias_output(kit, netlist_text):
 
 
 def run(kit, folder, name, text):
-    failures = []
-    for extra in RETRIES:
-        try:
-            return spice.run(kit, text.replace(OPTIONS, f"{OPTIONS} {extra}".rstrip(), 1), folder, name)
-        except spice.SpiceError as error:
-            failures.append(str(error))
-    raise BenchError(f"{name} failed with every setting: " + "; ".join(failures))
+    return tried(kit, text, folder, name, OPTIONS, RETRIES)[0]
 
 
 def main(argv=None):

@@ -5,6 +5,8 @@ import os
 import re
 from pathlib import Path
 
+from .. import spice
+
 RESPONSE = 1e-5  # V, least excursion of a step response
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -24,6 +26,19 @@ def values(text):
 def signoff_files():
     """(run folder, netlist, header) that signoff hands a command bench."""
     return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
+
+
+def tried(kit, text, folder, name, anchor, settings, check=lambda: None):
+    """(output, setting) of the first of settings, added to the anchor line, under which the deck runs and check passes."""
+    failures = []
+    for extra in settings:
+        try:
+            log = spice.run(kit, text.replace(anchor, f"{anchor} {extra}".rstrip(), 1), folder, name)
+            check()
+            return log, extra
+        except (spice.SpiceError, BenchError) as error:
+            failures.append(str(error))
+    raise BenchError(f"{name} failed with every setting: " + "; ".join(failures))
 
 
 def need(table, name):

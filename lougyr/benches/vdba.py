@@ -10,7 +10,7 @@ import os
 import subprocess
 import sys
 
-from .. import kits, sizing
+from .. import kits, sizing, spice
 from .measure import (BenchError, complex_file, mos_devices, need, phase_margin, ringing, saturation_margin, signoff_files,
                       subcircuit, table_file, values)
 
@@ -245,6 +245,10 @@ def main(argv=None):
             (folder / f"{name}.log").write_text(done.stdout + done.stderr)
             if done.returncode:
                 raise BenchError(f"ngspice exited {done.returncode}; see {folder}/{name}.log")
+            try:
+                spice.check(done.stdout + done.stderr, folder / f"{name}.sp")
+            except spice.SpiceError as error:
+                raise BenchError(str(error)) from error
             logs[name] = done.stdout
         loop = booster_margin(folder) if "vdba_loop" in logs else None
         step = table_file(folder / "step.txt") if "vdba_step" in logs else None
