@@ -12,13 +12,12 @@ import re
 import sys
 from pathlib import Path
 
-import hdl21 as h
-
-from . import kits, sizing, spice
+from . import hdl, kits, sizing, spice
 from .benches import filter as bench
 from .benches.measure import BenchError, need, subcircuit, values
-from .devices import Devices
 from .circuits.gyrator import cgm_bias, gyrator, gyrator_bpf
+from .devices import Devices
+from .hdl import h
 from .netlist import spice as netlist_text
 
 WORK = Path("build/centre")
@@ -202,7 +201,7 @@ def centre_kit(kit, work=WORK, steps=STEPS):
 
 def write(kit, found, history, folder=None):
     path = sizing.centre_path(kit.name, folder)
-    record = {"generated": GENERATED, **{key: float(f"{value:.{DIGITS}g}") for key, value in dataclasses.asdict(found).items()},
+    record = {"generated": GENERATED, "netlister": hdl.name(), **{key: float(f"{value:.{DIGITS}g}") for key, value in dataclasses.asdict(found).items()},
               "points": [{key: float(f"{value:.{DIGITS}g}") for key, value in point.items()} for point in history[-1]["points"]]}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1) + "\n")

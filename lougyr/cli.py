@@ -2,11 +2,12 @@
 
 import argparse
 import dataclasses
+import hashlib
 import json
 import sys
 from pathlib import Path
 
-from . import centre, equations, gmid, kits, sizing, spice
+from . import centre, equations, gmid, hdl, kits, sizing, spice
 
 def quantity(text):
     """A number with an optional SPICE scale suffix: 1meg, 5p, 0.2e-12."""
@@ -23,27 +24,52 @@ def _atomic(path, text):
     partial.replace(path)
 
 
+def digest(design):
+    """The size report's digest, which every netlist's first line carries."""
+    return hashlib.sha256(report(design).encode()).hexdigest()[:16]
+
+
+def _written(design, source):
+    return (f"for {design.kit}, written by lougyr through {hdl.name()} from {source} with the sizes of "
+            f"lougyr/sizing.py, size report {digest(design)}\n")
+
+
 def _netlists(design):
-    """{file name: text} of every cell that exists, for one Design."""
+    """{file name: text} of every cell, for one Design."""
     from .circuits import cgm_bias, gyrator, gyrator_bpf, vdba
     from .netlist import spice
 
     kit = design.kit
-    table = {key: {"w": size.w, "l": size.l} for key, size in design.devices.items()}
-    written = f"for {kit}, written by lougyr from lougyr/circuits with the sizes of lougyr/sizing.py\n"
+    written = _written(design, "lougyr/circuits")
     core = vdba(kit, design.devices)
     return {
         "vdba.spice": "* vdba " + written + spice(core),
         "gyrator.spice": "* gyrator and its vdba " + written + spice(gyrator(kit, design, core=core)),
         "cgm_bias.spice": "* cgm_bias " + written + spice(cgm_bias(kit, design)),
         "gyrator_bpf.spice": "* gyrator_bpf and every cell under it " + written + spice(gyrator_bpf(kit, design)),
-        "vdba.sizes.json": json.dumps({"kit": kit, "vcm": kits.kit(kit).vcm, "ibias": design.ibias,
-                                       "pair_units": sizing.PAIR_UNITS, "devices": table}, indent=1) + "\n",
     }
 
 
-def report(design):
-    """The design as a plain table."""
+def _bench_cells(design):
+    """{file name: text} of the cells that the gm/ID sweeps and the centring build from the generators."""
+    kit = kits.kit(design.kit)
+    files = {}
+    for device_type in ("nmos", "pmos"):
+        files[f"gmid_{device_type}.spice"] = (f"* gm/ID sweep cell of {getattr(kit, device_type)} " + _written(design, "lougyr/gmid.py")
+                                             + gmid.cell(kit, device_type))
+    files["centring.spice"] = ("* centring cell " + _written(design, "lougyr/centre.py")
+                               + centre.parts(kit, design, design.passives.unit_length))
+    return files
+
+
+def _sizes(design):
+    table = {key: {"w": size.w, "l": size.l} for key, size in design.devices.items()}
+    return json.dumps({"kit": design.kit, "vcm": kits.kit(design.kit).vcm, "ibias": design.ibias,
+                       "pair_units": sizing.PAIR_UNITS, "devices": table}, indent=1) + "\n"
+
+
+def report(design, netlister=None):
+    """The design as a plain table, with the path that wrote the netlists where it is given."""
     target = design.target
     rows = [
         ("kit", design.kit, ""),
@@ -87,6 +113,8 @@ def report(design):
         ("supply current, steady", f"{design.supply_current * 1e6:.4g}", "uA"),
         ("supply current, fast-start window", f"{design.window_current * 1e6:.4g}", "uA"),
     ]
+    if netlister:
+        rows.append(("netlists written through", netlister, ""))
     width = max(len(name) for name, _, _ in rows)
     lines = [f"{name:<{width}}  {value} {unit}".rstrip() for name, value, unit in rows]
     lines += ["", "device  W (um)  L (um)"]
@@ -101,6 +129,8 @@ def record(design):
     found["target"] = dataclasses.asdict(design.target)
     found["devices"] = {key: {"w": size.w, "l": size.l} for key, size in design.devices.items()}
     found["pair_units"] = sizing.PAIR_UNITS
+    found["netlister"] = hdl.name()
+    found["size_report"] = digest(design)
     return json.dumps(found, indent=1) + "\n"
 
 
@@ -116,14 +146,15 @@ def size(args):
     files = {}
     for design in designs:
         folder = Path(args.out) / design.kit
-        files[folder / "size.txt"] = report(design)
+        files[folder / "size.txt"] = report(design, hdl.name())
         files[folder / "size.json"] = record(design)
+        files[folder / "vdba.sizes.json"] = _sizes(design)
         for name, text in _netlists(design).items():
             files[folder / name] = text
     for path, text in files.items():
         _atomic(path, text)
     for design in designs:
-        print(report(design))
+        print(report(design, hdl.name()))
     print(f"wrote {', '.join(sorted({str(path.parent) for path in files}))}")
     return 0
 
@@ -133,9 +164,11 @@ def netlist(args):
         design = sizing.design_target(kits.kit(name).name)
         folder = Path(args.out) / design.kit
         files = _netlists(design)
+        if args.bench_cells:
+            files.update(_bench_cells(design))
         for file_name, text in files.items():
             _atomic(folder / file_name, text)
-        print(f"wrote the netlists of {folder}")
+        print(f"wrote the netlists of {folder} through {hdl.name()}")
     return 0
 
 
@@ -167,6 +200,7 @@ def main(argv=None):
     one = commands.add_parser("netlist", help="write the netlists of every cell at the design target")
     one.add_argument("--kit", action="append", help="one kit (default: all)")
     one.add_argument("--out", default="build/netlists")
+    one.add_argument("--bench-cells", action="store_true", help="also the cells of the gm/ID sweeps and of the centring")
     one.set_defaults(run=netlist)
 
     one = commands.add_parser("centre", help="simulate the passives, RB and the RB-to-R ratio that centres the L error")
@@ -180,7 +214,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (kits.KitError, sizing.SizingError, gmid.GmidError, equations.EquationError) as error:
+    except (kits.KitError, sizing.SizingError, gmid.GmidError, equations.EquationError, hdl.NetlisterError) as error:
         print(f"lougyr: {error}", file=sys.stderr)
         return 2
 

@@ -2,8 +2,7 @@
 
 import math
 
-import hdl21 as h
-
+from .hdl import h, pdk as kit_package
 from .kits import kit as find_kit
 
 
@@ -31,12 +30,12 @@ class Devices:
     def __init__(self, name):
         self.kit = find_kit(name)
         if self.kit.name == "sky130":
-            import sky130_hdl21 as pdk
+            pdk = kit_package("sky130")
             self._params = self._sky130
             types = {key[0]: module for key, module in pdk.xtors.items()}
             self._modules = {"n": types["NMOS_1p8V_STD"], "p": types["PMOS_1p8V_STD"]}
         else:
-            import ihp_hdl21 as pdk
+            pdk = kit_package("sg13g2")
             self._params = self._sg13g2
             types = {key[0]: module for key, module in pdk.xtors.items()}
             self._modules = {"n": types["LV_NMOS"], "p": types["LV_PMOS"]}

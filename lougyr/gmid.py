@@ -86,12 +86,10 @@ def _probe(kit, device_type, index, quantity):
     return f"@{letter}.xdut.xm{index}.{letter}{model}[{quantity}]"
 
 
-def deck(kit, device_type, process="tt", temp=27, lengths=None, width=WIDTH):
-    """The DC sweep of one kit device, one instance a length, each with its own drain and gate sources."""
-    import hdl21 as h
-
-    from .benches.measure import subcircuit
+def cell(kit, device_type, lengths=None, width=WIDTH):
+    """One instance of the kit device a length, each with its own drain and gate ports, as SPICE text."""
     from .devices import Devices
+    from .hdl import h
     from .netlist import spice as netlist_text
 
     lengths = LENGTHS[kit.name] if lengths is None else lengths
@@ -103,10 +101,19 @@ def deck(kit, device_type, process="tt", temp=27, lengths=None, width=WIDTH):
         setattr(module, f"d{index}", drain)
         setattr(module, f"g{index}", gate)
         setattr(module, f"m{index}", make(kits.Size(width, length))(d=drain, g=gate, s=module.vss, b=module.vss))
+    return netlist_text(module)
 
-    # hdl21 chooses the port order, so the call follows the .subckt line
-    cell = netlist_text(module).strip()
-    ports, _ = subcircuit(cell, module.name)
+
+def deck(kit, device_type, process="tt", temp=27, lengths=None, width=WIDTH):
+    """The DC sweep of one kit device, one instance a length, each with its own drain and gate sources."""
+    from .benches.measure import subcircuit
+
+    lengths = LENGTHS[kit.name] if lengths is None else lengths
+    cell_name = f"gmid_{kit.name}_{device_type}"
+
+    # the call follows the .subckt line, whichever path wrote it
+    text = cell(kit, device_type, lengths, width).strip()
+    ports, _ = subcircuit(text, cell_name)
     nets = " ".join("0" if port.lower() == "vss" else port for port in ports)
 
     # source and body at ground, so a pmos sees negative gate and drain voltages
@@ -120,8 +127,8 @@ def deck(kit, device_type, process="tt", temp=27, lengths=None, width=WIDTH):
         f"* gm/ID sweep of {getattr(kit, device_type)} at {process}, {temp:g} C",
         *kit.models(process),
         f".temp {temp:g}",
-        cell,
-        f"xdut {nets} {module.name}",
+        text,
+        f"xdut {nets} {cell_name}",
         *sources,
         "vsweep sweep 0 0",
         ".control",

@@ -31,36 +31,85 @@ def bin_folder(root, links, scripts=()):
     return folder
 
 
-def make(folder, *arguments):
+def make(folder, *arguments, netlister=None):
     # make runs its recipes with /bin/sh by absolute path, so a PATH of only this folder is enough
-    return subprocess.run([MAKE, "--no-print-directory", "-C", str(ROOT), *arguments], env={"PATH": str(folder)},
+    env = {"PATH": str(folder)}
+    if netlister is not None:
+        env["LOUGYR_NETLISTER"] = netlister
+    return subprocess.run([MAKE, "--no-print-directory", "-C", str(ROOT), *arguments], env=env,
                           capture_output=True, text=True, timeout=60)
 
 
-def test_no_interpreter_stops_with_one_line(tmp_path):
-    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.13": PYTHON_313})
+def stops_with_one_line(tmp_path, folder, netlister, *words):
     before = sorted(tmp_path.rglob("*"))
     venv = tmp_path / "venv"
-
     for arguments in (["interpreter"], [f"{venv}/stamp", f"VENV={venv}"]):
-        result = make(folder, *arguments)
+        result = make(folder, *arguments, netlister=netlister)
         assert result.returncode != 0
         assert result.stdout == ""
         lines = result.stderr.splitlines()
         assert len(lines) == 1, result.stderr
-        assert all(name in lines[0] for name in ("python3.12", "python3.11", "python3.10"))
-
+        assert all(word in lines[0] for word in words), lines[0]
     assert sorted(tmp_path.rglob("*")) == before
 
 
-def test_picks_python_3_11(tmp_path):
-    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.11": PYTHON_311})
+def test_only_python_3_13_takes_the_jinja2_path(tmp_path):
+    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.13": PYTHON_313})
 
     result = make(folder, "interpreter")
 
     assert result.returncode == 0, result.stderr
-    assert result.stdout == f"{folder}/python3.11\n"
+    assert result.stdout == f"{folder}/python3.13 jinja2\n"
     assert result.stderr == ""
+
+
+def test_only_python3_named_3_13_takes_the_jinja2_path(tmp_path):
+    folder = bin_folder(tmp_path, {"python3": PYTHON_313})
+
+    result = make(folder, "interpreter")
+
+    assert result.stdout == f"{folder}/python3 jinja2\n"
+
+
+def test_no_interpreter_stops_with_one_line(tmp_path):
+    folder = bin_folder(tmp_path, {}, ["python3.12", "python3"])
+    stops_with_one_line(tmp_path, folder, None, "3.10")
+
+
+def test_hdl21_forced_without_its_python_stops_with_one_line(tmp_path):
+    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.13": PYTHON_313})
+    stops_with_one_line(tmp_path, folder, "hdl21", "python3.12", "python3.11", "python3.10")
+
+
+def test_wrong_path_name_stops_with_one_line(tmp_path):
+    folder = bin_folder(tmp_path, {"python3.11": PYTHON_311})
+    stops_with_one_line(tmp_path, folder, "hdl22", "hdl22", "neither")
+
+
+def test_picks_python_3_11(tmp_path):
+    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.13": PYTHON_313, "python3.11": PYTHON_311})
+
+    result = make(folder, "interpreter")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == f"{folder}/python3.11 hdl21\n"
+    assert result.stderr == ""
+
+
+def test_jinja2_forced_takes_the_newest(tmp_path):
+    folder = bin_folder(tmp_path, {"python3.13": PYTHON_313, "python3.11": PYTHON_311})
+
+    result = make(folder, "interpreter", netlister="jinja2")
+
+    assert result.stdout == f"{folder}/python3.13 jinja2\n"
+
+
+def test_jinja2_forced_with_python_3_11_only(tmp_path):
+    folder = bin_folder(tmp_path, {"python3.11": PYTHON_311})
+
+    result = make(folder, "interpreter", netlister="jinja2")
+
+    assert result.stdout == f"{folder}/python3.11 jinja2\n"
 
 
 @pytest.mark.parametrize("links, scripts", [({}, ["python3.12"]), ({"python3.12": PYTHON_313}, [])],
@@ -71,7 +120,7 @@ def test_skips_a_bad_python_3_12(tmp_path, links, scripts):
     result = make(folder, "interpreter")
 
     assert result.returncode == 0, result.stderr
-    assert result.stdout == f"{folder}/python3.11\n"
+    assert result.stdout == f"{folder}/python3.11 hdl21\n"
     assert result.stderr == ""
 
 
@@ -80,4 +129,4 @@ def test_command_line_overrides_the_pick(tmp_path):
 
     result = make(folder, "interpreter", f"PYTHON_BASE={PYTHON_313}")
 
-    assert result.stdout == f"{PYTHON_313}\n"
+    assert result.stdout == f"{PYTHON_313} jinja2\n"

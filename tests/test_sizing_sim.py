@@ -1,6 +1,5 @@
 import math
 
-import hdl21 as h
 import pytest
 
 from lougyr import kits, sizing, spice
@@ -8,6 +7,7 @@ from lougyr.benches import vdba as bench
 from lougyr.benches.measure import mos_devices, subcircuit, values
 from lougyr.circuits import cgm_bias, vdba
 from lougyr.devices import Devices
+from lougyr.hdl import h
 from lougyr.netlist import spice as netlist
 
 KITS = list(kits.KITS)

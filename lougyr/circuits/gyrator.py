@@ -1,9 +1,8 @@
 """The gyrator, its constant-gm bias and the bandpass around them."""
 
-import hdl21 as h
-
 from .. import sizing
 from ..devices import Devices
+from ..hdl import h
 from .vdba import vdba
 
 GYRATOR_PORTS = ("X", "VCM", "IBIAS", "EN", "FS", "VDD", "VSS")

@@ -1,9 +1,8 @@
 """Voltage differencing buffered amplifier: Iz = gm (Vp - Vn) into Z, and W copies Z."""
 
-import hdl21 as h
-
 from .. import sizing
 from ..devices import Devices
+from ..hdl import h
 
 PORTS = ("P", "N", "Z", "W", "IBIAS", "EN", "FS", "VDD", "VSS")
 NETS = ("vbn", "vbp", "b2", "vbnc", "vbpc", "tail", "f1", "f2", "d1", "k1", "k2", "x1", "g2", "foot", "enb", "fsb", "xb", "yb")
