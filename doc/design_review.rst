@@ -416,10 +416,18 @@ U4, the half_input_pair fault can pass the L row on the extracted netlist (high,
    corner, which stands as ``lougyr:fault:half_input_pair``. The naming of res_xhigh_po in LVS is
    for the cgm_bias layout.
 
-U5, the Jinja2 path's comparison has nothing to compare on the machine that uses it (high, open)
-   Covered by the path comparison test against netlists of the Hdl21 path committed in
-   ``tests/cases`` with the digest of their size report, and by a run of ``c2_shrunk`` on the
-   Jinja2 path. Neither is built, and the Jinja2 path itself is not built.
+U5, the Jinja2 path's comparison has nothing to compare on the machine that uses it (high, fixed)
+   The generators build their modules through ``lougyr.hdl.h``, which is Hdl21 or the stand-in
+   of ``lougyr/hdl`` rendered by a Jinja2 template, so there is one description of each cell and
+   a patch to a generator changes both paths (the netlist document). The Hdl21 path's netlists of
+   every cell of both kits, and of the gm/ID sweep and centring cells, are committed in
+   ``tests/cases/netlists`` with the digest of their size report. ``tests/test_netlist_paths.py``
+   renders the Jinja2 path on every machine and compares it with them element by element, fails a
+   missing, stale or non-Hdl21 reference, and where Hdl21 is installed compares a fresh Hdl21
+   render as well. The same test applies ``c2_shrunk.patch`` to a copy of the package and finds
+   the Jinja2 render short of three C2 units. With a PATH whose only python3 is 3.13, ``make
+   test`` on a clean clone built the netlists through Jinja2 3.1.6, skipped only the Hdl21
+   comparison, and signoff caught ``c2_shrunk`` on the Jinja2 path (the netlist document, Runs).
 
 Fast-start change
 -----------------

@@ -2,6 +2,7 @@ import importlib
 import io
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -272,3 +273,51 @@ def test_centring_file_names_the_path(tmp_path):
     path = centre.write(kits.kit("sky130"), found, [{"points": [point]}], tmp_path)
     assert json.loads(path.read_text())["netlister"] == hdl.name()
     assert sizing.load_centre("sky130", tmp_path) == found
+
+
+def _hdl21():
+    try:
+        return importlib.import_module("hdl21")
+    except ModuleNotFoundError:
+        pytest.skip("Hdl21 is not installed here, so the stand-in can't be held to it")
+
+
+@pytest.mark.parametrize("target", [["--f0", "1.2meg"], ["--f0", "500k", "--q", "1.5"], ["--c1", "3p", "--cf", "1.5p"],
+                                    ["--rdc", "4meg"]], ids=" ".join)
+def test_both_paths_agree_away_from_the_design_target(tmp_path, target):
+    _hdl21()
+    outs = {}
+    for path in hdl.PATHS:
+        out = tmp_path / path
+        result = subprocess.run([sys.executable, "-m", "lougyr.cli", "size", "--kit", "sky130", "--kit", "sg13g2", "--out",
+                                 str(out), *target], cwd=ROOT, env={**os.environ, hdl.VARIABLE: path},
+                                capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stderr
+        outs[path] = out
+    for kit in KITS:
+        for name in FILES[:4]:
+            want, got = ((outs[path] / kit / name).read_text().split("\n", 1)[1] for path in hdl.PATHS)
+            assert got == want, f"{kit}/{name}"
+
+
+def test_stand_in_numbers_against_hdl21():
+    real = _hdl21()
+    values = [2.0, 0.29, 1e-7, 1.5e-5, 123456789.0, 123456.789, 0.1 + 0.2, 7, 0, -3.25, 1e-12, 6.256, 198.127, 0.100346]
+
+    @real.paramclass
+    class Params:
+        a = real.Param(dtype=real.Scalar, desc="")
+
+    device = real.ExternalModule(name="dev", port_list=[real.Port(name="a")], paramtype=Params)
+    module = real.Module(name="top")
+    module.a = real.Port(name="a")
+    numbers = [*values, *(value * real.prefix.µ for value in values if value)]
+    for index, value in enumerate(numbers):
+        setattr(module, f"u{index}", device(Params(a=value))(a=module.a))
+    stream = io.StringIO()
+    real.netlist(module, stream, fmt="spice")
+    written = netlist.elements(re.sub(r"\n\+ ", " ", stream.getvalue()))["top"][1]
+
+    own = [*values, *(value * standin.prefix.µ for value in values if value)]
+    for index, value in enumerate(own):
+        assert standin.value_text(standin.Scalar.convert(value)) == written[f"xu{index}"][2]["a"], value
