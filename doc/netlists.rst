@@ -118,3 +118,26 @@ On a machine with Python 3.11 and 3.13 (``make test`` on the Hdl21 path), both p
 same netlists of every cell of both kits, and of the gm/ID sweep and centring cells: the
 references match the Jinja2 render element by element and the fresh Hdl21 render as text
 (``tests/test_netlist_paths.py``).
+
+With a PATH whose only python3 is 3.13.5 (every tool of the machine linked into one folder
+without python3.10 to python3.12), an empty HOME and two cores, ``make`` and ``make test`` ran on
+a clean clone of the commit that added the Jinja2 path (2026-12-25). ``make interpreter``
+printed python3.13 and jinja2, and the venv got Jinja2 3.1.6 and no Hdl21.
+
+=================================== =======================================================
+step                                result
+=================================== =======================================================
+``make``                            exit 0 in 14 s; netlists, gm/ID sweeps and vdba layout
+unit tests                          651 passed, 2 skipped (the Hdl21 comparison), 5 xfailed
+``signoff run`` SKY130              SIGNOFF OPEN, ``c2_shrunk`` caught by spec:q (Q 3.33 to
+                                    4.76), ``startup_removed`` and ``guard_ring_deleted``
+                                    caught
+``signoff run`` SG13G2              SIGNOFF OPEN, ``c2_shrunk`` caught by spec:q (Q 3.37 to
+                                    6.84), ``startup_removed`` caught
+``make test``                       exit 0, 30 min 5 s from the start of ``make``
+=================================== =======================================================
+
+The netlists' first lines, ``size.txt`` and ``size.json`` named Jinja2 3.1.6, and the
+``c2_shrunk`` builds inside signoff wrote their netlists through Jinja2 3.1.6 with seven C2
+units.
+
