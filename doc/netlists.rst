@@ -141,3 +141,8 @@ The netlists' first lines, ``size.txt`` and ``size.json`` named Jinja2 3.1.6, an
 ``c2_shrunk`` builds inside signoff wrote their netlists through Jinja2 3.1.6 with seven C2
 units.
 
+``.ci/run`` on a clean clone of the next commit took the Hdl21 path (python3.11, Hdl21 7.0.0)
+and ended with exit 0 in 29 min 12 s on two cores, with 658 unit tests passed and 5 xfailed. Its
+signoff reports and those of the Jinja2 run above give the same text for every spec item, 36 on
+SKY130 and 45 on SG13G2, and the same figures.
+
