@@ -141,6 +141,9 @@ The netlists' first lines, ``size.txt`` and ``size.json`` named Jinja2 3.1.6, an
 ``c2_shrunk`` builds inside signoff wrote their netlists through Jinja2 3.1.6 with seven C2
 units.
 
+``lougyr centre`` in the same venv, written to a scratch folder, gave the same centring of both
+kits as the same command in the Hdl21 venv, and its files named Jinja2 3.1.6 and Hdl21 7.0.0.
+
 ``.ci/run`` on a clean clone of the next commit took the Hdl21 path (python3.11, Hdl21 7.0.0)
 and ended with exit 0 in 29 min 12 s on two cores, with 658 unit tests passed and 5 xfailed. Its
 signoff reports and those of the Jinja2 run above give the same text for every spec item, 36 on
