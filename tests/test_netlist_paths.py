@@ -250,6 +250,25 @@ def test_choice_of_a_wrong_name_fails():
         hdl.choose({hdl.VARIABLE: "hdl22"})
 
 
+def test_wrong_path_name_stops_lougyr_with_one_line(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "lougyr.cli", "netlist", "--out", str(tmp_path)], cwd=ROOT,
+                            env={**os.environ, hdl.VARIABLE: "hdl22"}, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == ["lougyr: LOUGYR_NETLISTER=hdl22 is neither hdl21 nor jinja2"]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_stand_in_fails_parameters_of_another_class():
+    _, device = _module()
+
+    @standin.paramclass
+    class DeviceParams:
+        w = standin.Param(dtype=standin.Scalar, default=1)
+
+    with pytest.raises(standin.StandInError, match="takes DeviceParams"):
+        device(DeviceParams())
+
+
 def test_choice_without_hdl21(monkeypatch):
     real = importlib.import_module
 

@@ -34,7 +34,10 @@ def choose(environ=os.environ):
     return "hdl21"
 
 
-PATH = choose()
+try:
+    PATH = choose()
+except NetlisterError as error:
+    raise SystemExit(f"lougyr: {error}") from None
 
 if PATH == "hdl21":
     import hdl21 as h

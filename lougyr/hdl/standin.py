@@ -45,10 +45,6 @@ class _Prefix:
 
 class prefix:
     µ = _Prefix("u")
-    m = _Prefix("m")
-    n = _Prefix("n")
-    p = _Prefix("p")
-    f = _Prefix("f")
 
 
 def _decimal(number):
@@ -88,10 +84,6 @@ def _convert(dtype, value):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise StandInError(f"{value!r} is not a float")
         return float(value)
-    if dtype is int:
-        if isinstance(value, bool) or not isinstance(value, int):
-            raise StandInError(f"{value!r} is not an int")
-        return value
     raise StandInError(f"the stand-in has no dtype {dtype!r}")
 
 
@@ -180,7 +172,7 @@ class _Call:
 
 
 class ExternalModule:
-    def __init__(self, name, port_list, paramtype, domain=None, desc="", spicetype=None):
+    def __init__(self, name, port_list, paramtype):
         self.name = name
         self.port_list = list(port_list)
         self.paramtype = paramtype
@@ -197,7 +189,7 @@ class ExternalModule:
     def __call__(self, params=None):
         if params is None:
             params = self.paramtype()
-        if type(params).__name__ != self.paramtype.__name__ or not hasattr(params, "items"):
+        if type(params) is not self.paramtype:
             raise StandInError(f"{self.name} takes {self.paramtype.__name__}, not {type(params).__name__}")
         return _Call(self, params)
 
