@@ -53,24 +53,6 @@ def stops_with_one_line(tmp_path, folder, netlister, *words):
     assert sorted(tmp_path.rglob("*")) == before
 
 
-def test_only_python_3_13_takes_the_jinja2_path(tmp_path):
-    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.13": PYTHON_313})
-
-    result = make(folder, "interpreter")
-
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == f"{folder}/python3.13 jinja2\n"
-    assert result.stderr == ""
-
-
-def test_only_python3_named_3_13_takes_the_jinja2_path(tmp_path):
-    folder = bin_folder(tmp_path, {"python3": PYTHON_313})
-
-    result = make(folder, "interpreter")
-
-    assert result.stdout == f"{folder}/python3 jinja2\n"
-
-
 def test_no_interpreter_stops_with_one_line(tmp_path):
     folder = bin_folder(tmp_path, {}, ["python3.12", "python3"])
     stops_with_one_line(tmp_path, folder, None, "3.10")
@@ -86,41 +68,23 @@ def test_wrong_path_name_stops_with_one_line(tmp_path):
     stops_with_one_line(tmp_path, folder, "hdl22", "hdl22", "neither")
 
 
-def test_picks_python_3_11(tmp_path):
-    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.13": PYTHON_313, "python3.11": PYTHON_311})
+@pytest.mark.parametrize("links, scripts, netlister, picked", [
+    ({"python3": PYTHON_313, "python3.13": PYTHON_313}, [], None, "python3.13 jinja2"),
+    ({"python3": PYTHON_313}, [], None, "python3 jinja2"),
+    ({"python3": PYTHON_313, "python3.13": PYTHON_313, "python3.11": PYTHON_311}, [], None, "python3.11 hdl21"),
+    ({"python3.13": PYTHON_313, "python3.11": PYTHON_311}, [], "jinja2", "python3.13 jinja2"),
+    ({"python3.11": PYTHON_311}, [], "jinja2", "python3.11 jinja2"),
+    ({"python3": PYTHON_313, "python3.11": PYTHON_311}, ["python3.12"], None, "python3.11 hdl21"),
+    ({"python3": PYTHON_313, "python3.11": PYTHON_311, "python3.12": PYTHON_313}, [], None, "python3.11 hdl21"),
+], ids=["only 3.13", "only python3 of 3.13", "3.11 beside 3.13", "jinja2 forced, newest", "jinja2 forced, only 3.11",
+        "broken 3.12 shim", "3.13 named python3.12"])
+def test_interpreter_and_path(tmp_path, links, scripts, netlister, picked):
+    folder = bin_folder(tmp_path, links, scripts)
 
-    result = make(folder, "interpreter")
-
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == f"{folder}/python3.11 hdl21\n"
-    assert result.stderr == ""
-
-
-def test_jinja2_forced_takes_the_newest(tmp_path):
-    folder = bin_folder(tmp_path, {"python3.13": PYTHON_313, "python3.11": PYTHON_311})
-
-    result = make(folder, "interpreter", netlister="jinja2")
-
-    assert result.stdout == f"{folder}/python3.13 jinja2\n"
-
-
-def test_jinja2_forced_with_python_3_11_only(tmp_path):
-    folder = bin_folder(tmp_path, {"python3.11": PYTHON_311})
-
-    result = make(folder, "interpreter", netlister="jinja2")
-
-    assert result.stdout == f"{folder}/python3.11 jinja2\n"
-
-
-@pytest.mark.parametrize("links, scripts", [({}, ["python3.12"]), ({"python3.12": PYTHON_313}, [])],
-                         ids=["broken shim", "3.13 named python3.12"])
-def test_skips_a_bad_python_3_12(tmp_path, links, scripts):
-    folder = bin_folder(tmp_path, {"python3": PYTHON_313, "python3.11": PYTHON_311, **links}, scripts)
-
-    result = make(folder, "interpreter")
+    result = make(folder, "interpreter", netlister=netlister)
 
     assert result.returncode == 0, result.stderr
-    assert result.stdout == f"{folder}/python3.11 hdl21\n"
+    assert result.stdout == f"{folder}/{picked}\n"
     assert result.stderr == ""
 
 

@@ -165,15 +165,15 @@ def test_a_short_or_garbled_step_response_fails(tmp_path):
 def test_moved_points_run_the_operating_point_alone(tmp_path, monkeypatch, capsys, environment, expected):
     decks, handed = [], {}
 
-    def fake_run(words, cwd, capture_output, text):
-        decks.append(words[-1].removesuffix(".sp"))
-        return subprocess.CompletedProcess(words, 0, stdout="", stderr="")
+    def fake_run(kit, text, folder, name):
+        decks.append(name)
+        return ""
 
     def fake_figures(kit, text, devices, step=None, loop=None):
         handed.update(step=step, loop=loop)
         return {"margin": 60.0}, devices[0][0]
 
-    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    monkeypatch.setattr(bench.spice, "run", fake_run)
     monkeypatch.setattr(bench, "figures", fake_figures)
     monkeypatch.setattr(bench, "booster_margin", lambda folder: (70.0, 1e7))
     monkeypatch.setattr(bench, "table_file", lambda path: ([0.0], [0.0]))
@@ -193,10 +193,10 @@ def test_moved_points_run_the_operating_point_alone(tmp_path, monkeypatch, capsy
 
 
 def test_a_deck_that_took_the_transient_fallback_fails(tmp_path, monkeypatch, capsys):
-    def fake_run(words, cwd, capture_output, text):
+    def fake_run(words, cwd, capture_output, text, env):
         return subprocess.CompletedProcess(words, 0, stdout="a0 = 1\n", stderr="Note: Transient op started\n")
 
-    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    monkeypatch.setattr(bench.spice.subprocess, "run", fake_run)
     monkeypatch.chdir(ROOT)
     (tmp_path / "header.spice").write_text("* header\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -7,7 +7,6 @@ and SIGNOFF_WSHIFT and SIGNOFF_VCM where a row sets them.
 
 import argparse
 import os
-import subprocess
 import sys
 
 from .. import kits, sizing, spice
@@ -240,16 +239,10 @@ def main(argv=None):
         if rest and sizing.BOOSTED[kit.name]:
             decks.append(("vdba_loop", loop_deck(kit, header, netlist, ports, lines, shift, level, bias)))
         for name, text in decks:
-            (folder / f"{name}.sp").write_text(text)
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-            (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-            if done.returncode:
-                raise BenchError(f"ngspice exited {done.returncode}; see {folder}/{name}.log")
             try:
-                spice.check(done.stdout + done.stderr, folder / f"{name}.sp")
+                logs[name] = spice.run(kit, text, folder, name)
             except spice.SpiceError as error:
                 raise BenchError(str(error)) from error
-            logs[name] = done.stdout
         loop = booster_margin(folder) if "vdba_loop" in logs else None
         step = table_file(folder / "step.txt") if "vdba_step" in logs else None
         found, worst = figures(kit, logs["vdba_char"], devices, step, loop)

@@ -171,7 +171,14 @@ class _Call:
         return Instance(self.module, self.params, connections)
 
 
-class ExternalModule:
+class _Ports:
+    def check(self, connections):
+        unknown = set(connections) - set(self.ports)
+        if unknown:
+            raise StandInError(f"{self.name} has no port {', '.join(sorted(unknown))}")
+
+
+class ExternalModule(_Ports):
     def __init__(self, name, port_list, paramtype):
         self.name = name
         self.port_list = list(port_list)
@@ -181,11 +188,6 @@ class ExternalModule:
     def ports(self):
         return [port.name for port in self.port_list]
 
-    def check(self, connections):
-        unknown = set(connections) - set(self.ports)
-        if unknown:
-            raise StandInError(f"{self.name} has no port {', '.join(sorted(unknown))}")
-
     def __call__(self, params=None):
         if params is None:
             params = self.paramtype()
@@ -194,7 +196,7 @@ class ExternalModule:
         return _Call(self, params)
 
 
-class Module:
+class Module(_Ports):
     def __init__(self, name=None):
         object.__setattr__(self, "name", name)
         object.__setattr__(self, "_ports", [])
@@ -224,11 +226,6 @@ class Module:
     @property
     def ports(self):
         return [port.name for port in self._ports]
-
-    def check(self, connections):
-        unknown = set(connections) - set(self.ports)
-        if unknown:
-            raise StandInError(f"{self.name} has no port {', '.join(sorted(unknown))}")
 
     def __call__(self, **connections):
         self.check(connections)
