@@ -121,7 +121,7 @@ references match the Jinja2 render element by element and the fresh Hdl21 render
 
 With a PATH whose only python3 is 3.13.5 (every tool of the machine linked into one folder
 without python3.10 to python3.12), an empty HOME and two cores, ``make`` and ``make test`` ran on
-a clean clone of the commit that added the Jinja2 path (2026-12-25). ``make interpreter``
+a clean clone of the commit that added the Jinja2 path (03d1119, 2026-12-25). ``make interpreter``
 printed python3.13 and jinja2, and the venv got Jinja2 3.1.6 and no Hdl21.
 
 =================================== =======================================================
@@ -141,10 +141,13 @@ The netlists' first lines, ``size.txt`` and ``size.json`` named Jinja2 3.1.6, an
 ``c2_shrunk`` builds inside signoff wrote their netlists through Jinja2 3.1.6 with seven C2
 units.
 
+The same run on aa2a9e9 ended with exit 0 in 30 min 40 s, with 653 unit tests passed, 7
+skipped (every Hdl21 comparison) and 5 xfailed, and the same faults caught with the same figures.
+
 ``lougyr centre`` in the same venv, written to a scratch folder, gave the same centring of both
 kits as the same command in the Hdl21 venv, and its files named Jinja2 3.1.6 and Hdl21 7.0.0.
 
-``.ci/run`` on a clean clone of the next commit took the Hdl21 path (python3.11, Hdl21 7.0.0)
+``.ci/run`` on a clean clone of 1b52308 took the Hdl21 path (python3.11, Hdl21 7.0.0)
 and ended with exit 0 in 29 min 12 s on two cores, with 658 unit tests passed and 5 xfailed. Its
 signoff reports and those of the Jinja2 run above give the same text for every spec item, 36 on
 SKY130 and 45 on SG13G2, and the same figures.
