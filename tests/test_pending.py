@@ -45,6 +45,7 @@ def unbuilt_stretch_rows(config_path, root):
 
 
 def pending_rows(path, name):
+    """{row: reason} of the configuration's own spec rows."""
     rows = {}
     for line in Path(path).read_text().splitlines():
         if not line.strip():
@@ -55,13 +56,38 @@ def pending_rows(path, name):
     return rows
 
 
+def stretch_rows(path, kit):
+    """Names of the rows listed as lougyr:stretch:ROW with a reason that starts with the kit's name."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key.startswith("lougyr:stretch:") and reason.strip().startswith(f"{kit}:"):
+            found.append(key.split(":", 2)[2])
+    return found
+
+
 @pytest.mark.parametrize("name", CONFIGS)
 def test_every_unbuilt_stretch_row_is_listed(name):
+    kit = name.removeprefix("bpf_")
     unbuilt = unbuilt_stretch_rows(ROOT / "signoff" / f"{name}.toml", ROOT)
     assert sorted(unbuilt) == ["area", "f0_drift", "thd"]
-    rows = pending_rows(ROOT / "signoff" / "pending", name)
+    listed = stretch_rows(ROOT / "signoff" / "pending", kit)
     for row in unbuilt:
-        assert rows.get(row, "").startswith("tool:"), f"{name}:spec:{row} is not listed"
+        assert row in listed, f"lougyr:stretch:{row} is not listed for {kit}"
+
+
+@pytest.mark.parametrize("name", CONFIGS)
+def test_no_tool_row_stands_for_a_stretch_row(name):
+    rows = pending_rows(ROOT / "signoff" / "pending", name)
+    for row in ("thd", "f0_drift", "area"):
+        assert not rows.get(row, "").startswith("tool:"), f"{name}:spec:{row} stands as a tool: row"
+
+
+def test_a_row_of_another_kit_does_not_count(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("lougyr:stretch:thd  sg13g2: no bench\nlougyr:stretch:area  sky130 area\n")
+    assert stretch_rows(path, "sky130") == []
+    assert stretch_rows(path, "sg13g2") == ["thd"]
 
 
 def _config(tmp_path, deck=False, layout=""):
