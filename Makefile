@@ -82,7 +82,7 @@ references: $(VENV)/stamp
 # fresh sweeps beside the committed tables, which signoff compares
 tables: $(addprefix build/tables/,$(TABLES))
 
-$(addprefix build/tables/,$(TABLES)) &: $(VENV)/stamp lougyr/gmid.py lougyr/spice.py lougyr/kits.py $(wildcard lougyr/hdl/*)
+$(addprefix build/tables/,$(TABLES)) &: $(VENV)/stamp lougyr/gmid.py lougyr/table.py lougyr/spice.py lougyr/kits.py $(wildcard lougyr/hdl/*)
 	$(PYTHON) -m lougyr.cli gmid --out build/tables
 
 include layout/sky130/layout.mk

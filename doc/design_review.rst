@@ -512,3 +512,130 @@ the boost add at Z (0.4 fF with the gate open), charge injection at Z, X and M w
 gate's resistance at the final settling, the switch at M, power-down with every switch open and
 no static current in the timer once it has run, and the startup_removed fault still caught in
 the cases that enable from rest.
+
+Review of the sizing loop at any target and the gyrator layout
+--------------------------------------------------------------
+
+A target away from the design target came out of ``lougyr size`` with SG13G2's Q 9% high, because
+the tool applied the design target's trims. A reviewer read the specification, the changed plan
+and the two planned steps (the sizing loop and the gyrator layout) and worked five cases by hand.
+The plan took each fix. What covers each finding is below, and where that is not built yet the item
+stands on ``signoff/pending``.
+
+W1, over samples the extracted zin bench measures the bench, not the filter (high, open)
+   On the extracted netlist the bench must read gm from the extracted pair in the same run, by
+   model and gate net with the dummies left out, for ``l_error_mismatch``, and keep gm from a
+   schematic run at the same corner for ``inductance_error``. Neither is built: the gyrator layout
+   does not exist, and both rows are held on the schematic (``signoff/pending``). Covered, once
+   built, by both readings within 0.5% on the clean layout at tt, 27 C and by ``l_error_mismatch``
+   after extraction.
+
+W2, re-sizing with the extracted capacitances undoes itself through the loop (high, fixed in the sizing, open after extraction)
+   The centring's simulated tank carries the target's estimates at Z, P and X as capacitors from
+   each node to ground, in its zin and ac decks, so the trims land the filter with the layout's
+   capacitance and do not undo the compensation on the bare schematic. The target's estimates are
+   what the layout adds to the schematic (the sizing change below). ``tests/test_landing.py`` runs
+   ``lougyr size`` at a target away from the design target on each kit and simulates the written
+   netlist again with the estimates (f0 within 2% and Q within 3% of the target) and bare. The
+   replacement of the estimates by the extracted-less-schematic figures, and f0 and Q after
+   extraction within 3% of the target, wait for the gyrator_bpf layout.
+
+W3, targets that the loop cannot land, or that cannot be ready in 10 us, are accepted (high, fixed)
+   ``lougyr size`` states its range (f0 = 0.5 to 2 MHz, Q = 1 to 4, C1 = 2 to 10 pF, CF = 1 to
+   5 pF) in its help and in the sizing document and refuses outside it with exit 2 and one line.
+   The centring's ac sweep and the ac bench run from f0/10 to 10 f0 of the target. size.txt prints
+   the ready time after enable at tt, 27 C and at ss, -40 C, and a target past 10 us at ss, -40 C
+   is sized and printed as not meeting the enable rows. Covered by ``tests/test_sizing.py`` (each
+   end of the range just inside and just outside, the ready time of a slow target),
+   ``tests/test_landing.py`` (the ready time against a simulated enable at a target away from the
+   design target) and the edge targets of the sizing document.
+
+W4, the supply refusal compares a 27 C model figure with a row that binds at 85 C (high, fixed, one reading of its own)
+   The refusal multiplies the sized currents by ratios measured by ``lougyr centre`` at the design
+   target at tt, ss and ff, 85 C, with sky130.lib.spice on SKY130: the worst steady supply current
+   over the sized one, and the worst settled current in the fast-start window over the sized window
+   current. The window's 0.2 us peak is printed with its own ratio against the
+   ``fast_start_current`` row and refuses nothing, because the design target itself reads 31.1 uA
+   there on SKY130 with the coefficient (``lougyr:miss:fast_start_coefficient``). A refusal on the
+   peak would refuse the design target. Covered by ``tests/test_sizing.py``: SKY130 at 1.3 MHz with
+   C1 = 5 pF and CF = 2 pF refused at 85 C and accepted by the 27 C figures alone, and a target
+   just inside the 85 C budget sized while one just past it is refused.
+
+W5, a 0.1 pF allowance at P costs more L error than Z's 40 fF (high, open)
+   The one budget, the capacitance added at Z plus 0.9 times that added at P within 40 fF, is
+   measured on the extracted gyrator by the gyrator layout issue, which is not built. The design
+   target's estimates now spend that budget evenly (20 fF at Z and 20 fF at P), and the 0.1 pF at P
+   is no longer a layout figure but part of the model's estimate of the vdba's own capacitance.
+
+Sizing change
+-------------
+
+The build of W2 to W4 changed the plan in four places. The target's estimates at Z, P and X are
+what the layout adds to the schematic (20, 20 and 57 fF at the design target), and the tank model
+carries fixed estimates of the vdba's own capacitance (0.2 pF at Z and 0.1 pF at P) besides them,
+because the plan's reading, with 0.2 and 0.1 pF as the target's estimates carried on top of the
+schematic, left the bare schematic of both kits at Q = 2.56 to 2.58 (the sizing document,
+Centring). The 85 C refusal takes the window's settled current rather than its 0.2 us peak, which
+is printed and refuses nothing, because the peak refuses the design target itself (W4). The
+ready time takes the window from enable as measured at the design target, not scaled to the
+target. The committed centring is the cache of the design target only. The changed plan went,
+with the specification, to a fresh review that had not seen the design. It worked cases with a
+linear model of the gyrator and tank of its own, an ideal ring-up and hand figures.
+
+Review of the sizing change
+---------------------------
+
+X1, away from the design target the loop settles at the gm R clamp with the L error unchecked (high, open, printed)
+   At C1 = C2 = 2 pF the review's model reads an L error of 13.6% at f0/10 on the schematic at the
+   clamp of 1.1, because the finite-gain and Z terms grow as C2 falls, and the loop settles there.
+   size.txt now prints the signed L error that the settled step simulated at tt, 27 C with the
+   estimates, against the 10% of ``inductance_error``. The tool refuses nothing on it, since the
+   design target itself sits on the clamp and the rows at the corners are not predicted. The
+   edge targets of the sizing document give the figure that was simulated at each edge.
+
+X2, the fast start is not checked away from the design target (high, open, printed)
+   Z's slew in the window scales with C2/gm and its shift at release with CC/C2 = 10 CF/(Q C1),
+   which is 2 at the design target and up to 25 in the range. size.txt prints both against the
+   design target's, and the enable rows are called "not shown" where either is larger, since the
+   enable bench has run only at the design target. The drive of Z and the switch at M are not sized
+   for other targets.
+
+X3, RDC falls to its floor for the stretch area row (high, fixed)
+   Where the area estimate passes 30000 um2 at every RDC, the stretch row is lost anyway, and RDC
+   now takes its 10 MOhm ceiling for the binding inductance row (``tests/test_sizing.py``, the
+   stretch-area cases and ``choose_rdc``). Where the area fits at some RDC the plan's choice by
+   area stands.
+
+X4, the range and the refusals ignore the f0, q and q_mismatch rows (medium, stated)
+   The specification's rows are the design target's. A target away from it is judged by its own
+   f0 and Q at tt, 27 C, which the loop lands. The spread of f0 with the resistor's coefficient
+   and of Q with gm/G at other targets is not predicted. The temperature study gives it at the
+   design target.
+
+X5, the stale check passes stale caches (medium, fixed in part)
+   The cache is read only where every field of the target matches, estimates and RDC included, and
+   the file carries a digest of the whole sized design, so a change of the gm/ID tables, of the
+   sizing or of a trim refuses it (``tests/test_sizing.py``). The bias current must agree within
+   0.2%. A change of a generator or of the kit's models is not caught, because the fault patches
+   change the generators on purpose and must still build.
+
+X6, the ready time at ss, -40 C takes f0 at 27 C (medium, fixed)
+   ``lougyr centre`` simulates f0 and Q at ss, -40 C with the library that keeps the resistor's
+   coefficient, and the ring-up at that corner uses their ratios to the landing's (0.88 and 0.89 on SKY130).
+   The enable bench takes the target's f0 as its tone where it runs away from the design target
+   (``tests/test_landing.py``).
+
+X7, whole units clash with the loop's tolerances (low, open)
+   RF is drawn within 0.5% of its value by shortening the unit, within the loop's 1% on Q. CF's
+   rounding to 0.5 pF units is taken up by gm, and the supply refusal applies to every step,
+   the settled one included. A target whose units make the loop toggle is refused after its step
+   count.
+
+X8, figures carried unscaled from the design target (low, fixed in part)
+   ``--cx`` now defaults to C2's bottom plate, 57 fF at 5 pF, in proportion to C1. The estimates
+   at Z and P are the layout's wiring and stay fixed. The window's peak is printed with the design
+   target's ratio and is not scaled by C1. The even split of the Z budget spends 38 of its 40 fF.
+
+The review found these sound: the design target's equations and ring-up, the 85 C ratios carried
+to other targets while every branch comes from the bias at a fixed density, the fixed window
+length, and the shift of f0 and Q between the bare schematic and the tank with the estimates.

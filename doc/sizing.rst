@@ -3,10 +3,11 @@ Sizing
 
 ``lougyr size`` turns a target into a filter. A centre frequency, a quality factor, the
 capacitor budget (C1 and the total capacitance CF at X), the supply and estimates of the
-parasitic capacitances at Z, P and X go in. The gyrator's gm and G, C1, C2, the drawn CF, RF,
-the coupling capacitor CC, the bias current, the supply currents and every device size of the
-vdba come out, in a table (``size.txt``), in a machine-readable file (``size.json``) and as the
-netlists of every cell that exists for both kits. The vdba generator and the vdba bench take
+capacitance that the layout will add at Z, P and X go in. The gyrator's gm and G, C1, C2, the
+drawn CF, RF, the coupling capacitor CC, the bias current, the supply currents and every device
+size of the vdba come out, in a table (``size.txt``), in a machine-readable file (``size.json``)
+and as the netlists of every cell that exists for both kits. The model's figures are then centred
+by simulation at the target (Centring), so that the netlists written land on it. The vdba generator and the vdba bench take
 their sizes and bias current from ``lougyr/sizing.py``, and the SKY130 layout script reads the
 generated netlist, so the three read one source.
 
@@ -23,7 +24,9 @@ parasitics are. CC is placed so that its corner with RF, 1/(2 pi RF CC), falls a
 
 The parasitics are compensated on a small-signal model of the whole tank
 (``lougyr/equations.py``, class Tank). The model holds the vdba as an ideal transconductor and
-buffer, C1, C2, R, RDC from W to X, CF, RF, CC and the capacitances at Z and P. It reads f0 at
+buffer, C1, C2, R, RDC from W to X, CF, RF, CC and the capacitances at Z and P. Those are the
+target's layout estimates plus fixed estimates of the vdba's own capacitance, 0.2 pF at Z and
+0.1 pF at P, which the schematic holds already and the ideal model lacks. It reads f0 at
 the peak of abs(OUT/IN) and Q as f0 over the -3 dB bandwidth, as the ac bench will. A
 fixed-point iteration scales the drawn CF by the square of the f0 error and RF by the Q error
 until both are within 1e-6 of the target, and CC follows RF. The difference between the target
@@ -73,39 +76,129 @@ density, gm scales as 1/RB, and the function returns the fewest units in R for w
 number of units in RB puts gm R within 1% of its target (1, or the value that centres the L
 error). It is tested on the SKY130 figures of the plan's first review (gm RB = 0.833, 0.876 and
 0.922). The simulated gm RB, the centred gm R, the whole units of the capacitors and the trims of
-the simulated bandpass come from ``lougyr centre``, and the filter document describes how they
+the simulated bandpass come from the centring below, and the filter document describes how they
 move gm, G, RF and CC away from the first pass.
+
+Centring
+--------
+
+The model leaves out most of the vdba, so the gm and RF trims and the gm R that centres the L
+error come from simulating the sized filter at tt and 27 C on the schematic, and they differ from
+one target to the next. ``lougyr size`` therefore runs the centring loop of ``lougyr/centre.py``
+at the target it is given. Each step sizes the filter with the current trims and runs three
+decks in its own folder: the passives and the bias reference (the unit capacitor, the resistor's
+value per length), the zin bench's gyrator with its bias at R scaled by 0.96, 1 and 1.04 (gm RB
+and the gm R where the signed L error crosses zero, held within 0.9 to 1.1), and the bandpass's
+ac response from f0/10 to 10 f0 (f0 at the peak and Q over the -3 dB bandwidth). gm then takes
+two thirds of the f0 error and RF two thirds of the Q error. The loop has settled when the pair's
+gm is within 0.2% of the design's, the RB-to-R ratio within 0.2% of the step's, f0 within 0.2%
+and Q within 1% of the target. The netlists written are those of the settled step, so they are
+the ones simulated. A loop that has not settled after its step count (12, ``--steps``) refuses the
+target with one line and writes nothing.
+
+The zin and ac decks carry the target's estimates as capacitors from Z, P and X to ground, so that
+the trims land the filter with the capacitance that its layout will add rather than undo the
+compensation on the bare schematic. size.txt prints the simulated f0 and Q with the estimates
+and on the bare schematic, which ``signoff sim ... ac --schematic`` reads, beside the model's.
+The estimates are what the layout adds to the schematic. At the design target they are 20 fF at
+Z and 20 fF at P, the layout's budget of 40 fF at Z plus 0.9 times P split evenly, and 57 fF at X
+for C2's bottom plate, and they stand until the gyrator is extracted.
+
+The design target's centring is committed in ``lougyr/tables/centre_KIT.json``. ``lougyr
+centre`` writes it, and ``lougyr size`` reads it instead of running the loop where the kit and
+every field of the target are those that the file records. The file also holds what
+``lougyr centre`` measures once the loop has settled: the currents at 85 C and the fast-start
+window (below). A file that cannot be read, lacks a field or holds a field that is not a
+positive number is refused, and so is a stale file, found at a bias current more than 0.5% from
+the one that the target now sizes to. Either stops ``lougyr size`` and every bench that reads the
+design target with one line that asks for ``lougyr centre``. ``--model-only`` skips the loop,
+applies the design target's trims and says in size.txt that its figures are the model's.
+
+The plan's first reading put 0.2 pF at Z and 0.1 pF at P into the target's estimates and so into
+the simulated tank, on top of the vdba's own capacitance in the schematic. The loop then landed
+the tank with them at 0.999 MHz and Q = 2.00, but the bare schematic read 1.085 MHz and Q = 2.58
+on SKY130 and 1.080 MHz and 2.56 on SG13G2, where the Q rows at the corners would have failed, and
+gm rose by 6 to 7% (``lougyr centre`` into a scratch folder, 2026-12-25). Those two figures are
+now the model's estimate of the vdba's own capacitance.
+
+Supply at 85 C
+--------------
+
+The supply row binds at 85 C, where the constant-gm bias runs 30 to 50% above its 27 C current.
+The supply budget refuses a target on the sized currents times ratios measured at the design
+target by ``lougyr centre``, at tt, ss and ff, 85 C, with the library that applies the resistors'
+temperature coefficient (sky130.lib.spice on SKY130, whose combined library drops
+res_xhigh_po's, and the kit's own on SG13G2):
+
+==================  =================================================================  ======  ======
+ratio               measured                                                           SKY130  SG13G2
+==================  =================================================================  ======  ======
+hot_steady          worst supply current at 85 C (supply bench) over the sized steady  1.481   1.192
+hot_window          worst mean current over the second half of the fast-start window,  1.423   1.176
+                    up to 0.1 us before its end (enable bench, ``fs_idd_settled``),
+                    over the sized window current
+hot_peak            worst 0.2 us peak in the window (``fs_idd_peak``) over the same    1.536   1.207
+==================  =================================================================  ======  ======
+
+A target is refused where the sized steady current times hot_steady or the sized window current
+times hot_window exceeds 30 uA. The peak times hot_peak is printed against the project's
+``fast_start_current`` row and refuses nothing. It holds the kick of P through C1 as the clamp
+of W closes, which does not follow the branch currents, and the design target itself reads
+31.1 uA there on SKY130 with the coefficient (``lougyr:miss:fast_start_coefficient``), so a
+refusal on it would refuse the design target. At the design target SKY130 reads 26.4 uA steady
+and 28.8 uA settled in the window, and SG13G2 26.5 and 26.6 uA. On SKY130 with C1 = 5 pF and
+CF = 2 pF the budget ends near 1.04 MHz, and 1.3 MHz is refused, though its 27 C window current
+is under 30 uA (``tests/test_sizing.py``).
+
+Ready time
+----------
+
+size.txt prints the time from enable until the output is within 1% of its final amplitude as
+the time from enable to the end of the fast-start window, which holds the bias's start, plus the
+tank's ring-up to 1%, ln(100) 2Q/w0 = 1.47 Q/f0. The window is measured by ``lougyr centre`` with
+the enable bench's power-up and rail cases at the design target, at tt, 27 C (4.59 us on SKY130,
+4.16 us on SG13G2) and at ss, -40 C, where the nine-corner runs of the duty-cycle document put the
+longest window (6.47 and 5.42 us). It is not scaled to the target: the timer's charging device and
+capacitor keep their sizes, and the reference runs at a fixed current density, so the timer's
+current does not follow gm. A target whose ss, -40 C figure passes 10 us is sized and printed as
+not meeting the enable rows.
 
 Inputs
 ------
 
-=========  ================================  ======================
-option     quantity                          design target
-=========  ================================  ======================
---kit      sky130 or sg13g2, repeated        both
---f0       centre frequency (Hz)             1meg
---q        quality factor                    2
---c1       C1 = C2 (F)                       5p
---cf       all capacitance at X (F)          2p
---supply   supply (V)                        the kit's, 1.8 or 1.2
---cz       parasitic at Z (F)                0.2p
---cp       parasitic at P (F)                0.1p
---cx       parasitic at X (F)                0
---rdc      servo resistor (Ohm)              2meg
---tables   folder of the gm/ID tables        lougyr/tables
---out      output folder                     build/size
-=========  ================================  ======================
+============  ========================================  =====================
+option        quantity                                  design target
+============  ========================================  =====================
+--kit         sky130 or sg13g2, repeated                both
+--f0          centre frequency (Hz)                     1meg
+--q           quality factor                            2
+--c1          C1 = C2 (F)                               5p
+--cf          all capacitance at X (F)                  2p
+--supply      supply (V)                                the kit's, 1.8 or 1.2
+--cz          layout's estimate at Z (F)                20f
+--cp          layout's estimate at P (F)                20f
+--cx          layout's estimate at X (F)                57f
+--rdc         servo resistor (Ohm)                      chosen by area
+--tables      folder of the gm/ID tables                lougyr/tables
+--model-only  the model with the design target's trims  off
+--steps       most centring steps                       12
+--work        folder of the centring's runs             build/centre
+--out         output folder                             build/size
+============  ========================================  =====================
 
-Values take SPICE scale suffixes (5p, 1meg). The parasitic estimates of the design target are
-the plan's until the gyrator is extracted, when the compensation is repeated with the
-extracted capacitances. ``make`` runs ``lougyr size --out build/netlists`` at the design target.
+Values take SPICE scale suffixes (5p, 1meg). The layout's estimates of the design target stand
+until the gyrator is extracted, when they are replaced by the extracted capacitances less the
+schematic's. ``make`` runs ``lougyr size --out build/netlists`` at the design target.
 
-A target is refused with exit status 2, one line on standard error and no file written when:
-f0, Q, C1, CF, RDC or the supply is not a positive number, a parasitic is negative, the supply
-lies more than 10% from the kit's, C1, CF, the drawn CF or CC is smaller than the kit's
-smallest MIM capacitor (a square of the least width of its rules, 2.76 fF on SKY130 and
-2.13 fF on SG13G2), the parasitics take all of CF, the supply current exceeds the budget, the
-kit is unknown (``nokit``) or missing under ``PDK_ROOT``, or a gm/ID table is missing or garbled.
+The tool's range is f0 = 0.5 to 2 MHz, Q = 1 to 4, C1 = 2 to 10 pF and CF = 1 to 5 pF, ends
+included. A target is refused with exit status 2, one line on standard error and no file written
+when: f0, Q, C1, CF, RDC or the supply is not a positive number, an estimate is negative, f0, Q,
+C1 or CF lies outside the range, the supply lies more than 10% from the kit's, C1, CF, the drawn
+CF or CC is smaller than the kit's smallest MIM capacitor (a square of the least width of its
+rules, 2.76 fF on SKY130 and 2.13 fF on SG13G2), the parasitics take all of CF, the supply
+current at 85 C exceeds the budget, the centring does not settle, the committed centring is
+missing, garbled or stale, the kit is unknown (``nokit``) or missing under ``PDK_ROOT``, or a
+gm/ID table is missing or garbled.
 
 The area row of the specification is a stretch row, so it refuses nothing. A target whose area
 estimate passes 30000 um2 even with RDC at its 2 MOhm floor is sized there, and the size report
@@ -241,6 +334,9 @@ capacitance with its overlaps, gm/ID, ID/W, gm/gds and fT. Rows below 1 pA are d
 corners are written on request (``lougyr gmid --process ss --temp -40``). ``make tables`` sweeps
 them again into ``build/tables``, and the signoff configurations compare them with the
 committed ones (``[[rebuilt]]``).
+
+The sweep is ``lougyr/gmid.py``. Sizing reads the tables through ``lougyr/table.py``, which holds
+the file format and the lookup and imports neither the generators nor ngspice.
 
 A lookup interpolates on the part of a curve above the peak of gm/ID, where gm/ID falls and
 ID/W rises with VGS. A gm/ID outside that part, or a length that was not swept, is refused.

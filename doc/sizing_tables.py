@@ -3,9 +3,11 @@
     python doc/sizing_tables.py design       after make (lougyr size at the design target)
     python doc/sizing_tables.py devices
     python doc/sizing_tables.py published
+    python doc/sizing_tables.py rows BEFORE AFTER     two signoff report.json files of one configuration
 """
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -41,6 +43,15 @@ ROWS = [
     ("bias reference (uA)", lambda d: d["bias_current"] * 1e6, ".4g"),
     ("supply, steady (uA)", lambda d: d["supply_current"] * 1e6, ".4g"),
     ("supply, fast-start window (uA)", lambda d: d["window_current"] * 1e6, ".4g"),
+    ("supply at 85 C, steady (uA)", lambda d: d["supply_hot"] * 1e6, ".4g"),
+    ("supply at 85 C, window settled (uA)", lambda d: d["window_hot"] * 1e6, ".4g"),
+    ("supply at 85 C, window peak (uA)", lambda d: d["peak_hot"] * 1e6, ".4g"),
+    ("ready after enable, tt 27 C (us)", lambda d: d["ready_typical"] * 1e6, ".3g"),
+    ("ready after enable, ss -40 C (us)", lambda d: d["ready_longest"] * 1e6, ".3g"),
+    ("f0 simulated, estimates (MHz)", lambda d: d["centring"]["f0"] / 1e6, ".4g"),
+    ("Q simulated, estimates", lambda d: d["centring"]["q"], ".4g"),
+    ("f0 simulated, bare (MHz)", lambda d: d["centring"]["f0_bare"] / 1e6, ".4g"),
+    ("Q simulated, bare", lambda d: d["centring"]["q_bare"], ".4g"),
 ]
 
 
@@ -73,8 +84,29 @@ def published():
     return table(rows)
 
 
+def spread(report):
+    """{row: 'least to greatest'} of the schematic items of a signoff report."""
+    found = {}
+    for item in json.loads(Path(report).read_text())["checks"]["spec"]["items"]:
+        name, _, view = item["name"].partition("/")
+        if view != "schematic":
+            continue
+        match = re.search(r"values from (\S+) to ([^,;\s]+)", item["text"])
+        if not match:
+            raise SystemExit(f"{report}: no spread in the item {item['name']}: {item['text']}")
+        found[name] = f"{float(match[1]):.4g} to {float(match[2]):.4g}"
+    return found
+
+
+def rows(before, after):
+    first, second = spread(before), spread(after)
+    if set(first) != set(second):
+        raise SystemExit(f"the reports hold other rows: {sorted(set(first) ^ set(second))}")
+    return table([["row", "before", "after"], *([name, first[name], second[name]] for name in first)])
+
+
 if __name__ == "__main__":
-    chosen = {"design": design, "devices": devices, "published": published}
-    if len(sys.argv) != 2 or sys.argv[1] not in chosen:
-        raise SystemExit("usage: sizing_tables.py design|devices|published")
-    print(chosen[sys.argv[1]]())
+    chosen = {"design": design, "devices": devices, "published": published, "rows": rows}
+    if len(sys.argv) < 2 or sys.argv[1] not in chosen:
+        raise SystemExit("usage: sizing_tables.py design|devices|published|rows")
+    print(chosen[sys.argv[1]](*sys.argv[2:]))

@@ -1,20 +1,20 @@
-"""lougyr centre: the passives' values, the bias's RB and the RB-to-R ratio that centres the L error.
-
-Every run is at tt and 27 C. The ratio comes from the zin bench's circuit, the gyrator with its own
-bias, with R swept about its sized value.
-"""
+"""lougyr centre: the passives, RB, the RB-to-R ratio and the trims that land a target, and at the design target the
+currents at 85 C and the fast-start window."""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import json
 import math
+import os
 import re
 import sys
 from pathlib import Path
 
 from . import hdl, kits, sizing, spice
+from .benches import enable
 from .benches import filter as bench
-from .benches.measure import BenchError, need, subcircuit, values
+from .benches.measure import BenchError, need, subcircuit, tried, values
 from .circuits.gyrator import cgm_bias, gyrator, gyrator_bpf
 from .devices import Devices
 from .hdl import h
@@ -32,7 +32,8 @@ DAMPING = 2 / 3
 # and P and the gm of the folded pair below its devices' own outweigh the servo's small lever at a large
 # RDC; the centring then stops at the window's edge.
 WINDOW = (0.9, 1.1)
-GENERATED = "written by lougyr centre (lougyr/centre.py) from ngspice runs at tt and 27 C"
+GENERATED = ("written by lougyr centre (lougyr/centre.py) from ngspice runs at tt and 27 C, and of the currents and the "
+             "window at 85 C and at ss and -40 C")
 DIGITS = 6
 
 
@@ -40,8 +41,24 @@ class CentreError(Exception):
     pass
 
 
-def header(kit):
-    return [*kit.models("tt"), ".temp 27", ".option reltol=1e-4", f".param vdd={kit.vdd:g}"]
+# SKY130's combined library drops res_xhigh_po's temperature coefficient, and sky130.lib.spice keeps it
+HOT = [("tt", 85), ("ss", 85), ("ff", 85)]
+TYPICAL, LONGEST = ("tt", 27), ("ss", -40)  # where the nine-corner runs put the typical and the longest window
+ENABLE_DECKS = ("powerup", "rails")
+
+
+def header(kit, process="tt", temp=27, coefficient=False):
+    models = kit.models(process)
+    if coefficient and kit.name == "sky130":
+        models = [f".lib {kit.check_installed()}/libs.tech/ngspice/sky130.lib.spice {process}"]
+    return [*models, f".temp {temp:g}", ".option reltol=1e-4", f".param vdd={kit.vdd:g}"]
+
+
+def estimates(target, x, z, p):
+    """Capacitors of the parasitic estimates at X, Z and P, whose node names are given."""
+    found = [(name, node, value) for name, node, value in (("x", x, target.cx), ("z", z, target.cz), ("p", p, target.cp))
+             if value > 0]
+    return [f"cest_{name} {node} 0 {value:.6g}" for name, node, value in found]
 
 
 def parts(kit, design, length):
@@ -116,6 +133,7 @@ def zin_deck(kit, design, folder):
     (folder / "header.spice").write_text("\n".join(header(kit)) + "\n")
     frequency = design.target.f0 / 10
     body, control, probes = bench.zin_circuit(kit, scaled(core), frequency)
+    body += estimates(design.target, "x", "xg.z", "xg.p")
     output, _ = bench.bias_output(kit, core)
     currents = [bench.device_probe(kit, f"xb.{device}", model, bench.CURRENT[kit.name]) for device, _, model in output]
     # the loop's variable must not be named scale, which ngspice reads as its option
@@ -125,10 +143,14 @@ def zin_deck(kit, design, folder):
     return text, probes, currents, frequency
 
 
-def ac_run(kit, design, folder):
+def ac_run(kit, design, folder, bare=False, process="tt", temp=27, coefficient=False):
+    """(f0, Q) of the bandpass, with the parasitic estimates unless bare."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(header(kit, process, temp, coefficient)) + "\n")
     cells = folder / "bpf.spice"
     cells.write_text(netlist_text(gyrator_bpf(kit.name, design)))
-    spice.run(kit, bench.ac_deck(kit, folder / "header.spice", cells), folder, "ac")
+    extra = [] if bare else estimates(design.target, "out", "xf.xgyrator.z", "xf.xgyrator.p")
+    bench.ac_run(kit, folder, bench.ac_deck(kit, folder / "header.spice", cells, design.target.f0, extra=extra))
     return bench.centre(*bench.read_ac(folder / "ac.txt"))
 
 
@@ -159,14 +181,23 @@ def zero(points):
     return x0 + (x1 - x0) * y0 / (y0 - y1)
 
 
-def centre_kit(kit, work=WORK, steps=STEPS):
-    """The Centre of one kit, found by repeating the runs until the bias current and rho settle."""
-    target = sizing.design_target_for(kit.name)
+def centre_kit(kit, target=None, work=WORK, steps=STEPS, start=None):
+    """(Centre, history, landing) of one kit at a Target (default: the design target).
+
+    The runs repeat until the pair's gm, rho, f0 and Q settle. The Centre returned is the one that the
+    settled step was sized with, so that its netlists are the ones simulated, and landing holds their f0 and
+    Q with the parasitic estimates and on the bare schematic.
+    """
+    target = target or sizing.design_target_for(kit.name)
+    # decks include their files by path from their own folder
+    work = Path(work).resolve()
     fresh = False
-    try:
-        found = sizing.load_centre(kit.name)
-    except sizing.SizingError:
-        found, fresh = sizing.first_centre(kit.name, 1e-6), True
+    found = start
+    if found is None:
+        try:
+            found = sizing.load_centre(kit.name)
+        except sizing.SizingError:
+            found, fresh = sizing.first_centre(kit.name, 1e-6), True
     history = []
     for step in range(steps):
         design = sizing.size(target, centre=found)
@@ -180,7 +211,9 @@ def centre_kit(kit, work=WORK, steps=STEPS):
         design = sizing.size(target, centre=found)
 
         text, probes, currents, frequency = zin_deck(kit, design, folder)
-        points = read_zin(spice.run(kit, text, folder, "zin"), probes, currents, frequency)
+        read = lambda: read_zin((folder / "zin.log").read_text(), probes, currents, frequency)
+        tried(kit, text, folder, "zin", bench.OPTIONS, bench.RETRIES, read)
+        points = read()
         middle = points[SCALES.index(1.0)]
         rb = middle["r"] * 1e3 * design.passives.rb_units / design.passives.r_units
         gm_rb = middle["gm"] * 1e-6 * rb
@@ -190,19 +223,78 @@ def centre_kit(kit, work=WORK, steps=STEPS):
         f0_error, q_error = f0 / target.f0, q / target.q
         history.append({"step": step, "ibias": design.ibias, "gm": gm, "rho": rho, "f0": f0, "q": q, "points": points})
         settled = all(abs(value - 1) < SETTLED for value in (gm, rho / found.rho, f0_error)) and abs(q_error - 1) < Q_SETTLED
+        if settled:
+            used = dataclasses.replace(found, ibias=design.ibias)
+            f0_bare, q_bare = ac_run(kit, design, folder / "bare", bare=True)
+            return used, history, {"f0": f0, "q": q, "f0_bare": f0_bare, "q_bare": q_bare, "l_error": middle["l_signed"],
+                                   "steps": step + 1}
         ends = sorted((point["gm_r"], point["l_signed"]) for point in points)
         lever = abs((ends[-1][1] - ends[0][1]) / (ends[-1][0] - ends[0][0]))
         found = dataclasses.replace(found, gm_rb=gm_rb, rho=rho, lever=lever, ibias=design.ibias,
                                     gm_trim=found.gm_trim / f0_error ** DAMPING, rf_trim=found.rf_trim / q_error ** DAMPING)
-        if settled:
-            return found, history
-    raise CentreError(f"{kit.name}: the pair's gm and rho did not settle in {steps} steps")
+    last = history[-1]
+    raise CentreError(f"{kit.name}: the centring did not settle in {steps} steps (f0 {last['f0'] / 1e6:.4g} MHz, "
+                      f"Q {last['q']:.4g} at the last, for {target.f0 / 1e6:.4g} MHz and {target.q:.4g})")
 
 
-def write(kit, found, history, folder=None):
+def _enable(kit, design, folder, process, temp):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(header(kit, process, temp, coefficient=True)) + "\n")
+    cells = folder / "bpf.spice"
+    cells.write_text(netlist_text(gyrator_bpf(kit.name, design)))
+    worst, *_ = enable.run(kit, folder, folder / "header.spice", cells, design.ibias, design.target.f0, ENABLE_DECKS)
+    return worst
+
+
+def _supply(kit, design, folder, process, temp):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(header(kit, process, temp, coefficient=True)) + "\n")
+    cells = folder / "bpf.spice"
+    text = netlist_text(gyrator_bpf(kit.name, design))
+    cells.write_text(text)
+    deck, _, _ = bench.supply_deck(kit, folder / "header.spice", cells, *bench.bias_output(kit, text))
+    return -need(values(bench.run(kit, folder, "supply", deck)), "i(vdd)")
+
+
+def _cold(kit, design, folder, process, temp):
+    return ac_run(kit, design, folder, process=process, temp=temp, coefficient=True)
+
+
+def hot_and_windows(kit, design, landing, work=WORK, workers=None):
+    """The Centre's fields measured at the design target: the ratios of the currents at 85 C over the sized ones,
+    the window's end after enable at tt, 27 C and at ss, -40 C, and f0 and Q at ss, -40 C over those of the landing,
+    all with the library that keeps the resistor's temperature coefficient."""
+    folder = Path(work).resolve() / kit.name / "hot"
+    jobs = {f"supply_{kit.corner_name(*corner)}": (_supply, corner) for corner in HOT}
+    jobs |= {f"enable_{kit.corner_name(*corner)}": (_enable, corner) for corner in [*HOT, TYPICAL, LONGEST]}
+    jobs[f"ac_{kit.corner_name(*LONGEST)}"] = (_cold, LONGEST)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        futures = {name: pool.submit(run, kit, design, folder / name, *corner) for name, (run, corner) in jobs.items()}
+    found = {name: future.result() for name, future in futures.items()}
+    hot = [kit.corner_name(*corner) for corner in HOT]
+    return {
+        "hot_steady": max(found[f"supply_{name}"] for name in hot) / design.supply_current,
+        "hot_window": max(found[f"enable_{name}"]["fs_idd_settled"] for name in hot) * 1e-6 / design.window_current,
+        "hot_peak": max(found[f"enable_{name}"]["fs_idd_peak"] for name in hot) * 1e-6 / design.window_current,
+        "window_typical": found[f"enable_{kit.corner_name(*TYPICAL)}"]["fs_window"] * 1e-6,
+        "window_longest": found[f"enable_{kit.corner_name(*LONGEST)}"]["fs_window"] * 1e-6,
+        "cold_f0": found[f"ac_{kit.corner_name(*LONGEST)}"][0] / landing["f0"],
+        "cold_q": found[f"ac_{kit.corner_name(*LONGEST)}"][1] / landing["q"],
+        "slew": design.c1 / design.gm,
+        "kick": design.cc / design.c1,
+    }, found
+
+
+def write(kit, found, history, landing, target, design, folder=None):
     path = sizing.centre_path(kit.name, folder)
-    record = {"generated": GENERATED, "netlister": hdl.name(), **{key: float(f"{value:.{DIGITS}g}") for key, value in dataclasses.asdict(found).items()},
-              "points": [{key: float(f"{value:.{DIGITS}g}") for key, value in point.items()} for point in history[-1]["points"]]}
+    number = lambda value: float(f"{value:.{DIGITS}g}")
+    record = {"generated": GENERATED, "netlister": hdl.name(),
+              "target": {key: value if value is None else number(value) for key, value in dataclasses.asdict(target).items()
+                         if key != "kit"},
+              **{key: number(value) for key, value in dataclasses.asdict(found).items()},
+              **{key: number(landing[key]) for key in ("f0", "q", "f0_bare", "q_bare", "l_error")},
+              "design": sizing.digest(design),
+              "points": [{key: number(value) for key, value in point.items()} for point in history[-1]["points"]]}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1) + "\n")
     return path
@@ -218,11 +310,20 @@ def command(args):
         return 2
     try:
         for kit in chosen:
-            found, history = centre_kit(kit, Path(args.work))
-            path = write(kit, found, history, args.out)
-            last = history[-1]
-            print(f"{kit.name}: gm R {found.rho * found.gm_rb:.4f}, gm RB {found.gm_rb:.4f}, pair gm {last['gm']:.4f} of "
-                  f"the design's, f0 {last['f0'] / 1e6:.4f} MHz, Q {last['q']:.4f} after {len(history)} steps; wrote {path}")
+            target = sizing.design_target_for(kit.name)
+            found, history, landing = centre_kit(kit, target, Path(args.work))
+            hot, _ = hot_and_windows(kit, sizing.size(target, centre=found), landing, Path(args.work))
+            # the design is sized from the figures as the file keeps them, so that its digest is the one read back
+            found = dataclasses.replace(found, **{key: float(f"{value:.{DIGITS}g}")
+                                                  for key, value in {**dataclasses.asdict(found), **hot}.items()})
+            design = sizing.size(target, centre=found)
+            path = write(kit, found, history, landing, target, design, args.out)
+            print(f"{kit.name}: gm R {found.rho * found.gm_rb:.4f}, gm RB {found.gm_rb:.4f}, f0 {landing['f0'] / 1e6:.4f} MHz, "
+                  f"Q {landing['q']:.4f} with the estimates ({landing['f0_bare'] / 1e6:.4f} MHz, {landing['q_bare']:.4f} bare) "
+                  f"after {landing['steps']} steps; at 85 C {design.supply_hot * 1e6:.1f} uA steady, "
+                  f"{design.window_hot * 1e6:.1f} uA in the window, {design.peak_hot * 1e6:.1f} uA peak; "
+                  f"window {found.window_typical * 1e6:.2f} to {found.window_longest * 1e6:.2f} us; f0 and Q at ss, -40 C "
+                  f"{found.cold_f0:.4f} and {found.cold_q:.4f} of the landing's; wrote {path}")
     except (CentreError, BenchError, sizing.SizingError, spice.SpiceError, OSError) as error:
         print(f"lougyr centre: {error}", file=sys.stderr)
         return 1

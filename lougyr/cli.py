@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import centre, equations, gmid, hdl, kits, sizing, spice
+from . import centre, equations, gmid, hdl, kits, sizing, spice, table
 
 def quantity(text):
     """A number with an optional SPICE scale suffix: 1meg, 5p, 0.2e-12."""
@@ -25,7 +25,7 @@ def _atomic(path, text):
 
 
 def digest(design):
-    """The size report's digest, which every netlist's first line carries."""
+    """The size report's digest, which every netlist's first line carries: the design's rows, without the centring's."""
     return hashlib.sha256(report(design).encode()).hexdigest()[:16]
 
 
@@ -68,15 +68,48 @@ def _sizes(design):
                        "pair_units": sizing.PAIR_UNITS, "devices": table}, indent=1) + "\n"
 
 
-def report(design, netlister=None):
-    """The design as a plain table, with the path that wrote the netlists where it is given."""
+@dataclasses.dataclass(frozen=True)
+class Landing:
+    """How a design's trims were found, and the f0 and Q that the centring simulated for its netlists."""
+    source: str
+    f0: float | None = None  # Hz, with the parasitic estimates at Z, P and X
+    q: float | None = None
+    f0_bare: float | None = None  # Hz, the bare schematic
+    q_bare: float | None = None
+    l_error: float | None = None  # %, signed, at f0/10 with the estimates
+
+    @property
+    def simulated(self):
+        return self.f0 is not None
+
+
+def landing_rows(design, landing):
+    target = design.target
+    rows = [("centring", landing.source, "")]
+    if landing.simulated:
+        rows += [
+            ("f0, Q simulated with the estimates at Z, P, X", f"{landing.f0 / 1e6:.4g} MHz, {landing.q:.4g}",
+             f"at tt 27 C, {(landing.f0 / target.f0 - 1) * 100:+.2f}% and {(landing.q / target.q - 1) * 100:+.2f}% off the target"),
+            ("f0, Q simulated on the bare schematic", f"{landing.f0_bare / 1e6:.4g} MHz, {landing.q_bare:.4g}", "at tt 27 C"),
+            ("L error at f0/10 simulated with the estimates", f"{landing.l_error:.3g}",
+             f"%, at tt 27 C, {'over' if abs(landing.l_error) > sizing.L_ERROR_LIMIT else 'within'} the inductance_error "
+             f"row's {sizing.L_ERROR_LIMIT:g}"),
+        ]
+    else:
+        rows.append(("f0, Q simulated", "none", "the figures are the model's, not simulated"))
+    return rows
+
+
+def report(design, netlister=None, landing=None):
+    """The design as a plain table, with the path that wrote the netlists and the centring where they are given."""
     target = design.target
     rows = [
         ("kit", design.kit, ""),
         ("f0 target", f"{target.f0 / 1e6:.4g}", "MHz"),
         ("Q target", f"{target.q:.4g}", ""),
         ("supply", f"{target.supply:.3g}", "V"),
-        ("parasitics at Z, P, X", f"{target.cz * 1e12:.3g}, {target.cp * 1e12:.3g}, {target.cx * 1e12:.3g}", "pF"),
+        ("layout's estimates at Z, P, X", f"{target.cz * 1e12:.3g}, {target.cp * 1e12:.3g}, {target.cx * 1e12:.3g}", "pF"),
+        ("vdba's own at Z, P in the model", f"{sizing.DEVICE_CZ * 1e12:.3g}, {sizing.DEVICE_CP * 1e12:.3g}", "pF"),
         ("gm", f"{design.gm * 1e6:.4g}", "uS"),
         ("R", f"{design.r / 1e3:.4g}", "kOhm"),
         ("L", f"{design.inductance * 1e3:.4g}", "mH"),
@@ -112,7 +145,19 @@ def report(design, netlister=None):
         ("bias reference", f"{design.bias_current * 1e6:.4g}", "uA"),
         ("supply current, steady", f"{design.supply_current * 1e6:.4g}", "uA"),
         ("supply current, fast-start window", f"{design.window_current * 1e6:.4g}", "uA"),
+        ("supply current at 85 C, steady", f"{design.supply_hot * 1e6:.4g}", f"uA, budget {sizing.SUPPLY_BUDGET * 1e6:.0f}"),
+        ("supply current at 85 C, window settled", f"{design.window_hot * 1e6:.4g}", f"uA, budget {sizing.SUPPLY_BUDGET * 1e6:.0f}"),
+        ("supply current at 85 C, window peak", f"{design.peak_hot * 1e6:.4g}",
+         f"uA, {'over' if design.peak_hot > sizing.SUPPLY_BUDGET else 'within'} the fast_start_current row's "
+         f"{sizing.SUPPLY_BUDGET * 1e6:.0f}"),
+        ("ready after enable, tt 27 C", f"{design.ready_typical * 1e6:.3g}", "us"),
+        ("ready after enable, ss -40 C", f"{design.ready_longest * 1e6:.3g}",
+         "us, " + ("within 10 us" if design.ready_longest <= sizing.READY_LIMIT else "over 10 us")),
+        ("C2/gm and CC/C2 over the design target's", f"{design.slew_ratio:.3g}, {design.kick_ratio:.3g}", ""),
+        ("enable rows", sizing.enable_verdict(design), ""),
     ]
+    if landing:
+        rows += landing_rows(design, landing)
     if netlister:
         rows.append(("netlists written through", netlister, ""))
     width = max(len(name) for name, _, _ in rows)
@@ -122,9 +167,11 @@ def report(design, netlister=None):
     return "\n".join(lines) + "\n"
 
 
-def record(design):
+def record(design, landing=None):
     found = {field.name: getattr(design, field.name) for field in dataclasses.fields(design)
              if field.name not in ("target", "devices", "passives")}
+    if landing:
+        found["centring"] = dataclasses.asdict(landing)
     found["passives"] = dataclasses.asdict(design.passives)
     found["target"] = dataclasses.asdict(design.target)
     found["devices"] = {key: {"w": size.w, "l": size.l} for key, size in design.devices.items()}
@@ -134,27 +181,55 @@ def record(design):
     return json.dumps(found, indent=1) + "\n"
 
 
+def land(target, args):
+    """(Design, Landing) of one target: the committed centring where it is of this target, the model with the
+    committed trims where asked, and else the centring's loop at the target."""
+    sizing.check_target(target)
+    found = sizing.cached(target, args.tables)
+    if found:
+        design, committed = found
+        return design, Landing(f"read from the committed {committed.path.name}", committed.f0, committed.q,
+                               committed.f0_bare, committed.q_bare, committed.l_error)
+    start = sizing.load_centre(target.kit)
+    # refusals of the model first, so that no run starts for a target that the budget refuses
+    design = sizing.size(target, args.tables, start)
+    if args.model_only:
+        return design, Landing("model only, with the trims of the design target")
+    kit = kits.kit(target.kit)
+    try:
+        used, _, landed = centre.centre_kit(kit, target, Path(args.work), args.steps, start)
+    except (centre.CentreError, centre.BenchError, spice.SpiceError) as error:
+        raise sizing.SizingError(str(error)) from error
+    return (sizing.size(target, args.tables, used),
+            Landing(f"ran at this target in {landed['steps']} steps", landed["f0"], landed["q"], landed["f0_bare"],
+                    landed["q_bare"], landed["l_error"]))
+
+
 def size(args):
     names = args.kit or list(kits.KITS)
-    designs = []
+    if args.steps < 1:
+        raise sizing.SizingError(f"--steps {args.steps} is not a count of centring steps")
+    landed = []
     for name in names:
         kit = kits.kit(name)
         values = {key: getattr(args, key) for key in sizing.DESIGN_TARGET}
+        if values["cx"] is None:
+            values["cx"] = sizing.CX_PER_C1 * values["c1"]
         target = sizing.Target(kit=kit.name, supply=args.supply if args.supply is not None else kit.vdd, **values)
-        designs.append(sizing.size(target, args.tables))
+        landed.append(land(target, args))
 
     files = {}
-    for design in designs:
+    for design, landing in landed:
         folder = Path(args.out) / design.kit
-        files[folder / "size.txt"] = report(design, hdl.name())
-        files[folder / "size.json"] = record(design)
+        files[folder / "size.txt"] = report(design, hdl.name(), landing)
+        files[folder / "size.json"] = record(design, landing)
         files[folder / "vdba.sizes.json"] = _sizes(design)
         for name, text in _netlists(design).items():
             files[folder / name] = text
     for path, text in files.items():
         _atomic(path, text)
-    for design in designs:
-        print(report(design, hdl.name()))
+    for design, landing in landed:
+        print(report(design, hdl.name(), landing))
     print(f"wrote {', '.join(sorted({str(path.parent) for path in files}))}")
     return 0
 
@@ -181,7 +256,10 @@ def main(argv=None):
     parser = Parser(prog="lougyr")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
-    one = commands.add_parser("size", help="size the filter for a target and write the netlists of every cell")
+    one = commands.add_parser(
+        "size", help="size the filter for a target and write the netlists of every cell",
+        description=f"Sizes the filter for a target within {sizing.range_text()}, and centres it by simulation at tt and "
+                    "27 C unless the target is that of the committed centring.")
     one.add_argument("--kit", action="append", help="one kit (default: all)")
     target = sizing.DESIGN_TARGET
     one.add_argument("--f0", type=quantity, default=target["f0"], help="centre frequency in Hz")
@@ -189,11 +267,15 @@ def main(argv=None):
     one.add_argument("--c1", type=quantity, default=target["c1"], help="C1 (= C2) in F")
     one.add_argument("--cf", type=quantity, default=target["cf"], help="all capacitance at X in F")
     one.add_argument("--supply", type=quantity, help="supply in V (default: the kit's)")
-    one.add_argument("--cz", type=quantity, default=target["cz"], help="parasitic capacitance at Z in F")
-    one.add_argument("--cp", type=quantity, default=target["cp"], help="parasitic capacitance at P in F")
-    one.add_argument("--cx", type=quantity, default=target["cx"], help="parasitic capacitance at X in F")
+    one.add_argument("--cz", type=quantity, default=target["cz"], help="capacitance that the layout adds at Z in F")
+    one.add_argument("--cp", type=quantity, default=target["cp"], help="capacitance that the layout adds at P in F")
+    one.add_argument("--cx", type=quantity, help="capacitance that the layout adds at X in F (default: C2's bottom "
+                     "plate, 57 fF at 5 pF)")
     one.add_argument("--rdc", type=quantity, default=target["rdc"], help="servo resistor in Ohm (default: chosen against resistor area)")
     one.add_argument("--tables", help="folder of the gm/ID tables (default: lougyr/tables)")
+    one.add_argument("--model-only", action="store_true", help="the model with the design target's trims, not simulated")
+    one.add_argument("--steps", type=int, default=centre.STEPS, help="most centring steps")
+    one.add_argument("--work", default=str(centre.WORK), help="folder of the centring's runs")
     one.add_argument("--out", default="build/size")
     one.set_defaults(run=size)
 
@@ -214,7 +296,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (kits.KitError, sizing.SizingError, gmid.GmidError, equations.EquationError, hdl.NetlisterError) as error:
+    except (kits.KitError, sizing.SizingError, table.GmidError, equations.EquationError, hdl.NetlisterError) as error:
         print(f"lougyr: {error}", file=sys.stderr)
         return 2
 

@@ -2,18 +2,19 @@
 
 import dataclasses
 import functools
+import hashlib
 import json
 import math
 from pathlib import Path
 
-from . import equations, gmid, kits
+from . import equations, kits, table
 from .kits import Size
 
 PAIR_UNITS = 4  # unit devices a side, in one common-centroid row
 PAIR_LENGTH = 2.0  # um, both kits
 BRANCH_RATIO = 1.0 / 1.7  # folded branch over pair current
 CORNER = 10.0  # f0 over the corner of RF and CC
-SUPPLY_BUDGET = 30e-6  # A, the filter with its bias, in the fast-start window too
+SUPPLY_BUDGET = 30e-6  # A, the filter with its bias, in the fast-start window too, at 85 C
 SUPPLY_RANGE = 0.1  # the supply may lie this fraction either side of the kit's nominal
 RATIO_TOLERANCE = 0.01  # gm R within this of its target after rounding RB to units
 RATIO_UNITS = 100  # most unit resistors in R
@@ -29,6 +30,16 @@ RDC_RANGE = (2e6, 10e6)  # Ohm
 RDC_STEP = 0.1e6  # Ohm
 RDC_SEGMENT = 200.0  # um, longest strip of RDC
 RATIO_START = 0.975  # gm R where the linear model puts the L error's zero, before the first centring
+
+# targets that the centring lands, (least, greatest) of each
+TARGET_RANGE = {"f0": (0.5e6, 2e6), "q": (1.0, 4.0), "c1": (2e-12, 10e-12), "cf": (1e-12, 5e-12)}
+TARGET_UNITS = {"f0": (1e6, "MHz"), "q": (1, ""), "c1": (1e-12, "pF"), "cf": (1e-12, "pF")}
+READY_LIMIT = 10e-6  # s, after enable
+L_ERROR_LIMIT = 10.0  # %, the inductance_error row
+FAST_START_REACH = 1.001  # C2/gm and CC/C2 over the design target's, where the enable bench has run
+RING_UP = math.log(100) / math.pi  # Q/f0 times this is the tank's ring-up to 1%, ln(100) 2Q/w0
+STALE = 0.002  # relative, of the sized bias current against the one a centring was found at
+CX_PER_C1 = 0.057e-12 / 5e-12  # C2's bottom plate at X, over C2
 
 # area estimate for the choice of RDC, against the specification's area row
 AREA_LIMIT = 30000.0  # um2
@@ -99,8 +110,15 @@ FIRST_BRANCH = 1.0e-6  # A
 CARRIES = {"mnbc": "branch", "mpbc": "branch", "mnls": "branch", "mnc": "branch", "mpm": "branch", "mpc": "branch",
            "mnbx": "branch", "mnf1": "follower", "mpfb": "follower", "mnf2": "follower", "mnfc": "follower", "mpf": "follower"}
 
-# design target: the plan's parasitic estimates stand until the gyrator is extracted; RDC is chosen by area
-DESIGN_TARGET = {"f0": 1e6, "q": 2.0, "c1": 5e-12, "cf": 2e-12, "cz": 0.2e-12, "cp": 0.1e-12, "cx": 0.0, "rdc": None}
+# The model's vdba is ideal, so the tank model also carries the vdba's own capacitance at Z and P, which
+# the schematic holds already; the trims take up the rest of the difference.
+DEVICE_CZ, DEVICE_CP = 0.2e-12, 0.1e-12  # F
+
+# The target's estimates are what the layout will add to the schematic, which the centring's tank carries
+# as capacitors: the 40 fF budget of Z plus 0.9 times P split evenly between them, and C2's bottom plate
+# at X. They stand until the gyrator is extracted. RDC is chosen by area.
+DESIGN_TARGET = {"f0": 1e6, "q": 2.0, "c1": 5e-12, "cf": 2e-12, "cz": 0.02e-12, "cp": 0.02e-12, "cx": 0.057e-12,
+                 "rdc": None}
 DESIGN_GM = equations.gm_for_f0(DESIGN_TARGET["f0"], DESIGN_TARGET["c1"], DESIGN_TARGET["cf"])
 
 
@@ -130,6 +148,30 @@ class Centre:
     gm_trim: float  # the simulated bandpass's f0 error, taken back by gm
     rf_trim: float  # and its Q error, taken back by RF
     ibias: float  # A, the pair current that these were found at
+    # measured at the design target by lougyr centre, and carried to every other target
+    hot_steady: float  # worst steady supply current at 85 C over the sized one
+    hot_window: float  # worst settled current in the fast-start window at 85 C over the sized one
+    hot_peak: float  # worst 0.2 us peak in the window at 85 C over the sized window current
+    window_typical: float  # s, enable to the window's end at tt, 27 C
+    window_longest: float  # s, the same at ss, -40 C
+    cold_f0: float  # f0 at ss, -40 C over f0 at tt, 27 C
+    cold_q: float  # and Q
+    slew: float  # s, C2/gm, the time scale of Z's slew in the window
+    kick: float  # CC/C2, Z's shift at release per volt left on CC
+
+
+@dataclasses.dataclass(frozen=True)
+class Committed:
+    """A committed centring file: its Centre, the Target it was found at and the simulated f0 and Q there."""
+    centre: Centre
+    target: Target
+    f0: float  # Hz, with the parasitic estimates at Z, P and X
+    q: float
+    f0_bare: float  # Hz, the bare schematic
+    q_bare: float
+    l_error: float  # %, signed, at f0/10 with the estimates
+    design: str  # digest of the Design that the settled step sized
+    path: Path
 
 
 @dataclasses.dataclass(frozen=True)
@@ -181,6 +223,13 @@ class Design:
     fast_start_current: float  # A, during the window only
     supply_current: float  # A, steady
     window_current: float  # A, in the fast-start window
+    supply_hot: float  # A, steady at 85 C, from the centring's ratio
+    window_hot: float  # A, settled in the window at 85 C
+    peak_hot: float  # A, 0.2 us peak in the window at 85 C
+    ready_typical: float  # s, after enable at tt, 27 C
+    ready_longest: float  # s, at ss, -40 C
+    slew_ratio: float  # C2/gm over the design target's
+    kick_ratio: float  # CC/C2 over the design target's
     pair_gm_id: float
     rb: float  # Ohm
     gm_r: float  # gm R that the bias is set for
@@ -196,6 +245,16 @@ def _capacitor_floor(kit, name, value):
     if value < kit.cap_least:
         raise SizingError(f"{name} = {value * 1e15:.3g} fF is below the smallest {kit.cap} of the kit "
                           f"({kit.cap_least * 1e15:.3g} fF)")
+
+
+def range_text():
+    """The target range in words."""
+    names = {"f0": "f0", "q": "Q", "c1": "C1", "cf": "CF"}
+    parts = []
+    for key, (least, greatest) in TARGET_RANGE.items():
+        scale, unit = TARGET_UNITS[key]
+        parts.append(f"{names[key]} = {least / scale:g} to {greatest / scale:g}{' ' + unit if unit else ''}")
+    return ", ".join(parts[:-1]) + " and " + parts[-1]
 
 
 def check_target(target):
@@ -216,6 +275,12 @@ def check_target(target):
                           f"the range of the kit's {kit.vdd:g} V devices")
     _capacitor_floor(kit, "C1", target.c1)
     _capacitor_floor(kit, "CF", target.cf)
+    for name, (least, greatest) in TARGET_RANGE.items():
+        value = getattr(target, name)
+        if not least <= value <= greatest:
+            scale, unit = TARGET_UNITS[name]
+            raise SizingError(f"{name} = {value / scale:.6g} {unit} is outside the tool's range of "
+                              f"{least / scale:g} to {greatest / scale:g} {unit}".replace("  ", " "))
     return kit
 
 
@@ -309,26 +374,89 @@ def centre_path(kit_name, folder=None):
 
 def load_centre(kit_name, folder=None):
     """The committed centring of one kit."""
+    return load_committed(kit_name, folder).centre
+
+
+def load_committed(kit_name, folder=None):
+    """The committed centring file of one kit, refused where any of it is missing or garbled."""
     path = centre_path(kit_name, folder)
     try:
         found = json.loads(path.read_text())
         centre = Centre(**{field.name: float(found[field.name]) for field in dataclasses.fields(Centre)})
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        recorded = found["target"]
+        target = Target(kit=kit_name, rdc=None if recorded["rdc"] is None else float(recorded["rdc"]),
+                        **{key: float(recorded[key]) for key in ("f0", "q", "c1", "cf", "supply", "cz", "cp", "cx")})
+        simulated = [float(found[key]) for key in ("f0", "q", "f0_bare", "q_bare", "l_error")]
+        design = found["design"]
+        if not isinstance(design, str) or len(design) != 16:
+            raise ValueError(f"the design's digest is {design!r}")
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise SizingError(f"{path}: no centring of {kit_name} can be read ({error}); run lougyr centre") from error
-    for field in dataclasses.fields(Centre):
-        value = getattr(centre, field.name)
+    numbers = [(field.name, getattr(centre, field.name)) for field in dataclasses.fields(Centre)]
+    numbers += list(zip(("f0", "q", "f0_bare", "q_bare"), simulated))
+    for name, value in numbers:
         # a resistor's end may read slightly negative where the fit of two lengths lands near zero
-        if not math.isfinite(value) or (value <= 0 and field.name != "res_end"):
-            raise SizingError(f"{path}: {field.name} = {value} is not a positive number")
-    return centre
+        if not math.isfinite(value) or (value <= 0 and name != "res_end"):
+            raise SizingError(f"{path}: {name} = {value} is not a positive number; run lougyr centre")
+    if not math.isfinite(simulated[-1]):
+        raise SizingError(f"{path}: l_error = {simulated[-1]} is not a number; run lougyr centre")
+    return Committed(centre, target, *simulated, design, path)
+
+
+def digest(design):
+    """A digest of every figure of a Design, to nine digits."""
+    def rounded(value):
+        if isinstance(value, float):
+            return float(f"{value:.9g}")
+        if isinstance(value, dict):
+            return {key: rounded(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple)):
+            return [rounded(item) for item in value]
+        return value
+    text = json.dumps(rounded(dataclasses.asdict(design)), sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def same_target(one, other):
+    """Whether two Targets are equal, their numbers to 1e-9."""
+    for field in dataclasses.fields(Target):
+        first, second = getattr(one, field.name), getattr(other, field.name)
+        if isinstance(first, float) and isinstance(second, float):
+            if not math.isclose(first, second, rel_tol=1e-9, abs_tol=1e-24):
+                return False
+        elif first != second:
+            return False
+    return True
+
+
+def cached(target, table_folder=None, folder=None):
+    """(Design, Committed) where a committed centring is of this target, or None.
+
+    A file found at another bias current than the one it now sizes to is stale and refused.
+    """
+    committed = load_committed(target.kit, folder)
+    if not same_target(committed.target, target):
+        return None
+    design = size(target, table_folder, committed.centre)
+    if abs(design.ibias / committed.centre.ibias - 1) > STALE:
+        raise SizingError(f"{committed.path} is stale: it was found at a bias current of "
+                          f"{committed.centre.ibias * 1e6:.4g} uA, and the target now sizes to {design.ibias * 1e6:.4g} uA; "
+                          "run lougyr centre")
+    if digest(design) != committed.design:
+        raise SizingError(f"{committed.path} is stale: the sizing now gives another design than the one it centred "
+                          f"(digest {digest(design)}, not {committed.design}); run lougyr centre")
+    return design, committed
 
 
 def first_centre(kit_name, ibias):
     """A starting point for lougyr centre: the kit's typical passives and the linear model's zero."""
     sheet = {"sky130": 2000.0, "sg13g2": 260.0}[kit_name]
     gm_rb = 0.85
+    # the ratios at 85 C and the windows are measured once the loop has settled
     return Centre(cap_unit=CAP_UNIT, res_slope=sheet / RES_WIDTH[kit_name], res_end=0.0, gm_rb=gm_rb,
-                  rho=RATIO_START / gm_rb, lever=100.0, gm_trim=1.0, rf_trim=1.0, ibias=ibias)
+                  rho=RATIO_START / gm_rb, lever=100.0, gm_trim=1.0, rf_trim=1.0, ibias=ibias,
+                  hot_steady=1.0, hot_window=1.0, hot_peak=1.0, window_typical=1e-6, window_longest=1e-6,
+                  cold_f0=1.0, cold_q=1.0, slew=1e-6, kick=1.0)
 
 
 def cap_side(kit):
@@ -349,23 +477,25 @@ def _strips(kit_name, lengths):
 
 
 def choose_rdc(kit_name, cap_units, cap_side_um, other_resistance, centre):
-    """The largest RDC in RDC_RANGE whose estimated filter area stays within AREA_LIMIT, or the range's floor.
+    """The largest RDC in RDC_RANGE whose estimated filter area stays within AREA_LIMIT, or the range's ceiling.
 
     RDC costs L at f0/10 and turns gm/G error into L error less as it grows, so it is taken as
-    large as the area allows. The area row is a stretch row, so a filter over it at the floor is
-    still sized, and the size report prints its estimate against the row.
+    large as the area allows. The area row is a stretch row, so a filter over it even at the floor
+    is sized with the largest RDC, and the size report prints its estimate against the row.
     """
     fixed = ACTIVE_AREA + CAP_FILL * cap_units * cap_side_um ** 2 + _strips(kit_name, [other_resistance / centre.res_slope])
     steps = round((RDC_RANGE[1] - RDC_RANGE[0]) / RDC_STEP)
-    for step in range(steps, 0, -1):
+    for step in range(steps, -1, -1):
         rdc = RDC_RANGE[0] + step * RDC_STEP
         if fixed + _strips(kit_name, [rdc / centre.res_slope]) <= AREA_LIMIT:
             return rdc
-    return RDC_RANGE[0]
+    # the stretch row is lost at any RDC, so RDC serves the binding inductance row
+    return RDC_RANGE[1]
 
 
 def _tank(target, gm, ratio, c1, cf, rf, cc, rdc):
-    return equations.Tank(gm=gm, g=gm / ratio, c1=c1, c2=c1, cf=cf, rf=rf, cc=cc, rdc=rdc, cz=target.cz, cp=target.cp)
+    return equations.Tank(gm=gm, g=gm / ratio, c1=c1, c2=c1, cf=cf, rf=rf, cc=cc, rdc=rdc, cz=DEVICE_CZ + target.cz,
+                          cp=DEVICE_CP + target.cp)
 
 
 def size(target, table_folder=None, centre=None):
@@ -373,7 +503,7 @@ def size(target, table_folder=None, centre=None):
     kit = check_target(target)
     family = FAMILIES[kit.name]
     folder = {} if table_folder is None else {"folder": table_folder}
-    tables = (gmid.load(kit.name, "nmos", **folder), gmid.load(kit.name, "pmos", **folder))
+    tables = (table.load(kit.name, "nmos", **folder), table.load(kit.name, "pmos", **folder))
     centre = centre or load_centre(kit.name)
     ratio = centre.rho * centre.gm_rb
 
@@ -384,7 +514,7 @@ def size(target, table_folder=None, centre=None):
     cc = CORNER / (2 * math.pi * rf_plain * target.f0)
     rdc = target.rdc or RDC_RANGE[0]
     tank = equations.Tank(gm=gm, g=gm, c1=target.c1, c2=target.c1, cf=target.cf - target.cx, rf=rf_plain, cc=cc,
-                          rdc=rdc, cz=target.cz, cp=target.cp)
+                          rdc=rdc, cz=DEVICE_CZ + target.cz, cp=DEVICE_CP + target.cp)
     plain = tank.centre()
     tank = equations.compensate(tank, target.f0, target.q)
     _capacitor_floor(kit, "the drawn CF", tank.cf)
@@ -397,7 +527,8 @@ def size(target, table_folder=None, centre=None):
     cc_units = max(1, math.ceil(CORNER / (2 * math.pi * tank.rf * centre.rf_trim * target.f0) / unit))
     c1 = c1_units * unit
     if target.rdc is None:
-        others = centre.gm_rb * (1 + centre.rho) / gm + tank.rf
+        # R, RB and RF as the trims will draw them
+        others = centre.gm_rb * (1 + centre.rho) / (gm * centre.gm_trim) + tank.rf * centre.rf_trim
         rdc = choose_rdc(kit.name, 2 * c1_units + cf_units + cc_units, side, others, centre)
 
     # gm R as whole units of RB and R allow it
@@ -415,9 +546,11 @@ def size(target, table_folder=None, centre=None):
     gm = tank.gm
 
     found = currents(kit.name, gm)
-    if found["window"] > SUPPLY_BUDGET:
-        raise SizingError(f"the filter would draw {found['window'] * 1e6:.1f} uA in the fast-start window "
-                          f"({found['supply'] * 1e6:.1f} uA steady), over the {SUPPLY_BUDGET * 1e6:.0f} uA budget")
+    hot = {"steady": found["supply"] * centre.hot_steady, "window": found["window"] * centre.hot_window}
+    if max(hot.values()) > SUPPLY_BUDGET:
+        raise SizingError(f"the filter would draw {hot['steady'] * 1e6:.1f} uA steady and {hot['window'] * 1e6:.1f} uA in "
+                          f"the fast-start window at 85 C ({found['supply'] * 1e6:.1f} and {found['window'] * 1e6:.1f} uA "
+                          f"at 27 C), over the {SUPPLY_BUDGET * 1e6:.0f} uA budget")
 
     # R and RB of one unit, RF of the same unit, RDC of strips of its width
     rb = centre.gm_rb / gm
@@ -450,8 +583,21 @@ def size(target, table_folder=None, centre=None):
         rdc_error=equations.rdc_error(frequency, c1, rdc),
         ibias=found["ibias"], branch=found["branch"], follower=found["follower"], vdba_current=found["vdba"],
         bias_current=found["bias"], fast_start_current=found["fast_start"], supply_current=found["supply"],
-        window_current=found["window"], pair_gm_id=family.pair_gm_id, rb=rb, gm_r=gm * r, passives=passives,
+        window_current=found["window"], supply_hot=hot["steady"], window_hot=hot["window"],
+        peak_hot=found["window"] * centre.hot_peak, ready_typical=centre.window_typical + RING_UP * target.q / target.f0,
+        ready_longest=centre.window_longest + RING_UP * target.q * centre.cold_q / (target.f0 * centre.cold_f0),
+        slew_ratio=c1 / gm / centre.slew, kick_ratio=tank.cc / c1 / centre.kick, pair_gm_id=family.pair_gm_id, rb=rb, gm_r=gm * r, passives=passives,
         devices=vdba_devices(kit.name, found["ibias"], found["follower"], tables))
+
+
+def enable_verdict(design):
+    """Whether a Design meets the enable rows, as far as the design target's runs reach."""
+    if design.ready_longest > READY_LIMIT:
+        return "not met: ready after 10 us at ss, -40 C"
+    if max(design.slew_ratio, design.kick_ratio) > FAST_START_REACH:
+        return ("not shown: Z slews longer or moves more at release than at the design target, where the enable "
+                "bench runs; run it at this target")
+    return "expected to be met: within 10 us, and within the design target's slew of Z and its shift at release"
 
 
 def design_target_for(kit_name):
@@ -461,4 +607,7 @@ def design_target_for(kit_name):
 @functools.lru_cache(maxsize=None)
 def design_target(kit_name):
     """The Design of the project's design target on one kit, which the generators and benches use."""
-    return size(design_target_for(kit_name))
+    found = cached(design_target_for(kit_name))
+    if found is None:
+        raise SizingError(f"{centre_path(kit_name)} was not found at the design target; run lougyr centre")
+    return found[0]

@@ -89,6 +89,35 @@ def test_zin_figures_refuse_garbled_and_missing_values(recorded):
         bench.zin_figures(values(garbled), probes, FREQUENCY)
 
 
+def test_a_latched_servo_is_refused(recorded):
+    # a signoff zin run at ss_27 whose operating point left one side of the pair off
+    table, probes = recorded
+    latched = values((FIXTURES / "zin_sky130_ss_27_latched.ngspice.txt").read_text())
+    with pytest.raises(BenchError, match="latched"):
+        bench.zin_figures(latched, probes, FREQUENCY)
+    side = len(probes) // 2
+    for low, high in ((probes[:side], probes[side:]), (probes[side:], probes[:side])):
+        for ratio, sound in ((0.51, True), (0.49, False)):
+            changed = {**table, **{probe.lower(): table[probe.lower()] * ratio for probe in low}}
+            if sound:
+                bench.zin_figures(changed, probes, FREQUENCY)
+            else:
+                with pytest.raises(BenchError, match="latched"):
+                    bench.zin_figures(changed, probes, FREQUENCY)
+
+
+def test_a_servo_off_x_is_refused():
+    for offset, held in ((0.0499, True), (0.0501, False), (-0.0499, True), (-0.0501, False)):
+        table = {"v(out)": 0.4, "v(xf.xgyrator.w)": 0.4 + offset}
+        if held:
+            bench.servo_held(table)
+        else:
+            with pytest.raises(BenchError, match="latched"):
+                bench.servo_held(table)
+    with pytest.raises(BenchError, match="no value"):
+        bench.servo_held({"v(out)": 0.4})
+
+
 def test_l_error_just_inside_and_past_the_row(recorded):
     table, probes = recorded
     calc = bench.zin_figures(table, probes, FREQUENCY)["l_calc"] * 1e-3

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from lougyr import gmid, kits, spice
+from lougyr.table import TABLES, TYPES, GmidError, file_name, load
 from lougyr.benches.measure import need, values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,10 +51,10 @@ def moderate(table, length=2, target=12.0):
 
 def copy_case(tmp_path, case):
     shutil.copy(CASES / f"gmid_{case}.csv", tmp_path / "gmid_sky130_nmos.csv")
-    return gmid.load("sky130", "nmos", folder=tmp_path)
+    return load("sky130", "nmos", folder=tmp_path)
 
 
-ALL = [(name, device_type) for name in kits.KITS for device_type in gmid.TYPES]
+ALL = [(name, device_type) for name in kits.KITS for device_type in TYPES]
 NARROW = "the tables hold W = 5 um only; at the table's VGS a 2 um device has 0.84 to 1.36 of its ID/W"
 
 
@@ -62,7 +63,7 @@ NARROW = "the tables hold W = 5 um only; at the table's VGS a 2 um device has 0.
 @pytest.mark.parametrize("name, device_type", ALL)
 def test_a_table_point_matches_an_operating_point(tmp_path, name, device_type):
     kit = kits.kit(name)
-    row = moderate(gmid.load(name, device_type))
+    row = moderate(load(name, device_type))
     density, ratio = operating_point(tmp_path, kit, device_type, 5, row["vgs"])
     assert density == pytest.approx(row["id_w"], rel=0.02)
     assert ratio == pytest.approx(row["gm_id"], rel=0.02)
@@ -74,7 +75,7 @@ def test_a_table_point_matches_an_operating_point(tmp_path, name, device_type):
 ])
 def test_a_table_point_holds_at_another_width(tmp_path, name, device_type, width):
     kit = kits.kit(name)
-    row = moderate(gmid.load(name, device_type))
+    row = moderate(load(name, device_type))
     density, ratio = operating_point(tmp_path, kit, device_type, width, row["vgs"])
     assert density == pytest.approx(row["id_w"], rel=0.02)
     assert ratio == pytest.approx(row["gm_id"], rel=0.02)
@@ -84,7 +85,7 @@ def test_a_table_point_holds_at_another_width(tmp_path, name, device_type, width
 def test_the_gate_capacitance_matches_an_ac_run(tmp_path, name):
     kit = kits.kit(name)
     length = SHORTEST[name]
-    row = gmid.load(name, "nmos").row(length, kit.vdd)
+    row = load(name, "nmos").row(length, kit.vdd)
     line = gmid.deck(kit, "nmos", lengths=(length,)).split("\n")
     device = next(text for text in line if text.startswith("xm0 "))
     assert "d0 g0 vss vss" in device
@@ -100,7 +101,7 @@ def test_the_gate_capacitance_matches_an_ac_run(tmp_path, name):
 
 @pytest.mark.parametrize("name, device_type", ALL)
 def test_the_committed_tables_hold_every_length(name, device_type):
-    table = gmid.load(name, device_type)
+    table = load(name, device_type)
     assert table.lengths == pytest.approx(gmid.LENGTHS[name])
     for length in table.lengths:
         assert 20 < table.peak(length)[0] < 40
@@ -113,7 +114,7 @@ def test_the_committed_tables_hold_every_length(name, device_type):
 
 @pytest.mark.parametrize("name, device_type", ALL)
 def test_density_and_gm_id_are_inverse(name, device_type):
-    table = gmid.load(name, device_type)
+    table = load(name, device_type)
     for length in (2, 4):
         densities = [table.density(length, ratio) for ratio in (8, 10, 12, 14, 16)]
         assert densities == sorted(densities, reverse=True)
@@ -125,42 +126,42 @@ def test_density_and_gm_id_are_inverse(name, device_type):
 
 @pytest.mark.parametrize("name, device_type", ALL)
 def test_lookups_past_the_table_raise(name, device_type):
-    table = gmid.load(name, device_type)
+    table = load(name, device_type)
     peak, peak_vgs = table.peak(2)
     branch = [row for row in table.rows(2) if row["vgs"] >= peak_vgs]
     least = min(row["gm_id"] for row in branch)
 
     assert table.density(2, peak) == branch[0]["id_w"]
-    with pytest.raises(gmid.GmidError, match="outside"):
+    with pytest.raises(GmidError, match="outside"):
         table.density(2, peak * (1 + 1e-6))
     assert table.density(2, least) == pytest.approx(branch[-1]["id_w"])
-    with pytest.raises(gmid.GmidError, match="outside"):
+    with pytest.raises(GmidError, match="outside"):
         table.density(2, least * (1 - 1e-6))
-    with pytest.raises(gmid.GmidError, match="outside"):
+    with pytest.raises(GmidError, match="outside"):
         table.gm_id(2, branch[0]["id_w"] * (1 - 1e-6))
-    with pytest.raises(gmid.GmidError, match="outside"):
+    with pytest.raises(GmidError, match="outside"):
         table.gm_id(2, branch[-1]["id_w"] * (1 + 1e-6))
 
 
 @pytest.mark.parametrize("length", [3, 0.3, 16])
 def test_a_length_not_swept_raises(length):
-    table = gmid.load("sky130", "nmos")
+    table = load("sky130", "nmos")
     for lookup in (lambda: table.density(length, 12), lambda: table.gm_id(length, 1e-6), lambda: table.peak(length),
                    lambda: table.at(length, 12, "ft")):
-        with pytest.raises(gmid.GmidError, match="was not swept"):
+        with pytest.raises(GmidError, match="was not swept"):
             lookup()
 
 
 def test_the_shortest_length_of_the_other_kit_is_not_swept():
-    with pytest.raises(gmid.GmidError, match="was not swept"):
-        gmid.load("sky130", "nmos").density(0.13, 12)
-    with pytest.raises(gmid.GmidError, match="was not swept"):
-        gmid.load("sg13g2", "nmos").density(0.15, 12)
+    with pytest.raises(GmidError, match="was not swept"):
+        load("sky130", "nmos").density(0.13, 12)
+    with pytest.raises(GmidError, match="was not swept"):
+        load("sg13g2", "nmos").density(0.15, 12)
 
 
 def test_an_unknown_column_raises():
-    with pytest.raises(gmid.GmidError, match="no column"):
-        gmid.load("sky130", "nmos").at(2, 12, "vth")
+    with pytest.raises(GmidError, match="no column"):
+        load("sky130", "nmos").at(2, 12, "vth")
 
 
 # synthetic tables
@@ -183,7 +184,7 @@ def test_interpolation_between_rows(tmp_path):
 def test_a_peak_at_the_last_row_leaves_one_point(tmp_path):
     table = copy_case(tmp_path, "peak_last")
     assert table.density(2, 25) == pytest.approx(5.2e-7)
-    with pytest.raises(gmid.GmidError, match="outside"):
+    with pytest.raises(GmidError, match="outside"):
         table.density(2, 24)
 
 
@@ -191,7 +192,7 @@ def test_a_gm_id_met_twice_above_the_peak_raises(tmp_path):
     table = copy_case(tmp_path, "bump")
     assert table.density(2, 17) == pytest.approx(2e-8)
     assert table.density(2, 10) == pytest.approx(4e-7)
-    with pytest.raises(gmid.GmidError, match="more than one VGS"):
+    with pytest.raises(GmidError, match="more than one VGS"):
         table.density(2, 15.5)
     assert table.gm_id(2, 1.6e-7) == pytest.approx(15)
 
@@ -210,7 +211,7 @@ def test_a_gm_id_met_twice_above_the_peak_raises(tmp_path):
     ("one_length", "", "at least two"),
 ])
 def test_a_garbled_table_is_refused(tmp_path, case, where, message):
-    with pytest.raises(gmid.GmidError) as refusal:
+    with pytest.raises(GmidError) as refusal:
         copy_case(tmp_path, case)
     assert str(refusal.value).startswith(str(tmp_path / "gmid_sky130_nmos.csv"))
     assert where in str(refusal.value)
@@ -218,21 +219,21 @@ def test_a_garbled_table_is_refused(tmp_path, case, where, message):
 
 
 def test_a_missing_table_is_refused(tmp_path):
-    with pytest.raises(gmid.GmidError, match="gmid_sky130_pmos_ss_85.csv"):
-        gmid.load("sky130", "pmos", "ss", 85, folder=tmp_path)
+    with pytest.raises(GmidError, match="gmid_sky130_pmos_ss_85.csv"):
+        load("sky130", "pmos", "ss", 85, folder=tmp_path)
 
 
 @pytest.mark.parametrize("query", [("nokit", "nmos", "tt", 27), ("sky130", "cmos", "tt", 27), ("sky130", "nmos", "xx", 27),
                                    ("sky130", "nmos", "tt", 27.5)])
 def test_a_bad_table_request_is_refused(query):
-    with pytest.raises(gmid.GmidError):
-        gmid.load(*query)
+    with pytest.raises(GmidError):
+        load(*query)
 
 
 def test_the_table_of_another_device_is_refused(tmp_path):
-    shutil.copy(gmid.TABLES / "gmid_sky130_pmos.csv", tmp_path / "gmid_sky130_nmos.csv")
-    with pytest.raises(gmid.GmidError, match="line 1: not the generated-by comment"):
-        gmid.load("sky130", "nmos", folder=tmp_path)
+    shutil.copy(TABLES / "gmid_sky130_pmos.csv", tmp_path / "gmid_sky130_nmos.csv")
+    with pytest.raises(GmidError, match="line 1: not the generated-by comment"):
+        load("sky130", "nmos", folder=tmp_path)
 
 
 # the command
@@ -277,19 +278,19 @@ def test_the_command_writes_the_committed_tables(tmp_path, monkeypatch):
     out = tmp_path / "tables"
     assert gmid.command(arguments("--out", str(out))) == 0
     names = sorted(path.name for path in out.iterdir())
-    assert names == sorted(gmid.file_name(name, device_type) for name, device_type in ALL)
+    assert names == sorted(file_name(name, device_type) for name, device_type in ALL)
     for name in names:
-        assert (out / name).read_text() == (gmid.TABLES / name).read_text(), name
+        assert (out / name).read_text() == (TABLES / name).read_text(), name
 
     # a sweep cut short or with other vectors is refused
     kit = kits.kit("sg13g2")
     sweep = tmp_path / "build" / "gmid" / "sg13g2_nmos_tt_27" / "sweep.txt"
     lines = sweep.read_text().split("\n")
     (tmp_path / "short.txt").write_text("\n".join(lines[:-10]) + "\n")
-    with pytest.raises(gmid.GmidError, match="sweep points"):
+    with pytest.raises(GmidError, match="sweep points"):
         gmid.read_sweep(kit, "nmos", tmp_path / "short.txt")
     (tmp_path / "names.txt").write_text("\n".join([lines[0].replace("[ids]", "[ide]", 1)] + lines[1:]))
-    with pytest.raises(gmid.GmidError, match="vector names"):
+    with pytest.raises(GmidError, match="vector names"):
         gmid.read_sweep(kit, "nmos", tmp_path / "names.txt")
-    with pytest.raises(gmid.GmidError, match="vector names"):
+    with pytest.raises(GmidError, match="vector names"):
         gmid.read_sweep(kit, "pmos", sweep)

@@ -59,10 +59,27 @@ def cycle(graph):
     return None
 
 
+def reach(graph, name):
+    """Every package module that importing name runs, through any chain of imports."""
+    found, waiting = set(), [name]
+    while waiting:
+        for other in graph[waiting.pop()] - found:
+            found.add(other)
+            waiting.append(other)
+    return found
+
+
 def test_the_package_imports_run_one_way():
     graph = imports(ROOT / "lougyr")
-    assert "lougyr.kits" in graph["lougyr.gmid"] and "lougyr.gmid" in graph["lougyr.sizing"]
+    assert "lougyr.table" in graph["lougyr.gmid"] and "lougyr.table" in graph["lougyr.sizing"]
     assert cycle(graph) is None, " -> ".join(cycle(graph))
+
+
+def test_sizing_reads_the_tables_without_the_sweep():
+    graph = imports(ROOT / "lougyr")
+    assert graph["lougyr.table"] <= {"lougyr.kits"}
+    above = reach(graph, "lougyr.sizing") & {"lougyr.gmid", "lougyr.spice", "lougyr.hdl"}
+    assert not above, sorted(above)
 
 
 def test_a_cycle_through_a_function_level_import_is_found(tmp_path):

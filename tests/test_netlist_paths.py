@@ -289,7 +289,9 @@ def test_centring_file_names_the_path(tmp_path):
     found = sizing.load_centre("sky130")
     point = {"l_error": 4.3, "l_signed": 4.3, "gm_r": 1.12, "gm": 20.1, "r": 55.9, "c1": 4.97, "l_sim": 14.4,
              "l_calc": 13.8, "ibias": 1.69e-6}
-    path = centre.write(kits.kit("sky130"), found, [{"points": [point]}], tmp_path)
+    landing = {"f0": 1e6, "q": 2.0, "f0_bare": 1.02e6, "q_bare": 2.02, "l_error": 4.3}
+    path = centre.write(kits.kit("sky130"), found, [{"points": [point]}], landing, sizing.design_target_for("sky130"),
+                        sizing.design_target("sky130"), tmp_path)
     assert json.loads(path.read_text())["netlister"] == hdl.name()
     assert sizing.load_centre("sky130", tmp_path) == found
 
@@ -301,15 +303,16 @@ def _hdl21():
         pytest.skip("Hdl21 is not installed here, so the stand-in can't be held to it")
 
 
-@pytest.mark.parametrize("target", [["--f0", "1.2meg"], ["--f0", "500k", "--q", "1.5"], ["--c1", "3p", "--cf", "1.5p"],
+@pytest.mark.parametrize("target", [["--f0", "1.03meg"], ["--f0", "500k", "--q", "1.5"], ["--c1", "3p", "--cf", "1.5p"],
                                     ["--rdc", "4meg"]], ids=" ".join)
 def test_both_paths_agree_away_from_the_design_target(tmp_path, target):
     _hdl21()
     outs = {}
     for path in hdl.PATHS:
         out = tmp_path / path
+        # the paths write the netlists; the centring's runs are the same on both and are left out
         result = subprocess.run([sys.executable, "-m", "lougyr.cli", "size", "--kit", "sky130", "--kit", "sg13g2", "--out",
-                                 str(out), *target], cwd=ROOT, env={**os.environ, hdl.VARIABLE: path},
+                                 str(out), "--model-only", *target], cwd=ROOT, env={**os.environ, hdl.VARIABLE: path},
                                 capture_output=True, text=True, timeout=300)
         assert result.returncode == 0, result.stderr
         outs[path] = out

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from lougyr import equations, gmid, kits, sizing
+from lougyr import equations, kits, sizing, table
 from lougyr.circuits import vdba
 from lougyr.netlist import spice
 from conftest import CASES, ROOT
@@ -54,8 +54,10 @@ def test_rdc_chosen_against_area(name, top):
     assert (design.rdc == sizing.RDC_RANGE[1]) == top
     assert design.passives.area <= sizing.AREA_LIMIT
     if not top:
-        larger = dataclasses.replace(sizing.design_target_for(name), rdc=design.rdc + sizing.RDC_STEP)
-        assert sizing.size(larger).passives.area > sizing.AREA_LIMIT
+        # one step more of RDC's strip would pass the area
+        pitch = sizing.RES_WIDTH[name] + sizing.RES_SPACE[name]
+        step = sizing.RDC_STEP / sizing.load_centre(name).res_slope * pitch
+        assert design.passives.area + step > sizing.AREA_LIMIT
 
 
 def test_choose_rdc_just_inside_and_past_the_area():
@@ -65,29 +67,82 @@ def test_choose_rdc_just_inside_and_past_the_area():
     used = sizing.ACTIVE_AREA + sizing.CAP_FILL * 38 * 18.26 ** 2 + (3.3e5 + found) / centre.res_slope * pitch
     more = used + sizing.RDC_STEP / centre.res_slope * pitch
     assert used <= sizing.AREA_LIMIT < more
-    # over the stretch row even at the floor: sized at the floor
-    assert sizing.choose_rdc("sg13g2", 60, 18.26, 3.3e5, centre) == sizing.RDC_RANGE[0]
+    # over the stretch row even at the floor: sized with the largest RDC, for the inductance row
+    assert sizing.choose_rdc("sg13g2", 60, 18.26, 3.3e5, centre) == sizing.RDC_RANGE[1]
+    # just inside the area at the floor: sized at the floor
+    floor = sizing.RDC_RANGE[0] / centre.res_slope * pitch
+    cap = (sizing.AREA_LIMIT - sizing.ACTIVE_AREA - 3.3e5 / centre.res_slope * pitch - floor) / (sizing.CAP_FILL * 18.26 ** 2)
+    assert sizing.choose_rdc("sg13g2", int(cap), 18.26, 3.3e5, centre) == sizing.RDC_RANGE[0]
     assert sizing.choose_rdc("sky130", 10, 15.0, 3.3e5, sizing.load_centre("sky130")) == sizing.RDC_RANGE[1]
 
 
 @pytest.mark.parametrize("name", KITS)
 def test_committed_centring_is_of_this_design(name):
-    # a centring found at another bias current is stale: run lougyr centre again
-    assert sizing.load_centre(name).ibias == pytest.approx(sizing.design_target(name).ibias, rel=0.005)
+    committed = sizing.load_committed(name)
+    assert sizing.same_target(committed.target, sizing.design_target_for(name))
+    assert committed.centre.ibias == pytest.approx(sizing.design_target(name).ibias, rel=sizing.STALE)
+
+
+def _centring(tmp_path, **changed):
+    found = json.loads(sizing.centre_path("sky130").read_text())
+    (tmp_path / "centre_sky130.json").write_text(json.dumps({**found, **changed}))
+    return found
 
 
 def test_missing_or_garbled_centring_is_refused(tmp_path):
     with pytest.raises(sizing.SizingError, match="lougyr centre"):
         sizing.load_centre("sky130", tmp_path)
-    found = json.loads(sizing.centre_path("sky130").read_text())
-    for key, value in (("rho", "x"), ("gm_rb", -1.0), ("lever", float("nan"))):
-        (tmp_path / "centre_sky130.json").write_text(json.dumps({**found, key: value}))
-        with pytest.raises(sizing.SizingError):
+    for key, value in (("rho", "x"), ("gm_rb", -1.0), ("lever", float("nan")), ("hot_window", 0.0), ("q_bare", None),
+                       ("target", "design"), ("design", "abc"), ("design", 7), ("l_error", float("nan")), ("cold_f0", -0.9)):
+        _centring(tmp_path, **{key: value})
+        with pytest.raises(sizing.SizingError, match="lougyr centre"):
             sizing.load_centre("sky130", tmp_path)
-    del found["rf_trim"]
-    (tmp_path / "centre_sky130.json").write_text(json.dumps(found))
-    with pytest.raises(sizing.SizingError, match="rf_trim"):
-        sizing.load_centre("sky130", tmp_path)
+    for key in ("rf_trim", "hot_steady", "window_longest", "f0", "target", "design", "l_error", "kick"):
+        found = _centring(tmp_path)
+        del found[key]
+        (tmp_path / "centre_sky130.json").write_text(json.dumps(found))
+        with pytest.raises(sizing.SizingError, match=key):
+            sizing.load_centre("sky130", tmp_path)
+    (tmp_path / "centre_sky130.json").write_text(sizing.centre_path("sky130").read_text()[:-40])
+    with pytest.raises(sizing.SizingError, match="lougyr centre"):
+        sizing.cached(sizing.design_target_for("sky130"), folder=tmp_path)
+
+
+def test_stale_centring_is_refused(tmp_path):
+    found = json.loads(sizing.centre_path("sky130").read_text())
+    for factor in (1 - 1.2 * sizing.STALE, 1 + 1.2 * sizing.STALE):
+        _centring(tmp_path, ibias=found["ibias"] * factor)
+        with pytest.raises(sizing.SizingError, match="stale"):
+            sizing.cached(sizing.design_target_for("sky130"), folder=tmp_path)
+    for factor in (1 - 0.5 * sizing.STALE, 1 + 0.5 * sizing.STALE):
+        _centring(tmp_path, ibias=found["ibias"] * factor)
+        assert sizing.cached(sizing.design_target_for("sky130"), folder=tmp_path)
+
+
+def test_centring_of_another_design_is_stale(tmp_path):
+    found = json.loads(sizing.centre_path("sky130").read_text())
+    _centring(tmp_path, design="0123456789abcdef")
+    with pytest.raises(sizing.SizingError, match="another design"):
+        sizing.cached(sizing.design_target_for("sky130"), folder=tmp_path)
+    # a trim moved in its sixth digit changes the design
+    _centring(tmp_path, rf_trim=found["rf_trim"] * 1.00001)
+    with pytest.raises(sizing.SizingError, match="another design"):
+        sizing.cached(sizing.design_target_for("sky130"), folder=tmp_path)
+
+
+def test_centring_of_another_target_is_no_cache(tmp_path):
+    found = json.loads(sizing.centre_path("sky130").read_text())
+    _centring(tmp_path, target={**found["target"], "cz": 0.3e-12})
+    assert sizing.cached(sizing.design_target_for("sky130"), folder=tmp_path) is None
+    assert sizing.cached(target("sky130", q=2.1), folder=tmp_path) is None
+
+
+def test_same_target_compares_every_field():
+    one = sizing.design_target_for("sky130")
+    assert sizing.same_target(one, dataclasses.replace(one, f0=one.f0 * (1 + 1e-12)))
+    for change in ({"f0": 1.001e6}, {"rdc": 2e6}, {"kit": "sg13g2"}, {"cx": 1e-15}):
+        assert not sizing.same_target(one, dataclasses.replace(one, **change))
+        assert not sizing.same_target(dataclasses.replace(one, **change), one)
 
 
 def test_rf_plain_is_q_sqrt_l_over_cf():
@@ -99,7 +154,7 @@ def test_rf_plain_is_q_sqrt_l_over_cf():
 def test_widths_are_currents_over_table_densities(name):
     design = sizing.design_target(name)
     family = sizing.FAMILIES[name]
-    nmos, pmos = gmid.load(name, "nmos"), gmid.load(name, "pmos")
+    nmos, pmos = table.load(name, "nmos"), table.load(name, "pmos")
     density_p = pmos.density(family.length, family.pmos_gm_id) * 1e6
     density_n = nmos.density(family.length, family.nmos_gm_id) * 1e6
     pair = pmos.density(sizing.PAIR_LENGTH, family.pair_gm_id) * 1e6
@@ -154,15 +209,16 @@ def test_currents_add_up():
     assert found["bias"] == pytest.approx(2 * found["ibias"])
 
 
-def _limit_f0(name):
-    """f0 at which the window current reaches the budget, by bisection over the sized design."""
-    low, high = 1e6, 3e6
+def _limit_f0(name, **changed):
+    """f0 at which the 85 C supply figure reaches the budget, by bisection over the sized design."""
+    low, high = sizing.TARGET_RANGE["f0"]
     for _ in range(40):
         middle = (low + high) / 2
         try:
-            sizing.size(target(name, f0=middle))
+            sizing.size(target(name, f0=middle, **changed))
             low = middle
-        except sizing.SizingError:
+        except sizing.SizingError as error:
+            assert "at 85 C" in str(error)
             high = middle
     return low
 
@@ -170,9 +226,72 @@ def _limit_f0(name):
 @pytest.mark.parametrize("name", KITS)
 def test_supply_budget_just_inside_and_just_past(name):
     limit = _limit_f0(name)
-    assert sizing.size(target(name, f0=limit * 0.999)).window_current < 30e-6
-    with pytest.raises(sizing.SizingError, match="over the 30 uA budget"):
+    design = sizing.size(target(name, f0=limit * 0.999))
+    assert max(design.supply_hot, design.window_hot) < 30e-6
+    with pytest.raises(sizing.SizingError, match="at 85 C .* over the 30 uA budget"):
         sizing.size(target(name, f0=limit * 1.001))
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_hot_figures_are_the_sized_currents_times_the_ratios(name):
+    design, centre = sizing.design_target(name), sizing.load_centre(name)
+    assert design.supply_hot == pytest.approx(design.supply_current * centre.hot_steady)
+    assert design.window_hot == pytest.approx(design.window_current * centre.hot_window)
+    assert design.peak_hot == pytest.approx(design.window_current * centre.hot_peak)
+    # the ratios carry the bias's rise with temperature: 1.29 to 2.03 uA from -40 to 85 C on SKY130
+    assert 1.1 < centre.hot_steady < 1.7 and 1.1 < centre.hot_window < 1.8 and centre.hot_peak >= centre.hot_window
+
+
+def test_sky130_at_1_3_mhz_is_refused_at_85_c():
+    with pytest.raises(sizing.SizingError, match="at 85 C"):
+        sizing.size(target("sky130", f0=1.3e6, c1=5e-12, cf=2e-12))
+    # the 27 C figures alone would let it through
+    design = sizing.size(target("sky130", f0=1.3e6, c1=5e-12, cf=2e-12),
+                         centre=dataclasses.replace(sizing.load_centre("sky130"), hot_steady=1.0, hot_window=1.0))
+    assert design.window_current < 30e-6
+
+
+@pytest.mark.parametrize("key", list(sizing.TARGET_RANGE))
+def test_target_range_just_inside_and_just_outside(key):
+    least, greatest = sizing.TARGET_RANGE[key]
+    # a budget that keeps the supply out of the way at either end
+    base = {"f0": 0.6e6, "q": 2.0, "c1": 3e-12, "cf": 1.5e-12}
+    for value in (least * 1.001, greatest * 0.999):
+        sizing.check_target(target("sky130", **{**base, key: value}))
+    for value in (least * 0.999, greatest * 1.001):
+        with pytest.raises(sizing.SizingError, match="outside the tool's range"):
+            sizing.check_target(target("sky130", **{**base, key: value}))
+
+
+def test_enable_verdict_at_each_edge():
+    design = sizing.design_target("sky130")
+    assert sizing.enable_verdict(design).startswith("expected to be met")
+    assert sizing.enable_verdict(dataclasses.replace(design, ready_longest=10.01e-6)).startswith("not met")
+    assert sizing.enable_verdict(dataclasses.replace(design, ready_longest=9.99e-6)).startswith("expected")
+    for slew, kick in ((1.002, 0.5), (0.5, 1.002)):
+        found = dataclasses.replace(design, slew_ratio=slew, kick_ratio=kick)
+        assert sizing.enable_verdict(found).startswith("not shown")
+    assert sizing.enable_verdict(dataclasses.replace(design, slew_ratio=0.999, kick_ratio=0.5)).startswith("expected")
+
+
+def test_fast_start_ratios_follow_c2_gm_and_cc_c2():
+    design = sizing.design_target("sky130")
+    assert design.slew_ratio == pytest.approx(1, abs=1e-5) and design.kick_ratio == pytest.approx(1, abs=1e-5)
+    # twice C1 at the same gm: f0 falls by sqrt(2) and C2/gm doubles
+    found = sizing.size(target("sky130", c1=10e-12, f0=1e6 / 2 ** 0.5))
+    assert found.slew_ratio == pytest.approx(found.c1 / found.gm / (design.c1 / design.gm), rel=1e-6)
+    assert 1.7 < found.slew_ratio < 2.3
+
+
+def test_ready_time_is_the_window_and_the_ring_up():
+    design, centre = sizing.design_target("sky130"), sizing.load_centre("sky130")
+    # ln(100) 2Q/w0 at Q = 2 and 1 MHz is 2.93 us, and at ss, -40 C the tank's own f0 and Q set it
+    assert design.ready_typical - centre.window_typical == pytest.approx(2.931e-6, rel=1e-3)
+    assert design.ready_longest - centre.window_longest == pytest.approx(2.931e-6 * centre.cold_q / centre.cold_f0, rel=1e-3)
+    slow = sizing.size(target("sky130", f0=0.5e6, q=3.5, c1=3e-12, cf=1.5e-12))
+    assert slow.ready_longest == pytest.approx(centre.window_longest + sizing.RING_UP * 3.5 * centre.cold_q
+                                               / (0.5e6 * centre.cold_f0))
+    assert slow.ready_longest > sizing.READY_LIMIT
 
 
 @pytest.mark.parametrize("name", KITS)
@@ -255,7 +374,7 @@ def test_size_writes_report_netlists_and_json(tmp_path):
 
 
 def test_size_takes_spice_suffixes(tmp_path):
-    done = run("size", "--kit", "sky130", "--f0", "900k", "--c1", "5p", "--cz", "0", "--out", str(tmp_path))
+    done = run("size", "--kit", "sky130", "--f0", "900k", "--c1", "5p", "--cz", "0", "--model-only", "--out", str(tmp_path))
     assert done.returncode == 0, done.stderr
     assert json.loads((tmp_path / "sky130" / "size.json").read_text())["model"][0] == pytest.approx(0.9e6, rel=1e-4)
 
@@ -274,7 +393,16 @@ BAD = [
     (["--f0", "abc"], "not a number"),
     (["--c1", "1f"], "below the smallest"),
     (["--f0", "2meg"], "budget"),
+    (["--f0", "0.4995meg", "--c1", "3p"], "range"),
+    (["--f0", "2.002meg", "--c1", "2p", "--cf", "1p"], "range"),
+    (["--q", "0.999"], "range"),
+    (["--q", "4.004"], "range"),
+    (["--c1", "1.998p"], "range"),
+    (["--c1", "10.01p"], "range"),
+    (["--cf", "0.999p"], "range"),
+    (["--cf", "5.005p", "--c1", "2p", "--f0", "0.6meg"], "range"),
     (["--kit", "nokit"], "nokit"),
+    (["--steps", "0"], "steps"),
 ]
 
 
@@ -310,7 +438,8 @@ def _area_edge():
     under, past = 0.7e6, 0.55e6
     while under - past > 1.0:
         middle = (under + past) / 2
-        if sizing.size(target("sg13g2", c1=7e-12, f0=middle)).passives.area <= sizing.AREA_LIMIT:
+        # the command's --cx follows C1 as C2's bottom plate
+        if sizing.size(target("sg13g2", c1=7e-12, cx=7e-12 * sizing.CX_PER_C1, f0=middle)).passives.area <= sizing.AREA_LIMIT:
             under = middle
         else:
             past = middle
@@ -319,38 +448,47 @@ def _area_edge():
 
 @pytest.mark.parametrize("side", ["under", "past"])
 def test_size_at_the_stretch_area_sizes_both_sides(tmp_path, side):
-    done = run("size", "--kit", "sg13g2", "--c1", "7p", "--f0", f"{_area_edge()[side]:.1f}", "--out", str(tmp_path))
+    done = run("size", "--kit", "sg13g2", "--c1", "7p", "--f0", f"{_area_edge()[side]:.1f}", "--model-only",
+               "--out", str(tmp_path))
     assert done.returncode == 0, done.stderr
     record = json.loads((tmp_path / "sg13g2" / "size.json").read_text())
-    assert record["rdc"] == sizing.RDC_RANGE[0]
+    assert record["rdc"] == sizing.RDC_RANGE[0 if side == "under" else 1]
     area = record["passives"]["area"]
     assert (area <= sizing.AREA_LIMIT) == (side == "under")
-    assert abs(area - sizing.AREA_LIMIT) < 5
+    if side == "under":
+        assert abs(area - sizing.AREA_LIMIT) < 5
     word = "within" if side == "under" else "over"
-    assert f"um2, {word} the stretch row's 30000" in (tmp_path / "sg13g2" / "size.txt").read_text()
-
-
-def _budget_edge(name):
-    """(f0 just inside, f0 just past) the supply budget, in Hz."""
-    inside, past = 1e6, 2e6
-    while past - inside > 1.0:
-        middle = (inside + past) / 2
-        try:
-            sizing.size(target(name, f0=middle))
-            inside = middle
-        except sizing.SizingError as error:
-            assert "budget" in str(error)
-            past = middle
-    return inside, past
+    report = (tmp_path / "sg13g2" / "size.txt").read_text()
+    assert f"um2, {word} the stretch row's 30000" in report
+    assert "the figures are the model's, not simulated" in report
 
 
 def test_size_just_past_the_supply_budget_is_refused(tmp_path):
-    inside, past = _budget_edge("sky130")
+    limit = _limit_f0("sky130", c1=5e-12, cf=2e-12)
+    inside, past = limit * 0.9999, limit * 1.0001
     design = sizing.size(target("sky130", f0=inside))
-    assert sizing.SUPPLY_BUDGET * 0.999 < design.window_current <= sizing.SUPPLY_BUDGET
+    assert sizing.SUPPLY_BUDGET * 0.999 < max(design.supply_hot, design.window_hot) <= sizing.SUPPLY_BUDGET
     done = run("size", "--kit", "sky130", "--f0", f"{past:.1f}", "--out", str(tmp_path / "out"))
-    assert done.returncode == 2 and "budget" in done.stderr and "30 uA" in done.stderr
+    assert done.returncode == 2 and "at 85 C" in done.stderr and "30 uA" in done.stderr
     assert done.stderr.strip().count("\n") == 0
     assert not (tmp_path / "out").exists()
-    done = run("size", "--kit", "sky130", "--f0", f"{inside:.1f}", "--out", str(tmp_path / "out"))
+    done = run("size", "--kit", "sky130", "--f0", f"{inside:.1f}", "--model-only", "--out", str(tmp_path / "out"))
     assert done.returncode == 0, done.stderr
+    assert "supply current at 85 C" in (tmp_path / "out" / "sky130" / "size.txt").read_text()
+
+
+@pytest.mark.parametrize("words", [["--f0", "0.5005meg", "--c1", "3p"], ["--q", "3.996"], ["--c1", "9.99p", "--f0", "0.6meg"],
+                                   ["--cf", "1.001p", "--f0", "1.2meg"]])
+def test_size_just_inside_the_range_is_sized(tmp_path, words):
+    done = run("size", "--kit", "sg13g2", *words, "--model-only", "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "sg13g2" / "gyrator_bpf.spice").is_file()
+
+
+def test_estimate_at_x_follows_c1(tmp_path):
+    done = run("size", "--kit", "sg13g2", "--c1", "10p", "--f0", "0.6meg", "--model-only", "--out", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    record = json.loads((tmp_path / "sg13g2" / "size.json").read_text())
+    assert record["target"]["cx"] == pytest.approx(0.114e-12)
+    done = run("size", "--kit", "sg13g2", "--c1", "10p", "--f0", "0.6meg", "--cx", "0", "--model-only", "--out", str(tmp_path))
+    assert json.loads((tmp_path / "sg13g2" / "size.json").read_text())["target"]["cx"] == 0

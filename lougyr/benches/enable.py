@@ -13,7 +13,7 @@ from .measure import BenchError, need, signoff_files, subcircuit, tried, values
 from .settle import (LATE, amplitude, bias_settle, out_settle, reference_amplitude, settle_time, trailing_mean,
                      waveforms, window)
 
-TONE = 1e6  # Hz
+TONE = 1e6  # Hz, at the design target; f0 of the target elsewhere
 TONE_AMPLITUDE = 0.05  # V
 ENABLE = 1e-6  # s, EN rises here in every run
 OBSERVE = 14e-6  # s after each enable
@@ -81,13 +81,13 @@ def in_level(kit, which):
     return {"vcm": kit.vcm, "low": IN_MARGIN, "high": kit.vdd - IN_MARGIN}[which]
 
 
-def instance(kit, name, level, enable, supply="{vdd}"):
+def instance(kit, name, level, enable, supply="{vdd}", tone=TONE):
     """Sources and the filter of one case; each has its own supply and VCM source, so that none loads another."""
     return [
         f"vdd_{name} vdd_{name} 0 {supply}",
         f"vcms_{name} vcms_{name} 0 {kit.vcm}",
         f"rvcm_{name} vcms_{name} vcm_{name} {VCM_SOURCE}",
-        f"vin_{name} in_{name} 0 dc {level:.6g} sin({level:.6g} {TONE_AMPLITUDE} {TONE:g})",
+        f"vin_{name} in_{name} 0 dc {level:.6g} sin({level:.6g} {TONE_AMPLITUDE} {tone:g})",
         f"xf_{name} in_{name} out_{name} vcm_{name} {enable} vdd_{name} 0 {PROBE}",
     ]
 
@@ -116,13 +116,13 @@ def deck(kit, header, netlist, cells, title, body, control):
                       *control, ".endc", ".end"]) + "\n"
 
 
-def decks(kit, header, netlist, cells):
+def decks(kit, header, netlist, cells, tone=TONE):
     """{deck name: (text, [case names], stop time)}"""
     found = {}
     stop = ENABLE + OBSERVE
 
     # reference: the operating point with EN high, its bias current printed
-    body = [f"ven en 0 {kit.vdd}", *instance(kit, "ref", kit.vcm, "en")]
+    body = [f"ven en 0 {kit.vdd}", *instance(kit, "ref", kit.vcm, "en", tone=tone)]
     control = ["op", "print i(v.xf_ref.vprobe)", f"tran {STEP} {stop:g} 0 {LONGEST}", write("ref")]
     found["reference"] = (deck(kit, header, netlist, cells, "* enable reference", body, control), ["ref"], stop)
 
@@ -138,9 +138,9 @@ def decks(kit, header, netlist, cells):
         initial = []
         for name, _, rails, level in cases:
             if name == TIED:
-                body += instance(kit, name, in_level(kit, level), f"vdd_{name}", f"pwl(0 0 {RAMP:g} {kit.vdd})")
+                body += instance(kit, name, in_level(kit, level), f"vdd_{name}", f"pwl(0 0 {RAMP:g} {kit.vdd})", tone)
             else:
-                body += instance(kit, name, in_level(kit, level), "en")
+                body += instance(kit, name, in_level(kit, level), "en", tone=tone)
             if rails:
                 x, m, z = (kit.vdd * fraction for fraction in rails)
                 initial.append(f"v(out_{name})={x:g} v(xf_{name}.m)={m:g} v(xf_{name}.xgyrator.z)={z:g}")
@@ -166,12 +166,21 @@ def arrival(times, z, start, end):
     return (late[-1] - start) if late else 0.0
 
 
-def case_figures(kit, times, waves, start, operating, nominal, amplitude):
+def settled_mean(times, values, start, end):
+    """Mean of values over start to end by the trapezoid rule."""
+    points = [(time, value) for time, value in zip(times, values) if start <= time <= end]
+    if len(points) < 2 or points[-1][0] <= points[0][0]:
+        raise BenchError(f"no samples between {start:g} and {end:g} s")
+    area = sum((after[0] - before[0]) * (after[1] + before[1]) / 2 for before, after in zip(points, points[1:]))
+    return area / (points[-1][0] - points[0][0])
+
+
+def case_figures(kit, times, waves, start, operating, nominal, amplitude, tone=TONE):
     out, z, fs, bias, idd, reference = waves
     smoothed = trailing_mean(times, bias, BIAS_MEAN)
     found = {
         "bias_settle": bias_settle(*smoothed, operating, nominal, start, OBSERVE),
-        "out_settle": out_settle(times, out, amplitude, TONE, start, OBSERVE),
+        "out_settle": out_settle(times, out, amplitude, tone, start, OBSERVE),
         "window": window(times, fs, start, kit.vdd),
     }
     length = found["window"]
@@ -179,6 +188,9 @@ def case_figures(kit, times, waves, start, operating, nominal, amplitude):
         inside = [index for index, time in enumerate(times) if start <= time <= start + length]
         chosen = [times[index] for index in inside]
         found["idd_peak"] = running_mean(chosen, [-idd[index] for index in inside], MEAN) * 1e6
+        # the second half of the window, after the bias's start and Z's slew, up to the switches' opening
+        found["idd_settled"] = settled_mean(times, [-value for value in idd], start + length / 2,
+                                            start + length - RELEASE) * 1e6
         # current into VCM's source, which the held follower's current makes a sink
         found["vcm_sink"] = running_mean(chosen, [reference[index] for index in inside], MEAN) * 1e6
         found["z_arrival"] = arrival(times, z, start, start + max(length - RELEASE, 0.0))
@@ -187,24 +199,25 @@ def case_figures(kit, times, waves, start, operating, nominal, amplitude):
     else:
         # a window that never ends, or never starts, leaves nothing to slew within
         found["idd_peak"] = -min(idd) * 1e6
+        found["idd_settled"] = found["idd_peak"]
         found["vcm_sink"] = max(reference) * 1e6
         found["z_arrival"] = OBSERVE + LATE
         found["slew_share"] = 1.0
     return found
 
 
-def figures(kit, folder, log_reference, groups, nominal):
+def figures(kit, folder, log_reference, groups, nominal, tone=TONE):
     """Per-case figures and the worst of each."""
     operating = need(values(log_reference), "i(v.xf_ref.vprobe)")
     times, waves = waveforms(folder / "ref.txt", len(vectors("ref")))
-    amplitude = reference_amplitude(times, waves[0], TONE)
+    amplitude = reference_amplitude(times, waves[0], tone)
     cases = {}
     for _, (_, names, _) in groups.items():
         for name in names:
             if name == "ref":
                 continue
             times, waves = waveforms(folder / f"{name}.txt", len(vectors(name)))
-            cases[name] = case_figures(kit, times, waves, start_of(name), operating, nominal, amplitude)
+            cases[name] = case_figures(kit, times, waves, start_of(name), operating, nominal, amplitude, tone)
     worst = {
         "bias_settle": max(case["bias_settle"] for case in cases.values()) * 1e6,
         "out_settle": max(case["out_settle"] for case in cases.values()) * 1e6,
@@ -212,6 +225,7 @@ def figures(kit, folder, log_reference, groups, nominal):
         "fs_window_least": min(case["window"] for case in cases.values()) * 1e6,
         # the tied case's window overlaps the supply's ramp, whose charging current is the power-up's own
         "fs_idd_peak": max(case["idd_peak"] for name, case in cases.items() if name != TIED),
+        "fs_idd_settled": max(case["idd_settled"] for name, case in cases.items() if name != TIED),
         "vcm_sink": max(case["vcm_sink"] for case in cases.values()),
         "fs_slew_share": max(case["slew_share"] for case in cases.values()),
         "ibias_op": abs(operating) * 1e6,
@@ -277,13 +291,16 @@ def simulate(kit, folder, name, text, names):
     return tried(kit, text, folder, name, SHUNT, RETRIES, lambda: physical(kit, folder, names))
 
 
-def run(kit, folder, header, netlist, nominal):
+def run(kit, folder, header, netlist, nominal, tone=TONE, only=None):
     """(worst figures, per-case figures, dead cases, setting of each deck); the rails deck runs first, and where one of its
-    cases has a dead bias the worst settling is settled and the other decks are not run."""
+    cases has a dead bias the worst settling is settled and the other decks are not run. only names the decks to run
+    besides the reference."""
     text = netlist.read_text()
     cells = probed(text)
-    groups = decks(kit, header, netlist, cells)
-    order = ["rails", *(name for name in groups if name != "rails")]
+    groups = decks(kit, header, netlist, cells, tone)
+    if only is not None:
+        groups = {name: deck for name, deck in groups.items() if name == "reference" or name in only}
+    order = [*(["rails"] if "rails" in groups else []), *(name for name in groups if name != "rails")]
     logs, settings = {}, {}
     for name in order:
         logs[name], settings[name] = simulate(kit, folder, name, groups[name][0], groups[name][1])
@@ -292,7 +309,7 @@ def run(kit, folder, header, netlist, nominal):
             if found:
                 never = (OBSERVE + LATE) * 1e6
                 return {"bias_settle": never, "out_settle": never}, {}, found, settings
-    return (*figures(kit, folder, logs["reference"], groups, nominal), [], settings)
+    return (*figures(kit, folder, logs["reference"], groups, nominal, tone), [], settings)
 
 
 def main(argv=None):
@@ -319,7 +336,7 @@ def main(argv=None):
         print(f"* the bias never started in {', '.join(lost)}, so the other decks were not run "
               "and the window's figures are not given")
     for name, found in cases.items():
-        print(f"* {name}: " + ", ".join(f"{key} {value * (1 if key in ('idd_peak', 'vcm_sink', 'slew_share') else 1e6):.4g}"
+        print(f"* {name}: " + ", ".join(f"{key} {value * (1 if key in ('idd_peak', 'idd_settled', 'vcm_sink', 'slew_share') else 1e6):.4g}"
                                          for key, value in found.items()))
     for name, value in worst.items():
         print(f"{name} = {value:.6g}")

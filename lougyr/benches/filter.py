@@ -14,7 +14,7 @@ from .measure import BenchError, mos_devices, need, signoff_files, subcircuit, t
 from .tank import centre, inductance_error, read_ac
 from .vdba import CURRENT, SATURATION
 
-AC_SWEEP = "ac dec 1000 100k 10meg"
+SPAN = 10  # the ac sweep runs from f0 over this to f0 times this
 VCM_SOURCE = "1k"  # the benches drive VCM through the largest source resistance allowed
 
 
@@ -88,7 +88,8 @@ def zin_circuit(kit, netlist_text, frequency):
     """Deck lines of the gyrator and its bias with a current into X, and the probes of gm, G and C1."""
     ports, lines = subcircuit(netlist_text, "gyrator")
     vdba_path = f"xg.{instance_of(lines, 'vdba')}"
-    pair = pair_devices(kit, netlist_text, vdba_path)
+    # side 1's probes first, which zin_figures counts on
+    pair = sorted(pair_devices(kit, netlist_text, vdba_path), key=lambda device: device[0])
     if [port.lower() for port in ports[:2]] != ["x", "vcm"]:
         raise BenchError("the gyrator's ports do not start with X and VCM")
     body = [
@@ -113,8 +114,16 @@ def zin_circuit(kit, netlist_text, frequency):
     return body, control, probes
 
 
+BALANCE = 0.5  # least ratio of the pair's two sides' gm at a sound operating point
+
+
 def zin_figures(table, probes, frequency):
-    gm = sum(need(table, probe) for probe in probes) / 2
+    sides = [sum(need(table, probe) for probe in half) for half in (probes[:len(probes) // 2], probes[len(probes) // 2:])]
+    # Newton can land with the servo latched and one side of the pair off, where Zin reads capacitive
+    if min(sides) < BALANCE * max(sides):
+        raise BenchError(f"the pair's sides read {sides[0] * 1e6:.3g} and {sides[1] * 1e6:.3g} uS of gm: the operating point "
+                         "has the servo latched")
+    gm = sum(sides) / 2
     g, c1 = need(table, "gr"), need(table, "ci") / (2 * math.pi * frequency)
     if g <= 0 or c1 <= 0:
         raise BenchError(f"R and C1 read {g:g} S and {c1:g} F, not positive")
@@ -142,10 +151,30 @@ def deck(title, header, netlist, body, control):
                       ".end"]) + "\n"
 
 
-def ac_deck(kit, header, netlist, indc=0.0):
-    body = [*supplies(kit), f"vin in 0 dc {kit.vcm + indc:.6g} ac 1", "xf in out vcm en vdd 0 gyrator_bpf"]
-    control = ["op", "print v(out) v(xf.xgyrator.z) v(xf.xgyrator.w)", AC_SWEEP, "wrdata ac.txt v(out)"]
+def ac_sweep(f0):
+    return f"ac dec 1000 {f0 / SPAN:.6g} {f0 * SPAN:.6g}"
+
+
+def ac_deck(kit, header, netlist, f0, indc=0.0, extra=()):
+    """The bandpass from IN to OUT over f0/10 to 10 f0, with extra elements beside it."""
+    body = [*supplies(kit), f"vin in 0 dc {kit.vcm + indc:.6g} ac 1", "xf in out vcm en vdd 0 gyrator_bpf", *extra]
+    control = ["op", "print v(out) v(xf.xgyrator.z) v(xf.xgyrator.w)", ac_sweep(f0), "wrdata ac.txt v(out)"]
     return deck("* bandpass response", header, netlist, body, control)
+
+
+SERVO = 0.05  # V, most that W may stand off X at the operating point, where the servo holds them together
+
+
+def servo_held(table):
+    """Raises where the ac deck's operating point has W away from X, a latched servo."""
+    offset = need(table, "v(xf.xgyrator.w)") - need(table, "v(out)")
+    if abs(offset) > SERVO:
+        raise BenchError(f"W stands {offset * 1e3:.4g} mV off X at the operating point: the servo is latched")
+
+
+def ac_run(kit, folder, text):
+    """(output, setting) of an ac deck, tried again where it fails or its servo is latched."""
+    return tried(kit, text, folder, "ac", OPTIONS, RETRIES, lambda: servo_held(values((folder / "ac.log").read_text())))
 
 
 def supply_deck(kit, header, netlist, output, startup):
@@ -195,7 +224,9 @@ def main(argv=None):
         design = sizing.design_target(kit.name)
         if args.bench == "ac":
             indc = float(os.environ.get("SIGNOFF_INDC", "0"))
-            log = run(kit, folder, "ac", ac_deck(kit, header, netlist, indc))
+            log, extra = ac_run(kit, folder, ac_deck(kit, header, netlist, design.target.f0, indc))
+            if extra:
+                print(f"* ac ran with {extra}")
             f0, q = centre(*read_ac(folder / "ac.txt"))
             table = values(log)
             found = {"f0": f0 * 1e-6, "q": q, "z_dc": need(table, "v(xf.xgyrator.z)"), "w_dc": need(table, "v(xf.xgyrator.w)"),
@@ -203,8 +234,12 @@ def main(argv=None):
         elif args.bench == "zin":
             frequency = design.target.f0 / 10
             body, control, probes = zin_circuit(kit, text, frequency)
-            log = run(kit, folder, "zin", deck("* gyrator input impedance", header, netlist, body, control))
-            found = zin_figures(values(log), probes, frequency)
+            text = deck("* gyrator input impedance", header, netlist, body, control)
+            read = lambda: zin_figures(values((folder / "zin.log").read_text()), probes, frequency)
+            _, extra = tried(kit, text, folder, "zin", OPTIONS, RETRIES, read)
+            if extra:
+                print(f"* zin ran with {extra}")
+            found = read()
         elif args.bench == "standby":
             table = values(run(kit, folder, "standby", standby_deck(kit, header, netlist)))
             supply, reference = need(table, "i(vdd)"), need(table, "i(vcms)")

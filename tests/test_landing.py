@@ -1,0 +1,111 @@
+import json
+import subprocess
+import sys
+
+import pytest
+
+from lougyr import centre, kits, sizing
+from lougyr.benches import enable
+from lougyr.benches import filter as bench
+from lougyr.benches.tank import centre as peak
+from lougyr.benches.tank import read_ac
+from conftest import ROOT
+
+# targets away from the design target, one a kit
+TARGETS = {
+    "sky130": {"f0": 0.8e6, "q": 2.5, "c1": 4e-12, "cf": 2.5e-12},
+    "sg13g2": {"f0": 1.25e6, "q": 1.6, "c1": 3e-12, "cf": 1.5e-12},
+}
+UNSETTLED = ("sg13g2", {"f0": 0.7e6, "q": 3.0, "c1": 8e-12, "cf": 3e-12})
+
+
+def words(values):
+    return [word for key, value in values.items() for word in (f"--{key}", f"{value:.6g}")]
+
+
+def size(name, values, folder, *extra):
+    return subprocess.Popen([sys.executable, "-m", "lougyr.cli", "size", "--kit", name, *words(values), "--out",
+                             str(folder / "out"), "--work", str(folder / "work"), *extra],
+                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+@pytest.fixture(scope="module")
+def landed(tmp_path_factory):
+    """{name: (folder, exit status, standard error)} of lougyr size at each target, the runs side by side."""
+    runs = {}
+    for name, values in TARGETS.items():
+        folder = tmp_path_factory.mktemp(name)
+        runs[name] = (folder, size(name, values, folder))
+    folder = tmp_path_factory.mktemp("unsettled")
+    runs["unsettled"] = (folder, size(UNSETTLED[0], UNSETTLED[1], folder, "--steps", "1"))
+    found = {}
+    for name, (folder, process) in runs.items():
+        _, error = process.communicate()
+        found[name] = (folder, process.returncode, error)
+    return found
+
+
+def estimated(values):
+    """The target with the command's default estimates: the design target's at Z and P, C2's bottom plate at X."""
+    return {**values, "cz": sizing.DESIGN_TARGET["cz"], "cp": sizing.DESIGN_TARGET["cp"], "cx": sizing.CX_PER_C1 * values["c1"]}
+
+
+def simulated(kit, folder, netlist, values, bare=False):
+    """(f0, Q) of a written gyrator_bpf at tt and 27 C, with the target's estimates unless bare."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(centre.header(kit)) + "\n")
+    target = sizing.Target(kit=kit.name, supply=kit.vdd, cz=values["cz"], cp=values["cp"], cx=values["cx"],
+                           **{key: values[key] for key in ("f0", "q", "c1", "cf")})
+    extra = [] if bare else centre.estimates(target, "out", "xf.xgyrator.z", "xf.xgyrator.p")
+    deck = bench.ac_deck(kit, folder / "header.spice", netlist, target.f0, extra=extra)
+    bench.ac_run(kit, folder, deck)
+    return peak(*read_ac(folder / "ac.txt"))
+
+
+@pytest.mark.parametrize("name", list(TARGETS))
+def test_written_netlists_land_on_the_target(landed, name):
+    folder, status, error = landed[name]
+    assert status == 0, error
+    kit = kits.kit(name)
+    record = json.loads((folder / "out" / name / "size.json").read_text())
+    values = estimated(TARGETS[name])
+    # a second run of the written netlist, apart from the centring's own
+    f0, q = simulated(kit, folder / "check", folder / "out" / name / "gyrator_bpf.spice", values)
+    assert f0 == pytest.approx(values["f0"], rel=0.02)
+    assert q == pytest.approx(values["q"], rel=0.03)
+    assert (f0, q) == (pytest.approx(record["centring"]["f0"], rel=1e-3), pytest.approx(record["centring"]["q"], rel=1e-3))
+    report = (folder / "out" / name / "size.txt").read_text()
+    assert "ran at this target in" in report and "f0, Q simulated with the estimates" in report
+    assert "ready after enable, ss -40 C" in report
+
+
+def test_bare_schematic_is_reported_apart(landed):
+    folder, status, error = landed["sky130"]
+    assert status == 0, error
+    kit = kits.kit("sky130")
+    record = json.loads((folder / "out" / "sky130" / "size.json").read_text())
+    values = estimated(TARGETS["sky130"])
+    f0, q = simulated(kit, folder / "bare", folder / "out" / "sky130" / "gyrator_bpf.spice", values, bare=True)
+    assert (f0, q) == (pytest.approx(record["centring"]["f0_bare"], rel=1e-3), pytest.approx(record["centring"]["q_bare"], rel=1e-3))
+    # without the estimates' capacitance at X the bare tank runs high
+    assert f0 > record["centring"]["f0"]
+
+
+def test_ready_time_against_a_simulated_enable(landed):
+    folder, status, error = landed["sky130"]
+    assert status == 0, error
+    kit = kits.kit("sky130")
+    record = json.loads((folder / "out" / "sky130" / "size.json").read_text())
+    work = folder / "enable"
+    work.mkdir()
+    (work / "header.spice").write_text("\n".join(centre.header(kit)) + "\n")
+    worst, *_ = enable.run(kit, work, work / "header.spice", folder / "out" / "sky130" / "gyrator_bpf.spice",
+                           record["ibias"], TARGETS["sky130"]["f0"], ("powerup",))
+    assert record["ready_typical"] * 1e6 == pytest.approx(worst["out_settle"], rel=0.2)
+
+
+def test_a_loop_that_does_not_settle_exits_with_one_line(landed):
+    folder, status, error = landed["unsettled"]
+    assert status == 2
+    assert error.strip().count("\n") == 0 and "did not settle in 1 steps" in error
+    assert not (folder / "out").exists()

@@ -15,13 +15,16 @@ schematic until their layouts are drawn, and SG13G2 is signed off on the schemat
 
 `make` creates `build/venv` and installs the package with Jinja2 and, where the interpreter
 takes them, Hdl21, sky130-hdl21 and ihp-hdl21 from PyPI. It then runs `lougyr size` at the
-design target (f0 = 1 MHz, Q = 2, C1 = C2 = 5 pF, CF = 2 pF) on both kits, which writes the size
+design target (f0 = 1 MHz, Q = 2, C1 = C2 = 5 pF, CF = 2 pF, with the layout's estimates of 20 fF at
+Z, 20 fF at P and 57 fF at X) on both kits, which writes the size
 report and the netlists of every cell (vdba, gyrator, cgm_bias and gyrator_bpf) to
 `build/netlists/KIT`, and sweeps the gm/ID tables again into `build/tables`, where signoff
 compares them with the committed ones. The netlists are written by the generators in
-`lougyr/circuits` with the sizes of `lougyr/sizing.py`. `lougyr size` reads the committed
-centring of each kit, which `lougyr centre` simulates and which must be run again when the
-design's bias current changes. Everything built lands in `build/`.
+`lougyr/circuits` with the sizes of `lougyr/sizing.py`. At the design target `lougyr size` reads
+the committed centring of each kit, which `lougyr centre` simulates and which must be run again
+when the design's bias current changes (a stale file is refused). At any other target within the
+tool's range it runs the same centring at that target, a few minutes a kit (`doc/sizing.rst`).
+Everything built lands in `build/`.
 
 The generators run through Hdl21 where it installs, and otherwise through a stand-in for the
 part of Hdl21 that they use, which renders the same netlists with a Jinja2 template
@@ -61,8 +64,8 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 
 | command | does |
 |---|---|
-| `lougyr size [--kit KIT] [--f0 F] [--q Q] [--c1 C] [--cf C] [--supply V] [--cz C] [--cp C] [--cx C] [--rdc R] [--out DIR]` | sizes the filter and writes `DIR/KIT/size.txt`, `size.json`, the vdba's size table `vdba.sizes.json` and the netlists of every cell (defaults: the design target, `build/size`) |
-| `lougyr centre [--kit KIT] [--out DIR] [--work DIR]` | simulates at tt and 27 C the passives, RB and the RB-to-R ratio that centres the L error, and the gm and RF trims, and writes `lougyr/tables/centre_KIT.json`, which `lougyr size` reads (defaults: both kits, `lougyr/tables`, runs in `build/centre`) |
+| `lougyr size [--kit KIT] [--f0 F] [--q Q] [--c1 C] [--cf C] [--supply V] [--cz C] [--cp C] [--cx C] [--rdc R] [--model-only] [--steps N] [--work DIR] [--out DIR]` | sizes the filter, centres it by simulation at the target unless it is the design target or `--model-only` is given, and writes `DIR/KIT/size.txt`, `size.json`, the vdba's size table `vdba.sizes.json` and the netlists of every cell (defaults: the design target, 12 steps, runs in `build/centre`, `build/size`) |
+| `lougyr centre [--kit KIT] [--out DIR] [--work DIR]` | simulates at the design target the passives, RB, the RB-to-R ratio that centres the L error and the gm and RF trims at tt and 27 C, the supply currents at 85 C and the fast-start window, and writes `lougyr/tables/centre_KIT.json`, which `lougyr size` reads (defaults: both kits, `lougyr/tables`, runs in `build/centre`) |
 | `lougyr gmid [--kit KIT] [--process P] [--temp T] [--out DIR]` | sweeps the gm/ID tables (default: both kits, tt, 27 C, `lougyr/tables`) |
 | `lougyr netlist [--kit KIT] [--out DIR] [--bench-cells]` | writes `vdba.spice`, `gyrator.spice`, `cgm_bias.spice` and `gyrator_bpf.spice` to `DIR/KIT` at the design target, with `--bench-cells` also the gm/ID sweep and centring cells (default: `build/netlists`) |
 | `make interpreter` | prints the Python that the venv is built with, which `PYTHON_BASE=COMMAND` on the command line overrides, and the netlist path (hdl21 or jinja2) |
