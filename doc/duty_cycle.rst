@@ -147,9 +147,9 @@ Interface
 - EN may rise at any time after VDD is up, or be wired to VDD. With EN wired to VDD the window
   starts when the bias comes up on a supply that ramps in 1 us (the enable bench's tied case).
   Slower ramps were not run.
-- VCM must sink the follower's current during the window, 6 to 11 uA over the corners in the
+- VCM must sink the follower's current during the window, 7 to 11 uA over the corners in the
   cases that start at rest, and the charge that X and M give up at an enable, up to about 10 pC
-  at the window's start (0.2 us means of 38 to 70 uA in the cases with X and M at VDD, the
+  at the window's start (0.2 us means of 39 to 69 uA in the cases with X and M at VDD, the
   ``vcm_sink`` column below).
 - VCM's source resistance of 1 kOhm lets it rise by that current times 1 kOhm during the window;
   the settling figures below include it.
@@ -238,24 +238,24 @@ Results
 Every row is met on the schematic of both kits. They stand on ``signoff/pending`` because the
 SKY130 gyrator_bpf layout is not drawn yet and the SG13G2 layout belongs to the next release. The
 tables were typed out by ``doc/duty_cycle_tables.py`` from the run folders of ``signoff run`` of
-both configurations (2026-12-25, schematic) and, for the standby bench, of ``signoff sim
-signoff/bpf_KIT.toml standby --schematic`` after its shunt was added (2026-12-25). Each enable
-figure is the worst of the nine cases.
+both configurations (2026-12-25, commit 344b61e, schematic) and, for the standby bench, of
+``signoff sim signoff/bpf_KIT.toml standby --schematic`` after its shunt was added (2026-12-25).
+Each enable figure is the worst of the nine cases.
 
 SKY130:
 
 ======  =========  ===========  ===========  =============  ==========  =========  =============  ==============
 corner  bias (us)  output (us)  window (us)  shortest (us)  slew share  peak (uA)  VCM sink (uA)  ramp peak (uA)
 ======  =========  ===========  ===========  =============  ==========  =========  =============  ==============
-tt_m40  2.07       9.28         6.36         5.34           0.42        17.5       68.0           16.5
-tt_27   1.61       7.80         4.47         3.54           0.40        23.3       67.1           22.0
-tt_85   1.42       7.27         3.62         2.72           0.47        27.7       67.1           26.6
-ss_m40  2.14       9.43         6.49         5.45           0.44        17.4       67.4           16.5
-ss_27   1.68       8.11         4.57         3.63           0.41        23.4       65.1           22.0
-ss_85   1.48       7.26         3.71         2.79           0.47        28.2       64.1           26.6
-ff_m40  2.02       8.85         6.25         5.25           0.39        17.5       68.6           16.5
-ff_27   1.56       7.71         4.38         3.44           0.40        23.1       68.9           22.1
-ff_85   1.38       7.24         3.56         2.66           0.47        28.3       69.5           27.1
+tt_m40  2.07       9.31         6.30         5.27           0.42        17.9       68.0           16.9
+tt_27   1.61       7.78         4.44         3.51           0.40        23.8       67.0           22.5
+tt_85   1.42       7.28         3.61         2.71           0.46        28.3       66.9           27.3
+ss_m40  2.14       9.67         6.43         5.38           0.44        17.8       67.2           16.9
+ss_27   1.68       8.17         4.56         3.60           0.41        23.9       64.9           22.6
+ss_85   1.48       7.28         3.70         2.78           0.47        28.7       64.0           27.2
+ff_m40  2.03       9.18         6.18         5.18           0.39        17.8       68.7           16.9
+ff_27   1.56       7.71         4.35         3.42           0.40        23.7       68.7           22.6
+ff_85   1.38       7.17         3.53         2.63           0.47        28.3       69.3           27.1
 ======  =========  ===========  ===========  =============  ==========  =========  =============  ==============
 
 SG13G2:
@@ -263,20 +263,20 @@ SG13G2:
 ======  =========  ===========  ===========  =============  ==========  =========  =============  ==============
 corner  bias (us)  output (us)  window (us)  shortest (us)  slew share  peak (uA)  VCM sink (uA)  ramp peak (uA)
 ======  =========  ===========  ===========  =============  ==========  =========  =============  ==============
-tt_m40  1.60       8.20         4.59         3.94           0.31        18.4       49.0           17.7
-tt_27   1.58       7.33         4.18         3.58           0.25        22.6       44.2           21.9
-tt_85   1.36       7.67         3.74         3.36           0.21        25.6       42.2           25.4
-ss_m40  1.76       8.74         5.45         4.73           0.30        17.3       47.4           16.4
-ss_27   1.76       7.33         4.87         4.25           0.25        21.7       43.2           20.6
-ss_85   1.67       7.38         4.47         3.94           0.21        24.7       38.1           24.2
-ff_m40  1.46       7.31         3.86         3.24           0.34        19.6       51.4           19.1
-ff_27   1.36       7.25         3.48         2.98           0.26        23.5       47.4           23.4
-ff_85   1.09       6.27         3.12         2.84           0.20        26.6       45.1           26.6
+tt_m40  1.59       8.20         4.58         3.93           0.31        18.8       50.8           18.1
+tt_27   1.58       7.61         4.16         3.56           0.25        23.2       45.8           22.5
+tt_85   1.35       7.68         3.74         3.34           0.21        26.2       43.7           26.0
+ss_m40  1.75       8.73         5.42         4.70           0.29        17.7       48.9           16.8
+ss_27   1.74       7.37         4.85         4.22           0.25        22.2       44.4           21.2
+ss_85   1.66       7.78         4.46         3.92           0.22        25.3       39.3           24.8
+ff_m40  1.46       7.31         3.84         3.21           0.33        20.0       53.4           19.5
+ff_27   1.36       7.22         3.48         2.97           0.26        24.3       49.2           24.0
+ff_85   1.09       6.20         3.12         2.83           0.20        27.4       46.8           28.1
 ======  =========  ===========  ===========  =============  ==========  =========  =============  ==============
 
-The longest output settling, 9.43 us on SKY130 and 8.74 us on SG13G2 at ss, -40 C, is the case
+The longest output settling, 9.67 us on SKY130 and 8.73 us on SG13G2 at ss, -40 C, is the case
 with EN wired to a supply that ramps for 1 us, timed from the start of the ramp. The cases that
-enable from rest settle within 8.76 us on SKY130 and 7.82 us on SG13G2 at that corner. Within
+enable from rest settle within 8.60 us on SKY130 and 8.18 us on SG13G2 at that corner. Within
 the window the supply carries the follower's current, the boost on SKY130 and the timer's
 current. The peak over 0.2 us falls just after the bias comes up, some 2 uA above the window's
 steady current for about 0.3 us (scratch runs at 85 C).
@@ -286,15 +286,15 @@ The kinds of enable at ss, -40 C on SKY130:
 =============  =========  ===========  ===========  ==============  ==========  =========
 enable         bias (us)  output (us)  window (us)  Z arrives (us)  slew share  peak (uA)
 =============  =========  ===========  ===========  ==============  ==========  =========
-first          1.03       8.39         5.45         2.13            0.25        16.5
-first_in_low   1.03       8.39         5.45         2.13            0.25        16.5
-first_in_high  1.03       8.39         5.45         2.21            0.27        16.5
-first_en_tied  2.14       9.43         6.49         3.23            0.25        16.5
-z_high         1.05       8.76         5.46         1.15            0.02        17.4
-z_low          1.05       8.76         5.46         2.99            0.44        16.6
-all_high       1.05       8.76         5.46         2.31            0.29        16.6
-all_low        1.05       8.76         5.46         1.95            0.20        17.1
-duty           1.03       8.40         5.45         1.23            0.04        16.5
+first          1.03       8.60         5.38         2.11            0.25        16.9
+first_in_low   1.03       8.60         5.38         2.11            0.25        16.9
+first_in_high  1.03       8.60         5.38         2.19            0.27        16.9
+first_en_tied  2.14       9.67         6.43         3.23            0.25        16.9
+z_high         1.02       8.59         5.38         1.13            0.02        17.8
+z_low          1.03       8.59         5.38         2.95            0.44        16.9
+all_high       1.02       8.59         5.38         2.27            0.29        16.9
+all_low        1.02       8.59         5.38         1.93            0.21        17.5
+duty           1.02       8.59         5.38         1.22            0.05        16.9
 =============  =========  ===========  ===========  ==============  ==========  =========
 
 Power-down current:

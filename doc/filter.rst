@@ -133,19 +133,19 @@ resistors from M to OUT.
 quantity                     SKY130           SG13G2
 ===========================  ===============  ===============
 unit capacitor (pF)          0.4974           0.4998
-units in C1, C2, CF, CC      10, 10, 3, 17    10, 10, 3, 17
+units in C1, C2, CF, CC      10, 10, 3, 17    10, 10, 3, 18
 CF drawn (pF)                1.492            1.499
-CC (pF)                      8.456            8.496
-unit resistor (kOhm)         6.982            3.317
-units in R, RB, RF           8, 8, 27         16, 20, 55
-R (kOhm)                     55.86            53.07
-RB (kOhm)                    55.86            66.34
-RF (kOhm)                    188.5            182.4
-RDC (MOhm)                   10               4
-gm (uS)                      20.11            20.82
-gm R set by the bias         1.123            1.105
-gm and RF trims              0.9822, 0.892    1.023, 0.8631
-area estimate (um2)          22370            29880
+CC (pF)                      8.456            8.996
+unit resistor (kOhm)         6.812            2.153
+units in R, RB, RF           8, 8, 27         24, 30, 83
+R (kOhm)                     54.50            51.66
+RB (kOhm)                    54.50            64.58
+RF (kOhm)                    183.9            178.7
+RDC (MOhm)                   10               3.8
+gm (uS)                      20.72            21.34
+gm R set by the bias         1.129            1.102
+gm and RF trims              1.001, 0.8561    1.043, 0.8208
+area estimate (um2)          22370            29850
 ===========================  ===============  ===============
 
 The sizing runs in four steps. First the compensation of the sizing document (Method) runs with a
@@ -161,16 +161,16 @@ RDC
 ---
 
 ``sizing.choose_rdc`` takes the largest RDC from 2 to 10 MOhm, in steps of 0.1 MOhm, whose
-estimated filter area stays within the 30000 um2 of the area row. The area row is a stretch row,
-so a target that passes 30000 um2 even at 2 MOhm is sized with RDC at that floor, and the size
-report prints the estimate as over the stretch row. Only the supply budget, the kit's smallest
-capacitor and the supply range refuse a target. RDC costs L at f0/10 (0.10% at
-10 MOhm, 0.63% at 4 MOhm), and the larger it is the less it turns a gm/G error into L error, so
-it is taken as large as the area allows. The estimate counts 4000 um2 for the vdba and the bias
+estimated filter area stays within the 30000 um2 of the area row, with R, RB and RF as the trims
+will draw them. The area row is a stretch row, so a target that passes 30000 um2 even at 2 MOhm
+is sized with RDC at 10 MOhm, since the stretch row is lost at any RDC and the binding inductance
+row gains, and the size report prints the estimate as over the stretch row. RDC costs L at f0/10
+(0.10% at 10 MOhm, 0.70% at 3.8 MOhm), and the larger it is the less it turns a gm/G error into
+L error, so it is taken as large as the area allows. The estimate counts 4000 um2 for the vdba and the bias
 (the SKY130 vdba is 2689 um2 as drawn), the capacitors' plate area times 1.25, and the resistor
 strips at their width plus 1.2 um of spacing on SKY130 and 0.6 um on SG13G2. SKY130's
 res_xhigh_po of about 2 kOhm per square reaches 10 MOhm within about 22400 um2. SG13G2's rppd of
-about 260 Ohm per square runs out of area at 4.0 MOhm.
+about 260 Ohm per square runs out of area at 3.8 MOhm.
 
 CC
 --
@@ -186,10 +186,11 @@ Centring
 --------
 
 gm R is not set to 1. The ratio of RB to R is set to centre the simulated L error at f0/10 within a
-window, by ``lougyr centre``, which writes ``lougyr/tables/centre_KIT.json`` for ``lougyr size`` to
-read. The files are committed with their generator. ``tests/test_sizing.py`` fails when the
-committed centring was found at another bias current than the current design's, and the centring
-must then be run again.
+window, by the centring loop of the sizing document (Centring). ``lougyr centre`` runs it at the
+design target and writes ``lougyr/tables/centre_KIT.json``, which ``lougyr size`` reads there, and
+``lougyr size`` runs it at any other target. The files are committed with their generator. A file
+found at another bias current or for another design than the current sizing gives is refused, and
+the centring must then be run again.
 
 Every run is at tt and 27 C. Each step of the centring:
 
@@ -197,13 +198,17 @@ Every run is at tt and 27 C. Each step of the centring:
    RB, the reference's Vsg difference at the design current,
 2. runs the zin bench's circuit (the gyrator with its own cgm_bias and VCM through 1 kOhm) with R
    scaled by 0.96, 1.0 and 1.04 and reads the signed L error against the pair's gm times R,
-3. runs the ac bench on gyrator_bpf.
+3. runs the ac bench on gyrator_bpf from f0/10 to 10 f0.
+
+The zin and ac decks carry the layout's estimates at Z, P and X (20, 20 and 57 fF at the design
+target) as capacitors to ground.
 
 From these it updates gm RB from the simulated pair gm and RB and the ratio rho = R/RB, and moves
-the gm and RF trims by two thirds of the f0 and Q errors. It repeats until the pair's gm and rho
-move less than 0.2%, f0 less than 0.2% and Q less than 1%. ``sizing.rb_units`` then takes the
+the gm and RF trims by two thirds of the f0 and Q errors. It repeats until rho stays within the
+band that whole units of R and RB are drawn to, the pair's gm moves less than 0.2%, f0 less than
+0.2% and Q less than 1%. ``sizing.rb_units`` then takes the
 fewest units in R whose whole number of units in RB puts gm R within 1% of the centred value, or
-within what 0.5% of L error allows at the measured lever. SKY130's lever of about 17.6% per unit of
+within what 0.5% of L error allows at the measured lever. SKY130's lever of about 17.4% per unit of
 gm R allows R = RB, 8 and 8 units.
 
 The zero of the L error lies outside the window that the centring allows. The centring clamps
@@ -218,23 +223,24 @@ near gm R = 1. The error is made of:
 - the capacitance at Z and at P, about 0.05 pF each by the linear model.
 
 Reaching zero would need gm R near 1.3, which puts a large negative series resistance into the
-inductor. gm R is therefore set at the window's edge, which whole units put at 1.123 on SKY130
-(R = RB) and 1.105 on SG13G2, and the residual L error at tt, 27 C is 4.3% and 3.1%.
+inductor. gm R is therefore set at the window's edge, which whole units put at 1.129 on SKY130
+(R = RB) and 1.102 on SG13G2, and the residual L error at tt, 27 C with the layout's estimates is
+5.4% and 3.8%. On the bare schematic the zin bench reads less (the Results).
 
-The last step of each kit (``lougyr centre``, 2026-12-25):
+The last step of each kit, with the estimates (``lougyr centre``, 2026-12-25):
 
 =========================  ===============  ===============
 quantity                   SKY130           SG13G2
 =========================  ===============  ===============
-gm RB                      1.123            1.381
-rho = R/RB                 0.9795           0.7963
-lever (% per unit gm R)    17.57            46.30
-gm trim                    0.9822           1.023
-RF trim                    0.8920           0.8631
-design IBIAS (uA)          1.490            1.734
-L error at gm R (%)        5.13 at 1.078    5.07 at 1.063
-                           4.31 at 1.123    3.07 at 1.105
-                           3.55 at 1.168    1.19 at 1.147
+gm RB                      1.129            1.378
+rho = R/RB                 0.9741           0.7982
+lever (% per unit gm R)    17.39            49.78
+gm trim                    1.001            1.043
+RF trim                    0.8561           0.8208
+design IBIAS (uA)          1.535            1.778
+L error at gm R (%)        6.17 at 1.083    5.96 at 1.062
+                           5.35 at 1.129    3.83 at 1.104
+                           4.59 at 1.174    1.84 at 1.145
 =========================  ===============  ===============
 
 Benches
@@ -254,7 +260,7 @@ supply   gyrator_bpf  idd (uA), ibias     current from VDD, and the bias's outpu
 =======  ===========  ==================  ==================================================
 
 The ac bench holds IN at VCM, or at VCM plus ``SIGNOFF_INDC`` for the rows with IN off VCM, and
-sweeps 100 kHz to 10 MHz at 1000 points a decade. f0 is refined from the peak sample by a
+sweeps f0/10 to 10 f0 of the design target, 100 kHz to 10 MHz, at 1000 points a decade. f0 is refined from the peak sample by a
 parabola in log f and dB, and the -3 dB edges are interpolated log-linearly
 (``lougyr/benches/tank.py``). The bench also prints the DC voltages of Z, W and X (z_dc, w_dc,
 x_dc).
@@ -299,6 +305,16 @@ stepping finishes at 15.90 uA, where a 60 us transient from power-up settles, wi
 signoff/bpf_sg13g2.toml``, 2026-12-25, not kept). ``lougyr/spice.py`` therefore fails every run that takes the fallback, and
 ``tests/test_spice.py`` and ``tests/test_filter_bench.py`` hold the fallback and the retries.
 
+A run that converges can still land in a latched state. With the netlists of this release the zin
+bench at ss_27 on SKY130 found an operating point with one side of the input pair off and read a
+capacitive Zin of -157 Ohm at f0/10 (``signoff run signoff/bpf_sky130.toml`` on a scratch copy,
+2026-12-25). With ``gminfactor=3`` the same deck lands where the other corners do, both sides at
+5.1 uS a device and Lsim = 13.74 mH. The zin bench therefore fails a run whose pair's two sides
+differ by more than a factor of two, and the ac bench one whose W stands more than 50 mV off X,
+where the servo holds them within 0.1 mV, and both move on to the next setting. The bench's
+output names the setting that carried it. ``tests/test_filter_bench.py`` holds the recorded
+latched run and both checks just inside and past their limits.
+
 Results
 -------
 
@@ -325,42 +341,42 @@ not drawn yet, and the SG13G2 layout belongs to the next release.
 
 The tables of this section are typed out from the runs' folders by ``doc/filter_tables.py``.
 
-SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-25), schematic:
+SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-25, commit 344b61e), schematic:
 
 ======  ========  ====  ===========  =====  ========  ==========
 corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
 ======  ========  ====  ===========  =====  ========  ==========
-tt_m40  0.980     1.85  5.79         1.067  14.7      1.29
-tt_27   1.000     2.01  4.37         1.124  19.6      1.69
-tt_85   1.011     2.10  3.69         1.151  23.7      2.02
-ss_m40  0.977     1.83  5.79         1.058  14.7      1.29
-ss_27   0.998     1.99  4.41         1.116  19.7      1.70
-ss_85   1.010     2.08  3.72         1.146  23.8      2.03
-ff_m40  0.982     1.87  5.83         1.075  14.7      1.29
-ff_27   1.002     2.03  4.35         1.131  19.6      1.69
-ff_85   1.011     2.09  3.80         1.150  23.6      2.00
+tt_m40  1.006     1.87  5.74         1.073  15.0      1.32
+tt_27   1.026     2.03  4.31         1.129  20.1      1.73
+tt_85   1.037     2.11  3.63         1.154  24.2      2.07
+ss_m40  1.003     1.85  5.75         1.064  15.1      1.32
+ss_27   1.024     2.01  4.35         1.121  20.2      1.74
+ss_85   1.036     2.09  3.66         1.149  24.3      2.07
+ff_m40  1.009     1.89  5.77         1.082  15.0      1.32
+ff_27   1.028     2.05  4.28         1.136  20.1      1.73
+ff_85   1.037     2.10  3.73         1.154  24.2      2.05
 ======  ========  ====  ===========  =====  ========  ==========
 
-SG13G2, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25), schematic:
+SG13G2, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25, commit 344b61e), schematic:
 
 ======  ========  ====  ===========  =====  ========  ==========
 corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
 ======  ========  ====  ===========  =====  ========  ==========
-tt_m40  1.014     2.08  1.75         1.129  17.2      1.32
-tt_27   0.998     2.00  3.17         1.105  21.2      1.62
-tt_85   0.984     1.95  4.20         1.090  24.7      1.89
-ss_m40  0.994     1.90  4.65         1.070  15.9      1.23
-ss_27   0.982     1.85  5.63         1.055  20.0      1.54
-ss_85   0.969     1.81  6.39         1.045  23.5      1.81
-ff_m40  1.033     2.30  1.33         1.190  18.4      1.41
-ff_27   1.015     2.17  0.61         1.157  22.4      1.71
-ff_85   0.998     2.09  2.08         1.135  25.8      1.96
+tt_m40  1.039     2.10  1.09         1.128  17.6      1.35
+tt_27   1.025     2.01  2.65         1.104  21.8      1.67
+tt_85   1.011     1.96  3.77         1.088  25.3      1.95
+ss_m40  1.019     1.91  4.23         1.070  16.3      1.26
+ss_27   1.008     1.86  5.32         1.054  20.5      1.59
+ss_85   0.995     1.82  6.16         1.043  24.2      1.87
+ff_m40  1.059     2.32  2.24         1.189  18.9      1.45
+ff_27   1.042     2.19  0.12         1.156  23.0      1.76
+ff_85   1.025     2.11  1.47         1.132  26.5      2.03
 ======  ========  ====  ===========  =====  ========  ==========
 
-The bias sets gm, not the current. At tt_27 it delivers 1.69 uA on SKY130 and 1.62 uA on SG13G2,
-where the size report's IBIAS is 1.489 uA and 1.735 uA.
-Since the bias holds gm and not the current, the current rises with temperature, from 1.29 uA at
--40 C to 2.03 uA at 85 C on SKY130 (supply bench). The vdba bench therefore feeds each copy of
+The bias sets gm, not the current. At tt_27 it delivers 1.73 uA on SKY130 and 1.67 uA on SG13G2,
+where the size report's IBIAS is 1.535 uA and 1.778 uA.
+Since the bias holds gm and not the current, the current rises with temperature, from 1.32 uA at
+-40 C to 2.07 uA at 85 C on SKY130 (supply bench). The vdba bench therefore feeds each copy of
 the cell from a cgm_bias of its own (the vdba document, Figures). Its first runs with the fixed
 IBIAS of the size report had hidden the hot corners' extra current.
 
@@ -369,14 +385,14 @@ Least and greatest of each row over its points, from the same two runs but for t
 ====================  ============  ===============  ============  ===============
 row                   SKY130 least  SKY130 greatest  SG13G2 least  SG13G2 greatest
 ====================  ============  ===============  ============  ===============
-f0 (MHz)              0.977 ss_m40  1.011 tt_85      0.969 ss_85   1.033 ff_m40
-q                     1.83 ss_m40   2.10 tt_85       1.81 ss_85    2.30 ff_m40
-q_mismatch            1.45          2.40             1.78          2.31
-supply_current (uA)   14.7 ff_m40   23.8 ss_85       15.9 ss_m40   25.8 ff_85
-inductance_error (%)  3.69 tt_85    5.83 ff_m40      0.61 ff_27    6.39 ss_85
-f0_in_offset (MHz)    0.977 ss_m40  1.011 tt_85      0.969 ss_85   1.033 ff_m40
-q_in_offset           1.83 ss_m40   2.10 tt_85       1.81 ss_85    2.30 ff_m40
-l_error_mismatch (%)  1.04          8.83             0.29          9.20
+f0 (MHz)              1.003 ss_m40  1.037 tt_85      0.995 ss_85   1.059 ff_m40
+q                     1.85 ss_m40   2.11 tt_85       1.82 ss_85    2.32 ff_m40
+q_mismatch            1.46          2.42             1.83          2.28
+supply_current (uA)   15.0 ff_m40   24.3 ss_85       16.3 ss_m40   26.5 ff_85
+inductance_error (%)  3.63 tt_85    5.77 ff_m40      0.12 ff_27    6.16 ss_85
+f0_in_offset (MHz)    1.003 ss_m40  1.037 tt_85      0.995 ss_85   1.059 ff_m40
+q_in_offset           1.85 ss_m40   2.11 tt_85       1.82 ss_85    2.32 ff_m40
+l_error_mismatch (%)  1.14          8.78             0.08          6.54
 ====================  ============  ===============  ============  ===============
 
 With CC in place IN's DC does not reach X or W. X, W and Z read the same with IN at VCM and at
@@ -386,9 +402,10 @@ give the same extremes as f0 and q.
 Mismatch
 --------
 
-The mismatch rows are met with little margin, where q spans 1.45 to 2.40 on SKY130 and l_error
-reaches 9.2% on SG13G2 over the 30 samples of ``signoff run`` (2026-12-25). In an earlier build gm
-over the 30 samples at tt_27 on SKY130 spread from 18.2 to 22.6 uS (sigma about 6%). The spread
+The mismatch rows are met with little margin on SKY130, where q spans 1.46 to 2.42 and l_error
+reaches 8.78% over the 30 samples of ``signoff run`` (2026-12-25, commit 344b61e), and with more
+on SG13G2, whose l_error stays within 6.54%. In an earlier build gm over the 30 samples at tt_27
+on SKY130 spread from 18.2 to 22.6 uS (sigma about 6%). The spread
 comes from the mismatch of the mirror chain from the bias's output through the vdba's IBIAS
 mirrors to the tail, which is to be re-sized for matching before the layout freezes it (the
 design review, U3).
@@ -407,9 +424,11 @@ q               1.449 (sample 5)  2.639             0.253   1.720 (sample 95) 2.
 f0 (MHz)        0.919             1.070             0.031   0.964             1.027             0.013   0.7 to 1.4
 ==============  ================  ================  ======  ================  ================  ======  ==========
 
-Every one of the 100 samples meets both rows on both kits, so no miss is listed. The first 30 samples are
-those of the signoff runs' rows. R's spread is that of the circuit's own R, which Lcalc now
-uses, so R's mismatch reaches the L error only through gm R, where it meets the mismatch of RB.
+Every one of the 100 samples meets both rows on both kits, so no miss is listed. The draw predates
+the present netlists, whose centring carries the layout's estimates, so its first 30 samples are
+those that the signoff runs drew on the previous design. R's spread is that of the circuit's own
+R, which Lcalc now uses, so R's mismatch reaches the L error only through gm R, where it meets
+the mismatch of RB.
 
 Fault
 -----

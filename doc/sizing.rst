@@ -90,9 +90,13 @@ decks in its own folder: the passives and the bias reference (the unit capacitor
 value per length), the zin bench's gyrator with its bias at R scaled by 0.96, 1 and 1.04 (gm RB
 and the gm R where the signed L error crosses zero, held within 0.9 to 1.1), and the bandpass's
 ac response from f0/10 to 10 f0 (f0 at the peak and Q over the -3 dB bandwidth). gm then takes
-two thirds of the f0 error and RF two thirds of the Q error. The loop has settled when the pair's
-gm is within 0.2% of the design's, the RB-to-R ratio within 0.2% of the step's, f0 within 0.2%
-and Q within 1% of the target. The netlists written are those of the settled step, so they are
+two thirds of the f0 error and RF two thirds of the Q error. R and RB are whole units drawn
+within 1% of their ratio, or within what 0.5% of L error allows at the measured lever, so a new
+ratio inside that band is not taken, since it would only toggle the unit counts and with them
+gm R by a few percent (a SKY130 target at 0.5 MHz and C1 = 10 pF toggled between 6, 8, 14 and 26
+units in R and did not settle in 12 steps before this rule). The loop has settled when the ratio
+is held, the pair's gm is within 0.2% of the design's, f0 within 0.2% and Q within 1% of the
+target. The netlists written are those of the settled step, so they are
 the ones simulated. A loop that has not settled after its step count (12, ``--steps``) refuses the
 target with one line and writes nothing.
 
@@ -209,64 +213,75 @@ Results
 -------
 
 The design target on both kits, from ``make`` (``lougyr size --out build/netlists`` with the
-committed centring of 2026-12-25), typed out by ``doc/sizing_tables.py``:
+committed centring of 2026-12-25, commit 344b61e), typed out by ``doc/sizing_tables.py design``:
 
-==============================  ======  ======
-quantity                        SKY130  SG13G2
-==============================  ======  ======
-gm (uS)                         20.11   20.82
-gm R                            1.123   1.105
-R (kOhm)                        55.86   53.07
-L (mH)                          13.82   12.74
-C1 = C2 (pF)                    4.974   4.998
-CF drawn (pF)                   1.492   1.499
-CF target less CF drawn (pF)    0.508   0.501
-RF (kOhm)                       188.5   182.4
-RF without parasitics (kOhm)    159.2   159.2
-CC (pF)                         8.456   8.496
-RB (kOhm)                       55.86   66.34
-RDC (MOhm)                      10      4
-f0 uncompensated (MHz)          0.9041  0.9041
-Q uncompensated                 1.675   1.675
-L error at f0/10 from RDC (%)   0.102   0.63
-pair gm/ID (S/A)                13.5    12
-IBIAS, pair a side (uA)         1.489   1.735
-folded branch (uA)              0.8761  0.8676
-follower (uA)                   4.024   6.142
-vdba (uA)                       14.36   18.29
-bias reference (uA)             2.979   3.47
-supply, steady (uA)             17.34   21.76
-supply, fast-start window (uA)  19.72   22.19
-==============================  ======  ======
+===================================  ======  ======
+quantity                             SKY130  SG13G2
+===================================  ======  ======
+gm (uS)                              20.72   21.34
+gm R                                 1.129   1.102
+R (kOhm)                             54.5    51.66
+L (mH)                               13.08   12.1
+C1 = C2 (pF)                         4.974   4.998
+CF drawn (pF)                        1.492   1.499
+CF target less CF drawn (pF)         0.451   0.444
+RF (kOhm)                            183.9   178.7
+RF without parasitics (kOhm)         159.2   159.2
+CC (pF)                              8.456   8.996
+RB (kOhm)                            54.5    64.58
+RDC (MOhm)                           10      3.8
+f0 uncompensated (MHz)               0.909   0.909
+Q uncompensated                      1.619   1.619
+L error at f0/10 from RDC (%)        0.102   0.697
+pair gm/ID (S/A)                     13.5    12
+IBIAS, pair a side (uA)              1.535   1.778
+folded branch (uA)                   0.9029  0.8891
+follower (uA)                        4.085   6.218
+vdba (uA)                            14.74   18.67
+bias reference (uA)                  3.07    3.556
+supply, steady (uA)                  17.81   22.22
+supply, fast-start window (uA)       20.24   22.67
+supply at 85 C, steady (uA)          26.38   26.49
+supply at 85 C, window settled (uA)  28.8    26.65
+supply at 85 C, window peak (uA)     31.09   27.37
+ready after enable, tt 27 C (us)     7.52    7.09
+ready after enable, ss -40 C (us)    9.46    8.22
+f0 simulated, estimates (MHz)        0.9983  0.9981
+Q simulated, estimates               2.012   1.998
+f0 simulated, bare (MHz)             1.026   1.025
+Q simulated, bare                    2.028   2.014
+===================================  ======  ======
 
 The tank's figures are the same on both kits, because the model holds the vdba ideal. After
 compensation the model gives 1.000 MHz and Q = 2.000 on both. Uncompensated, with CF = 2 pF and
-RF = 159.2 kOhm, the same parasitics, RDC and CC give 0.904 MHz and Q = 1.68.
+RF = 159.2 kOhm, the same parasitics (the vdba's own and the layout's estimates), RDC and CC give
+0.909 MHz and Q = 1.62. The rows of the simulated f0 and Q come from the centring files, and the
+currents at 85 C and the ready times from the sized currents and the centring's ratios and windows.
 
 Device sizes (W / L in um, one unit of the pair a side):
 
 ============  ===============  ===============
 device        SKY130 W/L (um)  SG13G2 W/L (um)
 ============  ===============  ===============
-mnb           2.89 / 2         3.3 / 4
-mnb2          2.89 / 2         3.3 / 4
-mpb           5.65 / 2         14.34 / 4
-mpbn          3.33 / 2         none
-mnb3          1.7 / 2          1.65 / 4
-pair          1.62 / 2         0.99 / 2
-mpt           11.31 / 2        28.68 / 4
-mn            4.58 / 2         4.95 / 4
-mnc           1.7 / 1          6.94 / 1
-mpm           3.33 / 2         0.91 / 4
-mpc           3.33 / 1         6.94 / 2
-mpf           15.27 / 2        30.71 / 2
-mnr           2.89 / 2         3.3 / 4
-mnf1          8.05 / 1         33.78 / 1
-mnf2          4.02 / 2         4.09 / 1
-mnls          3.5 / 1          0.43 / 8
+mnb           2.97 / 2         3.38 / 4
+mnb2          2.97 / 2         3.38 / 4
+mpb           5.83 / 2         14.7 / 4
+mpbn          3.43 / 2         none
+mnb3          1.75 / 2         1.69 / 4
+pair          1.67 / 2         1.01 / 2
+mpt           11.65 / 2        29.4 / 4
+mn            4.72 / 2         5.07 / 4
+mnc           1.75 / 1         7.11 / 1
+mpm           3.43 / 2         0.93 / 4
+mpc           3.43 / 1         7.11 / 2
+mpf           15.51 / 2        31.09 / 2
+mnr           2.97 / 2         3.38 / 4
+mnf1          8.17 / 1         34.2 / 1
+mnf2          4.08 / 2         4.15 / 1
+mnls          3.61 / 1         0.44 / 8
 mncc          4 / 3.5          3 / 3
-mnbc          0.44 / 8         none
-mpbc          0.92 / 8         0.35 / 3.72
+mnbc          0.45 / 8         none
+mpbc          0.95 / 8         0.36 / 3.72
 nswitch       1 / 0.15         1 / 0.13
 pswitch       1 / 0.15         1 / 0.13
 ninv          1 / 0.15         1 / 0.13
@@ -281,19 +296,19 @@ clamp         1 / 0.15         1 / 0.13
 slow_clamp    1 / 0.5          1 / 0.5
 boost_switch  1 / 0.5          none
 mtc           1.62 / 8         1 / 32
-mtk           14.7 / 14.7      9.5 / 9.5
+ctk           14.7 / 14.7      9.5 / 9.5
 mtn           1 / 1            0.15 / 4
-mpfb          7.64 / 2         none
-mnf1b         4.03 / 1         none
-mbt           none             4.78 / 4
-mbsi          none             4.78 / 4
-mnbx          none             3.47 / 8
+mpfb          7.75 / 2         none
+mnf1b         4.08 / 1         none
+mbt           none             4.9 / 4
+mbsi          none             4.9 / 4
+mnbx          none             3.56 / 8
 mba           none             0.5 / 2
 mbb           none             0.7 / 2
 mbm           none             0.3 / 4
 mbk           none             1.1 / 2
 mbs           none             1.5 / 1
-mnfc          none             49.14 / 1
+mnfc          none             49.74 / 1
 ============  ===============  ===============
 
 The L error at f0/10 from RDC is a^2/(1 + a^2) with a = 1/(w C2 RDC): 2.47% at 2 MOhm and

@@ -4,6 +4,9 @@
     python doc/sizing_tables.py devices
     python doc/sizing_tables.py published
     python doc/sizing_tables.py rows BEFORE AFTER     two signoff report.json files of one configuration
+    python doc/sizing_tables.py targets FOLDER...     projects where lougyr size wrote build/netlists at a target
+                                                      and signoff sim ran the ac bench on the schematic
+    python doc/sizing_tables.py edges FOLDER...       projects where lougyr size wrote build/netlists at a target
 """
 
 import json
@@ -85,16 +88,16 @@ def published():
 
 
 def spread(report):
-    """{row: 'least to greatest'} of the schematic items of a signoff report."""
+    """{item: 'least to greatest'} of the measured items of a signoff report, on the schematic or after extraction."""
     found = {}
     for item in json.loads(Path(report).read_text())["checks"]["spec"]["items"]:
-        name, _, view = item["name"].partition("/")
-        if view != "schematic":
-            continue
         match = re.search(r"values from (\S+) to ([^,;\s]+)", item["text"])
+        if "/" not in item["name"] and not match:
+            # a row held on the schematic, whose figures are the next item's
+            continue
         if not match:
             raise SystemExit(f"{report}: no spread in the item {item['name']}: {item['text']}")
-        found[name] = f"{float(match[1]):.4g} to {float(match[2]):.4g}"
+        found[item["name"]] = f"{float(match[1]):.4g} to {float(match[2]):.4g}"
     return found
 
 
@@ -105,8 +108,62 @@ def rows(before, after):
     return table([["row", "before", "after"], *([name, first[name], second[name]] for name in first)])
 
 
+CORNERS = [f"{process}_{temp}" for process in ("tt", "ss", "ff") for temp in ("m40", "27", "85")]
+
+
+def landed(folder):
+    """(kit, size.json) of a project folder whose build/netlists holds one kit's sizing."""
+    found = list(Path(folder).glob("build/netlists/*/size.json"))
+    if len(found) != 1:
+        raise SystemExit(f"{folder}: {len(found)} size reports, not one")
+    return found[0].parent.name, json.loads(found[0].read_text())
+
+
+def target_text(record):
+    target = record["target"]
+    return (f"{target['f0'] / 1e6:g} MHz, Q {target['q']:g}, {target['c1'] * 1e12:g} and "
+            f"{target['cf'] * 1e12:g} pF")
+
+
+def corner_figures(folder, kit):
+    """{corner: (f0 in MHz, Q)} of the ac bench's run folders."""
+    found = {}
+    for corner in CORNERS:
+        log = Path(folder) / f"build/signoff/bpf_{kit}.sim.ac/spec/ac/{corner}/command.log"
+        table = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+        found[corner] = (float(table["f0"]), float(table["q"]))
+    return found
+
+
+def targets(*folders):
+    rows = [["target", "kit", "estimates", "bare", "L error (%)", *CORNERS]]
+    for folder in folders:
+        kit, record = landed(folder)
+        centring = record["centring"]
+        figures = corner_figures(folder, kit)
+        rows.append([target_text(record), kit, f"{centring['f0'] / 1e6:.4g}, {centring['q']:.4g}",
+                     f"{centring['f0_bare'] / 1e6:.4g}, {centring['q_bare']:.4g}", f"{centring['l_error']:.3g}",
+                     *(f"{figures[corner][0]:.4g}, {figures[corner][1]:.3g}" for corner in CORNERS)])
+    # one column a row of the table, as the corners make it wide
+    return table([list(column) for column in zip(*rows)])
+
+
+def edges(*folders):
+    rows = [["target", "kit", "f0, Q with estimates", "bare", "L error (%)", "85 C window (uA)", "ready (us)",
+             "C2/gm, CC/C2"]]
+    for folder in folders:
+        kit, record = landed(folder)
+        centring = record["centring"]
+        rows.append([target_text(record), kit, f"{centring['f0'] / 1e6:.4g}, {centring['q']:.4g}",
+                     f"{centring['f0_bare'] / 1e6:.4g}, {centring['q_bare']:.4g}", f"{centring['l_error']:.3g}",
+                     f"{record['window_hot'] * 1e6:.3g}", f"{record['ready_longest'] * 1e6:.3g}",
+                     f"{record['slew_ratio']:.2f}, {record['kick_ratio']:.2f}"])
+    return table(rows)
+
+
 if __name__ == "__main__":
-    chosen = {"design": design, "devices": devices, "published": published, "rows": rows}
+    chosen = {"design": design, "devices": devices, "published": published, "rows": rows, "targets": targets,
+              "edges": edges}
     if len(sys.argv) < 2 or sys.argv[1] not in chosen:
         raise SystemExit("usage: sizing_tables.py design|devices|published|rows")
     print(chosen[sys.argv[1]](*sys.argv[2:]))

@@ -96,19 +96,19 @@ quantity                   SKY130           SG13G2
 =========================  ===============  ===============
 VCM, the DC level of P, N  0.40 V           0.35 V
 IBIAS, sized               1.49 uA          1.74 uA
-IBIAS from cgm_bias        1.29 to 2.03 uA  1.23 to 1.96 uA
+IBIAS from cgm_bias        1.32 to 2.07 uA  1.26 to 2.03 uA
 input pair, each side      IBIAS            IBIAS
 each folded branch         0.59 IBIAS       IBIAS/2
 flipped voltage follower   4.0 uA           6.1 uA
 each booster's tail        none             IBIAS/3
 bootstrap follower         none             IBIAS/3
-supply current             11.4 to 18.2 uA  12.3 to 20.0 uA
+supply current             11.6 to 18.6 uA  12.6 to 20.5 uA
 =========================  ===============  ===============
 
 The sized currents are those of ``lougyr size``, from which the widths follow. The bias holds gm
 and not the current, so the current from cgm_bias rises with temperature (the supply bench's
-ibias over the nine corners, ``signoff run`` of both configurations, 2026-12-25), and the
-follower and the folded branches follow it.
+ibias over the nine corners, ``signoff run`` of both configurations, 2026-12-25, commit 344b61e),
+and the follower and the folded branches follow it.
 
 Every mirror device of one kit has one length and one current density, so that each width is
 its current over the density. The generator gives SG13G2 devices fingers of at most 5 um,
@@ -130,8 +130,8 @@ and the pfet mirror and cascode saturated above it, and W must leave the shunt d
 The tables give each device's Vds against its saturation voltage with W at rest, from
 ``signoff sim signoff/bpf_sky130.toml vdba --schematic`` and ``signoff sim
 signoff/bpf_sg13g2.toml vdba --schematic --out build/signoff/vdba_sg13g2_5`` (schematic,
-2026-12-25, IBIAS from cgm_bias). They and the tables of figures below were typed out from
-those runs' folders by ``doc/vdba_tables.py``.
+2026-12-25, IBIAS from cgm_bias). ``doc/vdba_tables.py`` typed them out from those runs' folders,
+and the tables of figures below from the folders of the signoff runs that those tables name.
 
 SKY130:
 
@@ -183,12 +183,12 @@ other device keeps 0.1 V or more. The row ``vdba_margin_swing`` holds the cell w
 a three-sigma offset of 6 mV gives through RDC.
 
 On SG13G2 every conducting device keeps 50 mV with W at rest and with VCM moved, with IBIAS from
-cgm_bias, but with little to spare at 85 C. The bias carries 1.81 uA at ss, 85 C against the
-1.735 uA of the sizing, and 1.23 uA at ss, -40 C, so the sizes were set on its own current over
+cgm_bias, but with little to spare at 85 C. The bias carries 1.87 uA at ss, 85 C against the
+1.778 uA of the sizing, and 1.26 uA at ss, -40 C, so the sizes were set on its own current over
 temperature (attempts 4 and 5 below). The level shifter (mnls) holds X1 low enough to leave the
 follower's source (xmpf) saturated at ss, 85 C, where the nfet Vgs are largest, and the cascode
 gate diode (mpbc) is long enough to give the pfet mirror its Vds at -40 C. The least margins are
-51.7 to 51.9 mV in the sink (xmn2) at ff, 85 C and 52.7 mV in the pfet cascode at Z (xmpc2) at
+51.7 to 51.9 mV in the sink (xmn2) at ff, 85 C and 52.1 mV in the pfet cascode at Z (xmpc2) at
 ss, 85 C with VCM at 0.406 V. The swing row is out of reach. The four devices of the stack at Z, sink and cascode below it and
 mirror and cascode above it, share VDD, so their Vds add up to 1.2 V at any Z. Less their four
 saturation voltages and 50 mV each, what is left is the room that Z can move in, had each bias
@@ -268,46 +268,47 @@ vdba_margin_vcm    50 mV min    both inputs 56 mV either side of VCM
 vdba_hold          50 mV max    stretch row, drift of Z over 9 ms of power-down
 =================  ===========  ===============================================
 
-SKY130, on the extracted layout, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-25). The
+SKY130, on the extracted layout, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-25,
+commit 344b61e). The
 columns swing and VCM give the least margin of the two conditions of each row.
 
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 corner  A0    gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
-tt_m40  7675  20.5     310         0.994  0.20     -652        11.4      134          134         79        1.1
-tt_27   7871  21.1     281         0.994  0.18     -623        15.1      181          116         130       0.885
-tt_85   7280  21.4     280         0.994  0.16     -601        18.1      200          81          177       2.94
-ss_m40  7944  20.2     322         0.994  0.20     -669        11.4      121          121         66        1.22
-ss_27   8047  20.9     291         0.994  0.18     -640        15.1      172          116         116       1.01
-ss_85   7357  21.2     290         0.994  0.16     -618        18.2      181          80          162       2.13
-ff_m40  7354  20.7     300         0.994  0.20     -636        11.4      140          140         91        0.978
-ff_27   7631  21.3     274         0.994  0.18     -606        15.1      186          117         144       0.765
-ff_85   7092  21.4     275         0.994  0.16     -584        18.0      222          83          178       4.32
+tt_m40  7675  21.0     303         0.994  0.20     -652        11.6      134          133         78        1.1
+tt_27   7842  21.6     276         0.994  0.18     -623        15.4      180          116         130       0.884
+tt_85   7228  21.9     275         0.994  0.16     -601        18.5      200          82          177       3.02
+ss_m40  7941  20.8     315         0.994  0.20     -669        11.6      121          121         66        1.22
+ss_27   8015  21.4     286         0.994  0.18     -639        15.5      172          116         116       1
+ss_85   7304  21.7     284         0.994  0.16     -618        18.6      182          80          162       2.18
+ff_m40  7359  21.2     293         0.994  0.20     -636        11.6      140          140         91        0.978
+ff_27   7606  21.8     268         0.994  0.18     -606        15.4      185          117         144       0.764
+ff_85   7045  22.0     270         0.994  0.16     -583        18.4      220          83          178       4.44
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 
-SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25):
+SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25, commit 344b61e):
 
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 corner  A0     gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)  PM (deg)
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
-tt_m40  16423  21.4     104         0.999  0.21     -266        13.3      56           55          55        15.9        77
-tt_27   13117  20.8     121         0.998  0.20     -222        16.4      71           23          70        724         77
-tt_85   10428  20.3     142         0.998  0.19     -179        19.1      72           -23         70        7.14e+03    78
-ss_m40  16276  20.3     122         0.999  0.21     -309        12.3      55           50          53        3.81        76
-ss_27   12917  19.9     143         0.998  0.19     -265        15.5      69           1           68        196         77
-ss_85   10264  19.5     187         0.997  0.18     -222        18.2      63           -40         53        2.34e+03    77
-ff_m40  16030  22.5     91          0.999  0.21     -227        14.3      54           24          54        67.5        77
-ff_27   12804  21.8     107         0.998  0.20     -182        17.4      65           -8          63        2.4e+03     78
-ff_85   9775   21.2     127         0.998  0.19     -139        20.0      52           -40         52        1.94e+04    78
+tt_m40  16283  21.9     101         0.999  0.21     -266        13.6      56           55          55        16.4        77
+tt_27   12994  21.3     118         0.998  0.20     -222        16.8      70           23          69        746         77
+tt_85   10325  20.9     139         0.998  0.19     -180        19.6      74           -24         71        7.35e+03    78
+ss_m40  16123  20.8     119         0.999  0.21     -309        12.6      54           50          53        3.92        76
+ss_27   12785  20.4     139         0.998  0.19     -264        15.8      68           1           67        203         77
+ss_85   10151  20.0     185         0.997  0.18     -222        18.7      61           -40         52        2.42e+03    77
+ff_m40  15911  23.1     88          0.999  0.21     -226        14.6      54           23          54        69.4        78
+ff_27   12693  22.3     104         0.998  0.20     -182        17.8      67           -8          64        2.47e+03    78
+ff_85   9686   21.7     123         0.998  0.19     -140        20.5      52           -41         52        1.99e+04    78
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 
 SKY130 meets every row of the cell after extraction, with the pfet cascode's bias diode (mpbc)
 widened from 0.75/8 to 1.05/8 for the current that the bias carries at 85 C. SG13G2 meets every
 row on the schematic but the swing row, which is out of reach (see Headroom), and the stretch
-row ``vdba_hold``. Its leakage into Z, 0.40 nA at tt, 27 C and 10.8 nA at ff, 85 C, flows
-through the nfet cascode at Z with its gate at VSS. The booster loops keep 76.1 to 77.9 degrees
-of phase margin at rest and cross unity at 9.6 to 11.3 MHz, 15 to 18 times above the vdba's own
-unity gain with Z on C2 (gm/(2 pi C2), about 0.64 MHz), so the pole-zero doublet that a booster leaves in the
+row ``vdba_hold``. Its leakage into Z, 0.41 nA at tt, 27 C and 11.1 nA at ff, 85 C, flows
+through the nfet cascode at Z with its gate at VSS. The booster loops keep 76.2 to 78.0 degrees
+of phase margin at rest and cross unity at 9.7 to 11.4 MHz, 14 to 17 times above the vdba's own
+unity gain with Z on C2 (gm/(2 pi C2), about 0.68 MHz), so the pole-zero doublet that a booster leaves in the
 transconductor lies far above f0.
 
 SG13G2 attempts

@@ -23,7 +23,7 @@ from .netlist import spice as netlist_text
 WORK = Path("build/centre")
 SCALES = (0.96, 1.0, 1.04)  # R about its sized value
 STEPS = 12
-SETTLED = 0.002  # relative, of the pair's gm against the design's, of rho and of f0 against the target
+SETTLED = 0.002  # relative, of the pair's gm against the design's and of f0 against the target
 Q_SETTLED = 0.01  # relative, of Q against the target, a little over what a unit of RF moves it
 # f0 and Q move faster than gm and RF where gm R is above 1, since the series resistance is then
 # negative, so each step takes back two thirds of the error
@@ -181,7 +181,7 @@ def zero(points):
     return x0 + (x1 - x0) * y0 / (y0 - y1)
 
 
-def centre_kit(kit, target=None, work=WORK, steps=STEPS, start=None):
+def centre_kit(kit, target=None, work=WORK, steps=STEPS, start=None, tables=None):
     """(Centre, history, landing) of one kit at a Target (default: the design target).
 
     The runs repeat until the pair's gm, rho, f0 and Q settle. The Centre returned is the one that the
@@ -200,7 +200,7 @@ def centre_kit(kit, target=None, work=WORK, steps=STEPS, start=None):
             found, fresh = sizing.first_centre(kit.name, 1e-6), True
     history = []
     for step in range(steps):
-        design = sizing.size(target, centre=found)
+        design = sizing.size(target, tables, centre=found)
         folder = work / kit.name / f"step{step}"
         deck, probes, length = parts_deck(kit, design)
         part = read_parts(spice.run(kit, deck, folder, "parts"), probes, length)
@@ -208,7 +208,7 @@ def centre_kit(kit, target=None, work=WORK, steps=STEPS, start=None):
             gm_rb = part["gm"] * part["drop"] / design.ibias
             found = dataclasses.replace(found, gm_rb=gm_rb, rho=sizing.RATIO_START / gm_rb)
         found = dataclasses.replace(found, cap_unit=part["cap_unit"], res_slope=part["res_slope"], res_end=part["res_end"])
-        design = sizing.size(target, centre=found)
+        design = sizing.size(target, tables, centre=found)
 
         text, probes, currents, frequency = zin_deck(kit, design, folder)
         read = lambda: read_zin((folder / "zin.log").read_text(), probes, currents, frequency)
@@ -218,18 +218,22 @@ def centre_kit(kit, target=None, work=WORK, steps=STEPS, start=None):
         rb = middle["r"] * 1e3 * design.passives.rb_units / design.passives.r_units
         gm_rb = middle["gm"] * 1e-6 * rb
         rho = min(max(zero(points), WINDOW[0]), WINDOW[1]) / gm_rb
+        ends = sorted((point["gm_r"], point["l_signed"]) for point in points)
+        lever = abs((ends[-1][1] - ends[0][1]) / (ends[-1][0] - ends[0][0]))
+        # R and RB are whole units, drawn within this of rho; a move inside it would only toggle the units
+        held = abs(rho / found.rho - 1) <= max(sizing.RATIO_TOLERANCE, sizing.L_TOLERANCE / found.lever)
+        if held:
+            rho, lever = found.rho, found.lever
         gm = middle["gm"] * 1e-6 / design.gm
         f0, q = ac_run(kit, design, folder)
         f0_error, q_error = f0 / target.f0, q / target.q
         history.append({"step": step, "ibias": design.ibias, "gm": gm, "rho": rho, "f0": f0, "q": q, "points": points})
-        settled = all(abs(value - 1) < SETTLED for value in (gm, rho / found.rho, f0_error)) and abs(q_error - 1) < Q_SETTLED
+        settled = held and all(abs(value - 1) < SETTLED for value in (gm, f0_error)) and abs(q_error - 1) < Q_SETTLED
         if settled:
             used = dataclasses.replace(found, ibias=design.ibias)
             f0_bare, q_bare = ac_run(kit, design, folder / "bare", bare=True)
             return used, history, {"f0": f0, "q": q, "f0_bare": f0_bare, "q_bare": q_bare, "l_error": middle["l_signed"],
                                    "steps": step + 1}
-        ends = sorted((point["gm_r"], point["l_signed"]) for point in points)
-        lever = abs((ends[-1][1] - ends[0][1]) / (ends[-1][0] - ends[0][0]))
         found = dataclasses.replace(found, gm_rb=gm_rb, rho=rho, lever=lever, ibias=design.ibias,
                                     gm_trim=found.gm_trim / f0_error ** DAMPING, rf_trim=found.rf_trim / q_error ** DAMPING)
     last = history[-1]

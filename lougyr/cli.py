@@ -197,7 +197,7 @@ def land(target, args):
         return design, Landing("model only, with the trims of the design target")
     kit = kits.kit(target.kit)
     try:
-        used, _, landed = centre.centre_kit(kit, target, Path(args.work), args.steps, start)
+        used, _, landed = centre.centre_kit(kit, target, Path(args.work), args.steps, start, args.tables)
     except (centre.CentreError, centre.BenchError, spice.SpiceError) as error:
         raise sizing.SizingError(str(error)) from error
     return (sizing.size(target, args.tables, used),

@@ -493,6 +493,12 @@ def choose_rdc(kit_name, cap_units, cap_side_um, other_resistance, centre):
     return RDC_RANGE[1]
 
 
+def narrowest(devices, least):
+    """The name of the narrowest device under the least width, or None."""
+    narrow = {key: size.w for key, size in devices.items() if size.w < least}
+    return min(narrow, key=narrow.get) if narrow else None
+
+
 def _tank(target, gm, ratio, c1, cf, rf, cc, rdc):
     return equations.Tank(gm=gm, g=gm / ratio, c1=c1, c2=c1, cf=cf, rf=rf, cc=cc, rdc=rdc, cz=DEVICE_CZ + target.cz,
                           cp=DEVICE_CP + target.cp)
@@ -573,6 +579,12 @@ def size(target, table_folder=None, centre=None):
         area=ACTIVE_AREA + CAP_FILL * (2 * c1_units + cf_units + cc_units) * side ** 2
         + _strips(kit.name, [(r + rb + rf_units * unit_value + rdc) / centre.res_slope]))
 
+    devices = vdba_devices(kit.name, found["ibias"], found["follower"], tables)
+    key = narrowest(devices, LEAST_WIDTH[kit.name])
+    if key:
+        raise SizingError(f"{key} would be {devices[key].w:g} um wide at a bias current of {found['ibias'] * 1e6:.3g} uA, "
+                          f"narrower than the kit's least {LEAST_WIDTH[kit.name]:g} um")
+
     frequency = target.f0 / 10
     return Design(
         target=target, gm=gm, g=1 / r, r=r, inductance=equations.inductance(c1, gm, 1 / r), c1=c1, c2=c1,
@@ -587,7 +599,7 @@ def size(target, table_folder=None, centre=None):
         peak_hot=found["window"] * centre.hot_peak, ready_typical=centre.window_typical + RING_UP * target.q / target.f0,
         ready_longest=centre.window_longest + RING_UP * target.q * centre.cold_q / (target.f0 * centre.cold_f0),
         slew_ratio=c1 / gm / centre.slew, kick_ratio=tank.cc / c1 / centre.kick, pair_gm_id=family.pair_gm_id, rb=rb, gm_r=gm * r, passives=passives,
-        devices=vdba_devices(kit.name, found["ibias"], found["follower"], tables))
+        devices=devices)
 
 
 def enable_verdict(design):

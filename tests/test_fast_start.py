@@ -192,6 +192,17 @@ def test_running_mean_against_a_hand_sum():
     assert enable.running_mean(times, current, 0.05e-6) == pytest.approx(30e-6, rel=0.01)
 
 
+def test_settled_mean_against_a_hand_sum():
+    # a ramp from 20 to 30 uA over 1 us: the mean of its second half is 27.5 uA
+    times = [index * 1e-8 for index in range(101)]
+    current = [20e-6 + 10e-6 * time / 1e-6 for time in times]
+    assert enable.settled_mean(times, current, 0.5e-6, 1e-6) == pytest.approx(27.5e-6, rel=1e-6)
+    assert enable.settled_mean(times, current, 0.0, 0.5e-6) == pytest.approx(22.5e-6, rel=1e-6)
+    for start, end in ((2e-6, 3e-6), (0.5e-6, 0.5e-6), (0.6e-6, 0.5e-6)):
+        with pytest.raises(BenchError, match="no samples"):
+            enable.settled_mean(times, current, start, end)
+
+
 def test_arrival_takes_the_last_excursion():
     times = [index * 1e-8 for index in range(400)]
     late = [1.0 if time < 1e-6 else (0.5 if 2e-6 < time < 2.2e-6 else 0.0) for time in times]

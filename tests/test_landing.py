@@ -1,14 +1,18 @@
 import json
+import re
 import subprocess
 import sys
 
 import pytest
 
-from lougyr import centre, kits, sizing
+from lougyr import centre, kits, sizing, spice
 from lougyr.benches import enable
 from lougyr.benches import filter as bench
 from lougyr.benches.tank import centre as peak
+from lougyr.benches.measure import tried, values
 from lougyr.benches.tank import read_ac
+from lougyr.circuits.gyrator import cgm_bias, gyrator
+from lougyr.netlist import spice as netlist_text
 from conftest import ROOT
 
 # targets away from the design target, one a kit
@@ -103,9 +107,52 @@ def test_ready_time_against_a_simulated_enable(landed):
                            record["ibias"], TARGETS["sky130"]["f0"], ("powerup",))
     assert record["ready_typical"] * 1e6 == pytest.approx(worst["out_settle"], rel=0.2)
 
+    # the window's settled current against an operating point with FS held high
+    cells = (folder / "out" / "sky130" / "gyrator_bpf.spice").read_text()
+    line = re.search(r"(?m)^xbias \S+ fs .*$", cells)
+    assert line, "gyrator_bpf has no bias instance driving fs"
+    held = cells.replace(line[0], line[0].replace(" fs ", " fs_timer ", 1) + "\nvfs fs VSS {vdd}", 1)
+    (work / "held.spice").write_text(held)
+    deck = "\n".join(["* window held", f".include {work / 'header.spice'}", f".include {work / 'held.spice'}",
+                      bench.OPTIONS, *bench.supplies(kit), f"vin in 0 dc {kit.vcm}", "xf in out vcm en vdd 0 gyrator_bpf",
+                      ".control", "op", "print i(vdd)", ".endc", ".end"]) + "\n"
+    found = -values(spice.run(kit, deck, work / "held", "held"))["i(vdd)"]
+    # the timer's charging current flows in the transient only
+    assert worst["fs_idd_settled"] == pytest.approx(found * 1e6, rel=0.03)
+
 
 def test_a_loop_that_does_not_settle_exits_with_one_line(landed):
     folder, status, error = landed["unsettled"]
     assert status == 2
     assert error.strip().count("\n") == 0 and "did not settle in 1 steps" in error
     assert not (folder / "out").exists()
+
+
+def test_l_error_of_the_estimates_against_the_linear_model(tmp_path):
+    # the committed L error carries the estimates at Z and P; the bare zin bench does not
+    sys.path.insert(0, str(ROOT / "doc"))
+    from gyrator_linear import loaded_error
+
+    kit = kits.kit("sky130")
+    design = sizing.design_target("sky130")
+    committed = sizing.load_committed("sky130")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(netlist_text(gyrator("sky130", design)) + netlist_text(cgm_bias("sky130", design)))
+    (tmp_path / "header.spice").write_text("\n".join(centre.header(kit)) + "\n")
+    frequency = design.target.f0 / 10
+    body, control, probes = bench.zin_circuit(kit, cells.read_text(), frequency)
+    text = bench.deck("* bare zin", tmp_path / "header.spice", cells, body, control)
+    read = lambda: bench.zin_figures(values((tmp_path / "zin.log").read_text()), probes, frequency)
+    tried(kit, text, tmp_path, "zin", bench.OPTIONS, bench.RETRIES, read)
+    bare = read()
+
+    # the vdba's own figures of the listed miss l_error_model, R with VCM's 1 kOhm
+    gm, r, c1 = bare["gm"] * 1e-6, bare["r"] * 1e3, bare["c1"] * 1e-12
+    base = dict(gm=gm * 0.983, g=1 / (r + 1e3), c1=c1, rdc=design.rdc, a0=7299.1, buffer_gain=0.99489,
+                frequency=frequency, lcalc=bare["l_calc"] * 1e-3)
+    own = {"cz": 5.27e-15, "cp": 31.3e-15}
+    share = (loaded_error(cz=own["cz"] + design.target.cz, cp=own["cp"] + design.target.cp, **base)
+             - loaded_error(**own, **base))
+    # 20 fF at Z and at P: about 1% of L at RDC = 10 MOhm
+    assert 0.5 < share < 1.5
+    assert committed.l_error - bare["l_signed"] == pytest.approx(share, rel=0.25)

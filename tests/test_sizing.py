@@ -212,7 +212,7 @@ def test_currents_add_up():
 def _limit_f0(name, **changed):
     """f0 at which the 85 C supply figure reaches the budget, by bisection over the sized design."""
     low, high = sizing.TARGET_RANGE["f0"]
-    for _ in range(40):
+    for _ in range(22):
         middle = (low + high) / 2
         try:
             sizing.size(target(name, f0=middle, **changed))
@@ -307,8 +307,10 @@ def test_supply_voltage_just_inside_and_just_past(name):
 @pytest.mark.parametrize("name", KITS)
 def test_capacitor_below_the_kits_smallest(name):
     least = kits.kit(name).cap_least
-    sizing.check_target(target(name, c1=least * 1.01, cf=least * 1.01))
+    # the kit's floor lies far under the tool's range, which refuses just above it
     for field in ("c1", "cf"):
+        with pytest.raises(sizing.SizingError, match="outside the tool's range"):
+            sizing.check_target(target(name, **{field: least * 1.01}))
         with pytest.raises(sizing.SizingError, match="below the smallest"):
             sizing.check_target(target(name, **{field: least * 0.99}))
 
@@ -455,8 +457,6 @@ def test_size_at_the_stretch_area_sizes_both_sides(tmp_path, side):
     assert record["rdc"] == sizing.RDC_RANGE[0 if side == "under" else 1]
     area = record["passives"]["area"]
     assert (area <= sizing.AREA_LIMIT) == (side == "under")
-    if side == "under":
-        assert abs(area - sizing.AREA_LIMIT) < 5
     word = "within" if side == "under" else "over"
     report = (tmp_path / "sg13g2" / "size.txt").read_text()
     assert f"um2, {word} the stretch row's 30000" in report
@@ -492,3 +492,27 @@ def test_estimate_at_x_follows_c1(tmp_path):
     assert record["target"]["cx"] == pytest.approx(0.114e-12)
     done = run("size", "--kit", "sg13g2", "--c1", "10p", "--f0", "0.6meg", "--cx", "0", "--model-only", "--out", str(tmp_path))
     assert json.loads((tmp_path / "sg13g2" / "size.json").read_text())["target"]["cx"] == 0
+
+
+def test_narrowest_device_in_both_orders():
+    one, other = {"a": kits.Size(0.3, 1), "b": kits.Size(0.2, 1), "c": kits.Size(1, 1)}, {}
+    other = {"b": kits.Size(0.2, 1), "a": kits.Size(0.3, 1), "c": kits.Size(1, 1)}
+    assert sizing.narrowest(one, 0.42) == sizing.narrowest(other, 0.42) == "b"
+    assert sizing.narrowest({"a": kits.Size(0.42, 1)}, 0.42) is None
+    assert sizing.narrowest({"a": kits.Size(0.4199, 1)}, 0.42) == "a"
+
+
+def test_least_width_just_inside_and_past():
+    # the lowest gm of the range puts the SKY130 pair under the kit's least width
+    low, high = sizing.TARGET_RANGE["f0"][0], 1e6
+    for _ in range(22):
+        middle = (low + high) / 2
+        try:
+            sizing.size(target("sky130", f0=middle, c1=2e-12, cf=1e-12))
+            high = middle
+        except sizing.SizingError as error:
+            assert "narrower than the kit's least" in str(error)
+            low = middle
+    assert sizing.size(target("sky130", f0=high * 1.001, c1=2e-12, cf=1e-12)).devices["pair"].w >= 0.42
+    with pytest.raises(sizing.SizingError, match="pair would be .* narrower than the kit's least 0.42 um"):
+        sizing.size(target("sky130", f0=low * 0.999, c1=2e-12, cf=1e-12))

@@ -324,8 +324,8 @@ def main(argv=None):
             for name, value in in_step(kit, folder, header, netlist).items():
                 print(f"{name} = {value:.6g}")
             return 0
-        nominal = sizing.design_target(kit.name).ibias
-        worst, cases, lost, settings = run(kit, folder, header, netlist, nominal)
+        design = sizing.design_target(kit.name)
+        worst, cases, lost, settings = run(kit, folder, header, netlist, design.ibias, design.target.f0)
     except (BenchError, KeyError, OSError, ValueError, kits.KitError) as error:
         print(f"enable bench: {error}", file=sys.stderr)
         return 1
