@@ -585,13 +585,15 @@ linear model of the gyrator and tank of its own, an ideal ring-up and hand figur
 Review of the sizing change
 ---------------------------
 
-X1, away from the design target the loop settles at the gm R clamp with the L error unchecked (high, open, printed)
+X1, away from the design target the loop settles at the gm R clamp with the L error unchecked (high, open, printed, listed)
    At C1 = C2 = 2 pF the review's model reads an L error of 13.6% at f0/10 on the schematic at the
    clamp of 1.1, because the finite-gain and Z terms grow as C2 falls, and the loop settles there.
    size.txt now prints the signed L error that the settled step simulated at tt, 27 C with the
    estimates, against the 10% of ``inductance_error``. The tool refuses nothing on it, since the
-   design target itself sits on the clamp and the rows at the corners are not predicted. The
-   edge targets of the sizing document give the figure that was simulated at each edge.
+   design target itself sits on the clamp and the rows at the corners are not predicted. It held
+   on SG13G2: 14.9% at 2 MHz with C1 = 2 pF and CF = 1 pF, 15.1% at 1.5 MHz with Q = 3, and 10.6
+   to 10.7% at Q = 1 and 1.2, where SKY130 reads 10.0% and less (the sizing document, Targets away
+   from the design target and Edges of the range). It stands as ``lougyr:miss:l_error_away``.
 
 X2, the fast start is not checked away from the design target (high, open, printed)
    Z's slew in the window scales with C2/gm and its shift at release with CC/C2 = 10 CF/(Q C1),
@@ -621,15 +623,20 @@ X5, the stale check passes stale caches (medium, fixed in part)
 
 X6, the ready time at ss, -40 C takes f0 at 27 C (medium, fixed)
    ``lougyr centre`` simulates f0 and Q at ss, -40 C with the library that keeps the resistor's
-   coefficient, and the ring-up at that corner uses their ratios to the landing's (0.88 and 0.89 on SKY130).
+   coefficient, and the ring-up at that corner uses their ratios to the landing's (0.88 and
+   0.89 on SKY130).
    The enable bench takes the target's f0 as its tone where it runs away from the design target
    (``tests/test_landing.py``).
 
-X7, whole units clash with the loop's tolerances (low, open)
-   RF is drawn within 0.5% of its value by shortening the unit, within the loop's 1% on Q. CF's
-   rounding to 0.5 pF units is taken up by gm, and the supply refusal applies to every step,
-   the settled one included. A target whose units make the loop toggle is refused after its step
-   count.
+X7, whole units clash with the loop's tolerances (medium, fixed in part)
+   It held. A SKY130 target at 0.5 MHz with C1 = 10 pF toggled between 6, 8, 14 and 26 units in R
+   from step to step, and with them gm R by a few percent, and did not settle in 12 steps. The
+   loop now keeps the RB-to-R ratio while a new one stays inside the band that whole units are
+   drawn to, and the same target settles in 4 steps (the sizing document, Edges of the range). RF
+   is drawn within 0.5% of its value by shortening the unit, within the loop's 1% on Q. CF's
+   rounding to 0.5 pF units is taken up by gm, and the supply refusal applies to every step, the
+   settled one included. A target whose units still make the loop toggle is refused after its
+   step count.
 
 X8, figures carried unscaled from the design target (low, fixed in part)
    ``--cx`` now defaults to C2's bottom plate, 57 fF at 5 pF, in proportion to C1. The estimates

@@ -21,7 +21,7 @@ EN or its inverse touches X, OUT, IN, VCM, P, Z, W or M, and ``tests/test_fast_s
 every switch of the fast start is open with FS low.
 
 The start-up device msi injects current from a into b only while s is high, and s is high only
-while b carries no current. In operation s sits within 24 mV of VSS and msi carries at most a
+while b carries no current. In operation s sits within 24.5 mV of VSS and msi carries at most a
 few picoamperes (Results). On SKY130 msi is 4/1 um and the device msn that turns it off once b
 conducts is 0.42/2 um, so that the start-up keeps injecting until the loop carries current. With the
 first build's 1/1 and 4/1 the bias took about 2 us to come up at tt, 27 C in a scratch enable
@@ -48,7 +48,8 @@ mpf) feeds X1 through the switch mpfbs on the supply side and the gate mnxb/mpxb
 follower device mnf1b, half of mnf1 and diode-connected, carries that current into W. The two
 diodes run at one current density, so the boost moves Z's level by the two halves' mismatch
 only. With FS low mpfb's source and mnf1b's drain float. SG13G2 has no boost, because its
-follower already runs at 6 uA and the supply leaves about 4 uA of room at 85 C.
+follower already runs at 6 uA and the supply leaves about 3.4 uA of room at 85 C (the budget of
+30 uA less the 26.65 uA that ``build/netlists/sg13g2/size.txt`` gives with the window settled).
 
 Fast-start devices:
 
@@ -61,8 +62,8 @@ mnms      gyrator_bpf, M       1/0.5                   1/0.5                   F
 mnzs      vdba, Z to X1        2/0.15                  1/0.13                  FS
 mpzs      vdba, Z to X1        2/0.15                  1/0.13                  fsb
 mpfbs     vdba, boost switch   1/0.5                   none                    fsb
-mpfb      vdba, boost source   7.64/2                  none                    vbp
-mnf1b     vdba, boost diode    4.03/1                  none                    its drain
+mpfb      vdba, boost source   7.75/2                  none                    vbp
+mnf1b     vdba, boost diode    4.08/1                  none                    its drain
 mnxb      vdba, boost to X1    2/0.15                  none                    FS
 mpxb      vdba, boost to X1    2/0.15                  none                    fsb
 ========  ===================  ======================  ======================  ===========
@@ -323,7 +324,7 @@ The standby bench's 1 TOhm shunts add at most 1.8 pA a node, some 0.5 nA on SKY1
 figures include.
 
 The start-up device msi carries less than 1e-19 A at every corner on SKY130, with its gate s at
-7 to 24 mV, and at most 4.8 pA on SG13G2 at ff, 85 C, with s below 2.2 mV (the supply bench's
+6.1 to 24.5 mV, and at most 4.68 pA on SG13G2 at ff, 85 C, with s below 2.8 mV (the supply bench's
 ``startup_pa`` and ``startup_gate``, same runs).
 
 With the kit's sky130.lib.spice, which applies res_xhigh_po's temperature coefficient that

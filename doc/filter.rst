@@ -167,7 +167,7 @@ is sized with RDC at 10 MOhm, since the stretch row is lost at any RDC and the b
 row gains, and the size report prints the estimate as over the stretch row. RDC costs L at f0/10
 (0.10% at 10 MOhm, 0.70% at 3.8 MOhm), and the larger it is the less it turns a gm/G error into
 L error, so it is taken as large as the area allows. The estimate counts 4000 um2 for the vdba and the bias
-(the SKY130 vdba is 2689 um2 as drawn), the capacitors' plate area times 1.25, and the resistor
+(the SKY130 vdba is 3116 um2 as drawn), the capacitors' plate area times 1.25, and the resistor
 strips at their width plus 1.2 um of spacing on SKY130 and 0.6 um on SG13G2. SKY130's
 res_xhigh_po of about 2 kOhm per square reaches 10 MOhm within about 22400 um2. SG13G2's rppd of
 about 260 Ohm per square runs out of area at 3.8 MOhm.
@@ -414,15 +414,15 @@ A larger draw of 100 samples at tt_27 was run on both kits after the zin bench t
 the circuit's own devices (``signoff sim signoff/bpf_KIT.toml zin --schematic --corner tt_27
 --samples 100`` and the same for ac, 2026-12-25, SG13G2 with the vdba sizes of this release):
 
-==============  ================  ================  ======  ================  ================  ======  ==========
-figure          SKY130 least      SKY130 greatest   sigma   SG13G2 least      SG13G2 greatest   sigma   limit
-==============  ================  ================  ======  ================  ================  ======  ==========
-l_error (%)     0.43              9.19 (sample 63)  2.14    0.16              9.20 (sample 1)   1.84    10 at most
-gm_r            0.964             1.356             0.086   1.007             1.189             0.037
-R (kOhm)        53.82             57.68             0.70    52.62             53.52             0.15
-q               1.449 (sample 5)  2.639             0.253   1.720 (sample 95) 2.330             0.123   1.4 to 2.8
-f0 (MHz)        0.919             1.070             0.031   0.964             1.027             0.013   0.7 to 1.4
-==============  ================  ================  ======  ================  ================  ======  ==========
+==============  ================  ================  ======  =================  ================  ======  ==========
+figure          SKY130 least      SKY130 greatest   sigma   SG13G2 least       SG13G2 greatest   sigma   limit
+==============  ================  ================  ======  =================  ================  ======  ==========
+l_error (%)     0.43              9.19 (sample 63)  2.14    0.16               9.20 (sample 1)   1.84    10 at most
+gm_r            0.964             1.356             0.086   1.007              1.189             0.037
+R (kOhm)        53.82             57.68             0.70    52.62              53.52             0.15
+q               1.449 (sample 5)  2.639             0.253   1.720 (sample 95)  2.330             0.123   1.4 to 2.8
+f0 (MHz)        0.919             1.070             0.031   0.964              1.027             0.013   0.7 to 1.4
+==============  ================  ================  ======  =================  ================  ======  ==========
 
 Every one of the 100 samples meets both rows on both kits, so no miss is listed. The draw predates
 the present netlists, whose centring carries the layout's estimates, so its first 30 samples are
@@ -434,12 +434,12 @@ Fault
 -----
 
 The fault ``c2_shrunk`` (``tests/faults/c2_shrunk.patch``) draws C2 with 7 of its 10 units. It is
-built with ``make netlists`` and must fail ``spec:q``. In the fault runs of the two signoff runs Q
-reads 3.51 to 4.68 on SKY130 (4.26 at tt_27, 4.68 at ss_85, 3.51 at ff_m40) and 3.34 to 6.84 on
-SG13G2 (4.33 at tt_27, 3.34 at ss_85, 6.84 at ff_m40), against the limit of 2.8. SKY130 caught
-the fault. The SG13G2 fault run lost its operating point at ss_m40 before the convergence option
-was added. With the option, ``.ci/run`` on a clean clone of this landing caught the fault on
-both kits (faults 2 of 2 on SKY130 and 1 of 1 on SG13G2).
+built with ``make netlists`` and must fail ``spec:q``. In the fault runs of the two signoff runs
+(2026-12-25, commit 344b61e) Q reads 3.40 to 4.83 on SKY130 (4.32 at tt_27, 4.83 at tt_85,
+3.40 at ss_m40) and 3.40 to 6.98 on SG13G2 (4.40 at tt_27, 3.40 at ss_85, 6.98 at ff_m40),
+against the limit of 2.8, so both runs caught it at all nine corners (faults 3 of 3 on SKY130
+and 2 of 2 on SG13G2, with startup_removed and, on SKY130, guard_ring_deleted). An earlier SG13G2
+fault run lost its operating point at ss_m40, before the convergence option was added.
 
 Not built
 ---------

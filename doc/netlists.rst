@@ -12,15 +12,15 @@ modules with a Jinja2 template. Both paths run the same generator code, so a pat
 Paths
 -----
 
-========= =================================================== =========================================
-path      what writes the netlist                             where
-========= =================================================== =========================================
-Hdl21     Hdl21 7.0.0, sky130-hdl21 and ihp-hdl21 7.0.0,      Python 3.10 to 3.12
-          netlisted by vlsirtools
-Jinja2    ``lougyr/hdl/standin.py`` and ``lougyr/hdl/pdks.py``, any Python from 3.10 up; the only path on
-          rendered by ``lougyr/hdl/spice.j2``                  3.13 and later, where Hdl21 7 does not
-                                                              install
-========= =================================================== =========================================
+======  =====================================================  =========================================
+path    what writes the netlist                                where
+======  =====================================================  =========================================
+Hdl21   Hdl21 7.0.0, sky130-hdl21 and ihp-hdl21 7.0.0,         Python 3.10 to 3.12
+        netlisted by vlsirtools
+Jinja2  ``lougyr/hdl/standin.py`` and ``lougyr/hdl/pdks.py``,  any Python from 3.10 up; the only path on
+        rendered by ``lougyr/hdl/spice.j2``                    3.13 and later, where Hdl21 7 does not
+                                                               install
+======  =====================================================  =========================================
 
 ``make`` builds the venv with the newest of python3.12, python3.11 and python3.10 on the PATH and
 installs Hdl21 and the kit packages with it. Where none of them runs, it takes the newest

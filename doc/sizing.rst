@@ -315,6 +315,168 @@ The L error at f0/10 from RDC is a^2/(1 + a^2) with a = 1/(w C2 RDC): 2.47% at 2
 0.10% at 10 MOhm. The plan quotes 0.5% at 10 MOhm, which does not follow from this expression.
 A finite A0 lowers L at f0/10 by the fraction (f0/f)^2 CF/(C2 A0), 4% at A0 = 1000.
 
+Schematic rows before and after
+-------------------------------
+
+The centring with the layout's estimates moved the design target's netlists. gm rose by 3% on
+SKY130 and 2.5% on SG13G2, RF fell by 2.4% and 2.0%, and the bare schematic now reads f0 about
+2.5% above 1 MHz and Q about 1% above 2, where the tank with the estimates lands on both. Every
+row of both configurations was run again, with ``signoff run`` on a clean clone of commit 4c09f11
+(before) and of commit 344b61e (after), 2026-12-25. The tables give each item's least and
+greatest figure over its corners or samples, typed out by ``doc/sizing_tables.py rows`` from the
+two runs' report.json files. Items without ``/schematic`` are judged after extraction.
+
+SKY130:
+
+============================  ================  ================
+row                           before            after
+============================  ================  ================
+f0/schematic                  0.9772 to 1.011   1.004 to 1.038
+q/schematic                   1.83 to 2.095     1.848 to 2.107
+q_mismatch/schematic          1.449 to 2.401    1.464 to 2.416
+supply_current/schematic      14.65 to 23.79    15 to 24.34
+inductance_error/schematic    3.691 to 5.829    3.628 to 5.768
+bias_settling/schematic       1.38 to 2.138     1.38 to 2.139
+output_settling/schematic     7.245 to 9.425    7.174 to 9.669
+powerdown_current/schematic   0.6129 to 0.8868  0.6131 to 0.887
+vdba_a0                       7092 to 8047      7045 to 8015
+vdba_rout                     273.6 to 321.9    268.2 to 315.2
+vdba_margin                   121.4 to 221.7    120.8 to 219.6
+vdba_margin_swing             80.1 to 186.2     80.3 to 184.8
+vdba_buffer_gain              0.994 to 0.9944   0.994 to 0.9944
+vdba_ringing                  0.1619 to 0.2007  0.1638 to 0.2026
+vdba_margin_vcm               66.07 to 192.9    65.51 to 192.7
+f0_in_offset/schematic        0.9772 to 1.011   1.004 to 1.038
+q_in_offset/schematic         1.83 to 2.095     1.848 to 2.107
+l_error_mismatch/schematic    1.039 to 8.826    1.142 to 8.78
+fast_start_window/schematic   3.557 to 6.488    3.532 to 6.427
+fast_start_slew/schematic     0.3934 to 0.4703  0.3935 to 0.4737
+fast_start_current/schematic  17.44 to 28.27    17.84 to 28.72
+============================  ================  ================
+
+SG13G2:
+
+============================  =================  =================
+row                           before             after
+============================  =================  =================
+f0/schematic                  0.9686 to 1.033    0.9955 to 1.059
+q/schematic                   1.812 to 2.296     1.825 to 2.317
+q_mismatch/schematic          1.783 to 2.309     1.831 to 2.28
+supply_current/schematic      15.9 to 25.77      16.3 to 26.49
+inductance_error/schematic    0.6128 to 6.395    0.1222 to 6.164
+bias_settling/schematic       1.091 to 1.765     1.093 to 1.752
+output_settling/schematic     6.272 to 8.739     6.196 to 8.728
+powerdown_current/schematic   0.9776 to 11.52    1.038 to 11.73
+vdba_a0/schematic             9775 to 1.642e+04  9686 to 1.628e+04
+vdba_rout/schematic           90.71 to 186.9     88.44 to 184.6
+vdba_margin/schematic         51.82 to 72.31     51.81 to 74.19
+vdba_margin_swing/schematic   -39.78 to 56.2     -40.6 to 55.92
+vdba_buffer_gain/schematic    0.9975 to 0.9987   0.9975 to 0.9987
+vdba_ringing/schematic        0.1791 to 0.2093   0.1793 to 0.2104
+vdba_booster_pm/schematic     76.12 to 77.93     76.19 to 77.98
+vdba_margin_vcm/schematic     51.74 to 71.59     51.73 to 71.48
+f0_in_offset/schematic        0.9686 to 1.033    0.9955 to 1.059
+q_in_offset/schematic         1.812 to 2.296     1.825 to 2.317
+l_error_mismatch/schematic    0.2928 to 9.202    0.08188 to 6.541
+fast_start_window/schematic   3.118 to 5.447     3.115 to 5.418
+fast_start_slew/schematic     0.2027 to 0.3369   0.2022 to 0.3349
+fast_start_current/schematic  17.35 to 26.63     17.72 to 27.43
+============================  =================  =================
+
+Every row that was met is still met on both kits. SG13G2's ``vdba_margin_swing`` stays out of
+reach, at -40.6 mV against -39.8 mV before (``signoff/pending``). The tightest SKY130 rows moved
+towards their limits: ``output_settling`` to 9.67 us (limit 10) in the case with EN tied to a
+ramping supply at ss, -40 C, and ``fast_start_current`` to 28.7 uA. On SG13G2 the L error over
+samples fell from 9.20 to 6.54%. The zin bench at ss_27 on SKY130 first landed on a latched
+operating point with these netlists and now moves on to its next setting (the filter document,
+Benches).
+
+Targets away from the design target
+------------------------------------
+
+Three targets on both kits, each sized by ``lougyr size --kit KIT ... --out build/netlists`` in a
+copy of the project at commit 7108898 and then run with ``signoff sim signoff/bpf_KIT.toml ac
+--schematic`` at the nine corners (2026-12-25). The ac bench sweeps 100 kHz to 10 MHz, which holds
+every band edge of these targets. The estimates are the command's defaults, 20 fF at Z and P and
+C2's bottom plate at X. The table gives f0 (MHz) and Q with the estimates and on the bare
+schematic at tt, 27 C from the size report, the L error at f0/10 with the estimates, and the
+bare schematic's f0 and Q at each corner, typed out by ``doc/sizing_tables.py targets``.
+
+===========  ==========================  ==========================  ==========================  ==========================  ===========================  ===========================
+target       0.7 MHz, Q 1.5, 6 and 3 pF  0.7 MHz, Q 1.5, 6 and 3 pF  1.5 MHz, Q 3, 3 and 1.5 pF  1.5 MHz, Q 3, 3 and 1.5 pF  0.85 MHz, Q 2.5, 3 and 4 pF  0.85 MHz, Q 2.5, 3 and 4 pF
+===========  ==========================  ==========================  ==========================  ==========================  ===========================  ===========================
+kit          sky130                      sg13g2                      sky130                      sg13g2                      sky130                       sg13g2
+estimates    0.6998, 1.498               0.6999, 1.493               1.5, 3.017                  1.499, 3.017                0.8502, 2.525                0.8508, 2.517
+bare         0.7136, 1.5                 0.713, 1.496                1.547, 3.195                1.542, 3.187                0.8609, 2.656                0.8612, 2.638
+L error (%)  3.33                        8.89                        7.77                        15.09                       -0.27                        -0.93
+tt_m40       0.7033, 1.39                0.7216, 1.55                1.511, 2.81                 1.57, 3.37                  0.8501, 2.23                 0.8713, 2.86
+tt_27        0.7136, 1.5                 0.713, 1.5                  1.547, 3.2                  1.542, 3.19                 0.8609, 2.66                 0.8612, 2.64
+tt_85        0.7197, 1.55                0.7043, 1.46                1.566, 3.41                 1.516, 3.08                 0.8674, 2.9                  0.8509, 2.5
+ss_m40       0.7019, 1.38                0.7119, 1.43                1.506, 2.77                 1.539, 2.94                 0.8487, 2.19                 0.8589, 2.39
+ss_27        0.7123, 1.49                0.7046, 1.4                 1.543, 3.15                 1.515, 2.84                 0.8596, 2.6                  0.8504, 2.27
+ss_85        0.7187, 1.54                0.6967, 1.38                1.563, 3.37                 1.492, 2.77                 0.8664, 2.85                 0.8411, 2.2
+ff_m40       0.7046, 1.41                0.7317, 1.68                1.515, 2.86                 1.602, 3.95                 0.8514, 2.28                 0.8842, 3.58
+ff_27        0.7148, 1.51                0.7216, 1.61                1.551, 3.24                 1.569, 3.62                 0.8622, 2.71                 0.872, 3.14
+ff_85        0.7195, 1.55                0.7115, 1.55                1.565, 3.39                 1.539, 3.43                 0.8673, 2.89                 0.8599, 2.89
+===========  ==========================  ==========================  ==========================  ==========================  ===========================  ===========================
+
+Every target lands within 0.1% of f0 and 1% of Q at tt, 27 C with the estimates, and the bare
+schematic reads f0 1.3 to 3.1% and Q up to 6.5% high. The corners move f0 by 2 to 4% and Q by 12
+to 28% on SKY130. SG13G2's corners spread Q more at high Q and small capacitors (1.5 MHz, Q = 3:
+2.77 to 3.95), and there the L error reads 15.1% at tt, 27 C, over the inductance_error row
+(the design review, X1). None of these targets is the specification's, so its rows are not
+applied to them.
+
+Edges of the range
+------------------
+
+Each end of the range was run with the loop in the same copy (``lougyr size`` with the estimates'
+defaults, 2026-12-25). Two targets are refused inside the range: SKY130 at 0.5 MHz with
+C1 = 2 pF and CF = 1 pF, whose pair would be 0.35 um wide against the kit's least 0.42 um, and
+SKY130 at 1 MHz with Q = 1, whose loop raised gm until the window's settled current at 85 C
+reached 30.3 uA. The others land, typed out by ``doc/sizing_tables.py edges``:
+
+=========================  ======  ====================  =============  ===========  ================  ==========  ============
+target                     kit     f0, Q with estimates  bare           L error (%)  85 C window (uA)  ready (us)  C2/gm, CC/C2
+=========================  ======  ====================  =============  ===========  ================  ==========  ============
+0.5 MHz, Q 2, 2 and 1 pF   sg13g2  0.5002, 2.009         0.5191, 2.118  1.96         7.44              11          1.90, 0.83
+2 MHz, Q 2, 2 and 1 pF     sky130  2.001, 1.993          2.094, 2.107   10.00        23                7.96        0.52, 1.03
+2 MHz, Q 2, 2 and 1 pF     sg13g2  2.002, 1.999          2.083, 2.115   14.92        19.7              6.82        0.57, 1.25
+1 MHz, Q 1, 5 and 2 pF     sg13g2  1.001, 0.9984         1.026, 0.992   10.67        27.7              6.82        0.96, 2.00
+1 MHz, Q 1.2, 5 and 2 pF   sky130  1.001, 1.195          1.029, 1.19    5.30         29.8              8.26        0.96, 1.71
+1 MHz, Q 1.2, 5 and 2 pF   sg13g2  1.001, 1.191          1.026, 1.187   10.55        27.3              7.1         0.97, 1.72
+1 MHz, Q 4, 5 and 2 pF     sky130  0.9996, 3.998         1.028, 4.146   5.40         28.3              12.4        1.02, 0.47
+1 MHz, Q 4, 5 and 2 pF     sg13g2  0.9985, 3.993         1.025, 4.144   7.55         26.1              11          1.02, 0.44
+0.5 MHz, Q 2, 10 and 2 pF  sky130  0.5006, 2.006         0.5222, 1.957  4.53         20.9              12.4        2.93, 0.53
+0.5 MHz, Q 2, 10 and 2 pF  sg13g2  0.5007, 1.983         0.5209, 1.931  5.61         19.8              11          2.83, 0.50
+0.5 MHz, Q 2, 5 and 5 pF   sky130  0.5004, 2.005         0.5062, 2.044  0.78         23.6              12.4        1.26, 2.76
+0.5 MHz, Q 2, 5 and 5 pF   sg13g2  0.5005, 1.999         0.506, 2.036   6.63         22.9              11          1.19, 2.67
+=========================  ======  ====================  =============  ===========  ================  ==========  ============
+
+Within the range the lowest bias currents meet the kit's least width on SKY130, and the highest
+the supply at 85 C. The L error at tt, 27 C reaches 10.00% on SKY130 and 14.92% on SG13G2 at the
+smallest C2 with the highest f0, and passes 10% on SG13G2 at Q = 1 and 1.2, which size.txt prints
+as over the row (``lougyr:miss:l_error_away``). The
+targets at 0.5 MHz need more than 10 us to be ready at ss, -40 C, and C2/gm or CC/C2 above the
+design target's leaves the enable rows unshown.
+
+Benchmark
+---------
+
+``python doc/size_benchmark.py sky130`` at commit 7108898 on an idle 8-core machine, one thread
+a ngspice run (2026-12-25). Peak memory is the largest resident set of any one process of the
+run.
+
+====================================================  ==========  ===============
+lougyr size --kit sky130                              wall time   peak memory
+====================================================  ==========  ===============
+design target, committed centring                     1.8 s       97 MB
+f0 = 0.85 MHz, Q = 2.5, C1 = 3 pF, CF = 4 pF          98.1 s      147 MB
+====================================================  ==========  ===============
+
+The second centres in 6 steps of three ngspice runs each, one after the other, and runs the bare
+schematic once more.
+
 Published example
 -----------------
 
@@ -383,7 +545,28 @@ bias current                           ngspice AC gm of one pair side at IBIAS, 
 vdba supply current                    ngspice operating point of the vdba, within 10%       test_sizing_sim.py
 smallest capacitor                     ngspice AC run of the kit's MIM device, within 10%    test_sizing_sim.py
 widths                                 current over the table's density                      test_sizing.py
+simulated f0 and Q of the netlists     a second ac run of the written netlist, with the      test_landing.py
+written at a target                    estimates and bare, within 0.1% of the centring's,
+                                       and f0 within 2% and Q within 3% of the target
+L error with the estimates             the bare zin bench plus the linear model's share of   test_landing.py
+                                       20 fF at Z and at P, within 25%
+ready time at tt, 27 C                 the enable bench's power-up cases at a target away    test_landing.py
+                                       from the design target, within 20%
+settled current in the window          an operating point with FS held high, within 3%       test_landing.py
+hot_steady                             signoff's supply row at 85 C times res_xhigh_po's     run, below
+                                       63.09/58.29 kOhm
+cold_f0                                signoff's f0 at ss, -40 C over tt, 27 C times         run, below
+                                       63.09/70.04 kOhm
+window from enable                     signoff's fs_window at tt, 27 C and ss, -40 C         run, below
 =====================================  ====================================================  =====================
+
+The last three were compared with ``signoff run signoff/bpf_sky130.toml`` at commit 344b61e,
+whose combined library drops res_xhigh_po's coefficient, and the figures of ``lougyr centre``
+at the same commit, which keep it. signoff's worst supply current at 85 C, 24.34 uA at ss, 85 C,
+times 1.082 gives 26.34 uA against the 26.38 uA of the sized current times hot_steady. Its f0 of
+1.0035 MHz at ss, -40 C over 1.0262 MHz at tt, 27 C, times 0.901, gives 0.881 against a cold_f0
+of 0.877. Its fs_window reads 4.44 us at tt, 27 C and 6.43 us at ss, -40 C against 4.59 and
+6.47 us, within 3%.
 
 With 0.2 pF at Z and everything else ideal, ngspice reads 0.9486 MHz and Q = 1.765 before
 compensation and 1.0000 MHz and Q = 2.000 after it (drawn CF 1.776 pF, RF 194.5 kOhm at

@@ -142,7 +142,7 @@ def targets(*folders):
         centring = record["centring"]
         figures = corner_figures(folder, kit)
         rows.append([target_text(record), kit, f"{centring['f0'] / 1e6:.4g}, {centring['q']:.4g}",
-                     f"{centring['f0_bare'] / 1e6:.4g}, {centring['q_bare']:.4g}", f"{centring['l_error']:.3g}",
+                     f"{centring['f0_bare'] / 1e6:.4g}, {centring['q_bare']:.4g}", f"{centring['l_error']:.2f}",
                      *(f"{figures[corner][0]:.4g}, {figures[corner][1]:.3g}" for corner in CORNERS)])
     # one column a row of the table, as the corners make it wide
     return table([list(column) for column in zip(*rows)])
@@ -155,7 +155,7 @@ def edges(*folders):
         kit, record = landed(folder)
         centring = record["centring"]
         rows.append([target_text(record), kit, f"{centring['f0'] / 1e6:.4g}, {centring['q']:.4g}",
-                     f"{centring['f0_bare'] / 1e6:.4g}, {centring['q_bare']:.4g}", f"{centring['l_error']:.3g}",
+                     f"{centring['f0_bare'] / 1e6:.4g}, {centring['q_bare']:.4g}", f"{centring['l_error']:.2f}",
                      f"{record['window_hot'] * 1e6:.3g}", f"{record['ready_longest'] * 1e6:.3g}",
                      f"{record['slew_ratio']:.2f}, {record['kick_ratio']:.2f}"])
     return table(rows)

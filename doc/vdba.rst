@@ -79,7 +79,7 @@ P      input      non-inverting input, at VCM through R in the gyrator
 N      input      inverting input, the inductor node X
 Z      output     current output, Iz = gm (Vp - Vn)
 W      output     buffered copy of Z, one nfet Vgs lower
-IBIAS  input      bias current into the cell, 1.47 uA (SKY130), 1.66 uA (SG13G2)
+IBIAS  input      bias current into the cell, 1.535 uA (SKY130), 1.778 uA (SG13G2)
 EN     input      high to enable
 FS     input      fast start, high for the window after each enable
 VDD    supply     1.8 V on SKY130, 1.2 V on SG13G2
@@ -95,17 +95,18 @@ Operating point
 quantity                   SKY130           SG13G2
 =========================  ===============  ===============
 VCM, the DC level of P, N  0.40 V           0.35 V
-IBIAS, sized               1.49 uA          1.74 uA
+IBIAS, sized               1.535 uA         1.778 uA
 IBIAS from cgm_bias        1.32 to 2.07 uA  1.26 to 2.03 uA
 input pair, each side      IBIAS            IBIAS
 each folded branch         0.59 IBIAS       IBIAS/2
-flipped voltage follower   4.0 uA           6.1 uA
+flipped voltage follower   4.1 uA           6.2 uA
 each booster's tail        none             IBIAS/3
 bootstrap follower         none             IBIAS/3
 supply current             11.6 to 18.6 uA  12.6 to 20.5 uA
 =========================  ===============  ===============
 
-The sized currents are those of ``lougyr size``, from which the widths follow. The bias holds gm
+The sized currents are those of ``lougyr size``, from which the widths follow
+(``build/netlists/KIT/size.txt`` at the design target, commit 344b61e). The bias holds gm
 and not the current, so the current from cgm_bias rises with temperature (the supply bench's
 ibias over the nine corners, ``signoff run`` of both configurations, 2026-12-25, commit 344b61e),
 and the follower and the folded branches follow it.
@@ -129,8 +130,8 @@ term, and Z one follower Vgs above W. Z must leave the nfet sink and cascode sat
 and the pfet mirror and cascode saturated above it, and W must leave the shunt device saturated.
 The tables give each device's Vds against its saturation voltage with W at rest, from
 ``signoff sim signoff/bpf_sky130.toml vdba --schematic`` and ``signoff sim
-signoff/bpf_sg13g2.toml vdba --schematic --out build/signoff/vdba_sg13g2_5`` (schematic,
-2026-12-25, IBIAS from cgm_bias). ``doc/vdba_tables.py`` typed them out from those runs' folders,
+signoff/bpf_sg13g2.toml vdba --schematic`` (2026-12-25, commit 344b61e, schematic, IBIAS from
+cgm_bias). ``doc/vdba_tables.py`` typed them out from those runs' folders,
 and the tables of figures below from the folders of the signoff runs that those tables name.
 
 SKY130:
@@ -140,16 +141,16 @@ device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
 Z       node                     1.058                   0.975
 W       node                     0.400                   0.400
-xmpt    tail, from VDD           0.226 / 0.094           0.406 / 0.147
-xmp2_0  input pair (N side)      1.329 / 0.091           1.045 / 0.142
-xmn2    folded sink              0.244 / 0.075           0.348 / 0.128
-xmnc2   nfet cascode at Z        0.814 / 0.068           0.627 / 0.109
-xmpc2   pfet cascode at Z        0.509 / 0.094           0.445 / 0.135
-xmpm2   pfet mirror              0.232 / 0.117           0.379 / 0.171
-xmnf1   follower, Z to W         1.093 / 0.053           0.929 / 0.092
+xmpt    tail, from VDD           0.225 / 0.094           0.405 / 0.146
+xmp2_0  input pair (N side)      1.332 / 0.091           1.047 / 0.142
+xmn2    folded sink              0.243 / 0.075           0.347 / 0.129
+xmnc2   nfet cascode at Z        0.815 / 0.067           0.627 / 0.110
+xmpc2   pfet cascode at Z        0.509 / 0.093           0.446 / 0.136
+xmpm2   pfet mirror              0.232 / 0.117           0.378 / 0.171
+xmnf1   follower, Z to W         1.093 / 0.054           0.928 / 0.092
 xmnf2   shunt at W               0.399 / 0.088           0.398 / 0.156
 xmpf    follower source into X1  0.307 / 0.093           0.471 / 0.146
-xmnls   level shifter            1.084 / 0.049           1.147 / 0.082
+xmnls   level shifter            1.084 / 0.048           1.147 / 0.081
 ======  =======================  ======================  =====================
 
 SG13G2:
@@ -158,23 +159,23 @@ SG13G2:
 device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
 Z       node                     0.657                   0.474
-W       node                     0.348                   0.335
-xmpt    tail, from VDD           0.337 / 0.108           0.451 / 0.165
-xmp2_0  input pair (N side)      0.526 / 0.121           0.518 / 0.184
+W       node                     0.348                   0.334
+xmpt    tail, from VDD           0.337 / 0.108           0.450 / 0.165
+xmp2_0  input pair (N side)      0.527 / 0.121           0.519 / 0.185
 xmn2    folded sink              0.336 / 0.111           0.231 / 0.179
 xmnc2   nfet cascode at Z        0.321 / 0.087           0.243 / 0.132
-xmpc2   pfet cascode at Z        0.296 / 0.097           0.351 / 0.148
-xmpm2   pfet mirror              0.247 / 0.192           0.375 / 0.290
-xmnf1   follower, Z to W         0.168 / 0.089           0.197 / 0.136
+xmpc2   pfet cascode at Z        0.296 / 0.097           0.350 / 0.148
+xmpm2   pfet mirror              0.247 / 0.193           0.376 / 0.291
+xmnf1   follower, Z to W         0.169 / 0.089           0.199 / 0.136
 xmnf2   shunt at W               0.347 / 0.108           0.333 / 0.172
-xmpf    follower source into X1  0.261 / 0.107           0.410 / 0.164
-xmnls   level shifter            0.816 / 0.204           0.934 / 0.335
-xmpbt2  booster tail             0.287 / 0.108           0.471 / 0.165
-xmpba2  booster input            0.243 / 0.132           0.351 / 0.203
-xmnbo2  booster output           0.671 / 0.130           0.378 / 0.209
-xmnfc   follower cascode         0.423 / 0.087           0.259 / 0.133
-xmpbs   bootstrap follower       0.825 / 0.102           0.677 / 0.157
-xmpbsi  bootstrap source         0.375 / 0.108           0.523 / 0.165
+xmpf    follower source into X1  0.261 / 0.107           0.407 / 0.164
+xmnls   level shifter            0.816 / 0.204           0.934 / 0.336
+xmpbt2  booster tail             0.285 / 0.108           0.468 / 0.165
+xmpba2  booster input            0.245 / 0.133           0.354 / 0.204
+xmnbo2  booster output           0.670 / 0.131           0.378 / 0.211
+xmnfc   follower cascode         0.422 / 0.087           0.260 / 0.133
+xmpbs   bootstrap follower       0.826 / 0.103           0.679 / 0.158
+xmpbsi  bootstrap source         0.374 / 0.108           0.521 / 0.165
 ======  =======================  ======================  =====================
 
 On SKY130 the tail at ss, -40 C sets the ceiling (0.13 V of margin at VCM = 0.40 V), and every
@@ -197,16 +198,16 @@ been placed at its best:
 ======  =============  ===============  ===========
 corner  Vdsat sum (V)  room for Z (mV)  needed (mV)
 ======  =============  ===============  ===========
-ff_85   0.749          251              300
-ss_85   0.745          255              300
-tt_85   0.748          252              300
-tt_27   0.628          372              300
-ff_m40  0.499          501              300
+ff_85   0.751          249              300
+ss_85   0.747          253              300
+tt_85   0.750          250              300
+tt_27   0.630          370              300
+ff_m40  0.500          500              300
 ======  =============  ===============  ===========
 
 The sums are of the saturation voltages of xmn2, xmnc2, xmpc2 and xmpm2 in the same run, typed
-out by ``doc/vdba_tables.py``. At 85 C the stack leaves 251 to 255 mV for a swing of 300 mV,
-before the follower's cascode, which has 76 mV of room upward at ff, 85 C. The mirror holds most
+out by ``doc/vdba_tables.py``. At 85 C the stack leaves 249 to 253 mV for a swing of 300 mV,
+before the follower's cascode, which has 77 mV of room upward at ff, 85 C. The mirror holds most
 of the shortfall. Its gate is its cascode's drain, so its Vsg must cover both devices' saturation
 voltages and 100 mV, which keeps it in strong inversion with a saturation voltage of 0.29 V at
 ff, 85 C against 0.16 V in weak inversion.
@@ -390,8 +391,8 @@ pfet mirror at 1.0/4, the level shifter and the cascode gate diode together) rea
 9.20%, so the rise is shared by the changes that the margins need and is not held to the last
 hundredth.
 
-The swing row needs 300 mV of room at Z where the stack leaves 251 to 255 mV at 85 C, and stays
-out of reach at -39.8 mV. The next attempt would free the pfet mirror's Vsg from its cascode, with
+The swing row needs 300 mV of room at Z where the stack leaves 249 to 253 mV at 85 C, and stays
+out of reach at -40.6 mV. The next attempt would free the pfet mirror's Vsg from its cascode, with
 a plain diode on the reference side or a level shift before the mirror's gate, so that the mirror
 can run in weak inversion.
 
@@ -405,10 +406,10 @@ substrate nfets with the follower in its own deep n-well block, the pfets in one
 an n-tap on VDD, and the input pair in its own n-well ringed by an n-tap on the tail, ordered
 D A B B A A B B A D. A P+ ring on VSS encloses the cell. Each terminal rises on metal2, each net
 runs on metal3 tracks in the channels, and metal4 joins a net's channels. The ports are labelled
-on metal3 in the top cell. The cell is 58.0 um by 45.9 um (2689 um2 by signoff's bounding box).
-``signoff run signoff/bpf_sky130.toml`` (2026-12-25) found it clean in Magic and KLayout DRC,
-matching in LVS with sizes, and extracted it with 297 fF of wiring capacitance, and found the
-LEF true of the layout.
+on metal3 in the top cell. The cell is 63.7 um by 48.4 um (3116 um2 by signoff's bounding box).
+``signoff run signoff/bpf_sky130.toml`` (2026-12-25, commit 344b61e) found it clean in Magic and
+KLayout DRC, matching in LVS with sizes, and extracted it with 375 fF of wiring capacitance, and
+found the LEF true of the layout.
 
 Two checks of the project's own run on the GDS with ``make check-layout``. The guard-ring check
 (``layout/checks/guard_ring.py``) finds one closed p+ tap ring outside every well, around every

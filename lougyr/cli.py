@@ -91,7 +91,7 @@ def landing_rows(design, landing):
             ("f0, Q simulated with the estimates at Z, P, X", f"{landing.f0 / 1e6:.4g} MHz, {landing.q:.4g}",
              f"at tt 27 C, {(landing.f0 / target.f0 - 1) * 100:+.2f}% and {(landing.q / target.q - 1) * 100:+.2f}% off the target"),
             ("f0, Q simulated on the bare schematic", f"{landing.f0_bare / 1e6:.4g} MHz, {landing.q_bare:.4g}", "at tt 27 C"),
-            ("L error at f0/10 simulated with the estimates", f"{landing.l_error:.3g}",
+            ("L error at f0/10 simulated with the estimates", f"{landing.l_error:.2f}",
              f"%, at tt 27 C, {'over' if abs(landing.l_error) > sizing.L_ERROR_LIMIT else 'within'} the inductance_error "
              f"row's {sizing.L_ERROR_LIMIT:g}"),
         ]

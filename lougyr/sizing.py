@@ -43,7 +43,7 @@ CX_PER_C1 = 0.057e-12 / 5e-12  # C2's bottom plate at X, over C2
 
 # area estimate for the choice of RDC, against the specification's area row
 AREA_LIMIT = 30000.0  # um2
-ACTIVE_AREA = 4000.0  # um2, vdba (2689 um2 drawn on SKY130) and bias
+ACTIVE_AREA = 4000.0  # um2, vdba (3116 um2 drawn on SKY130) and bias
 CAP_FILL = 1.25  # drawn area over plate area
 RES_SPACE = {"sky130": 1.2, "sg13g2": 0.6}  # um beside each strip
 
