@@ -275,6 +275,11 @@ def hot_and_windows(kit, design, landing, work=WORK, workers=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
         futures = {name: pool.submit(run, kit, design, folder / name, *corner) for name, (run, corner) in jobs.items()}
     found = {name: future.result() for name, future in futures.items()}
+    return fields(kit, found, design, landing), found
+
+
+def fields(kit, found, design, landing):
+    """The Centre's measured fields from the runs of hot_and_windows, the worst of the 85 C corners for each ratio."""
     hot = [kit.corner_name(*corner) for corner in HOT]
     return {
         "hot_steady": max(found[f"supply_{name}"] for name in hot) / design.supply_current,
@@ -286,7 +291,7 @@ def hot_and_windows(kit, design, landing, work=WORK, workers=None):
         "cold_q": found[f"ac_{kit.corner_name(*LONGEST)}"][1] / landing["q"],
         "slew": design.c1 / design.gm,
         "kick": design.cc / design.c1,
-    }, found
+    }
 
 
 def write(kit, found, history, landing, target, design, folder=None):

@@ -432,7 +432,8 @@ def same_target(one, other):
 def cached(target, table_folder=None, folder=None):
     """(Design, Committed) where a committed centring is of this target, or None.
 
-    A file found at another bias current than the one it now sizes to is stale and refused.
+    A file found at another bias current, or for another design, than the target now sizes to is
+    stale and refused.
     """
     committed = load_committed(target.kit, folder)
     if not same_target(committed.target, target):

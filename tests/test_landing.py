@@ -156,3 +156,38 @@ def test_l_error_of_the_estimates_against_the_linear_model(tmp_path):
     # 20 fF at Z and at P: about 1% of L at RDC = 10 MOhm
     assert 0.5 < share < 1.5
     assert committed.l_error - bare["l_signed"] == pytest.approx(share, rel=0.25)
+
+
+def _runs(supply, settled, peak):
+    """Synthetic runs of hot_and_windows: the supply (A) and the window's settled and peak currents (uA) at tt, ss, ff 85 C."""
+    found = {}
+    for index, corner in enumerate(("tt_85", "ss_85", "ff_85")):
+        found[f"supply_{corner}"] = supply[index]
+        found[f"enable_{corner}"] = {"fs_idd_settled": settled[index], "fs_idd_peak": peak[index], "fs_window": 3.6}
+    found["enable_tt_27"] = {"fs_window": 4.6, "fs_idd_settled": 21.0, "fs_idd_peak": 23.0}
+    found["enable_ss_m40"] = {"fs_window": 6.5, "fs_idd_settled": 14.0, "fs_idd_peak": 16.0}
+    found["ac_ss_m40"] = (0.88e6, 1.79)
+    return found
+
+
+def test_centre_fields_take_the_worst_hot_corner_in_any_order():
+    kit, design = kits.kit("sky130"), sizing.design_target("sky130")
+    landing = {"f0": 1e6, "q": 2.0}
+    one = centre.fields(kit, _runs([24e-6, 26e-6, 25e-6], [28.0, 27.0, 29.0], [31.0, 30.0, 29.0]), design, landing)
+    other = centre.fields(kit, _runs([26e-6, 25e-6, 24e-6], [29.0, 28.0, 27.0], [29.0, 31.0, 30.0]), design, landing)
+    assert one == other
+    assert one["hot_steady"] == pytest.approx(26e-6 / design.supply_current)
+    assert one["hot_window"] == pytest.approx(29e-6 / design.window_current)
+    assert one["hot_peak"] == pytest.approx(31e-6 / design.window_current)
+    assert (one["window_typical"], one["window_longest"]) == (pytest.approx(4.6e-6), pytest.approx(6.5e-6))
+    assert (one["cold_f0"], one["cold_q"]) == (pytest.approx(0.88), pytest.approx(0.895))
+    # the typical and longest windows come from their own corners, not the hot ones
+    assert one["window_longest"] > one["window_typical"] > 3.6e-6
+
+
+def test_centre_fields_refuse_a_missing_run():
+    kit, design = kits.kit("sky130"), sizing.design_target("sky130")
+    found = _runs([24e-6] * 3, [28.0] * 3, [30.0] * 3)
+    del found["enable_ss_85"]
+    with pytest.raises(KeyError):
+        centre.fields(kit, found, design, {"f0": 1e6, "q": 2.0})
