@@ -6,10 +6,10 @@ capacitor budget (C1 and the total capacitance CF at X), the supply and estimate
 capacitance that the layout will add at Z, P and X go in. The gyrator's gm and G, C1, C2, the
 drawn CF, RF, the coupling capacitor CC, the bias current, the supply currents and every device
 size of the vdba come out, in a table (``size.txt``), in a machine-readable file (``size.json``)
-and as the netlists of every cell that exists for both kits. The model's figures are then centred
-by simulation at the target (Centring), so that the netlists written land on it. The vdba generator and the vdba bench take
-their sizes and bias current from ``lougyr/sizing.py``, and the SKY130 layout script reads the
-generated netlist, so the three read one source.
+and as the netlists of every cell that exists for both kits. The model's figures are then
+centred by simulation at the target (Centring), so that the netlists written land on it. The
+vdba generator and the vdba bench take their sizes and bias current from ``lougyr/sizing.py``,
+and the SKY130 layout script reads the generated netlist, so the three read one source.
 
 Method
 ------
@@ -41,7 +41,7 @@ current counts every branch from VDD of the vdba, the two branches of the refere
 fast-start window the timer's charging and inverter currents (a quarter of the pair's current)
 and on SKY130 the boost of half the follower's current (the duty-cycle document). On SG13G2 each booster's tail and the bootstrap follower add
 a third of the pair's current, and the nfet cascode's gate branch is dropped. A target whose
-window current exceeds 30 uA is refused.
+current at 85 C exceeds 30 uA is refused (Supply at 85 C).
 
 Device widths come from the tool's own gm/ID tables. Every mirror and sink of one type runs at
 the density (ID/W) that the kit's table gives at the chosen gm/ID and the family's length, so a
@@ -83,22 +83,22 @@ Centring
 --------
 
 The model leaves out most of the vdba, so the gm and RF trims and the gm R that centres the L
-error come from simulating the sized filter at tt and 27 C on the schematic, and they differ from
-one target to the next. ``lougyr size`` therefore runs the centring loop of ``lougyr/centre.py``
-at the target it is given. Each step sizes the filter with the current trims and runs three
-decks in its own folder: the passives and the bias reference (the unit capacitor, the resistor's
-value per length), the zin bench's gyrator with its bias at R scaled by 0.96, 1 and 1.04 (gm RB
-and the gm R where the signed L error crosses zero, held within 0.9 to 1.1), and the bandpass's
-ac response from f0/10 to 10 f0 (f0 at the peak and Q over the -3 dB bandwidth). gm then takes
-two thirds of the f0 error and RF two thirds of the Q error. R and RB are whole units drawn
-within 1% of their ratio, or within what 0.5% of L error allows at the measured lever, so a new
-ratio inside that band is not taken, since it would only toggle the unit counts and with them
-gm R by a few percent (a SKY130 target at 0.5 MHz and C1 = 10 pF toggled between 6, 8, 14 and 26
-units in R and did not settle in 12 steps before this rule). The loop has settled when the ratio
-is held, the pair's gm is within 0.2% of the design's, f0 within 0.2% and Q within 1% of the
-target. The netlists written are those of the settled step, so they are
-the ones simulated. A loop that has not settled after its step count (12, ``--steps``) refuses the
-target with one line and writes nothing.
+error come from simulating the sized filter at tt and 27 C on the schematic, and they differ
+from one target to the next. ``lougyr size`` therefore runs the centring loop of
+``lougyr/centre.py`` at the target it is given. Each step sizes the filter with the current
+trims and runs three decks in its own folder: the passives and the bias reference (the unit
+capacitor, the resistor's value per length), the zin bench's gyrator with its bias at R scaled
+by 0.96, 1 and 1.04 (gm RB and the gm R where the signed L error crosses zero, held within 0.9
+to 1.1), and the bandpass's ac response from f0/10 to 10 f0 (f0 at the peak and Q over the -3 dB
+bandwidth). gm then takes two thirds of the f0 error and RF two thirds of the Q error. R and RB
+are whole units drawn within 1% of their ratio, or within what 0.5% of L error allows at the
+measured lever, so a new ratio inside that band is not taken, since it would only toggle the
+unit counts and with them gm R by a few percent (a SKY130 target at 0.5 MHz and C1 = 10 pF
+toggled between 6, 8, 14 and 26 units in R and did not settle in 12 steps before this rule). The
+loop has settled when the ratio is held, the pair's gm is within 0.2% of the design's, f0 within
+0.2% and Q within 1% of the target. The netlists written are those of the settled step, so they
+are the ones simulated. A loop that has not settled after its step count (12, ``--steps``)
+refuses the target with one line and writes nothing.
 
 The zin and ac decks carry the target's estimates as capacitors from Z, P and X to ground, so that
 the trims land the filter with the capacitance that its layout will add rather than undo the
@@ -110,13 +110,15 @@ for C2's bottom plate, and they stand until the gyrator is extracted.
 
 The design target's centring is committed in ``lougyr/tables/centre_KIT.json``. ``lougyr
 centre`` writes it, and ``lougyr size`` reads it instead of running the loop where the kit and
-every field of the target are those that the file records. The file also holds what
-``lougyr centre`` measures once the loop has settled: the currents at 85 C and the fast-start
-window (below). A file that cannot be read, lacks a field or holds a field that is not a
-positive number is refused, and so is a stale file, found at a bias current more than 0.5% from
-the one that the target now sizes to. Either stops ``lougyr size`` and every bench that reads the
-design target with one line that asks for ``lougyr centre``. ``--model-only`` skips the loop,
-applies the design target's trims and says in size.txt that its figures are the model's.
+every field of the target are those that the file records. The file also holds what ``lougyr
+centre`` measures once the loop has settled: the currents at 85 C and the fast-start window
+(below). A file that cannot be read, lacks a field or holds a field that is not a positive
+number is refused, and so is a stale file, found at a bias current more than 0.2% from the one
+that the target now sizes to, or for another design than the sizing now gives (the file keeps a
+digest of every figure of the design that it centred). Either stops ``lougyr size`` and every
+bench that reads the design target with one line that asks for ``lougyr centre``.
+``--model-only`` skips the loop, applies the design target's trims and says in size.txt that its
+figures are the model's.
 
 The plan's first reading put 0.2 pF at Z and 0.1 pF at P into the target's estimates and so into
 the simulated tank, on top of the vdba's own capacitance in the schematic. The loop then landed
@@ -128,7 +130,10 @@ now the model's estimate of the vdba's own capacitance.
 Supply at 85 C
 --------------
 
-The supply row binds at 85 C, where the constant-gm bias runs 30 to 50% above its 27 C current.
+The supply row binds at 85 C, where the constant-gm bias runs above its 27 C current (1.73 uA at
+tt, 27 C and 2.07 uA at tt, 85 C on the SKY130 schematic, and 8% more with res_xhigh_po's
+coefficient). The ratios are taken over the sized currents of the model, which lie below the
+simulated ones at 27 C.
 The supply budget refuses a target on the sized currents times ratios measured at the design
 target by ``lougyr centre``, at tt, ss and ff, 85 C, with the library that applies the resistors'
 temperature coefficient (sky130.lib.spice on SKY130, whose combined library drops
@@ -200,9 +205,9 @@ when: f0, Q, C1, CF, RDC or the supply is not a positive number, an estimate is 
 C1 or CF lies outside the range, the supply lies more than 10% from the kit's, C1, CF, the drawn
 CF or CC is smaller than the kit's smallest MIM capacitor (a square of the least width of its
 rules, 2.76 fF on SKY130 and 2.13 fF on SG13G2), the parasitics take all of CF, the supply
-current at 85 C exceeds the budget, the centring does not settle, the committed centring is
-missing, garbled or stale, the kit is unknown (``nokit``) or missing under ``PDK_ROOT``, or a
-gm/ID table is missing or garbled.
+current at 85 C exceeds the budget, a device would be narrower than the kit's least width, the
+centring does not settle, the committed centring is missing, garbled or stale, the kit is
+unknown (``nokit``) or missing under ``PDK_ROOT``, or a gm/ID table is missing or garbled.
 
 The area row of the specification is a stretch row, so it refuses nothing. A target whose area
 estimate passes 30000 um2 even with RDC at its 2 MOhm floor is sized there, and the size report
