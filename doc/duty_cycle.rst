@@ -198,6 +198,9 @@ fs_slew_share          greatest share of the window after the bias is up that Z 
 fs_idd_peak (uA)       greatest mean over 0.2 us of the current from VDD within a window, the
                        tied case left out
 ramp_idd_peak (uA)     the same in the tied case, whose window overlaps the supply's ramp
+fs_idd_settled (uA)    greatest mean of the current from VDD over the second half of a window,
+                       up to 0.1 us before its end, the tied case left out; ``lougyr centre``
+                       reads it at 85 C for the sizing's supply refusal
 vcm_sink (uA)          greatest mean over 0.2 us of the current into VCM's source within a window
 =====================  ==========================================================================
 
