@@ -143,14 +143,20 @@ def zin_deck(kit, design, folder):
     return text, probes, currents, frequency
 
 
-def ac_run(kit, design, folder, bare=False, process="tt", temp=27, coefficient=False):
-    """(f0, Q) of the bandpass, with the parasitic estimates unless bare."""
+def prepared(kit, design, folder, process="tt", temp=27, coefficient=False):
+    """(header, netlist, netlist text) of the bandpass written into a run folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("\n".join(header(kit, process, temp, coefficient)) + "\n")
-    cells = folder / "bpf.spice"
-    cells.write_text(netlist_text(gyrator_bpf(kit.name, design)))
+    text = netlist_text(gyrator_bpf(kit.name, design))
+    (folder / "bpf.spice").write_text(text)
+    return folder / "header.spice", folder / "bpf.spice", text
+
+
+def ac_run(kit, design, folder, bare=False, process="tt", temp=27, coefficient=False):
+    """(f0, Q) of the bandpass, with the parasitic estimates unless bare."""
+    models, cells, _ = prepared(kit, design, folder, process, temp, coefficient)
     extra = [] if bare else estimates(design.target, "out", "xf.xgyrator.z", "xf.xgyrator.p")
-    bench.ac_run(kit, folder, bench.ac_deck(kit, folder / "header.spice", cells, design.target.f0, extra=extra))
+    bench.ac_run(kit, folder, bench.ac_deck(kit, models, cells, design.target.f0, extra=extra))
     return bench.centre(*bench.read_ac(folder / "ac.txt"))
 
 
@@ -242,21 +248,14 @@ def centre_kit(kit, target=None, work=WORK, steps=STEPS, start=None, tables=None
 
 
 def _enable(kit, design, folder, process, temp):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text("\n".join(header(kit, process, temp, coefficient=True)) + "\n")
-    cells = folder / "bpf.spice"
-    cells.write_text(netlist_text(gyrator_bpf(kit.name, design)))
-    worst, *_ = enable.run(kit, folder, folder / "header.spice", cells, design.ibias, design.target.f0, ENABLE_DECKS)
+    models, cells, _ = prepared(kit, design, folder, process, temp, coefficient=True)
+    worst, *_ = enable.run(kit, folder, models, cells, design.ibias, design.target.f0, ENABLE_DECKS)
     return worst
 
 
 def _supply(kit, design, folder, process, temp):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text("\n".join(header(kit, process, temp, coefficient=True)) + "\n")
-    cells = folder / "bpf.spice"
-    text = netlist_text(gyrator_bpf(kit.name, design))
-    cells.write_text(text)
-    deck, _, _ = bench.supply_deck(kit, folder / "header.spice", cells, *bench.bias_output(kit, text))
+    models, cells, text = prepared(kit, design, folder, process, temp, coefficient=True)
+    deck, _, _ = bench.supply_deck(kit, models, cells, *bench.bias_output(kit, text))
     return -need(values(bench.run(kit, folder, "supply", deck)), "i(vdd)")
 
 
