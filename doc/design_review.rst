@@ -147,9 +147,14 @@ S3, on SKY130 no nominal f0 fits 0.7 to 1.4 MHz once temperature is added (open,
    The arithmetic holds: 0.776 x 0.91 = 0.706 and 1.337 x 1.09 = 1.457 of nominal, so the low
    limit needs 0.99 MHz and the high one 0.96 MHz. The passives and the ac bench are now built,
    and at the specification's nine corners, where the kits keep the passives typical, f0 stays
-   within 0.979 to 1.013 MHz on SKY130 (``signoff run``, 2026-12-25, schematic). The case needs
-   the passives at their own corners, which only the crossing study runs. Listed as
-   ``lougyr:miss:f0_process_temperature``.
+   within 0.979 to 1.013 MHz on SKY130 (``signoff run``, 2026-12-25, schematic). The crossing
+   runs (the temperature document, The crossing runs) put the passives at their own corners. With
+   sky130.lib.spice, which keeps the resistor's coefficient, slow passives at ss, -40 C read f0 =
+   0.6994 MHz and fast passives at ff, 85 C with 1.62 V read 1.4412 MHz, so the low end needs a
+   nominal of 1.018 MHz and the high end at most 0.988 MHz (``python -m lougyr.crossings``,
+   2026-12-25). signoff's combined library, without the coefficient, reads 0.7805 and 1.3433 MHz.
+   Listed as ``lougyr:miss:passive_corner_f0``, with a strict expected failure in
+   ``tests/test_crossings.py``.
 
 S4, the 15% gm/G budget breaks the 10% inductance row (fixed)
    A linear nodal model of the gyrator with RDC = 2 MOhm (``python doc/gyrator_linear.py``)
@@ -391,8 +396,10 @@ U1, the fast-start window breaks the 30 uA row at 85 C (high, fixed, listed with
    averaged over 0.2 us, at every corner of both kits: 28.3 uA at most on SKY130 and 26.6 uA on
    SG13G2 on the schematic (``signoff run`` of both configurations, 2026-12-25). With
    sky130.lib.spice, which applies res_xhigh_po's coefficient, scratch runs read 30.2 and 30.4 uA
-   at ff and ss, 85 C (V1, ``lougyr:miss:fast_start_coefficient``). The temperature study's 85 C
-   rows from that library are not run yet (``lougyr:study:temperature``).
+   at ff and ss, 85 C (V1, ``lougyr:miss:fast_start_coefficient``). The temperature study gives
+   the rows f0, q, supply_current and inductance_error at tt, ss and ff, -40 and 85 C from that
+   library, all met, with supply_current at most 26.38 uA (``lougyr study temperature``,
+   2026-12-25, the temperature document). The item stands as ``lougyr:tool:res_coefficient``.
 
 U2, extracted capacitance at Z raises an L error that the centring can no longer move (high, open)
    The budget of 40 fF at Z from the layout is checked on the extracted netlist by a check of the
@@ -612,7 +619,7 @@ X4, the range and the refusals ignore the f0, q and q_mismatch rows (medium, sta
    The specification's rows are the design target's. A target away from it is judged by its own
    f0 and Q at tt, 27 C, which the loop lands. The spread of f0 with the resistor's coefficient
    and of Q with gm/G at other targets is not predicted. The temperature study gives it at the
-   design target.
+   design target (f0 from 0.90 to 1.16 MHz over -40 to 125 C on SKY130 with the coefficient).
 
 X5, the stale check passes stale caches (medium, fixed in part)
    The cache is read only where every field of the target matches, estimates and RDC included, and

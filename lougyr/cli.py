@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import centre, equations, gmid, hdl, kits, sizing, spice, table
+from . import centre, equations, gmid, hdl, kits, sizing, spice, study, table
 
 def quantity(text):
     """A number with an optional SPICE scale suffix: 1meg, 5p, 0.2e-12."""
@@ -289,6 +289,10 @@ def main(argv=None):
     centre.add_arguments(one)
     one.set_defaults(run=centre.command)
 
+    one = commands.add_parser("study", help="run a study of the design target: temperature")
+    study.add_arguments(one)
+    one.set_defaults(run=study.command)
+
     one = commands.add_parser("gmid", help="sweep the gm/ID tables of each kit")
     gmid.add_arguments(one)
     one.set_defaults(run=gmid.command)
@@ -296,7 +300,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (kits.KitError, sizing.SizingError, table.GmidError, equations.EquationError, hdl.NetlisterError) as error:
+    except (kits.KitError, sizing.SizingError, table.GmidError, equations.EquationError, hdl.NetlisterError,
+            study.StudyError) as error:
         print(f"lougyr: {error}", file=sys.stderr)
         return 2
 

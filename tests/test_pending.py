@@ -70,7 +70,7 @@ def stretch_rows(path, kit):
 def test_every_unbuilt_stretch_row_is_listed(name):
     kit = name.removeprefix("bpf_")
     unbuilt = unbuilt_stretch_rows(ROOT / "signoff" / f"{name}.toml", ROOT)
-    assert sorted(unbuilt) == ["area", "f0_drift", "thd"]
+    assert sorted(unbuilt) == ["area"]
     listed = stretch_rows(ROOT / "signoff" / "pending", kit)
     for row in unbuilt:
         assert row in listed, f"lougyr:stretch:{row} is not listed for {kit}"

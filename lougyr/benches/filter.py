@@ -8,6 +8,7 @@ import argparse
 import math
 import os
 import sys
+from pathlib import Path
 
 from .. import kits, sizing
 from .measure import BenchError, mos_devices, need, signoff_files, subcircuit, tried, values
@@ -212,6 +213,39 @@ def run(kit, folder, name, text):
     return tried(kit, text, folder, name, OPTIONS, RETRIES)[0]
 
 
+def measure(kit, name, folder, header, netlist, indc=0.0):
+    """(figures, setting) of one bench on the bandpass's netlist under a header of models and corner."""
+    text = Path(netlist).read_text()
+    design = sizing.design_target(kit.name)
+    extra = ""
+    if name == "ac":
+        log, extra = ac_run(kit, folder, ac_deck(kit, header, netlist, design.target.f0, indc))
+        f0, q = centre(*read_ac(folder / "ac.txt"))
+        table = values(log)
+        found = {"f0": f0 * 1e-6, "q": q, "z_dc": need(table, "v(xf.xgyrator.z)"), "w_dc": need(table, "v(xf.xgyrator.w)"),
+                 "x_dc": need(table, "v(out)")}
+    elif name == "zin":
+        frequency = design.target.f0 / 10
+        body, control, probes = zin_circuit(kit, text, frequency)
+        text = deck("* gyrator input impedance", header, netlist, body, control)
+        read = lambda: zin_figures(values((folder / "zin.log").read_text()), probes, frequency)
+        _, extra = tried(kit, text, folder, "zin", OPTIONS, RETRIES, read)
+        found = read()
+    elif name == "standby":
+        table = values(run(kit, folder, "standby", standby_deck(kit, header, netlist)))
+        supply, reference = need(table, "i(vdd)"), need(table, "i(vcms)")
+        # whatever flows from VCM counts as well, in either direction
+        found = {"ipd": (abs(supply) + abs(reference)) * 1e9, "ipd_vdd": -supply * 1e9, "ipd_vcm": -reference * 1e9}
+    elif name == "supply":
+        deck_text, probes, injection = supply_deck(kit, header, netlist, *bias_output(kit, text))
+        table = values(run(kit, folder, "supply", deck_text))
+        found = {"idd": -need(table, "i(vdd)") * 1e6, "ibias": sum(abs(need(table, probe)) for probe in probes) * 1e6,
+                 "startup_pa": abs(need(table, injection)) * 1e12, "startup_gate": need(table, "v(xf.xbias.s)") * 1e3}
+    else:
+        raise BenchError(f"no bench {name!r}")
+    return found, extra
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lougyr.benches.filter")
     parser.add_argument("bench", choices=("ac", "zin", "supply", "standby"))
@@ -220,36 +254,9 @@ def main(argv=None):
     try:
         kit = kits.kit(args.kit)
         folder, netlist, header = signoff_files()
-        text = netlist.read_text()
-        design = sizing.design_target(kit.name)
-        if args.bench == "ac":
-            indc = float(os.environ.get("SIGNOFF_INDC", "0"))
-            log, extra = ac_run(kit, folder, ac_deck(kit, header, netlist, design.target.f0, indc))
-            if extra:
-                print(f"* ac ran with {extra}")
-            f0, q = centre(*read_ac(folder / "ac.txt"))
-            table = values(log)
-            found = {"f0": f0 * 1e-6, "q": q, "z_dc": need(table, "v(xf.xgyrator.z)"), "w_dc": need(table, "v(xf.xgyrator.w)"),
-                     "x_dc": need(table, "v(out)")}
-        elif args.bench == "zin":
-            frequency = design.target.f0 / 10
-            body, control, probes = zin_circuit(kit, text, frequency)
-            text = deck("* gyrator input impedance", header, netlist, body, control)
-            read = lambda: zin_figures(values((folder / "zin.log").read_text()), probes, frequency)
-            _, extra = tried(kit, text, folder, "zin", OPTIONS, RETRIES, read)
-            if extra:
-                print(f"* zin ran with {extra}")
-            found = read()
-        elif args.bench == "standby":
-            table = values(run(kit, folder, "standby", standby_deck(kit, header, netlist)))
-            supply, reference = need(table, "i(vdd)"), need(table, "i(vcms)")
-            # whatever flows from VCM counts as well, in either direction
-            found = {"ipd": (abs(supply) + abs(reference)) * 1e9, "ipd_vdd": -supply * 1e9, "ipd_vcm": -reference * 1e9}
-        else:
-            deck_text, probes, injection = supply_deck(kit, header, netlist, *bias_output(kit, text))
-            table = values(run(kit, folder, "supply", deck_text))
-            found = {"idd": -need(table, "i(vdd)") * 1e6, "ibias": sum(abs(need(table, probe)) for probe in probes) * 1e6,
-                     "startup_pa": abs(need(table, injection)) * 1e12, "startup_gate": need(table, "v(xf.xbias.s)") * 1e3}
+        found, extra = measure(kit, args.bench, folder, header, netlist, float(os.environ.get("SIGNOFF_INDC", "0")))
+        if extra:
+            print(f"* {args.bench} ran with {extra}")
     except (BenchError, KeyError, OSError, ValueError, kits.KitError) as error:
         print(f"{args.bench} bench: {error}", file=sys.stderr)
         return 1
