@@ -430,6 +430,78 @@ those that the signoff runs drew on the previous design. R's spread is that of t
 R, which Lcalc now uses, so R's mismatch reaches the L error only through gm R, where it meets
 the mismatch of RB.
 
+Distortion
+----------
+
+The thd bench (``lougyr/benches/thd.py``) drives IN with a sine of 50 mV amplitude, 100 mV peak to
+peak, about VCM. EN is high and VCM is fed through 1 kOhm as in the other benches. The tones are
+f0 of the design target and its two -3 dB edges, f0 (sqrt(1 + 1/(4 Q^2)) -/+ 1/(2 Q)), which are
+0.7808 MHz and 1.2808 MHz for 1 MHz and Q = 2. Each tone has a transient of its own from the
+operating point, and the three run one after another in one ngspice deck.
+
+Every transient runs 10 periods of its tone before the 5 periods that are measured. The
+envelope's time constant 2Q/(2 pi f0) is 0.64 us at the target, so the shortest settling, 7.8 us
+at the upper edge, is 12 time constants. The largest time step is a hundredth of the tone's period
+(10 ns at f0), and ngspice's ``linearize`` puts OUT on that grid. The first and last samples of the
+record are dropped, because on an ideal tank they came out up to 50 uV off the periodic waveform.
+THD is the rms sum of harmonics 2 to 9 over the fundamental, taken by a DFT over exactly the 5
+measured periods. The bench prints thd, the worst of the three tones, with thd_low, thd_f0 and
+thd_high in % and the fundamental at OUT (out_low, out_f0, out_high) in mV. thd is judged by
+signoff against the 1% of the stretch row, which gates nothing.
+
+A run in which W stands more than 50 mV off X is failed as a latched servo, and a failed run is
+run again with the settings of the other benches. On SG13G2 at tt_m40 and ss_m40 the first two
+settings fail and the deck runs with ``vntol=1e-4``. At tt_m40 the first tone's operating point is
+not found. At tt_27, where every setting converges, ``vntol=1e-4`` gives the same figures to six
+digits. The deck selects the KLU solver, because Sparse 1.3 spent two thirds of an SG13G2
+transient factoring the matrix of the rppd chains. KLU gives the same THD as Sparse 1.3 within
+0.0002% at tt_27 and ss_m40 on both kits, and at SG13G2 ss_m40 Sparse 1.3 also needs
+``vntol=1e-4``.
+
+The following checks of the settings were scratch runs of the bench on 2026-12-25. At tt_27 an
+eighth of the time step moved every figure by less than 0.001% (0.0008% at most, SG13G2 thd_low).
+Twenty settled periods in place of ten moved them by less than 0.0002% at ss_m40 on SKY130 and at
+ff_m40 on SG13G2, whose Q of 2.32 is the largest of either kit. With an ideal tank of the design
+target in place of the cell the bench reads 1.1e-5%, and its DFT agrees with ngspice's
+``fourier`` within a relative 1e-4 on each harmonic (``tests/test_thd.py``). One corner takes
+8.3 s on SKY130 and 15.3 s on SG13G2 with one ngspice process (``signoff sim`` at tt_27 alone).
+
+SKY130, from ``signoff sim signoff/bpf_sky130.toml thd --schematic -j 3`` (2026-12-25), schematic:
+
+======  ============  ===========  =============  ===========
+corner  thd_low (%)   thd_f0 (%)   thd_high (%)   out_f0 (mV)
+======  ============  ===========  =============  ===========
+tt_m40  0.375         0.281        0.122          50.8
+tt_27   0.239         0.196        0.0840         54.2
+tt_85   0.179         0.153        0.0669         55.7
+ss_m40  0.385         0.286        0.125          50.4
+ss_27   0.241         0.195        0.0846         53.8
+ss_85   0.179         0.152        0.0667         55.4
+ff_m40  0.371         0.279        0.119          51.2
+ff_27   0.239         0.197        0.0838         54.5
+ff_85   0.179         0.153        0.0666         55.5
+======  ============  ===========  =============  ===========
+
+SG13G2, from ``signoff sim signoff/bpf_sg13g2.toml thd --schematic -j 3`` (2026-12-25), schematic:
+
+======  ============  ===========  =============  ===========
+corner  thd_low (%)   thd_f0 (%)   thd_high (%)   out_f0 (mV)
+======  ============  ===========  =============  ===========
+tt_m40  0.494         0.416        0.169          54.2
+tt_27   0.368         0.295        0.124          53.0
+tt_85   0.305         0.237        0.0991         52.1
+ss_m40  0.511         0.395        0.163          50.8
+ss_27   0.376         0.282        0.120          50.0
+ss_85   0.294         0.216        0.0931         49.2
+ff_m40  0.465         0.433        0.175          57.9
+ff_27   0.354         0.307        0.127          56.2
+ff_85   0.352         0.305        0.113          55.1
+======  ============  ===========  =============  ===========
+
+Every corner of both kits is within the 1% of the stretch row. The lower edge is the worst tone
+at every corner, and THD is largest at -40 C, 0.385% on SKY130 and 0.511% on SG13G2, both at
+ss_m40.
+
 Fault
 -----
 

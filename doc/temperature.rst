@@ -154,10 +154,11 @@ the part, and the combined library loses them only to a simulator rule, so its f
 an artefact and not a property of the device. Every figure of this design that depends on R at
 -40 or 85 C is therefore taken from sky130.lib.spice as well (next section).
 
-SG13G2's rppd follows its coefficient at all three resistor corners. Its drift from 27 to 85 C
-is +0.65% at bcs, +0.69% at typical and +0.73% at wcs. The small spread comes from the contacts,
-whose coefficient is negative, carrying a smaller share of the unit as the sheet resistance
-rises (234, 260 and 286 Ohm a square).
+SG13G2's rppd follows its coefficient at all three resistor corners, which
+``tests/test_temperature.py`` checks as well. Its drift from 27 to 85 C is +0.65% at bcs, +0.69%
+at typical and +0.73% at wcs. The small spread comes from the contacts, whose coefficient is
+negative and whose share of the unit falls as the sheet resistance rises (234, 260 and 286 Ohm a
+square).
 
 The rows at -40 and 85 C from the library with the coefficient
 ---------------------------------------------------------------
@@ -352,8 +353,10 @@ CI time
 -------
 
 The temperature and thd benches run at every corner of both configurations, 9 corners each, as
-one ngspice run a corner and bench. They add 36 runs to CI's signoff runs. A temperature run
-solves 35 operating points and sweeps 191 frequencies at each, which took about 50 s on SKY130
-and 30 s on SG13G2 a run on one core. The thd runs are counted in the filter document
-(Distortion). ``tests/test_temperature.py`` adds 5 ngspice runs and ``tests/test_crossings.py``
-adds the two passive-corner cases and the unit-device runs.
+one ngspice run a corner and bench, so they add 36 runs to CI's signoff runs. A temperature run
+solves 35 operating points and sweeps 191 frequencies at each, which took about 27 s on SKY130
+and 29 s on SG13G2 on one core. A thd run of three transients took 8.3 s on SKY130 and 15.3 s
+on SG13G2 (the filter document, Distortion). Together they come to about 12 min of one core, or
+6 min of a 2-core machine. ``tests/test_temperature.py`` adds 8 ngspice runs,
+``tests/test_crossings.py`` the two passive-corner cases and the unit-device runs, and
+``tests/test_thd.py`` one run of an ideal tank and one of ngspice's ``fourier``.

@@ -231,3 +231,18 @@ def test_unit_resistor_follows_the_kit_coefficients(tmp_path):
 def test_read_resistor_count():
     with pytest.raises(study.StudyError, match="1 temperatures, not 2"):
         study.read_resistor("x\npoint 27\nr = 6.8e3\n", (27, 85))
+
+
+def test_rppd_follows_its_coefficient_at_every_resistor_corner(tmp_path):
+    kit = kits.kit("sg13g2")
+    design = sizing.design_target("sg13g2")
+    temperatures = (-40, 27, 85)
+    runs = [(kit, study.resistor_deck(kit, study.header(kit, "kit", "tt", 27, corner), design, temperatures), tmp_path / corner,
+             "resistor") for corner in study.RESISTOR_CORNERS["sg13g2"]]
+    found = [study.read_resistor(log, temperatures) for log in spice.run_many(runs, workers=3)]
+    for points in found:
+        # rppd's body rises by 170 ppm/K, less what the contacts lose
+        assert 1.005 < points[85] / points[27] < 1.009
+        assert 0.993 < points[-40] / points[27] < 0.997
+    typical, bcs, wcs = (points[27] for points in found)
+    assert bcs < 0.95 * typical and wcs > 1.05 * typical
