@@ -32,8 +32,8 @@ run with the kit's own library, which signoff loads as well.
 
 The tables of this document are typed out by ``doc/temperature_tables.py`` from
 ``doc/study/temperature_sky130.csv`` and ``doc/study/temperature_sg13g2.csv``, which
-``lougyr study temperature --out doc/study`` wrote at the design target (both kits, on 8 cores in
-10 min).
+``lougyr study temperature --workers 3`` wrote at the design target at commit 195f56a (both kits
+in 3 min 18 s).
 
 Drift of f0 from -40 to 125 C, against f0 at 27 C:
 
@@ -87,16 +87,16 @@ T (C)  tt f0 (MHz)  tt Q   ss f0 (MHz)  ss Q   ff f0 (MHz)  ff Q
 -40    1.0062       1.868  1.0035       1.848  1.0088       1.887
 -25    1.0116       1.911  1.0089       1.890  1.0142       1.930
 -10    1.0164       1.949  1.0137       1.929  1.0189       1.968
-5      1.0206       1.983  1.0181       1.963  1.0231       2.002
+5      1.0207       1.983  1.0180       1.963  1.0231       2.002
 20     1.0245       2.014  1.0220       1.994  1.0269       2.033
 27     1.0262       2.028  1.0237       2.007  1.0285       2.045
-35     1.0281       2.042  1.0255       2.022  1.0302       2.058
+35     1.0280       2.042  1.0255       2.022  1.0302       2.058
 50     1.0313       2.066  1.0288       2.046  1.0330       2.079
 65     1.0341       2.086  1.0319       2.068  1.0353       2.094
 80     1.0367       2.102  1.0347       2.086  1.0368       2.101
-85     1.0375       2.107  1.0356       2.092  1.0371       2.101
+85     1.0375       2.107  1.0356       2.092  1.0372       2.101
 95     1.0389       2.114  1.0373       2.102  1.0374       2.098
-110    1.0406       2.120  1.0397       2.114  1.0368       2.082
+110    1.0406       2.120  1.0396       2.114  1.0368       2.082
 125    1.0417       2.119  1.0417       2.122  1.0343       2.049
 =====  ===========  =====  ===========  =====  ===========  =====
 
@@ -108,7 +108,7 @@ T (C)  tt f0 (MHz)  tt Q   ss f0 (MHz)  ss Q   ff f0 (MHz)  ff Q
 -40    1.0387       2.095  1.0192       1.911  1.0588       2.317
 -25    1.0357       2.075  1.0168       1.899  1.0551       2.284
 -10    1.0326       2.055  1.0143       1.887  1.0513       2.254
-5      1.0294       2.038  1.0117       1.876  1.0475       2.227
+5      1.0294       2.037  1.0117       1.876  1.0475       2.227
 20     1.0261       2.021  1.0089       1.866  1.0436       2.201
 27     1.0246       2.014  1.0076       1.861  1.0417       2.190
 35     1.0228       2.006  1.0061       1.856  1.0396       2.178
