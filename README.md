@@ -77,5 +77,5 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 | `make layout` | draws `build/gds/vdba.gds` and `build/lef/vdba.lef` from the SKY130 netlist |
 | `make check-layout` | the project's guard-ring and centroid checks on the SKY130 GDS |
 | `signoff sim signoff/bpf_sky130.toml vdba --schematic` | runs the vdba bench on the schematic at every corner |
-| `signoff sim signoff/bpf_sg13g2.toml ac --schematic` | runs the ac bench of the bandpass on the schematic at every corner (`zin`, `supply`, `enable` and `standby` run the same way) |
+| `signoff sim signoff/bpf_sg13g2.toml ac --schematic` | runs the ac bench of the bandpass on the schematic at every corner (`zin`, `supply`, `enable`, `standby`, `temperature` and `thd` run the same way) |
 | `signoff run signoff/bpf_sky130.toml` | the sign-off of the SKY130 configuration |
