@@ -146,8 +146,8 @@ resistor is flat over temperature. In sky130.lib.spice the same body carries tc1
 tc2 = 2.7e-6/K^2 on the instance line, which ngspice applies. The kit's issue tracker records the
 behaviour for every resistor with an equation for r ("ngspice does not apply tc1, tc2 to
 resistors with equation for r", google/skywater-pdk). ``tests/test_temperature.py`` compares the
-sky130.lib.spice readings at -40, 85 and 125 C with the body's and the heads' tc1 and tc2 worked
-by hand, within 0.1%.
+sky130.lib.spice readings at -40, 85 and 125 C, within 0.1%, with the value that the kit's equations
+for the body and the two heads give with their tc1 and tc2.
 
 A silicon part follows sky130.lib.spice. Both libraries carry the same measured coefficients for
 the part, and the combined library loses them only to a simulator rule, so its flat resistor is

@@ -192,15 +192,15 @@ def test_drift_against_two_fixed_runs(tmp_path):
         cold = pool.submit(_ac, SKY130, design, tmp_path / "at27", 27)
         hot = pool.submit(_ac, SKY130, design, tmp_path / "at85", 85)
         found, (f0_27, _), (f0_85, _) = loop.result(), cold.result(), hot.result()
-    by_hand = 100 * abs(f0_85 / f0_27 - 1)
+    from_two_runs = 100 * abs(f0_85 / f0_27 - 1)
     assert found[27.0][0] == pytest.approx(f0_27, rel=5e-4)
     assert found[85.0][0] == pytest.approx(f0_85, rel=5e-4)
-    assert temperature.drift(found) == (pytest.approx(by_hand, abs=0.05), 85.0)
+    assert temperature.drift(found) == (pytest.approx(from_two_runs, abs=0.05), 85.0)
     # res_xhigh_po falls with temperature, so f0 rises by several percent
-    assert f0_85 > f0_27 and by_hand > 4
+    assert f0_85 > f0_27 and from_two_runs > 4
 
 
-def unit_by_hand(width, length, temp):
+def unit_from_coefficients(width, length, temp):
     """The kit's res_xhigh_po at temp: the body's tc1 and tc2 from TNOM = 27 C, the two heads' from their model's 25 C."""
     leff, weff = length - 0.0592, width - 0.056
     body = 2000.0 * leff / weff
@@ -220,9 +220,9 @@ def test_unit_resistor_follows_the_kit_coefficients(tmp_path):
     coefficient, combined = (study.read_resistor(log, temperatures) for log in spice.run_many(runs, workers=2))
     width, length = design.passives.res_width, design.passives.unit_length
     for temp in temperatures:
-        expected = unit_by_hand(width, length, temp) / unit_by_hand(width, length, 27)
+        expected = unit_from_coefficients(width, length, temp) / unit_from_coefficients(width, length, 27)
         assert coefficient[temp] / coefficient[27] == pytest.approx(expected, rel=1e-3)
-    assert coefficient[27] == pytest.approx(unit_by_hand(width, length, 27), rel=2e-3)
+    assert coefficient[27] == pytest.approx(unit_from_coefficients(width, length, 27), rel=2e-3)
     # the combined library drops the body's coefficient: under 0.5 % where the kit moves 10 %
     assert abs(combined[-40] / combined[27] - 1) < 0.005 and abs(combined[85] / combined[27] - 1) < 0.005
     assert coefficient[-40] / coefficient[27] > 1.09
