@@ -352,12 +352,12 @@ slightly downward on SG13G2, and Q moves by at most 8% from its value at 27 C ov
 CI time
 -------
 
-The temperature and thd benches run at every corner of both configurations, 9 corners each, as
-one ngspice run a corner and bench, so they add 36 runs to CI's signoff runs. A temperature run
-solves 35 operating points and sweeps 191 frequencies at each, which took about 27 s on SKY130
-and 29 s on SG13G2 on one core. A thd run of three transients took 8.3 s on SKY130 and 15.3 s
-on SG13G2 (the filter document, Distortion). Together they come to about 12 min of one core, or
-6 min of a 2-core machine. A clean-clone run of ``.ci/run`` on 2 cores of this machine took
-38 min 27 s at commit 36404b7, against 30 min 16 s at the previous landing (2beeed3). ``tests/test_temperature.py`` adds 8 ngspice runs,
-``tests/test_crossings.py`` the two passive-corner cases and the unit-device runs, and
+The temperature and thd benches run at every corner of both configurations, 9 corners each, as one
+ngspice run a corner and bench, so they add 36 runs to CI's signoff runs. A temperature run solves
+35 operating points and sweeps 191 frequencies at each, which took about 27 s on SKY130 and 29 s on
+SG13G2 on one core. A thd run of three transients took 8.3 s on SKY130 and 15.3 s on SG13G2 (the
+filter document, Distortion). Together they come to about 12 min of one core, or 6 min of a 2-core
+machine. A clean-clone run of ``.ci/run`` on 2 cores of this machine took 38 min 27 s at commit
+36404b7, against 30 min 16 s at the previous landing (2beeed3). ``tests/test_temperature.py`` adds 8
+ngspice runs, ``tests/test_crossings.py`` the two passive-corner cases and the unit-device runs, and
 ``tests/test_thd.py`` one run of an ideal tank and one of ngspice's ``fourier``.
