@@ -259,10 +259,11 @@ the same corners from the kit's libs.tech/ngspice pieces so that the resistor ke
 coefficient. Run with the combined library's pieces it reproduces signoff's SKY130 figures to
 the last printed digit.
 
-The tables are typed out by ``doc/crossing_tables.py`` from ``signoff sim
-signoff/crossings_KIT.toml ac|zin|supply --schematic`` and from
-``doc/study/crossings_sky130.csv``, which ``python -m lougyr.crossings --out
-doc/study/crossings_sky130.csv`` wrote.
+The tables are typed out by ``doc/crossing_tables.py`` from ``signoff sim signoff/crossings_KIT.toml
+ac|zin|supply --schematic``, run on 2026-12-25 with the design target's netlists, unchanged since
+commit 2beeed3, and from ``doc/study/crossings_sky130.csv``, which ``python -m lougyr.crossings``
+wrote on the same day. A run of ``python -m lougyr.crossings`` at the commit that routes its decks
+through the filter benches' own code reproduced that file to the last digit.
 
 SKY130, signoff sim (combined library, no resistor drift):
 

@@ -3,18 +3,19 @@ the models loaded from the kit's libs.tech/ngspice pieces, which keep res_xhigh_
 from libs.tech/combined as signoff loads them."""
 
 import argparse
+import concurrent.futures
 import csv
 import dataclasses
 import math
+import os
 import sys
 import tomllib
 from pathlib import Path
 
 from . import kits, sizing, spice
 from .benches import filter as bench
-from .benches.measure import BenchError, need, tried, values
-from .benches.tank import centre, read_ac
-from .circuits.gyrator import cgm_bias, gyrator, gyrator_bpf
+from .benches.measure import BenchError, need, values
+from .circuits.gyrator import gyrator_bpf
 from .devices import Devices
 from .hdl import h
 from .netlist import spice as netlist_text
@@ -125,83 +126,32 @@ def read_units(text):
     return {"r_unit": PROBE / current * 1e-3, "c_unit": charge / (2 * math.pi * PROBE_FREQUENCY) * 1e12}
 
 
-def read_ac_run(folder):
-    bench.servo_held(values((folder / "ac.log").read_text()))
-    f0, q = centre(*read_ac(folder / "ac.txt"))
-    return {"f0": f0 * 1e-6, "q": q}
+BENCHES = {"ac": ("f0", "q"), "zin": ("l_error",), "supply": ("idd",)}
 
 
-def read_supply(folder):
-    return {"idd": -need(values((folder / "supply.log").read_text()), "i(vdd)") * 1e6}
-
-
-@dataclasses.dataclass
-class Run:
-    """The decks of one corner and library, each in a folder of its own, and the readings of their figures."""
-    kit: kits.Kit
-    folder: Path
-    decks: dict
-    readings: dict
-
-    def read(self):
-        figures = {}
-        for reading in self.readings.values():
-            figures |= reading()
-        return figures
-
-
-def cells(kit, design):
-    """{bench: netlist text} of the design target's cells that each deck includes."""
-    bpf = netlist_text(gyrator_bpf(kit.name, design))
-    core = netlist_text(gyrator(kit.name, design)) + netlist_text(cgm_bias(kit.name, design))
-    return {"ac": bpf, "zin": core, "supply": bpf, "units": units(kit, design)}
-
-
-def prepare(kit, design, texts, corner, library, work):
-    folder = Path(work).resolve() / library / corner.name
-    frequency = design.target.f0 / 10
-    decks, readings = {}, {}
-    for name, text in texts.items():
-        place = folder / name
-        header_path = write_header(kit, corner, place, library)
-        netlist = place / "cells.spice"
-        netlist.write_text(text)
-        if name == "ac":
-            decks[name] = bench.ac_deck(kit, header_path, netlist, design.target.f0)
-            readings[name] = lambda place=place: read_ac_run(place)
-        elif name == "zin":
-            body, control, probes = bench.zin_circuit(kit, text, frequency)
-            decks[name] = bench.deck("* gyrator input impedance", header_path, netlist, body, control)
-            readings[name] = lambda place=place, probes=probes: bench.zin_figures(
-                values((place / "zin.log").read_text()), probes, frequency)
-        elif name == "supply":
-            decks[name], _, _ = bench.supply_deck(kit, header_path, netlist, *bench.bias_output(kit, text))
-            readings[name] = lambda place=place: read_supply(place)
-        else:
-            decks[name] = units_deck(header_path, netlist)
-            readings[name] = lambda place=place: read_units((place / "units.log").read_text())
-    return Run(kit, folder, decks, readings)
-
-
-def simulate(runs, workers=None):
-    """{key: figures} of a dict of Runs."""
-    jobs = [(run.kit, text, run.folder / name, name) for run in runs.values() for name, text in run.decks.items()]
-    try:
-        spice.run_many(jobs, workers)
-        return {key: run.read() for key, run in runs.items()}
-    except (spice.SpiceError, BenchError):
-        pass
-
-    # a failed run or reading sends every deck through the benches' retries, one at a time as signoff's command
-    # benches run them
+def corner_figures(kit, design, corner, library, folder, benches=tuple(BENCHES)):
+    """{figure: value} of one Corner under one library: the filter's benches as signoff runs them, and the unit
+    devices."""
+    folder = Path(folder).resolve()
+    header_path = write_header(kit, corner, folder, library)
+    netlist = folder / "bpf.spice"
+    netlist.write_text(netlist_text(gyrator_bpf(kit.name, design)))
     found = {}
-    for key, run in runs.items():
-        for name, text in run.decks.items():
-            _, extra = tried(run.kit, text, run.folder / name, name, bench.OPTIONS, bench.RETRIES, run.readings[name])
-            if extra:
-                print(f"{key[0]} {key[1]}: {name} ran with {extra}")
-        found[key] = run.read()
-    return found
+    for name in benches:
+        figures, _ = bench.measure(kit, name, folder / name, header_path, netlist)
+        found |= {figure: figures[figure] for figure in BENCHES[name]}
+    (folder / "units.spice").write_text(units(kit, design))
+    log = spice.run(kit, units_deck(header_path, folder / "units.spice"), folder / "units", "units")
+    return found | read_units(log)
+
+
+def simulate(kit, design, cases, work=WORK, workers=None, benches=tuple(BENCHES)):
+    """{(corner name, library): figures} of (Corner, library) cases, side by side on workers threads."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        futures = {(corner.name, library): pool.submit(corner_figures, kit, design, corner, library,
+                                                       Path(work) / library / corner.name, benches)
+                   for corner, library in cases}
+    return {key: future.result() for key, future in futures.items()}
 
 
 def limits(path=LIMITS):
@@ -268,10 +218,8 @@ def main(argv=None):
     kit = kits.kit("sky130")
     try:
         design = sizing.design_target(kit.name)
-        texts = cells(kit, design)
-        runs = {(corner.name, library): prepare(kit, design, texts, corner, library, args.work)
-                for library in LIBRARIES for corner in CORNERS}
-        found = simulate(runs, args.workers)
+        found = simulate(kit, design, [(corner, library) for library in LIBRARIES for corner in CORNERS], args.work,
+                         args.workers)
         least, most = limits()
     except (CrossingError, BenchError, spice.SpiceError, sizing.SizingError, kits.KitError, OSError) as error:
         print(f"lougyr crossings: {error}", file=sys.stderr)

@@ -11,7 +11,6 @@ from . import centre, kits, sizing, spice
 from .benches import filter as bench
 from .benches import temperature
 from .benches.measure import BenchError, need, values
-from .circuits.gyrator import gyrator_bpf
 from .devices import Devices
 from .hdl import h
 from .netlist import spice as netlist_text
@@ -86,10 +85,8 @@ def read_resistor(log, temperatures):
 
 
 def _sweep(kit, library, process, design, folder, temperatures):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text("\n".join(header(kit, library, process)) + "\n")
-    (folder / "bpf.spice").write_text(netlist_text(gyrator_bpf(kit.name, design)))
-    found, _ = temperature.run(kit, folder, folder / "header.spice", folder / "bpf.spice", design.target.f0, temperatures)
+    models, cells, _ = centre.prepared(kit, design, folder, process, coefficient=coefficient(library))
+    found, _ = temperature.run(kit, folder, models, cells, design.target.f0, temperatures)
     return found
 
 
@@ -99,10 +96,8 @@ def _resistor(kit, library, corner, design, folder, temperatures):
 
 
 def _check(kit, library, process, temp, name, design, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text("\n".join(header(kit, library, process, temp)) + "\n")
-    (folder / "bpf.spice").write_text(netlist_text(gyrator_bpf(kit.name, design)))
-    found, _ = bench.measure(kit, name, folder, folder / "header.spice", folder / "bpf.spice")
+    models, cells, _ = centre.prepared(kit, design, folder, process, temp, coefficient(library))
+    found, _ = bench.measure(kit, name, folder, models, cells)
     return found
 
 

@@ -6,7 +6,8 @@ import tomllib
 import pytest
 
 from lougyr import crossings, kits, sizing, spice
-from lougyr.centre import header as library_header
+from lougyr.benches.filter import measure
+from lougyr.centre import prepared
 from lougyr.crossings import Corner, CrossingError
 from conftest import ROOT
 
@@ -230,24 +231,19 @@ def test_passive_pieces_move_the_unit_resistor(tmp_path):
 
 def test_header_reproduces_the_ss_section(tmp_path):
     design = sizing.design_target("sky130")
-    texts = crossings.cells(SKY130, design)
     corner = Corner("ss_27", "ss", 27, 1.0, "typical")
-    run = crossings.prepare(SKY130, design, {"ac": texts["ac"]}, corner, "ngspice", tmp_path / "pieces")
-    reference = crossings.prepare(SKY130, design, {"ac": texts["ac"]}, corner, "ngspice", tmp_path / "section")
-    (reference.folder / "ac" / "header.spice").write_text("\n".join(library_header(SKY130, "ss", 27, coefficient=True)) + "\n")
-    found = crossings.simulate({"pieces": run, "section": reference}, 2)
-    assert found["pieces"]["f0"] == pytest.approx(found["section"]["f0"], rel=1e-3)
+    pieces = crossings.simulate(SKY130, design, [(corner, "ngspice")], tmp_path / "pieces", benches=("ac",))
+    models, cells, _ = prepared(SKY130, design, tmp_path / "section", "ss", 27, coefficient=True)
+    section, _ = measure(SKY130, "ac", tmp_path / "section", models, cells)
+    assert pieces[("ss_27", "ngspice")]["f0"] == pytest.approx(section["f0"], rel=1e-3)
 
 
 @pytest.fixture(scope="module")
 def passive_cases(tmp_path_factory):
     design = sizing.design_target("sky130")
-    texts = crossings.cells(SKY130, design)
-    work = tmp_path_factory.mktemp("crossings")
-    chosen = [corner for corner in crossings.CORNERS if corner.name in (crossings.LOW_CASE, crossings.HIGH_CASE)]
-    runs = {corner.name: crossings.prepare(SKY130, design, {name: texts[name] for name in ("ac", "supply")}, corner,
-                                           "ngspice", work) for corner in chosen}
-    return crossings.simulate(runs, 3)
+    chosen = [(corner, "ngspice") for corner in crossings.CORNERS if corner.name in (crossings.LOW_CASE, crossings.HIGH_CASE)]
+    found = crossings.simulate(SKY130, design, chosen, tmp_path_factory.mktemp("crossings"), 3, benches=("ac", "supply"))
+    return {name: figures for (name, _), figures in found.items()}
 
 
 @pytest.mark.xfail(strict=True, reason="with res_xhigh_po's temperature coefficient f0 reads 0.6994 MHz at slow_cold_slow_rc "

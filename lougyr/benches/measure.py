@@ -28,10 +28,14 @@ def signoff_files():
     return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
 
 
-def tried(kit, text, folder, name, anchor, settings, check=lambda: None):
-    """(output, setting) of the first of settings, added to the anchor line, under which the deck runs and check passes."""
+def tried(kit, text, folder, name, anchor, settings, check=lambda: None, before=lambda: None):
+    """(output, setting) of the first of settings, added to the anchor line, under which the deck runs and check passes.
+
+    before runs ahead of each attempt.
+    """
     failures = []
     for extra in settings:
+        before()
         try:
             log = spice.run(kit, text.replace(anchor, f"{anchor} {extra}".rstrip(), 1), folder, name)
             check()

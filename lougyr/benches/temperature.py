@@ -8,9 +8,9 @@ import argparse
 import re
 import sys
 
-from .. import kits, sizing, spice
+from .. import kits, sizing
 from .filter import OPTIONS, SERVO, deck, supplies
-from .measure import BenchError, need, rows_of, signoff_files, values
+from .measure import BenchError, need, rows_of, signoff_files, tried, values
 from .tank import centre
 
 TEMPERATURES = tuple(sorted({*range(-40, 126, 5), 27}))
@@ -105,17 +105,15 @@ def figures(found):
 def run(kit, folder, header, netlist, f0, temperatures=TEMPERATURES):
     """({temperature: (f0, q)}, setting) of one sweep run in folder, tried again where it fails or latches."""
     text = sweep_deck(kit, header, netlist, f0, temperatures)
-    failures = []
-    for extra in RETRIES[kit.name]:
-        # appendwrite adds to what a failed run left
-        (folder / OUTPUT).unlink(missing_ok=True)
-        try:
-            log = spice.run(kit, text.replace(OPTIONS, f"{OPTIONS} {extra}".rstrip(), 1), folder, "temperature")
-            held(operating_points(log, temperatures))
-            return responses(folder / OUTPUT, temperatures), extra
-        except (spice.SpiceError, BenchError) as error:
-            failures.append(str(error))
-    raise BenchError("the temperature sweep failed with every setting: " + "; ".join(failures))
+
+    def check():
+        held(operating_points((folder / "temperature.log").read_text(), temperatures))
+        responses(folder / OUTPUT, temperatures)
+
+    # appendwrite adds to what a failed run left
+    clear = lambda: (folder / OUTPUT).unlink(missing_ok=True)
+    _, extra = tried(kit, text, folder, "temperature", OPTIONS, RETRIES[kit.name], check, clear)
+    return responses(folder / OUTPUT, temperatures), extra
 
 
 def main(argv=None):
