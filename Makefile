@@ -87,7 +87,7 @@ $(addprefix build/tables/,$(TABLES)) &: $(VENV)/stamp lougyr/gmid.py lougyr/tabl
 
 include layout/sky130/layout.mk
 
-layout: build/gds/vdba.gds build/lef/vdba.lef
+layout: build/gds/vdba.gds build/lef/vdba.lef build/gds/cgm_bias.gds build/lef/cgm_bias.lef
 
 unit: $(VENV)/stamp netlists
 	$(PYTHON) -m pytest -q

@@ -410,18 +410,27 @@ U2, extracted capacitance at Z raises an L error that the centring can no longer
    SKY130 the L error reads 0.43 to 9.19% (``signoff sim signoff/bpf_sky130.toml zin --schematic
    --corner tt_27 --samples 100``, 2026-12-25; the filter document, Mismatch).
 
-U3, re-sizing the mirrors to a low gm/ID breaks the headroom (high, open)
-   The mirror chain is not re-sized yet. Covered by the gm sigma row over 30 samples of the
-   matching issue, run before and after the re-size on both kits, and by ``vdba_margin`` and
-   ``vdba_margin_vcm`` at every corner of both kits, which run with IBIAS from cgm_bias.
+U3, re-sizing the mirrors to a low gm/ID breaks the headroom (high, out of reach on the row)
+   The headroom holds, and the gm spread stays above 2%. The plan's chain was not the largest
+   share: a 1 mV step on each device's threshold in turn (``lougyr study matching``) put the
+   reference's own nfet mirror first on SKY130, then its plain side, since the beta multiplier's
+   drop across RB is only about 80 mV. The mirror now runs at a low gm/ID (two units of 1.5 by
+   20 um a side) and RB is two strings of twice R's units, which took the SKY130 spread from 6.5%
+   to 4.9% over the row's 30 samples. Gate area on the reference, on IBIAS or on vbp slows the
+   bias's start and the fast start after an enable, and every attempt below 4% broke an enable
+   row (the matching change below). The project's row ``gm_mismatch`` is listed as out of reach
+   on both kits with its attempts, ``vdba_margin`` and ``vdba_margin_vcm`` are met on both kits
+   with IBIAS from cgm_bias, and the vdba rows of SKY130 run on the extracted vdba and bias.
 
 U4, the half_input_pair fault can pass the L row on the extracted netlist (high, open, listed)
    Lcalc on the extracted netlist must take gm from a schematic run at the same corner, which is
    not built. The zin bench finds R and C1 by the kit's model and the nets P and W, not by name,
    so the reading survives the renumbering of an extracted netlist as long as P and W keep their
    names. Covered by the fault ``half_input_pair`` failing ``spec:inductance_error`` at every
-   corner, which stands as ``lougyr:fault:half_input_pair``. The naming of res_xhigh_po in LVS is
-   for the cgm_bias layout.
+   corner, which stands as ``lougyr:fault:half_input_pair``. The resistor naming is settled:
+   Magic writes RB's strips as ``sky130_fd_pr__res_xhigh_po_0p69`` with l only, signoff reads
+   them as res_xhigh_po of 0.69 um and compares their length, and cgm_bias matches with the
+   generators' naming (the layout document, Checks).
 
 U5, the Jinja2 path's comparison has nothing to compare on the machine that uses it (high, fixed)
    The generators build their modules through ``lougyr.hdl.h``, which is Hdl21 or the stand-in
@@ -653,3 +662,62 @@ X8, figures carried unscaled from the design target (low, fixed in part)
 The review found these sound: the design target's equations and ring-up, the 85 C ratios carried
 to other targets while every branch comes from the bias at a fixed density, the fixed window
 length, and the shift of f0 and Q between the bare schematic and the tank with the estimates.
+
+Matching change
+---------------
+
+The plan sized the reference and its mirrors for a gm spread under 2% over mismatch and added the
+project's row ``gm_mismatch`` (zin.gm, sigma over mean of 30 samples at tt_27, 0.02 at most) on
+both kits. The change put to review scaled the reference's pfet unit by four in W and L, moved
+every device on the gates of the chain from IBIAS to the tail to 8 um at the same W/L on SKY130,
+gave the reference's nfet mirror two long units a side, and drew RB on SKY130 as two parallel
+strings of twice R's unit count. The change went, with only the specification and the changed
+plan, to a fresh review that had not seen the design. Its findings are in the next section, and
+the attempts that followed are in the filter document, Matching.
+
+Review of the matching change
+-----------------------------
+
+The review worked cases by hand and with ngspice decks of its own on the kits' devices, with
+start-up, power-down and load devices of assumed size. Each finding was then checked on the
+project's cells (``signoff sim`` of the enable, zin and vdba benches, and scratch runs of the
+enable bench's power-up and rails decks at tt_27 and ss_m40, 2026-12-26).
+
+Y1, the reference's gate area slows the enable (high, fixed by dropping the scale)
+   It held. Node a carries every reference unit and the timer's copies, and at four times the
+   unit's W and L its time constant grows about sixteenfold. On SG13G2 the change read
+   bias_settling 8.83 us, output_settling 13.17 us and fast_start_window 8.51 us at tt_27. On
+   SKY130 twice the unit alone gave 7.99 us of bias settling at tt_27 and 12.29 us at ss_m40.
+   Both kits keep the pair's unit in the reference.
+
+Y2, the timer's copy mtc was not scaled with the reference (medium, moot)
+   A copy at another length than its diode is off by its threshold's length dependence. With the
+   reference at the pair's unit again, mtc, mtu, mfss and mfsi copy it as before.
+
+Y3, the SG13G2 estimate left out the nmos matching constant (high, held)
+   The kit's 3.9 mV um for the nmos puts the reference's mirror at about 1.1% a side at 2 x
+   1.69/8 um. With the reference at twice the unit, two units of 3.38/16 um a side and the IBIAS
+   nfets at 8 um gave 1.42%, but the folded sink at 8 um left ``vdba_margin`` at 36.4 mV at ff_85. The nfet mirror's length moves
+   IBIAS at 85 C, and with it the margin at Z, which stood at 52 mV. SG13G2 keeps its first sizes.
+
+Y4, the long pfets' output resistance on the follower's node (low, moot)
+   The vbp devices keep their length on both kits. On SKY130 the vbp gate at 8 um took the fast
+   start's slew share to 0.95, and even 4 um on both gates left it at 0.518 (limit 0.5).
+
+Y5, mpr2's well inside a common-centroid array (low, taken)
+   mpr2 is one band in its own n-well with dummies at both ends, and the mpr1 and mpo rows mirror
+   about it, so the well edges sit alike for every group.
+
+Y6, RB as two strings (low, taken)
+   LVS merges the strings and matches with sizes. The dummy strips are tied to VSS. RB is 22 units
+   a string where R is 11, so the ratio keeps its whole-unit step.
+
+Y7, area (low, measured)
+   cgm_bias is 7203 um2 as drawn, most of it the nfet mirror's 20 um units and RB's 46 strips.
+
+Y8, ``mult`` against ``m`` (low, not applicable)
+   The project writes each unit as its own instance with ``mult = 1`` and ``m = 1``.
+
+The review found these sound: the SKY130 headroom of the reference at 1.62 V (mnr1's Vds at least
+0.39 V against 0.20 V of Vdsat), SG13G2's at 1.08 V, gm R tracking over corners, one length for
+every device of a gate, the start-up with the new node b, and the power-down leakage.

@@ -289,7 +289,7 @@ def main(argv=None):
     centre.add_arguments(one)
     one.set_defaults(run=centre.command)
 
-    one = commands.add_parser("study", help="run a study of the design target: temperature")
+    one = commands.add_parser("study", help="run a study of the design target: temperature or matching")
     study.add_arguments(one)
     one.set_defaults(run=study.command)
 

@@ -22,6 +22,10 @@ L_TOLERANCE = 0.5  # %, L error that the rounding of RB to R may cost at the cen
 RF_TOLERANCE = 0.005  # RF within this of its value after rounding to units
 
 BIAS_K = 4  # degenerated reference device over the plain one
+MIRROR_UNITS = 2  # units a side of the reference's nfet mirror, crossed in two rows
+FIRST_IBIAS = 1.5e-6  # A, where the reference mirror's fixed size was set
+# parallel strings of RB; on SKY130 they give RB four times R's area, for its share of the gm spread
+RB_STRINGS = {"sky130": 2, "sg13g2": 1}
 
 # passives
 CAP_UNIT = 0.5e-12  # F, unit of C1, C2, CF and CC
@@ -81,10 +85,12 @@ class Family:
     unit_fingers: tuple = ()  # (nmos, pmos) equal fingers a device carrying IBIAS, or none
 
 
+# SKY130's reference mirror (mnr) runs at a low gm/ID, 20 um long, because its threshold mismatch
+# reaches the pair's gm about twice over through the bias loop.
 FAMILIES = {
     "sky130": Family(
         length=2.0, nmos_gm_id=17.5, pmos_gm_id=13.0, pair_gm_id=13.5, follower=4e-6, boost=0.5,
-        fixed={"mnf1": Size(8, 1), "mnf2": Size(4, 2), "mnls": Size(4, 1), "mncc": Size(4, 3.5),
+        fixed={"mnf1": Size(8, 1), "mnf2": Size(4, 2), "mnls": Size(4, 1), "mncc": Size(4, 3.5), "mnr": Size(1.5, 20),
                "mnbc": Size(0.5, 8), "mpbc": Size(1.05, 8),
                "nswitch": Size(1, 0.15), "pswitch": Size(1, 0.15), "ninv": Size(1, 0.15), "pinv": Size(1, 0.15),
                "mnfs": Size(4, 0.15), "msp": Size(0.42, 20), "msn": Size(0.42, 2), "msi": Size(4, 1),
@@ -107,7 +113,7 @@ FAMILIES = {
 # fixed device that carries either keeps its density, so its width follows the current and its
 # Vgs stays where the headroom chain put it.
 FIRST_BRANCH = 1.0e-6  # A
-CARRIES = {"mnbc": "branch", "mpbc": "branch", "mnls": "branch", "mnc": "branch", "mpm": "branch", "mpc": "branch",
+CARRIES = {"mnr": "ibias", "mnbc": "branch", "mpbc": "branch", "mnls": "branch", "mnc": "branch", "mpm": "branch", "mpc": "branch",
            "mnbx": "branch", "mnf1": "follower", "mpfb": "follower", "mnf2": "follower", "mnfc": "follower", "mpf": "follower"}
 
 # The model's vdba is ideal, so the tank model also carries the vdba's own capacitance at Z and P, which
@@ -315,14 +321,14 @@ def vdba_devices(kit_name, ibias, follower, tables):
         "mpm": p(branch), "mpc": Size(p(branch).w, cascode),
         # buffer
         "mpf": p(follower),
-        # bias reference mirror
-        "mnr": n(ibias),
+        # each unit of the reference's nfet mirror, where the family fixes none
+        "mnr": n(ibias / MIRROR_UNITS),
     }
     if BOOSTED[kit_name]:
         # the boosters' tails and the bootstrap follower's source replace the nfet cascode's gate branch
         del devices["mpbn"]
         devices |= {"mbt": p(ibias * BOOSTER), "mbsi": p(ibias * BOOTSTRAP)}
-    scale = {"branch": branch / FIRST_BRANCH, "follower": follower / family.follower}
+    scale = {"branch": branch / FIRST_BRANCH, "follower": follower / family.follower, "ibias": ibias / FIRST_IBIAS}
     for key, size in (family.fixed | family.override).items():
         factor = scale[CARRIES[key]] if key in CARRIES else 1.0
         devices[key] = Size(max(LEAST_WIDTH[kit_name], round(size.w * factor, 2)), size.l)
@@ -578,7 +584,7 @@ def size(target, table_folder=None, centre=None):
         r_units=r_units, rb_units=rb_count, rf_units=rf_units, rdc_segments=segments,
         rdc_length=_length(rdc / segments, centre),
         area=ACTIVE_AREA + CAP_FILL * (2 * c1_units + cf_units + cc_units) * side ** 2
-        + _strips(kit.name, [(r + rb + rf_units * unit_value + rdc) / centre.res_slope]))
+        + _strips(kit.name, [(r + rb * RB_STRINGS[kit.name] ** 2 + rf_units * unit_value + rdc) / centre.res_slope]))
 
     devices = vdba_devices(kit.name, found["ibias"], found["follower"], tables)
     key = narrowest(devices, LEAST_WIDTH[kit.name])

@@ -1,5 +1,6 @@
 """lougyr study temperature: f0 and Q of the bandpass from -40 to 125 C at tt, ss and ff, the unit resistor over
-temperature, and the rows at -40 and 85 C from the library that applies the resistor's temperature coefficient."""
+temperature, and the rows at -40 and 85 C from the library that applies the resistor's temperature coefficient.
+lougyr study matching: each device's share of the input pair's gm spread over mismatch."""
 
 import concurrent.futures
 import csv
@@ -7,7 +8,7 @@ import io
 import os
 from pathlib import Path
 
-from . import centre, kits, sizing, spice
+from . import centre, kits, matching, sizing, spice
 from .benches import filter as bench
 from .benches import temperature
 from .benches.measure import BenchError, need, values
@@ -244,8 +245,36 @@ def printed(kit, found):
     return "\n".join(out) + "\n"
 
 
+def matching_text(kit_name, found):
+    groups, mos, rb, total, hand = found
+    lines = [f"{kit_name}: gm sigma over mean at tt, 27 C, by linear spread of each device's threshold",
+             f"  {'device':<10} {'units':>5} {'%/mV':>8} {'share %':>8}"]
+    lines += [f"  {name:<10} {units:>5} {slope:>8.3f} {share:>8.3f}" for name, (units, slope, share) in groups.items()]
+    lines += [f"  MOS {mos:.3f} %, RB {rb:.3f} %, total {total:.3f} %, hand estimate {hand:.3f} %"]
+    return "\n".join(lines) + "\n"
+
+
+def write_matching(kit_name, found, out):
+    groups, mos, rb, total, hand = found
+    path = Path(out) / f"matching_{kit_name}.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = [f"{name},{units},{slope:.6g},{share:.6g}" for name, (units, slope, share) in groups.items()]
+    rows += [f"mos,,,{mos:.6g}", f"rb,,,{rb:.6g}", f"total,,,{total:.6g}", f"hand,,,{hand:.6g}"]
+    path.write_text(f"# {matching.GENERATED}\ngroup,units,per_mv,share\n" + "\n".join(rows) + "\n")
+    return path
+
+
 def command(args):
     names = args.kit or list(kits.KITS)
+    if args.study == "matching":
+        for name in names:
+            try:
+                found = matching.study(name, Path(args.work))
+            except (BenchError, spice.SpiceError, ValueError) as error:
+                raise StudyError(str(error)) from error
+            print(matching_text(name, found))
+            print(f"wrote {write_matching(name, found, args.out)}")
+        return 0
     for name in names:
         kit = kits.kit(name)
         try:
@@ -258,7 +287,7 @@ def command(args):
 
 
 def add_arguments(parser):
-    parser.add_argument("study", choices=("temperature",))
+    parser.add_argument("study", choices=("temperature", "matching"))
     parser.add_argument("--kit", action="append", help="one kit (default: all)")
     parser.add_argument("--out", default=str(OUT), help="folder of the CSV")
     parser.add_argument("--work", default=str(WORK), help="folder of the runs")

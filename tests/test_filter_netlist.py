@@ -75,12 +75,12 @@ def resistors(kit, found):
     return {label: (nodes, params) for label, (nodes, model, params) in found.items() if model == kit.res}
 
 
-def walk(left, start, end):
-    """pop the resistors from start to end, each inner node joining exactly two"""
+def walk(left, start, end, strings=1):
+    """pop the resistors of one string from start to end, each inner node joining exactly two"""
     chain, node = [], start
     while node != end:
-        steps = [label for label, (nodes, _) in left.items() if node in nodes[:2]]
-        assert len(steps) == 1, f"{node} joins {len(steps)} resistors not yet walked"
+        steps = sorted(label for label, (nodes, _) in left.items() if node in nodes[:2])
+        assert len(steps) == (strings if node == start else 1), f"{node} joins {len(steps)} resistors not yet walked"
         nodes, params = left.pop(steps[0])
         chain.append(params)
         node = nodes[1] if nodes[0] == node else nodes[0]
@@ -161,8 +161,12 @@ def test_resistor_chains(kit, design, netlists, name):
     passive = design.passives
     assert {nodes[2] for nodes, _ in left.values()} == {"VSS"}
 
+    # RB in parallel strings, each as many times RB's units long
+    strings = sizing.RB_STRINGS[kit.name] if name == "cgm_bias" else 1
     for start, end, count, length in CHAINS[name]:
-        check_chain(kit, walk(left, start, end), getattr(passive, count), passive.res_width, getattr(passive, length))
+        for left_over in range(strings, 0, -1):
+            check_chain(kit, walk(left, start, end, left_over), getattr(passive, count) * strings, passive.res_width,
+                        getattr(passive, length))
     assert not left
 
 
@@ -196,8 +200,8 @@ def test_bias_mirror_units(kit, design, netlists):
     assert pmos[("a", "a", "VDD", "VDD")] == units
     assert pmos[("b", "a", "rb", "rb")] == units * sizing.BIAS_K
     assert pmos[("IBIAS", "a", "VDD", "VDD")] == units
-    assert nmos[("b", "b", "VSS", "VSS")] == 1
-    assert nmos[("a", "b", "VSS", "VSS")] == 1
+    assert nmos[("b", "b", "VSS", "VSS")] == sizing.MIRROR_UNITS
+    assert nmos[("a", "b", "VSS", "VSS")] == sizing.MIRROR_UNITS
 
 
 def test_bias_units_match_the_input_pair(kit, design, netlists):

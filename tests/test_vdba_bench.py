@@ -157,6 +157,23 @@ def test_a_short_or_garbled_step_response_fails(tmp_path):
 
 # runs at each point
 
+def with_bias(folder):
+    """The fixture's vdba with an empty cgm_bias beside it, as a bench's cells carry both."""
+    path = folder / "cells.spice"
+    path.write_text((FIXTURES / "vdba_sg13g2.spice").read_text() + "\n.subckt cgm_bias IBIAS FS EN VDD VSS\n.ends\n")
+    return path
+
+
+def test_cells_without_the_bias_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(FIXTURES / "vdba_sg13g2.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    assert bench.main(["sg13g2"]) == 1
+    assert "cgm_bias" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("environment, expected", [
     ({}, ["vdba_char", "vdba_step", "vdba_loop"]),
     ({"SIGNOFF_WSHIFT": "0.15"}, ["vdba_char"]),
@@ -180,7 +197,7 @@ def test_moved_points_run_the_operating_point_alone(tmp_path, monkeypatch, capsy
     monkeypatch.chdir(ROOT)
     (tmp_path / "header.spice").write_text("* header\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(FIXTURES / "vdba_sg13g2.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(with_bias(tmp_path)))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     for name in ("SIGNOFF_WSHIFT", "SIGNOFF_VCM"):
         monkeypatch.delenv(name, raising=False)
@@ -200,7 +217,7 @@ def test_a_deck_that_took_the_transient_fallback_fails(tmp_path, monkeypatch, ca
     monkeypatch.chdir(ROOT)
     (tmp_path / "header.spice").write_text("* header\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(FIXTURES / "vdba_sg13g2.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(with_bias(tmp_path)))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     assert bench.main(["sg13g2"]) == 1
     assert "transient fallback" in capsys.readouterr().err

@@ -8,6 +8,7 @@ DIFF = (65, 20)
 TAP = (65, 44)
 PSDM = (94, 20)
 POLY = (66, 20)
+POLY_RESISTOR = (66, 13)
 
 CONDUCTORS = {
     "tap": TAP,
@@ -85,6 +86,8 @@ class Stack:
     def __init__(self, cell):
         self.cell = cell
         self.conductors = {name: cell.region(layer) for name, layer in CONDUCTORS.items()}
+        # Resistor bodies are taken out of poly, so that a poly resistor does not join its two ends.
+        self.conductors["poly"] -= cell.region(POLY_RESISTOR)
         # Source and drain are split at the gate, so that a channel does not join them.
         self.conductors["sd"] = cell.region(DIFF) - self.conductors["poly"]
         self.cuts = {name: cell.region(layer) for name, layer in CUTS.items()}

@@ -19,7 +19,6 @@ C2 = 5e-12  # F, design target
 STEP, STEP_END, KICK, STEP_SETTLED = "0.05n", "0.6u", 0.2e-6, 0.5e-6
 SATURATION = {"sky130": ("m", "vdsat"), "sg13g2": ("n", "vdss")}
 CURRENT = {"sky130": "id", "sg13g2": "ids"}
-BIAS = "build/netlists/{kit}/cgm_bias.spice"  # the bias's schematic, from the project's root
 
 # Each dut takes IBIAS from a cgm_bias of its own, so that its current follows the corner as in the
 # filter; vdda feeds dut a alone, so idd leaves the bias out.
@@ -113,7 +112,7 @@ def opened_loop(ports, lines, side):
     return "\n".join([f".subckt vdba_loop{side} {' '.join(ports)} INJ", *body, f".ends vdba_loop{side}"]), gate
 
 
-def loop_deck(kit, header, netlist, ports, lines, wshift=0.0, vcm=None, bias=None):
+def loop_deck(kit, header, netlist, ports, lines, wshift=0.0, vcm=None):
     cells, probes = [], []
     for side in (1, 2):
         cell, gate = opened_loop(ports, lines, side)
@@ -123,7 +122,6 @@ def loop_deck(kit, header, netlist, ports, lines, wshift=0.0, vcm=None, bias=Non
         "* vdba booster loops",
         f".include {header}",
         f".include {netlist}",
-        *([f".include {bias}"] if bias else []),
         *cells,
         f".param vcm={kit.vcm if vcm is None else vcm} wshift={wshift}",
         "vdd vdd 0 {vdd}",
@@ -143,7 +141,7 @@ def booster_margin(folder):
     return min(phase_margin(*complex_file(folder / f"loop{side}.txt")) for side in (1, 2))
 
 
-def deck(kit, header, netlist, devices, wshift=0.0, vcm=None, bias=None):
+def deck(kit, header, netlist, devices, wshift=0.0, vcm=None):
     letter, saturation = SATURATION[kit.name]
     probes = []
     for device, _, model in devices:
@@ -153,7 +151,6 @@ def deck(kit, header, netlist, devices, wshift=0.0, vcm=None, bias=None):
         "* vdba characterisation",
         f".include {header}",
         f".include {netlist}",
-        *([f".include {bias}"] if bias else []),
         f".param vcm={kit.vcm if vcm is None else vcm} wshift={wshift}",
         DUTS,
         ".control",
@@ -173,12 +170,11 @@ def deck(kit, header, netlist, devices, wshift=0.0, vcm=None, bias=None):
     ]) + "\n"
 
 
-def step_deck(kit, header, netlist, wshift=0.0, vcm=None, bias=None):
+def step_deck(kit, header, netlist, wshift=0.0, vcm=None):
     return "\n".join([
         "* vdba step response",
         f".include {header}",
         f".include {netlist}",
-        *([f".include {bias}"] if bias else []),
         f".param vcm={kit.vcm if vcm is None else vcm} wshift={wshift}",
         STEP_DUT,
         ".control",
@@ -226,18 +222,16 @@ def main(argv=None):
             raise BenchError("the vdba netlist has no kit MOS device")
         shift = float(os.environ.get("SIGNOFF_WSHIFT", "0"))
         level = float(os.environ["SIGNOFF_VCM"]) if "SIGNOFF_VCM" in os.environ else None
-        bias = BIAS.format(kit=kit.name)
-        if not os.path.isfile(bias):
-            raise BenchError(f"{bias} is missing; make netlists writes it")
-        bias = os.path.abspath(bias)
+        # the bias comes in the bench's cells, extracted once it is drawn
+        subcircuit(netlist.read_text(), "cgm_bias")
         logs = {}
-        decks = [("vdba_char", deck(kit, header, netlist, devices, shift, level, bias))]
+        decks = [("vdba_char", deck(kit, header, netlist, devices, shift, level))]
         # the rows at a moved W or VCM read the margin alone, so the step and the loop run at rest only
         rest = shift == 0 and level is None
         if rest:
-            decks.append(("vdba_step", step_deck(kit, header, netlist, shift, level, bias)))
+            decks.append(("vdba_step", step_deck(kit, header, netlist, shift, level)))
         if rest and sizing.BOOSTED[kit.name]:
-            decks.append(("vdba_loop", loop_deck(kit, header, netlist, ports, lines, shift, level, bias)))
+            decks.append(("vdba_loop", loop_deck(kit, header, netlist, ports, lines, shift, level)))
         for name, text in decks:
             try:
                 logs[name] = spice.run(kit, text, folder, name)

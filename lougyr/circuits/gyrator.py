@@ -78,9 +78,13 @@ def cgm_bias(kit, design=None, name="cgm_bias"):
         pmos(f"mpr1_{unit}", "pair", a, a, VDD)
     for unit in range(sizing.PAIR_UNITS * sizing.BIAS_K):
         pmos(f"mpr2_{unit}", "pair", b, a, rb, rb)
-    _chain(module, devices, "rb", passive.res_width, passive.unit_length, passive.rb_units, VDD, rb, VSS)
-    nmos("mnr1", "mnr", a, b, VSS)
-    nmos("mnr2", "mnr", b, b, VSS)
+    strings = sizing.RB_STRINGS[devices.kit.name]
+    for string in range(strings):
+        label = f"rb{string}" if strings > 1 else "rb"
+        _chain(module, devices, label, passive.res_width, passive.unit_length, passive.rb_units * strings, VDD, rb, VSS)
+    for unit in range(sizing.MIRROR_UNITS):
+        nmos(f"mnr1_{unit}", "mnr", a, b, VSS)
+        nmos(f"mnr2_{unit}", "mnr", b, b, VSS)
 
     # output into the vdba's IBIAS
     for unit in range(sizing.PAIR_UNITS):

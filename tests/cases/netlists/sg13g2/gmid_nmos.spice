@@ -1,4 +1,4 @@
-* gm/ID sweep cell of sg13_lv_nmos for sg13g2, written by lougyr through Hdl21 7.0.0 from lougyr/gmid.py with the sizes of lougyr/sizing.py, size report bd65e832fc377256
+* gm/ID sweep cell of sg13_lv_nmos for sg13g2, written by lougyr through Hdl21 7.0.0 from lougyr/gmid.py with the sizes of lougyr/sizing.py, size report 1280e78a20957808
 .SUBCKT gmid_sg13g2_nmos vss d0 g0 d1 g1 d2 g2 d3 g3 d4 g4 d5 g5
 xm0 d0 g0 vss vss  sg13_lv_nmos w='5u' l='0.13u' ng='1' m='1'
 xm1 d1 g1 vss vss  sg13_lv_nmos w='5u' l='0.5u' ng='1' m='1'

@@ -1,0 +1,134 @@
+Layout
+======
+
+The SKY130 cells are drawn by Magic Tcl scripts from the generated netlists, with the kit's own
+device generators, so a change of size or count in ``lougyr size`` reaches the layout at the next
+``make layout``. ``layout/sky130/common.tcl`` holds what every cell uses: the netlist reader, the
+device items, the substrate and n-well rows, the common-centroid ordering, the channel router on
+metal2 to metal4 and the labels, GDS and LEF output. ``vdba.tcl`` and ``cgm_bias.tcl`` source it and
+add their own floorplans. The GDS and LEF go to ``build/gds`` and ``build/lef``.
+
+======================  ======================================================================
+file                    contents
+======================  ======================================================================
+layout/sky130/common.tcl  netlist reader, rows, centroid order, router, labels and output
+layout/sky130/vdba.tcl  vdba floorplan: isolated follower block, pair row, guard rings
+layout/sky130/cgm_bias.tcl  bias floorplan: reference array, nfet mirror, RB array
+layout/sky130/layout.mk  one rule for any cell's GDS and LEF, and ``make check-layout``
+layout/checks/          the project's own checks, in KLayout Python
+doc/layout_picture.py   renders a cell of a GDS to PNG
+======================  ======================================================================
+
+cgm_bias
+--------
+
+.. image:: cgm_bias_layout.png
+
+The picture is rendered from ``build/gds/cgm_bias.gds`` by ``python doc/layout_picture.py
+build/gds/cgm_bias.gds cgm_bias doc/cgm_bias_layout.png --width 900``. The cell is 90.73 by
+78.92 um (7160 um2 in Magic's report, 7203 um2 as ``cgm_bias.area_um2`` of ``signoff run``).
+Rows from the bottom:
+
+===  ======================================================================================
+row  contents
+===  ======================================================================================
+1    RB: 44 vertical strips of the unit resistor with a dummy strip at each end, tied to VSS,
+     beside the plain nfets and the timer's capacitor ctk
+2    nfet mirror, first row: dummy, mnr1, mnr2, dummy
+3    nfet mirror, second row: dummy, mnr2, mnr1, dummy
+4    reference array, lower VDD well: dummy, mpr1, mpo, mpo, mpr1, dummy
+5    reference array, rb well: dummy, the 16 units of mpr2, dummy
+6    reference array, upper VDD well: row 4 in reverse order
+7    the start-up, power-down and timer pfets, in a VDD well of their own
+===  ======================================================================================
+
+The reference's plain side (mpr1, four units), its degenerated side (mpr2, sixteen units) and the
+output units (mpo, four) form one array whose rows mirror about its centre in x and y, so that each
+group's centroid is the array's. mpr2 sits in an n-well of its own tied to rb, between two n-wells
+on VDD. Every row of the array ends in a dummy tied to its well. The mirror's units (1.52 by 20 um)
+are two a side in two rows, crossed, with a dummy at each end of each row. RB is two strings of 22
+units each, drawn as one array in the orientation that R will have in the gyrator's own array. The
+start-up, power-down and timer devices sit outside the arrays. IBIAS, FS, EN, VDD and VSS are
+labelled on metal3 in the top cell, and so are the inner nets.
+
+An odd count of mpr1, mpo or of the mirror's units a side stops the script with a message, because
+those arrays are built by halves.
+
+Checks
+------
+
+``signoff run signoff/bpf_sky130.toml`` (2026-12-26, on the working tree of this change) gives for
+cgm_bias:
+
+=====  ===============================================================
+check  result
+=====  ===============================================================
+drc    no violation, in Magic's full rules and the kit's KLayout deck
+lvs    96 devices and 5 ports match, port order as configured
+pex    507.6 fF of wiring
+lef    5 pins, 90.73 by 78.935 um, no metal outside a PIN or OBS
+=====  ===============================================================
+
+Magic writes each 0.69 um strip of res_xhigh_po as the kit's fixed-width device
+``sky130_fd_pr__res_xhigh_po_0p69`` with its length only. signoff reads it as res_xhigh_po of
+0.69 um and compares its length, so the generators keep ``sky130_fd_pr__res_xhigh_po`` with w and
+l. A copy of the netlist written with the fixed-width name matched as well, and one with 2.2 um in
+place of 2.16 um failed on the length (scratch runs of ``signoff extract``, not kept).
+
+``make check-layout`` runs the project's checks on both cells. ``layout/checks/centroid.py``
+finds each device from the layout's own connectivity and labels: a group is the gates on one gate
+net whose two terminals lie on the group's drain and source nets.
+
+==========================================================  =======================================
+command                                                     result
+==========================================================  =======================================
+``centroid.py build/gds/cgm_bias.gds cgm_bias --gate a      a:VDD 4, b:rb 16, IBIAS:VDD 4 gates,
+--groups a:VDD b:rb IBIAS:VDD``                             each 0.0000 um off the array's
+                                                            centroid, 3 rows with a dummy at each
+                                                            end
+``centroid.py build/gds/cgm_bias.gds cgm_bias --gate b      a:VSS 2, b:VSS 2 gates, each 0.0000 um
+--groups a:VSS b:VSS``                                      off the centroid, 2 rows with dummies
+==========================================================  =======================================
+
+The tolerance is 0.01 um. A unit moved by one pitch, a row without its end dummy, a missing label,
+net, layer or cell, and two groups joined by a wire each fail (``tests/test_layout_checks.py``).
+
+Rows with the extracted bias
+----------------------------
+
+Once cgm_bias is drawn, signoff gives each bench that lists it the extracted netlist. The vdba
+bench takes its IBIAS from the extracted bias as well as the extracted vdba, and the zin bench
+takes the extracted bias with the gyrator's schematic. From the run above:
+
+===================  ==============  ==================================  ================
+row                  limit           result                              netlists
+===================  ==============  ==================================  ================
+vdba_a0              2000 min        7034 (ff_85) to 7987                vdba, bias
+vdba_rout            500 Ohm max     271 to 309 Ohm (ss_m40)             vdba, bias
+vdba_margin          50 mV min       118.6 mV (ss_m40) to 217.9 mV       vdba, bias
+vdba_margin_swing    50 mV min       80.8 mV (ss_85, W 150 mV low)       vdba, bias
+vdba_margin_vcm      50 mV min       63.4 mV (ss_m40, VCM 0.456 V)       vdba, bias
+vdba_buffer_gain     0.99 min        0.99399 (ff_m40) to 0.99443         vdba, bias
+vdba_ringing         0.25 max        0.164 to 0.203 (ff_m40)             vdba, bias
+inductance_error     10% max         4.10 to 5.90% (ff_m40)              bias
+l_error_mismatch     10% max         1.61 to 7.10% over 30 samples       bias
+gm_mismatch          0.02 max        0.0494 over 30 samples              bias
+===================  ==============  ==================================  ================
+
+The gyrator is not drawn yet, so inductance_error, l_error_mismatch and gm_mismatch stand on
+``signoff/pending`` and gm_mismatch is unmet (the filter document, Matching). The supply, ac and
+enable benches read gyrator_bpf's netlist, which carries every cell under it in one file, so they
+run on the bias's schematic until gyrator_bpf is drawn.
+
+RB against R
+------------
+
+The body of a res_xhigh_po unit varies as 4.64% um over the square root of its drawn area
+(``sw_mm_sky130_fd_pr__res_xhigh_po`` in the kit's combined models). The unit of R, RB and RF is
+0.69 by 1.561 um, 1.077 um2, so one unit spreads 4.47%. R is 11 units in series, 11.85 um2, and
+spreads 1.35%. RB is two parallel strings of 22 units, 44 units and 47.39 um2, and spreads 0.674%.
+gm follows 1/RB and G is 1/R, so gm/G spreads sqrt(1.35^2 + 0.674^2) = 1.51% from the resistors
+alone, against 1.91% with RB of 11 units like R. Each unit's two heads add 92 Ohm with 6.3% over
+the square root of the width, about 0.2% of the unit and 0.06% of R, and are left out. The 30
+samples of the zin bench read R's spread as 1.54% (``signoff sim signoff/bpf_sky130.toml zin
+--schematic --samples 30``, 2026-12-26), within the 13% that a sigma of 30 samples carries.
