@@ -346,7 +346,7 @@ not drawn yet, and the SG13G2 layout belongs to the next release.
 
 The tables of this section are typed out from the runs' folders by ``doc/filter_tables.py``.
 
-SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-26, RUNCOMMIT), schematic of the gyrator, extracted bias in zin:
+SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit 9def548), schematic of the gyrator, extracted bias in zin:
 
 ======  ========  ====  ===========  =====  ========  ==========
 corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
@@ -362,7 +362,7 @@ ff_27   1.029     2.03  4.70         1.114  19.8      1.71
 ff_85   1.036     2.06  4.31         1.123  23.6      2.00
 ======  ========  ====  ===========  =====  ========  ==========
 
-SG13G2, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-26, RUNCOMMIT), schematic:
+SG13G2, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-26, the netlists of commit 9def548), schematic:
 
 ======  ========  ====  ===========  =====  ========  ==========
 corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
@@ -446,24 +446,28 @@ and RB is two strings, and those two leave the plain side, the output units and 
 mirrors as the larger shares. Each of those needs gate area on node a, IBIAS or vbp, which are
 driven by about 1.5 uA, and every attempt that added it broke an enable row:
 
-=====  ===========================================  ===========  ==========================================
-kit    attempt                                      gm spread    enable and vdba rows
-=====  ===========================================  ===========  ==========================================
-both   reference unit 4 times in W and L, the        1.5% (lin.,  SG13G2: bias_settling 8.83 us,
-       chain's gates at 8 um on SKY130              SKY130)       output_settling 13.17 us, window 8.51 us
-                                                                  at tt_27
-SKY130 reference unit 2 times                       2.12% (lin.) bias settling 7.99 us at tt_27, 12.29 us
-                                                                  at ss_m40
-SKY130 reference 1.5 times, msn 0.42/8 um            4.1% (lin.)  fast_start_slew 0.512 at ss_m40
-SKY130 IBIAS nfets at 8 um                          4.26% (lin.) fast_start_slew 0.57 at ss_m40
-SKY130 IBIAS nfets and vbp pfets at 4 um            3.93% (lin.) fast_start_slew 0.518 at ss_m40
-SKY130 mirror units 20 um replaced by 8 um          5.0% (lin.)  fast_start_window 7.03 us at ss_m40
-SG13G2 reference 2 times, mirror 3.38/16, IBIAS      1.42%        vdba_margin 36.4 mV at ff_85
-       nfets at 8 um
-SG13G2 reference 2 times, mirror 6.76/32            1.67%        bias_settling 13.36 us at ss_m40,
-                                                                  vdba_margin_vcm 40.2 mV at ss_85
-SG13G2 mirror 3.38/16                               2.05%        vdba_margin_vcm 43.2 mV at ss_85
-=====  ===========================================  ===========  ==========================================
+======  ==============================  ==============  ====================================
+kit     attempt                         gm spread       enable and vdba rows
+======  ==============================  ==============  ====================================
+both    reference unit 4 times in W     1.5% (linear,   SG13G2: bias_settling 8.83 us,
+        and L, the chain's gates at 8   SKY130)         output_settling 13.17 us, window
+        um on SKY130                                    8.51 us at tt_27
+SKY130  reference unit 2 times          2.12% (linear)  bias settling 7.99 us at tt_27,
+                                                        12.29 us at ss_m40
+SKY130  reference unit 1.5 times, msn   4.1% (linear)   fast_start_slew 0.512 at ss_m40
+        0.42/8 um
+SKY130  IBIAS nfets at 8 um             4.26% (linear)  fast_start_slew 0.57 at ss_m40
+SKY130  IBIAS nfets and vbp pfets at 4  3.93% (linear)  fast_start_slew 0.518 at ss_m40
+        um
+SKY130  mirror units 8 um long in       5.0% (linear)   fast_start_window 7.03 us at ss_m40
+        place of 20 um
+SG13G2  reference unit 2 times, mirror  1.42%           vdba_margin 36.4 mV at ff_85
+        3.38/16 um, IBIAS nfets at 8
+        um
+SG13G2  reference unit 2 times, mirror  1.67%           bias_settling 13.36 us at ss_m40,
+        6.76/32 um                                      vdba_margin_vcm 40.2 mV at ss_85
+SG13G2  mirror 3.38/16 um               2.05%           vdba_margin_vcm 43.2 mV at ss_85
+======  ==============================  ==============  ====================================
 
 The SKY130 attempts were scratch runs of the linear steps and of the enable bench's power-up and
 rails decks at tt_27 and ss_m40 on the schematic, with the centring of the first sizes. The SG13G2
@@ -475,7 +479,7 @@ The row ``gm_mismatch`` stands as out of reach on both kits with these attempts,
 release's bias changes the trade of gate area against the enable time.
 
 Over the rows' 30 samples, before (``signoff run`` of both configurations, 2026-12-25, and
-``signoff sim ... zin --schematic --samples 30`` for gm, which had no row yet) and after (FINAL_RUNS):
+``signoff sim ... zin --schematic --samples 30`` for gm, which had no row yet) and after (``signoff run`` of both configurations, 2026-12-26, the netlists of commit 9def548):
 
 ====================  ==============  =============  ==============  =============
 figure                SKY130 before   SKY130 after   SG13G2 before   SG13G2 after

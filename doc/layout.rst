@@ -8,16 +8,16 @@ device items, the substrate and n-well rows, the common-centroid ordering, the c
 metal2 to metal4 and the labels, GDS and LEF output. ``vdba.tcl`` and ``cgm_bias.tcl`` source it and
 add their own floorplans. The GDS and LEF go to ``build/gds`` and ``build/lef``.
 
-======================  ======================================================================
-file                    contents
-======================  ======================================================================
-layout/sky130/common.tcl  netlist reader, rows, centroid order, router, labels and output
-layout/sky130/vdba.tcl  vdba floorplan: isolated follower block, pair row, guard rings
+==========================  ===============================================================
+file                        contents
+==========================  ===============================================================
+layout/sky130/common.tcl    netlist reader, rows, centroid order, router, labels and output
+layout/sky130/vdba.tcl      vdba floorplan: isolated follower block, pair row, guard rings
 layout/sky130/cgm_bias.tcl  bias floorplan: reference array, nfet mirror, RB array
-layout/sky130/layout.mk  one rule for any cell's GDS and LEF, and ``make check-layout``
-layout/checks/          the project's own checks, in KLayout Python
-doc/layout_picture.py   renders a cell of a GDS to PNG
-======================  ======================================================================
+layout/sky130/layout.mk     one rule for any cell's GDS and LEF, and ``make check-layout``
+layout/checks/              the project's own checks, in KLayout Python
+doc/layout_picture.py       renders a cell of a GDS to PNG
+==========================  ===============================================================
 
 cgm_bias
 --------
@@ -57,7 +57,7 @@ those arrays are built by halves.
 Checks
 ------
 
-``signoff run signoff/bpf_sky130.toml`` (2026-12-26, on the working tree of this change) gives for
+``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit 9def548) gives for
 cgm_bias:
 
 =====  ===============================================================
@@ -79,18 +79,17 @@ place of 2.16 um failed on the length (scratch runs of ``signoff extract``, not 
 finds each device from the layout's own connectivity and labels: a group is the gates on one gate
 net whose two terminals lie on the group's drain and source nets.
 
-==========================================================  =======================================
-command                                                     result
-==========================================================  =======================================
-``centroid.py build/gds/cgm_bias.gds cgm_bias --gate a      a:VDD 4, b:rb 16, IBIAS:VDD 4 gates,
---groups a:VDD b:rb IBIAS:VDD``                             each 0.0000 um off the array's
-                                                            centroid, 3 rows with a dummy at each
-                                                            end
-``centroid.py build/gds/cgm_bias.gds cgm_bias --gate b      a:VSS 2, b:VSS 2 gates, each 0.0000 um
---groups a:VSS b:VSS``                                      off the centroid, 2 rows with dummies
-==========================================================  =======================================
+=========  ===========================  =========================================================
+array      groups (gate, drain:source)  result
+=========  ===========================  =========================================================
+reference  a; a:VDD, b:rb, IBIAS:VDD    4, 16 and 4 gates, each 0.0000 um off the array's
+                                        centroid, 3 rows with a dummy at each end
+mirror     b; a:VSS, b:VSS              2 and 2 gates, each 0.0000 um off the centroid, 2 rows
+                                        with a dummy at each end
+=========  ===========================  =========================================================
 
-The tolerance is 0.01 um. A unit moved by one pitch, a row without its end dummy, a missing label,
+Each line is ``layout/checks/centroid.py build/gds/cgm_bias.gds cgm_bias --gate GATE --groups
+DRAIN:SOURCE ...``. The tolerance is 0.01 um. A unit moved by one pitch, a row without its end dummy, a missing label,
 net, layer or cell, and two groups joined by a wire each fail (``tests/test_layout_checks.py``).
 
 Rows with the extracted bias
