@@ -130,8 +130,8 @@ term, and Z one follower Vgs above W. Z must leave the nfet sink and cascode sat
 and the pfet mirror and cascode saturated above it, and W must leave the shunt device saturated.
 The tables give each device's Vds against its saturation voltage with W at rest, from
 ``signoff sim signoff/bpf_sky130.toml vdba --schematic`` and ``signoff sim
-signoff/bpf_sg13g2.toml vdba --schematic`` (2026-12-25, commit 344b61e, schematic, IBIAS from
-cgm_bias). ``doc/vdba_tables.py`` typed them out from those runs' folders,
+signoff/bpf_sg13g2.toml vdba --schematic`` (2026-12-26, the netlists of commit 9def548, schematic,
+IBIAS from cgm_bias). ``doc/vdba_tables.py`` typed them out from those runs' folders,
 and the tables of figures below from the folders of the signoff runs that those tables name.
 
 SKY130:
@@ -139,18 +139,18 @@ SKY130:
 ======  =======================  ======================  =====================
 device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
-Z       node                     1.058                   0.975
+Z       node                     1.059                   0.974
 W       node                     0.400                   0.400
-xmpt    tail, from VDD           0.225 / 0.094           0.405 / 0.146
-xmp2_0  input pair (N side)      1.332 / 0.091           1.047 / 0.142
-xmn2    folded sink              0.243 / 0.075           0.347 / 0.129
-xmnc2   nfet cascode at Z        0.815 / 0.067           0.627 / 0.110
-xmpc2   pfet cascode at Z        0.509 / 0.093           0.446 / 0.136
-xmpm2   pfet mirror              0.232 / 0.117           0.378 / 0.171
-xmnf1   follower, Z to W         1.093 / 0.054           0.928 / 0.092
-xmnf2   shunt at W               0.399 / 0.088           0.398 / 0.156
-xmpf    follower source into X1  0.307 / 0.093           0.471 / 0.146
-xmnls   level shifter            1.084 / 0.048           1.147 / 0.081
+xmpt    tail, from VDD           0.224 / 0.095           0.407 / 0.146
+xmp2_0  input pair (N side)      1.332 / 0.092           1.049 / 0.141
+xmn2    folded sink              0.244 / 0.075           0.343 / 0.128
+xmnc2   nfet cascode at Z        0.815 / 0.068           0.631 / 0.109
+xmpc2   pfet cascode at Z        0.506 / 0.094           0.450 / 0.135
+xmpm2   pfet mirror              0.234 / 0.118           0.375 / 0.170
+xmnf1   follower, Z to W         1.095 / 0.054           0.926 / 0.091
+xmnf2   shunt at W               0.399 / 0.088           0.398 / 0.155
+xmpf    follower source into X1  0.305 / 0.094           0.474 / 0.145
+xmnls   level shifter            1.083 / 0.049           1.148 / 0.081
 ======  =======================  ======================  =====================
 
 SG13G2:
@@ -158,22 +158,22 @@ SG13G2:
 ======  =======================  ======================  =====================
 device  role                     ss_m40 Vds / Vdsat (V)  ff_85 Vds / Vdsat (V)
 ======  =======================  ======================  =====================
-Z       node                     0.657                   0.474
+Z       node                     0.657                   0.473
 W       node                     0.348                   0.334
-xmpt    tail, from VDD           0.337 / 0.108           0.450 / 0.165
+xmpt    tail, from VDD           0.336 / 0.108           0.450 / 0.165
 xmp2_0  input pair (N side)      0.527 / 0.121           0.519 / 0.185
 xmn2    folded sink              0.336 / 0.111           0.231 / 0.179
-xmnc2   nfet cascode at Z        0.321 / 0.087           0.243 / 0.132
+xmnc2   nfet cascode at Z        0.321 / 0.087           0.242 / 0.132
 xmpc2   pfet cascode at Z        0.296 / 0.097           0.350 / 0.148
-xmpm2   pfet mirror              0.247 / 0.193           0.376 / 0.291
+xmpm2   pfet mirror              0.247 / 0.192           0.376 / 0.290
 xmnf1   follower, Z to W         0.169 / 0.089           0.199 / 0.136
 xmnf2   shunt at W               0.347 / 0.108           0.333 / 0.172
-xmpf    follower source into X1  0.261 / 0.107           0.407 / 0.164
-xmnls   level shifter            0.816 / 0.204           0.934 / 0.336
-xmpbt2  booster tail             0.285 / 0.108           0.468 / 0.165
-xmpba2  booster input            0.245 / 0.133           0.354 / 0.204
+xmpf    follower source into X1  0.263 / 0.107           0.411 / 0.164
+xmnls   level shifter            0.816 / 0.202           0.934 / 0.333
+xmpbt2  booster tail             0.285 / 0.108           0.467 / 0.165
+xmpba2  booster input            0.245 / 0.133           0.354 / 0.205
 xmnbo2  booster output           0.670 / 0.131           0.378 / 0.211
-xmnfc   follower cascode         0.422 / 0.087           0.260 / 0.133
+xmnfc   follower cascode         0.420 / 0.087           0.257 / 0.133
 xmpbs   bootstrap follower       0.826 / 0.103           0.679 / 0.158
 xmpbsi  bootstrap source         0.374 / 0.108           0.521 / 0.165
 ======  =======================  ======================  =====================
@@ -189,7 +189,7 @@ cgm_bias, but with little to spare at 85 C. The bias carries 1.87 uA at ss, 85 C
 temperature (attempts 4 and 5 below). The level shifter (mnls) holds X1 low enough to leave the
 follower's source (xmpf) saturated at ss, 85 C, where the nfet Vgs are largest, and the cascode
 gate diode (mpbc) is long enough to give the pfet mirror its Vds at -40 C. The least margins are
-51.7 to 51.9 mV in the sink (xmn2) at ff, 85 C and 52.1 mV in the pfet cascode at Z (xmpc2) at
+51.8 mV in the sink (xmn2) at ff, 85 C and 51.9 mV in the pfet cascode at Z (xmpc2) at
 ss, 85 C with VCM at 0.406 V. The swing row is out of reach. The four devices of the stack at Z, sink and cascode below it and
 mirror and cascode above it, share VDD, so their Vds add up to 1.2 V at any Z. Less their four
 saturation voltages and 50 mV each, what is left is the room that Z can move in, had each bias
@@ -198,15 +198,15 @@ been placed at its best:
 ======  =============  ===============  ===========
 corner  Vdsat sum (V)  room for Z (mV)  needed (mV)
 ======  =============  ===============  ===========
-ff_85   0.751          249              300
-ss_85   0.747          253              300
-tt_85   0.750          250              300
-tt_27   0.630          370              300
-ff_m40  0.500          500              300
+ff_85   0.750          250              300
+ss_85   0.746          254              300
+tt_85   0.749          251              300
+tt_27   0.629          371              300
+ff_m40  0.499          501              300
 ======  =============  ===============  ===========
 
 The sums are of the saturation voltages of xmn2, xmnc2, xmpc2 and xmpm2 in the same run, typed
-out by ``doc/vdba_tables.py``. At 85 C the stack leaves 249 to 253 mV for a swing of 300 mV,
+out by ``doc/vdba_tables.py``. At 85 C the stack leaves 250 to 254 mV for a swing of 300 mV,
 before the follower's cascode, which has 77 mV of room upward at ff, 85 C. The mirror holds most
 of the shortfall. Its gate is its cascode's drain, so its Vsg must cover both devices' saturation
 voltages and 100 mV, which keeps it in strong inversion with a saturation voltage of 0.29 V at
@@ -391,7 +391,7 @@ pfet mirror at 1.0/4, the level shifter and the cascode gate diode together) rea
 9.20%, so the rise is shared by the changes that the margins need and is not held to the last
 hundredth.
 
-The swing row needs 300 mV of room at Z where the stack leaves 249 to 253 mV at 85 C, and stays
+The swing row needs 300 mV of room at Z where the stack leaves 250 to 254 mV at 85 C, and stays
 out of reach at -40.6 mV. The next attempt would free the pfet mirror's Vsg from its cascode, with
 a plain diode on the reference side or a level shift before the mirror's gate, so that the mirror
 can run in weak inversion.
