@@ -269,38 +269,38 @@ vdba_margin_vcm    50 mV min    both inputs 56 mV either side of VCM
 vdba_hold          50 mV max    stretch row, drift of Z over 9 ms of power-down
 =================  ===========  ===============================================
 
-SKY130, on the extracted layout, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-25,
-commit 344b61e). The
-columns swing and VCM give the least margin of the two conditions of each row.
+SKY130, on the extracted vdba with IBIAS from the extracted bias, from ``signoff run
+signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit 9def548). The columns swing and VCM
+give the least margin of the two conditions of each row.
 
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 corner  A0    gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
-tt_m40  7675  21.0     303         0.994  0.20     -652        11.6      134          133         78        1.1
-tt_27   7842  21.6     276         0.994  0.18     -623        15.4      180          116         130       0.884
-tt_85   7228  21.9     275         0.994  0.16     -601        18.5      200          82          177       3.02
-ss_m40  7941  20.8     315         0.994  0.20     -669        11.6      121          121         66        1.22
-ss_27   8015  21.4     286         0.994  0.18     -639        15.5      172          116         116       1
-ss_85   7304  21.7     284         0.994  0.16     -618        18.6      182          80          162       2.18
-ff_m40  7359  21.2     293         0.994  0.20     -636        11.6      140          140         91        0.978
-ff_27   7606  21.8     268         0.994  0.18     -606        15.4      185          117         144       0.764
-ff_85   7045  22.0     270         0.994  0.16     -583        18.4      220          83          178       4.44
+tt_m40  7654  21.1     298         0.994  0.20     -653        11.7      132          132         77        1.1
+tt_27   7811  21.4     277         0.994  0.18     -623        15.3      179          117         130       0.884
+tt_85   7226  21.6     279         0.994  0.17     -600        18.2      204          82          178       2.99
+ss_m40  7923  20.9     309         0.994  0.20     -670        11.8      119          119         63        1.22
+ss_27   7987  21.3     286         0.994  0.18     -640        15.4      171          116         116       1.01
+ss_85   7306  21.5     287         0.994  0.16     -618        18.3      185          81          162       2.16
+ff_m40  7331  21.2     291         0.994  0.20     -636        11.7      139          139         90        0.982
+ff_27   7570  21.6     271         0.994  0.18     -606        15.2      184          118         144       0.762
+ff_85   7034  21.6     275         0.994  0.16     -583        18.0      218          84          179       4.39
 ======  ====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========
 
-SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-25, commit 344b61e):
+SG13G2, on the schematic, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-26, the netlists of commit 9def548):
 
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 corner  A0     gm (uS)  rout (Ohm)  gain   ringing  W - Z (mV)  idd (uA)  margin (mV)  swing (mV)  VCM (mV)  drift (mV)  PM (deg)
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
-tt_m40  16283  21.9     101         0.999  0.21     -266        13.6      56           55          55        16.4        77
-tt_27   12994  21.3     118         0.998  0.20     -222        16.8      70           23          69        746         77
-tt_85   10325  20.9     139         0.998  0.19     -180        19.6      74           -24         71        7.35e+03    78
-ss_m40  16123  20.8     119         0.999  0.21     -309        12.6      54           50          53        3.92        76
-ss_27   12785  20.4     139         0.998  0.19     -264        15.8      68           1           67        203         77
-ss_85   10151  20.0     185         0.997  0.18     -222        18.7      61           -40         52        2.42e+03    77
-ff_m40  15911  23.1     88          0.999  0.21     -226        14.6      54           23          54        69.4        78
-ff_27   12693  22.3     104         0.998  0.20     -182        17.8      67           -8          64        2.47e+03    78
-ff_85   9686   21.7     123         0.998  0.19     -140        20.5      52           -41         52        1.99e+04    78
+tt_m40  16335  22.0     101         0.999  0.21     -266        13.6      57           56          56        16.4        77
+tt_27   13036  21.4     117         0.998  0.20     -222        16.9      71           23          70        747         77
+tt_85   10357  20.9     138         0.998  0.19     -179        19.7      74           -24         71        7.36e+03    78
+ss_m40  16180  20.8     118         0.999  0.21     -309        12.6      55           49          54        3.92        76
+ss_27   12834  20.4     138         0.998  0.19     -264        15.9      69           0           68        203         77
+ss_85   10190  20.0     180         0.997  0.18     -222        18.7      65           -41         52        2.42e+03    77
+ff_m40  15959  23.1     88          0.999  0.21     -226        14.7      55           22          54        69.4        78
+ff_27   12729  22.4     104         0.998  0.20     -182        17.9      67           -10         64        2.47e+03    78
+ff_85   9709   21.7     123         0.998  0.19     -139        20.6      52           -41         52        1.99e+04    78
 ======  =====  =======  ==========  =====  =======  ==========  ========  ===========  ==========  ========  ==========  ========
 
 SKY130 meets every row of the cell after extraction, with the pfet cascode's bias diode (mpbc)
