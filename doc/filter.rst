@@ -340,9 +340,10 @@ l_error_mismatch  10% at most     30 samples at tt_27                  zin
 gm_mismatch       0.02 at most    sigma/mean of 30 samples at tt_27    zin
 ================  ==============  ===================================  ======
 
-The last four are the project's own. Every row is met on the schematic of both kits. The rows
-stand on ``signoff/pending`` because the layouts do not exist. The SKY130 gyrator_bpf layout is
-not drawn yet, and the SG13G2 layout belongs to the next release.
+The last four are the project's own. Every row but gm_mismatch is met on both kits, on the
+schematic and on SKY130 with the extracted bias (the layout document, Rows with the extracted bias).
+The rows stand on ``signoff/pending`` because the layouts do not exist. The SKY130 gyrator_bpf
+layout is not drawn yet, and the SG13G2 layout belongs to the next release.
 
 The tables of this section are typed out from the runs' folders by ``doc/filter_tables.py``.
 

@@ -96,12 +96,16 @@ Rows with the extracted bias
 ----------------------------
 
 Once cgm_bias is drawn, signoff gives each bench that lists it the extracted netlist. The vdba
-bench takes its IBIAS from the extracted bias as well as the extracted vdba, and the zin bench
-takes the extracted bias with the gyrator's schematic. From the run above:
+bench takes its IBIAS from the extracted bias as well as the extracted vdba, the zin bench takes the
+extracted bias with the gyrator's schematic, and the benches of gyrator_bpf list cgm_bias too. Their
+cells then carry the extracted bias first and gyrator_bpf's own file after it, and ngspice keeps the
+first definition of a subcircuit and ignores the schematic copy with a warning. The vdba and zin rows
+below come from the run above, the others from ``signoff sim signoff/bpf_sky130.toml ac supply
+standby enable`` (2026-12-26, the same netlists):
 
-===================  ==============  ==================================  ================
-row                  limit           result                              netlists
-===================  ==============  ==================================  ================
+===================  ==============  ==================================  ===============
+row                  limit           result                              extracted
+===================  ==============  ==================================  ===============
 vdba_a0              2000 min        7034 (ff_85) to 7987                vdba, bias
 vdba_rout            500 Ohm max     271 to 309 Ohm (ss_m40)             vdba, bias
 vdba_margin          50 mV min       118.6 mV (ss_m40) to 217.9 mV       vdba, bias
@@ -112,12 +116,40 @@ vdba_ringing         0.25 max        0.164 to 0.203 (ff_m40)             vdba, b
 inductance_error     10% max         4.10 to 5.90% (ff_m40)              bias
 l_error_mismatch     10% max         1.61 to 7.10% over 30 samples       bias
 gm_mismatch          0.02 max        0.0494 over 30 samples              bias
-===================  ==============  ==================================  ================
+f0                   0.7 to 1.4 MHz  1.012 (ss_m40) to 1.038 MHz         bias
+q                    1.4 to 2.8      1.895 (ss_m40) to 2.080             bias
+q_mismatch           1.4 to 2.8      1.743 to 2.624 over 30 samples      bias
+supply_current       30 uA max       15.04 to 23.97 uA (ss_85)           bias
+powerdown_current    100 nA max      0.87 to 1.14 nA                     bias
+bias_settling        10 us max       3.15 to 5.27 us (ss_m40)            bias
+output_settling      10 us max       8.35 to 12.79 us (ss_m40), 4 over   bias
+fast_start_window    7 us max        5.15 to 9.51 us (ss_m40), 3 over    bias
+fast_start_slew      0.5 max         0.223 to 0.279 (ss_m40)             bias
+fast_start_current   30 uA max       17.32 to 27.76 uA (ff_85)           bias
+===================  ==============  ==================================  ===============
 
-The gyrator is not drawn yet, so inductance_error, l_error_mismatch and gm_mismatch stand on
-``signoff/pending`` and gm_mismatch is unmet (the filter document, Matching). The supply, ac and
-enable benches read gyrator_bpf's netlist, which carries every cell under it in one file, so they
-run on the bias's schematic until gyrator_bpf is drawn.
+The extracted bias starts more slowly than its schematic. At ss_m40 the bias settles in 5.27 us
+against 2.48 us at most on the schematic, and the fast-start window, which the bias current
+times, ends later with it, so output_settling misses at tt_m40, ss_m40, ss_27 and ff_m40 and the
+window at the three -40 C corners. The extraction adds 26 fF of wiring on the start-up node s and
+80 and 99 fF on a and b. Scratch runs of the enable bench at ss_m40 on the extracted netlist with
+some of its capacitors left out read:
+
+===============================================  ================  ===============  ===========
+netlist                                          bias_settle (us)  out_settle (us)  window (us)
+===============================================  ================  ===============  ===========
+as extracted                                     5.27              12.79            9.51
+without the wiring on s                          3.06              10.43            7.31
+without the wiring on a and b                    3.81              10.85            8.12
+without any wiring                               2.21              8.89             6.14
+as extracted, msp 0.42/2 um in place of 0.42/20  2.53              9.85             6.81
+as extracted, msp 0.42/0.5 um                    2.06              9.64             6.36
+===============================================  ================  ===============  ===========
+
+The start-up's pull-up msp is starved so that it cannot hold s high once the loop runs, and it
+charges s through the extraction's wiring slowly. A stronger pull-up is the likely fix, but it must
+be shown to leave s low at every corner once the bias runs, and the output's 10 us budget has little
+room at -40 C even then. The two rows stand on ``signoff/pending`` with these figures.
 
 RB against R
 ------------

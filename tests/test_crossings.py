@@ -223,9 +223,11 @@ def test_passive_pieces_move_the_unit_resistor(tmp_path):
     # res_xhigh_po__var_mult is -0.15 and 0.15 in the low and high pieces
     assert found["low_27"]["r_unit"] / typical == pytest.approx(0.85, abs=1e-3)
     assert found["high_27"]["r_unit"] / typical == pytest.approx(1.15, abs=1e-3)
-    # the 0.69 x 2.16 um unit with its temperature coefficient
-    assert [found[name]["r_unit"] for name in ("typical_-40", "typical_27", "typical_85")] == \
-        pytest.approx([7.54, 6.81, 6.29], abs=0.01)
+    # the design's unit, and its temperature coefficient as the temperature study read it on the
+    # 0.69 x 2.16 um unit (7.539, 6.811 and 6.293 kOhm), less the heads' larger share of a shorter unit
+    assert typical * 1e3 == pytest.approx(sizing.design_target("sky130").passives.unit_value, rel=0.005)
+    assert found["typical_-40"]["r_unit"] / typical == pytest.approx(7.539 / 6.811, rel=0.005)
+    assert found["typical_85"]["r_unit"] / typical == pytest.approx(6.293 / 6.811, rel=0.005)
     assert found["low_27"]["c_unit"] < found["typical_27"]["c_unit"] < found["high_27"]["c_unit"]
 
 

@@ -164,7 +164,17 @@ def test_instance_and_pair_lookups_fail_loudly(cells):
     with pytest.raises(BenchError, match="output devices"):
         bench.bias_output(KIT, cells.replace("xmpo_0 IBIAS", "xmpo_0 a"))
     with pytest.raises(BenchError, match="start-up"):
-        bench.bias_output(KIT, cells.replace("xmsi ", "xmsq "))
+        bench.bias_output(KIT, cells.replace("xmsi a s b", "xmsi a sp b"))
+
+
+def test_bias_devices_found_by_nets_as_extracted(cells):
+    # renumbered, with drain and source swapped as Magic may write them
+    extracted = cells.replace("xmsi a s b", "x40 b s a")
+    for unit in range(4):
+        extracted = extracted.replace(f"xmpo_{unit} IBIAS a VDD", f"x{19 + unit} VDD a IBIAS")
+    output, startup = bench.bias_output(KIT, extracted)
+    assert sorted(device for device, _, _ in output) == ["x19", "x20", "x21", "x22"]
+    assert startup[0] == "x40"
 
 
 # centring

@@ -198,14 +198,17 @@ def standby_deck(kit, header, netlist):
 
 
 def bias_output(kit, netlist_text):
-    """The bias cell's output devices, whose drains are IBIAS, and its start-up device msi."""
+    """The bias cell's output devices on IBIAS and its start-up device msi, found by their nets, so that an
+    extracted bias, whose devices are renumbered and whose drain and source may be swapped, is read as well."""
     _, lines = subcircuit(netlist_text, "cgm_bias")
-    found = [device for device in mos_devices(lines, {kit.pmos.lower()}) if device[1][0] == "ibias"]
+    found = [device for device in mos_devices(lines, {kit.pmos.lower()})
+             if device[1][1] == "a" and "ibias" in (device[1][0], device[1][2])]
     if len(found) != sizing.PAIR_UNITS:
         raise BenchError(f"the bias has {len(found)} output devices on IBIAS, not {sizing.PAIR_UNITS}")
-    startup = [device for device in mos_devices(lines, {kit.nmos.lower()}) if device[0] == "xmsi"]
+    startup = [device for device in mos_devices(lines, {kit.nmos.lower()})
+               if device[1][1] == "s" and {device[1][0], device[1][2]} == {"a", "b"}]
     if len(startup) != 1:
-        raise BenchError("the bias has no start-up device xmsi")
+        raise BenchError(f"the bias has {len(startup)} start-up devices from a to b with the gate on s, not one")
     return found, startup[0]
 
 
