@@ -416,7 +416,7 @@ U3, re-sizing the mirrors to a low gm/ID breaks the headroom (high, out of reach
    reference's own nfet mirror first on SKY130, then its plain side, since the beta multiplier's
    drop across RB is only about 80 mV. The mirror now runs at a low gm/ID (two units of 1.5 by
    20 um a side) and RB is two strings of twice R's units, which took the SKY130 spread from 6.5%
-   to 4.9% over the row's 30 samples. Gate area on the reference, on IBIAS or on vbp slows the
+   to 4.2% over the row's 30 samples. Gate area on the reference, on IBIAS or on vbp slows the
    bias's start and the fast start after an enable, and every attempt below 4% broke an enable
    row (the matching change below). The project's row ``gm_mismatch`` is listed as out of reach
    on both kits with its attempts, ``vdba_margin`` and ``vdba_margin_vcm`` are met on both kits

@@ -88,7 +88,7 @@ of Z does.
 device  function                               SKY130 W/L (um)     SG13G2 W/L (um)
 ======  =====================================  ==================  ===================
 mtc     charges t, gate a                      1.62/8              1.0/32
-ctk     MIM capacitor, t to VSS                14.7 x 14.7         9.5 x 9.5
+ctk     MIM capacitor, t to VSS                14 x 14             9.5 x 9.5
 mtr     empties t while EN is low              1/0.15              1/0.13
 mtn     trip device, gate t                    1/1                 0.15/4
 mtu     starved pull-up of u, gate a           1.62/2              0.99/2

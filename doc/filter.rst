@@ -111,7 +111,11 @@ s high at -40 C, where msi stole current from the loop and gm R fell to 0.56 at 
 With the gate on b, s sat below 1.3 mV at every temperature and msp carried 24 to 73 nA (scratch
 operating-point runs of the bias alone at -40, 27 and 85 C, tt, with the first sizes of msi and
 msn). The supply bench prints the gate of msi (``startup_gate``) and its current (``startup_pa``)
-at every corner, and the duty-cycle document gives them for the present sizes.
+at every corner, and the duty-cycle document gives them for the present sizes. On SKY130 the
+extracted bias's wiring on s slowed the start-up enough to break the output's 10 us (the layout
+document), so msp is now 0.42/2 um in place of 0.42/20 um and the timer's capacitor ctk 14 by
+14 um in place of 14.7 by 14.7 um. With them s sits at 3.8 mV at tt_27 and 11.9 mV at ff_85 and
+msi carries at most 0.11 nA (``signoff sim signoff/bpf_sky130.toml supply``, 2026-12-26).
 
 With EN low, a is pulled to VDD and b and s to VSS, and mspe is off, so the reference holds its
 zero-current state and the start-up acts again at each enable. As in the vdba, power-down opens
@@ -227,24 +231,24 @@ near gm R = 1. The error is made of:
 - the capacitance at Z and at P, about 0.05 pF each by the linear model.
 
 Reaching zero would need gm R near 1.3, which puts a large negative series resistance into the
-inductor. gm R is therefore set at the window's edge, which whole units put at 1.129 on SKY130
-(R = RB) and 1.102 on SG13G2, and the residual L error at tt, 27 C with the layout's estimates is
-5.4% and 3.8%. On the bare schematic the zin bench reads less (the Results).
+inductor. gm R is therefore set at the window's edge, which whole units put at 1.111 on SKY130
+(R = RB) and 1.104 on SG13G2, and the residual L error at tt, 27 C with the layout's estimates is
+5.7% and 3.9%. On the bare schematic the zin bench reads less (the Results).
 
-The last step of each kit, with the estimates (``lougyr centre``, 2026-12-25):
+The last step of each kit, with the estimates (``lougyr centre``, 2026-12-26):
 
 =========================  ===============  ===============
 quantity                   SKY130           SG13G2
 =========================  ===============  ===============
-gm RB                      1.129            1.378
-rho = R/RB                 0.9741           0.7982
-lever (% per unit gm R)    17.39            49.78
-gm trim                    1.001            1.043
-RF trim                    0.8561           0.8208
-design IBIAS (uA)          1.535            1.778
-L error at gm R (%)        6.17 at 1.083    5.96 at 1.062
-                           5.35 at 1.129    3.83 at 1.104
-                           4.59 at 1.174    1.84 at 1.145
+gm RB                      1.111            1.379
+rho = R/RB                 0.9741           0.8023
+lever (% per unit gm R)    17.39            51.23
+gm trim                    1.003            1.045
+RF trim                    0.8535           0.8178
+design IBIAS (uA)          1.520            1.783
+L error at gm R (%)        6.50 at 1.066    6.02 at 1.061
+                           5.68 at 1.110    3.86 at 1.103
+                           4.92 at 1.155    1.84 at 1.145
 =========================  ===============  ===============
 
 Benches
@@ -347,20 +351,20 @@ layout is not drawn yet, and the SG13G2 layout belongs to the next release.
 
 The tables of this section are typed out from the runs' folders by ``doc/filter_tables.py``.
 
-SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit 9def548), schematic of the gyrator, extracted bias in zin:
+SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit COMMITNEXT), schematic of the gyrator and extracted bias:
 
 ======  ========  ====  ===========  =====  ========  ==========
 corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
 ======  ========  ====  ===========  =====  ========  ==========
-tt_m40  1.013     1.90  5.79         1.069  15.1      1.33
-tt_27   1.028     2.03  4.64         1.110  19.9      1.72
-tt_85   1.038     2.08  4.14         1.127  23.8      2.03
-ss_m40  1.012     1.89  5.71         1.065  15.3      1.34
+tt_m40  1.013     1.90  5.79         1.069  15.2      1.33
+tt_27   1.028     2.03  4.64         1.110  20.0      1.72
+tt_85   1.038     2.08  4.14         1.127  23.9      2.03
+ss_m40  1.012     1.90  5.71         1.065  15.3      1.34
 ss_27   1.027     2.02  4.62         1.106  20.1      1.73
 ss_85   1.037     2.07  4.10         1.125  24.0      2.05
-ff_m40  1.015     1.91  5.90         1.074  15.0      1.33
+ff_m40  1.014     1.91  5.90         1.074  15.1      1.33
 ff_27   1.029     2.03  4.70         1.114  19.8      1.71
-ff_85   1.036     2.06  4.31         1.123  23.6      2.00
+ff_85   1.036     2.06  4.31         1.123  23.8      2.00
 ======  ========  ====  ===========  =====  ========  ==========
 
 SG13G2, from ``signoff run signoff/bpf_sg13g2.toml`` (2026-12-26, the netlists of commit 9def548), schematic:
@@ -392,13 +396,13 @@ Least and greatest of each row over its points, from the same two runs but for t
 row                   SKY130 least  SKY130 greatest  SG13G2 least  SG13G2 greatest
 ====================  ============  ===============  ============  ===============
 f0 (MHz)              1.012 ss_m40  1.038 tt_85      0.996 ss_85   1.061 ff_m40
-q                     1.89 ss_m40   2.08 tt_85       1.82 ss_85    2.31 ff_m40
-q_mismatch            1.72          2.44             1.80          2.19
-supply_current (uA)   15.0 ff_m40   24.0 ss_85       16.3 ss_m40   26.5 ff_85
+q                     1.90 ss_m40   2.08 tt_85       1.82 ss_85    2.31 ff_m40
+q_mismatch            1.71          2.54             1.80          2.19
+supply_current (uA)   15.1 ff_m40   24.0 ss_85       16.3 ss_m40   26.5 ff_85
 inductance_error (%)  4.10 ss_85    5.90 ff_m40      0.10 ff_27    6.17 ss_85
 f0_in_offset (MHz)    1.012 ss_m40  1.038 tt_85      0.996 ss_85   1.061 ff_m40
-q_in_offset           1.89 ss_m40   2.08 tt_85       1.82 ss_85    2.31 ff_m40
-l_error_mismatch (%)  1.61          7.10             0.30          5.51
+q_in_offset           1.90 ss_m40   2.08 tt_85       1.82 ss_85    2.31 ff_m40
+l_error_mismatch (%)  2.40          8.83             0.30          5.51
 ====================  ============  ===============  ============  ===============
 
 With CC in place IN's DC does not reach X or W. X, W and Z read the same with IN at VCM and at
@@ -480,14 +484,14 @@ The row ``gm_mismatch`` stands as out of reach on both kits with these attempts,
 release's bias changes the trade of gate area against the enable time.
 
 Over the rows' 30 samples, before (``signoff run`` of both configurations, 2026-12-25, and
-``signoff sim ... zin --schematic --samples 30`` for gm, which had no row yet) and after (``signoff run`` of both configurations, 2026-12-26, the netlists of commit 9def548):
+``signoff sim ... zin --schematic --samples 30`` for gm, which had no row yet) and after (``signoff run`` of both configurations, 2026-12-26, SKY130 with the netlists of commit COMMITNEXT and the extracted bias, SG13G2 with those of commit 9def548):
 
 ====================  ==============  =============  ==============  =============
 figure                SKY130 before   SKY130 after   SG13G2 before   SG13G2 after
 ====================  ==============  =============  ==============  =============
-gm sigma/mean         0.065           0.0494         0.031           0.0307
-q_mismatch            1.46 to 2.42    1.72 to 2.44   1.83 to 2.28    1.80 to 2.19
-l_error_mismatch (%)  1.14 to 8.78    1.61 to 7.10   0.08 to 6.54    0.30 to 5.51
+gm sigma/mean         0.065           0.0419         0.031           0.0307
+q_mismatch            1.46 to 2.42    1.71 to 2.54   1.83 to 2.28    1.80 to 2.19
+l_error_mismatch (%)  1.14 to 8.78    2.40 to 8.83   0.08 to 6.54    0.30 to 5.51
 ====================  ==============  =============  ==============  =============
 
 A larger draw of 100 samples at tt_27 was run on both kits after the zin bench took G and C1 from

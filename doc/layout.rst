@@ -25,8 +25,8 @@ cgm_bias
 .. image:: cgm_bias_layout.png
 
 The picture is rendered from ``build/gds/cgm_bias.gds`` by ``python doc/layout_picture.py
-build/gds/cgm_bias.gds cgm_bias doc/cgm_bias_layout.png --width 900``. The cell is 90.73 by
-78.92 um (7160 um2 in Magic's report, 7203 um2 as ``cgm_bias.area_um2`` of ``signoff run``).
+build/gds/cgm_bias.gds cgm_bias doc/cgm_bias_layout.png --width 900``. The cell is 90.03 by
+81.72 um (7357 um2 in Magic's report, 7400 um2 as ``cgm_bias.area_um2`` of ``signoff run``).
 Rows from the bottom:
 
 ===  ======================================================================================
@@ -57,7 +57,7 @@ those arrays are built by halves.
 Checks
 ------
 
-``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit 9def548) gives for
+``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit COMMITNEXT) gives for
 cgm_bias:
 
 =====  ===============================================================
@@ -65,8 +65,8 @@ check  result
 =====  ===============================================================
 drc    no violation, in Magic's full rules and the kit's KLayout deck
 lvs    96 devices and 5 ports match, port order as configured
-pex    507.6 fF of wiring
-lef    5 pins, 90.73 by 78.935 um, no metal outside a PIN or OBS
+pex    498.2 fF of wiring
+lef    5 pins, 90.03 by 81.735 um, no metal outside a PIN or OBS
 =====  ===============================================================
 
 Magic writes each 0.69 um strip of res_xhigh_po as the kit's fixed-width device
@@ -99,41 +99,42 @@ Once cgm_bias is drawn, signoff gives each bench that lists it the extracted net
 bench takes its IBIAS from the extracted bias as well as the extracted vdba, the zin bench takes the
 extracted bias with the gyrator's schematic, and the benches of gyrator_bpf list cgm_bias too. Their
 cells then carry the extracted bias first and gyrator_bpf's own file after it, and ngspice keeps the
-first definition of a subcircuit and ignores the schematic copy with a warning. The vdba and zin rows
-below come from the run above, the others from ``signoff sim signoff/bpf_sky130.toml ac supply
-standby enable`` (2026-12-26, the same netlists):
+first definition of a subcircuit and ignores the schematic copy with a warning. From the run above:
 
-===================  ==============  ==================================  ===============
-row                  limit           result                              extracted
-===================  ==============  ==================================  ===============
-vdba_a0              2000 min        7034 (ff_85) to 7987                vdba, bias
-vdba_rout            500 Ohm max     271 to 309 Ohm (ss_m40)             vdba, bias
-vdba_margin          50 mV min       118.6 mV (ss_m40) to 217.9 mV       vdba, bias
-vdba_margin_swing    50 mV min       80.8 mV (ss_85, W 150 mV low)       vdba, bias
-vdba_margin_vcm      50 mV min       63.4 mV (ss_m40, VCM 0.456 V)       vdba, bias
-vdba_buffer_gain     0.99 min        0.99399 (ff_m40) to 0.99443         vdba, bias
-vdba_ringing         0.25 max        0.164 to 0.203 (ff_m40)             vdba, bias
-inductance_error     10% max         4.10 to 5.90% (ff_m40)              bias
-l_error_mismatch     10% max         1.61 to 7.10% over 30 samples       bias
-gm_mismatch          0.02 max        0.0494 over 30 samples              bias
-f0                   0.7 to 1.4 MHz  1.012 (ss_m40) to 1.038 MHz         bias
-q                    1.4 to 2.8      1.895 (ss_m40) to 2.080             bias
-q_mismatch           1.4 to 2.8      1.743 to 2.624 over 30 samples      bias
-supply_current       30 uA max       15.04 to 23.97 uA (ss_85)           bias
-powerdown_current    100 nA max      0.87 to 1.14 nA                     bias
-bias_settling        10 us max       3.15 to 5.27 us (ss_m40)            bias
-output_settling      10 us max       8.35 to 12.79 us (ss_m40), 4 over   bias
-fast_start_window    7 us max        5.15 to 9.51 us (ss_m40), 3 over    bias
-fast_start_slew      0.5 max         0.223 to 0.279 (ss_m40)             bias
-fast_start_current   30 uA max       17.32 to 27.76 uA (ff_85)           bias
-===================  ==============  ==================================  ===============
+==================  ==============  ==============================  ==========
+row                 limit           result                          extracted
+==================  ==============  ==============================  ==========
+vdba_a0             2000 min        7034 (ff_85) to 7987            vdba, bias
+vdba_rout           500 Ohm max     271 to 309 Ohm (ss_m40)         vdba, bias
+vdba_margin         50 mV min       118.6 mV (ss_m40) to 217.9 mV   vdba, bias
+vdba_margin_swing   50 mV min       80.8 mV (ss_85, W 150 mV low)   vdba, bias
+vdba_margin_vcm     50 mV min       63.4 mV (ss_m40, VCM 0.456 V)   vdba, bias
+vdba_buffer_gain    0.99 min        0.99399 (ff_m40) to 0.99443     vdba, bias
+vdba_ringing        0.25 max        0.164 to 0.203 (ff_m40)         vdba, bias
+inductance_error    10% max         4.10 to 5.90% (ff_m40)          bias
+l_error_mismatch    10% max         2.40 to 8.83% over 30 samples   bias
+gm_mismatch         0.02 max        0.0419 over 30 samples          bias
+f0                  0.7 to 1.4 MHz  1.012 (ss_m40) to 1.038 MHz     bias
+q                   1.4 to 2.8      1.895 (ss_m40) to 2.080         bias
+q_mismatch          1.4 to 2.8      1.709 to 2.536 over 30 samples  bias
+supply_current      30 uA max       15.06 to 24.03 uA (ss_85)       bias
+powerdown_current   100 nA max      0.87 to 1.23 nA (ff_27)         bias
+bias_settling       10 us max       1.78 to 2.46 us (ss_m40)        bias
+output_settling     10 us max       7.27 to 9.68 us (ss_m40)        bias
+fast_start_window   7 us max        3.65 to 6.39 us (ss_m40)        bias
+fast_start_slew     0.5 max         0.323 to 0.385 (ff_85)          bias
+fast_start_current  30 uA max       17.29 to 27.99 uA (ff_85)       bias
+==================  ==============  ==============================  ==========
 
-The extracted bias starts more slowly than its schematic. At ss_m40 the bias settles in 5.27 us
-against 2.48 us at most on the schematic, and the fast-start window, which the bias current
-times, ends later with it, so output_settling misses at tt_m40, ss_m40, ss_27 and ff_m40 and the
-window at the three -40 C corners. The extraction adds 26 fF of wiring on the start-up node s and
-80 and 99 fF on a and b. Scratch runs of the enable bench at ss_m40 on the extracted netlist with
-some of its capacitors left out read:
+The first drawing of the bias started too slowly once extracted. With the start-up pull-up msp at
+0.42/20 um and ctk at 14.7 by 14.7 um, the extracted bias settled in 5.27 us at ss_m40 against
+2.48 us at most on the schematic, and the fast-start window, which the bias current times, ended
+later with it, so output_settling missed at four corners (12.79 us at ss_m40) and the window at the
+three -40 C corners (``signoff sim signoff/bpf_sky130.toml ac supply standby enable``, 2026-12-26,
+the netlists of commit 9def548). The extraction adds 26 fF of wiring on the start-up node s and 80
+and 99 fF on a and b, and msp, starved so that it cannot hold s high once the loop runs, charged s
+slowly. Scratch runs of the enable bench at ss_m40 on that extracted netlist with some of its
+capacitors left out, or with msp changed, read:
 
 ===============================================  ================  ===============  ===========
 netlist                                          bias_settle (us)  out_settle (us)  window (us)
@@ -146,10 +147,10 @@ as extracted, msp 0.42/2 um in place of 0.42/20  2.53              9.85         
 as extracted, msp 0.42/0.5 um                    2.06              9.64             6.36
 ===============================================  ================  ===============  ===========
 
-The start-up's pull-up msp is starved so that it cannot hold s high once the loop runs, and it
-charges s through the extraction's wiring slowly. A stronger pull-up is the likely fix, but it must
-be shown to leave s low at every corner once the bias runs, and the output's 10 us budget has little
-room at -40 C even then. The two rows stand on ``signoff/pending`` with these figures.
+msp is now 0.42/2 um and ctk 14 by 14 um, which shortens the window by about 9%. The bias then
+settles in 2.46 us and the output in 9.68 us at ss_m40, and s rests at 3.8 mV at tt_27 and
+11.9 mV at ff_85, where msi carries 0.11 nA (the table above and the supply bench's
+``startup_gate`` and ``startup_pa``). The output's 10 us leaves 0.32 us at ss_m40.
 
 RB against R
 ------------

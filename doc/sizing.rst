@@ -218,43 +218,43 @@ Results
 -------
 
 The design target on both kits, from ``make`` (``lougyr size --out build/netlists`` with the
-committed centring of 2026-12-25, commit 344b61e), typed out by ``doc/sizing_tables.py design``:
+committed centring of 2026-12-26, commit COMMITNEXT), typed out by ``doc/sizing_tables.py design``:
 
 ===================================  ======  ======
 quantity                             SKY130  SG13G2
 ===================================  ======  ======
-gm (uS)                              20.72   21.34
-gm R                                 1.129   1.102
-R (kOhm)                             54.5    51.66
-L (mH)                               13.08   12.1
+gm (uS)                              20.52   21.4
+gm R                                 1.111   1.104
+R (kOhm)                             54.13   51.57
+L (mH)                               13.12   12.04
 C1 = C2 (pF)                         4.974   4.998
 CF drawn (pF)                        1.492   1.499
 CF target less CF drawn (pF)         0.451   0.444
-RF (kOhm)                            183.9   178.7
+RF (kOhm)                            187     177.9
 RF without parasitics (kOhm)         159.2   159.2
 CC (pF)                              8.456   8.996
-RB (kOhm)                            54.5    64.58
+RB (kOhm)                            54.13   64.46
 RDC (MOhm)                           10      3.8
 f0 uncompensated (MHz)               0.909   0.909
 Q uncompensated                      1.619   1.619
 L error at f0/10 from RDC (%)        0.102   0.697
 pair gm/ID (S/A)                     13.5    12
-IBIAS, pair a side (uA)              1.535   1.778
-folded branch (uA)                   0.9029  0.8891
-follower (uA)                        4.085   6.218
-vdba (uA)                            14.74   18.67
-bias reference (uA)                  3.07    3.556
-supply, steady (uA)                  17.81   22.22
-supply, fast-start window (uA)       20.24   22.67
-supply at 85 C, steady (uA)          26.38   26.49
-supply at 85 C, window settled (uA)  28.8    26.65
-supply at 85 C, window peak (uA)     31.09   27.37
-ready after enable, tt 27 C (us)     7.52    7.09
-ready after enable, ss -40 C (us)    9.46    8.22
-f0 simulated, estimates (MHz)        0.9983  0.9981
-Q simulated, estimates               2.012   1.998
-f0 simulated, bare (MHz)             1.026   1.025
-Q simulated, bare                    2.028   2.014
+IBIAS, pair a side (uA)              1.52    1.783
+folded branch (uA)                   0.8943  0.8916
+follower (uA)                        4.065   6.227
+vdba (uA)                            14.62   18.71
+bias reference (uA)                  3.041   3.567
+supply, steady (uA)                  17.66   22.28
+supply, fast-start window (uA)       20.07   22.72
+supply at 85 C, steady (uA)          26.16   26.52
+supply at 85 C, window settled (uA)  28.55   26.69
+supply at 85 C, window peak (uA)     29.15   27.34
+ready after enable, tt 27 C (us)     7.1     7.08
+ready after enable, ss -40 C (us)    8.83    8.2
+f0 simulated, estimates (MHz)        1       0.9996
+Q simulated, estimates               2.01    1.992
+f0 simulated, bare (MHz)             1.028   1.026
+Q simulated, bare                    2.027   2.008
 ===================================  ======  ======
 
 The tank's figures are the same on both kits, because the model holds the vdba ideal. After
@@ -268,31 +268,31 @@ Device sizes (W / L in um, one unit of the pair a side):
 ============  ===============  ===============
 device        SKY130 W/L (um)  SG13G2 W/L (um)
 ============  ===============  ===============
-mnb           2.97 / 2         3.38 / 4
-mnb2          2.97 / 2         3.38 / 4
-mpb           5.83 / 2         14.7 / 4
-mpbn          3.43 / 2         none
-mnb3          1.75 / 2         1.69 / 4
-pair          1.67 / 2         1.01 / 2
-mpt           11.65 / 2        29.4 / 4
-mn            4.72 / 2         5.07 / 4
-mnc           1.75 / 1         7.11 / 1
-mpm           3.43 / 2         0.93 / 4
-mpc           3.43 / 1         7.11 / 2
-mpf           15.51 / 2        31.09 / 2
-mnr           2.97 / 2         3.38 / 4
-mnf1          8.17 / 1         34.2 / 1
-mnf2          4.08 / 2         4.15 / 1
-mnls          3.61 / 1         0.44 / 8
+mnb           2.95 / 2         3.38 / 4
+mnb2          2.95 / 2         3.38 / 4
+mpb           5.77 / 2         14.73 / 4
+mpbn          3.39 / 2         none
+mnb3          1.73 / 2         1.69 / 4
+pair          1.65 / 2         1.01 / 2
+mpt           11.54 / 2        29.46 / 4
+mn            4.68 / 2         5.07 / 4
+mnc           1.73 / 1         7.13 / 1
+mpm           3.39 / 2         0.94 / 4
+mpc           3.39 / 1         7.13 / 2
+mpf           15.43 / 2        31.13 / 2
+mnr           1.52 / 20        1.69 / 4
+mnf1          8.13 / 1         34.25 / 1
+mnf2          4.07 / 2         4.15 / 1
+mnls          3.58 / 1         0.45 / 8
 mncc          4 / 3.5          3 / 3
 mnbc          0.45 / 8         none
-mpbc          0.95 / 8         0.36 / 3.72
+mpbc          0.94 / 8         0.36 / 3.72
 nswitch       1 / 0.15         1 / 0.13
 pswitch       1 / 0.15         1 / 0.13
 ninv          1 / 0.15         1 / 0.13
 pinv          1 / 0.15         1 / 0.13
 mnfs          4 / 0.15         4 / 0.13
-msp           0.42 / 20        0.15 / 20
+msp           0.42 / 2         0.15 / 20
 msn           0.42 / 2         4 / 1
 msi           4 / 1            1 / 1
 zswitch_n     2 / 0.15         1 / 0.13
@@ -301,19 +301,19 @@ clamp         1 / 0.15         1 / 0.13
 slow_clamp    1 / 0.5          1 / 0.5
 boost_switch  1 / 0.5          none
 mtc           1.62 / 8         1 / 32
-ctk           14.7 / 14.7      9.5 / 9.5
+ctk           14 / 14          9.5 / 9.5
 mtn           1 / 1            0.15 / 4
-mpfb          7.75 / 2         none
-mnf1b         4.08 / 1         none
-mbt           none             4.9 / 4
-mbsi          none             4.9 / 4
-mnbx          none             3.56 / 8
+mpfb          7.72 / 2         none
+mnf1b         4.07 / 1         none
+mbt           none             4.91 / 4
+mbsi          none             4.91 / 4
+mnbx          none             3.57 / 8
 mba           none             0.5 / 2
 mbb           none             0.7 / 2
 mbm           none             0.3 / 4
 mbk           none             1.1 / 2
 mbs           none             1.5 / 1
-mnfc          none             49.74 / 1
+mnfc          none             49.81 / 1
 ============  ===============  ===============
 
 The L error at f0/10 from RDC is a^2/(1 + a^2) with a = 1/(w C2 RDC): 2.47% at 2 MOhm and

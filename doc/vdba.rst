@@ -79,7 +79,7 @@ P      input      non-inverting input, at VCM through R in the gyrator
 N      input      inverting input, the inductor node X
 Z      output     current output, Iz = gm (Vp - Vn)
 W      output     buffered copy of Z, one nfet Vgs lower
-IBIAS  input      bias current into the cell, 1.535 uA (SKY130), 1.778 uA (SG13G2)
+IBIAS  input      bias current into the cell, 1.52 uA (SKY130), 1.783 uA (SG13G2)
 EN     input      high to enable
 FS     input      fast start, high for the window after each enable
 VDD    supply     1.8 V on SKY130, 1.2 V on SG13G2
@@ -95,7 +95,7 @@ Operating point
 quantity                   SKY130           SG13G2
 =========================  ===============  ===============
 VCM, the DC level of P, N  0.40 V           0.35 V
-IBIAS, sized               1.535 uA         1.778 uA
+IBIAS, sized               1.52 uA          1.783 uA
 IBIAS from cgm_bias        1.32 to 2.07 uA  1.26 to 2.03 uA
 input pair, each side      IBIAS            IBIAS
 each folded branch         0.59 IBIAS       IBIAS/2

@@ -93,9 +93,9 @@ FAMILIES = {
         fixed={"mnf1": Size(8, 1), "mnf2": Size(4, 2), "mnls": Size(4, 1), "mncc": Size(4, 3.5), "mnr": Size(1.5, 20),
                "mnbc": Size(0.5, 8), "mpbc": Size(1.05, 8),
                "nswitch": Size(1, 0.15), "pswitch": Size(1, 0.15), "ninv": Size(1, 0.15), "pinv": Size(1, 0.15),
-               "mnfs": Size(4, 0.15), "msp": Size(0.42, 20), "msn": Size(0.42, 2), "msi": Size(4, 1),
+               "mnfs": Size(4, 0.15), "msp": Size(0.42, 2), "msn": Size(0.42, 2), "msi": Size(4, 1),
                "zswitch_n": Size(2, 0.15), "zswitch_p": Size(2, 0.15), "clamp": Size(1, 0.15), "slow_clamp": Size(1, 0.5), "boost_switch": Size(1, 0.5),
-               "mtc": Size(1.62, 8), "ctk": Size(14.7, 14.7), "mtn": Size(1, 1)}),
+               "mtc": Size(1.62, 8), "ctk": Size(14, 14), "mtn": Size(1, 1)}),
     "sg13g2": Family(
         length=4.0, nmos_gm_id=14.5, pmos_gm_id=15.0, pair_gm_id=12.0, follower=6e-6, boost=0.0,
         fixed={"mnf1": Size(33, 1), "mnf2": Size(4, 1), "mnls": Size(0.5, 8), "mncc": Size(3, 3), "mpbc": Size(0.4, 3.72),

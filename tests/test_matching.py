@@ -8,7 +8,7 @@ import pytest
 from lougyr import kits, matching, sizing, table
 
 # sigma over mean of zin.gm over the 30 samples of signoff's gm_mismatch row, signoff run of 2026-12-26 (doc/filter.rst, Mismatch)
-SIMULATED = {"sky130": 0.0494}
+SIMULATED = {"sky130": 0.0419}
 
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,4 @@
-* centring cell for sky130, written by lougyr through Hdl21 7.0.0 from lougyr/centre.py with the sizes of lougyr/sizing.py, size report ec58fb01857175e8
+* centring cell for sky130, written by lougyr through Hdl21 7.0.0 from lougyr/centre.py with the sizes of lougyr/sizing.py, size report 57830b42e4d556c0
 .SUBCKT centring A1 A2 CT R1 R2 VDD VSS
 xmp1_0 A1 A1 VDD VDD  sky130_fd_pr__pfet_01v8 w='1.65' l='2' nf='1' ad='0.4785' As='0.4785' pd='3.88' ps='3.88' nrd='0.175758' nrs='0.175758' sa='0' sb='0' sd='0' mult='1' m='1'
 xmp1_1 A1 A1 VDD VDD  sky130_fd_pr__pfet_01v8 w='1.65' l='2' nf='1' ad='0.4785' As='0.4785' pd='3.88' ps='3.88' nrd='0.175758' nrs='0.175758' sa='0' sb='0' sd='0' mult='1' m='1'

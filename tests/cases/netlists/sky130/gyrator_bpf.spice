@@ -1,4 +1,4 @@
-* gyrator_bpf and every cell under it for sky130, written by lougyr through Hdl21 7.0.0 from lougyr/circuits with the sizes of lougyr/sizing.py, size report ec58fb01857175e8
+* gyrator_bpf and every cell under it for sky130, written by lougyr through Hdl21 7.0.0 from lougyr/circuits with the sizes of lougyr/sizing.py, size report 57830b42e4d556c0
 .SUBCKT vdba P N Z W IBIAS EN FS VDD VSS
 xmnb2 vbp IBIAS VSS VSS  sky130_fd_pr__nfet_01v8 w='2.95' l='2' nf='1' ad='0.8555' As='0.8555' pd='6.48' ps='6.48' nrd='0.098305' nrs='0.098305' sa='0' sb='0' sd='0' mult='1' m='1'
 xmnb IBIAS IBIAS VSS VSS  sky130_fd_pr__nfet_01v8 w='2.95' l='2' nf='1' ad='0.8555' As='0.8555' pd='6.48' ps='6.48' nrd='0.098305' nrs='0.098305' sa='0' sb='0' sd='0' mult='1' m='1'
@@ -176,7 +176,7 @@ xmpo_1 IBIAS a VDD VDD  sky130_fd_pr__pfet_01v8 w='1.65' l='2' nf='1' ad='0.4785
 xmpo_2 IBIAS a VDD VDD  sky130_fd_pr__pfet_01v8 w='1.65' l='2' nf='1' ad='0.4785' As='0.4785' pd='3.88' ps='3.88' nrd='0.175758' nrs='0.175758' sa='0' sb='0' sd='0' mult='1' m='1'
 xmpo_3 IBIAS a VDD VDD  sky130_fd_pr__pfet_01v8 w='1.65' l='2' nf='1' ad='0.4785' As='0.4785' pd='3.88' ps='3.88' nrd='0.175758' nrs='0.175758' sa='0' sb='0' sd='0' mult='1' m='1'
 xmspe sp enb VDD VDD  sky130_fd_pr__pfet_01v8 w='1' l='0.15' nf='1' ad='0.29' As='0.29' pd='2.58' ps='2.58' nrd='0.29' nrs='0.29' sa='0' sb='0' sd='0' mult='1' m='1'
-xmsp s b sp VDD  sky130_fd_pr__pfet_01v8 w='0.42' l='20' nf='1' ad='0.1218' As='0.1218' pd='1.42' ps='1.42' nrd='0.690476' nrs='0.690476' sa='0' sb='0' sd='0' mult='1' m='1'
+xmsp s b sp VDD  sky130_fd_pr__pfet_01v8 w='0.42' l='2' nf='1' ad='0.1218' As='0.1218' pd='1.42' ps='1.42' nrd='0.690476' nrs='0.690476' sa='0' sb='0' sd='0' mult='1' m='1'
 xmsn s b VSS VSS  sky130_fd_pr__nfet_01v8 w='0.42' l='2' nf='1' ad='0.1218' As='0.1218' pd='1.42' ps='1.42' nrd='0.690476' nrs='0.690476' sa='0' sb='0' sd='0' mult='1' m='1'
 xmsi a s b VSS  sky130_fd_pr__nfet_01v8 w='4' l='1' nf='1' ad='1.16' As='1.16' pd='8.58' ps='8.58' nrd='0.0725' nrs='0.0725' sa='0' sb='0' sd='0' mult='1' m='1'
 xmpinv enb EN VDD VDD  sky130_fd_pr__pfet_01v8 w='1' l='0.15' nf='1' ad='0.29' As='0.29' pd='2.58' ps='2.58' nrd='0.29' nrs='0.29' sa='0' sb='0' sd='0' mult='1' m='1'
@@ -185,7 +185,7 @@ xmpsw_a a EN VDD VDD  sky130_fd_pr__pfet_01v8 w='1' l='0.15' nf='1' ad='0.29' As
 xmnsw_b b enb VSS VSS  sky130_fd_pr__nfet_01v8 w='1' l='0.15' nf='1' ad='0.29' As='0.29' pd='2.58' ps='2.58' nrd='0.29' nrs='0.29' sa='0' sb='0' sd='0' mult='1' m='1'
 xmnsw_s s enb VSS VSS  sky130_fd_pr__nfet_01v8 w='1' l='0.15' nf='1' ad='0.29' As='0.29' pd='2.58' ps='2.58' nrd='0.29' nrs='0.29' sa='0' sb='0' sd='0' mult='1' m='1'
 xmtc t a VDD VDD  sky130_fd_pr__pfet_01v8 w='1.62' l='8' nf='1' ad='0.4698' As='0.4698' pd='3.82' ps='3.82' nrd='0.179012' nrs='0.179012' sa='0' sb='0' sd='0' mult='1' m='1'
-xctk t VSS  sky130_fd_pr__cap_mim_m3_1 w='14.7' l='14.7'
+xctk t VSS  sky130_fd_pr__cap_mim_m3_1 w='14.0' l='14.0'
 xmtr t enb VSS VSS  sky130_fd_pr__nfet_01v8 w='1' l='0.15' nf='1' ad='0.29' As='0.29' pd='2.58' ps='2.58' nrd='0.29' nrs='0.29' sa='0' sb='0' sd='0' mult='1' m='1'
 xmtu uu a VDD VDD  sky130_fd_pr__pfet_01v8 w='1.65' l='2' nf='1' ad='0.4785' As='0.4785' pd='3.88' ps='3.88' nrd='0.175758' nrs='0.175758' sa='0' sb='0' sd='0' mult='1' m='1'
 xmts u t uu VDD  sky130_fd_pr__pfet_01v8 w='1' l='0.15' nf='1' ad='0.29' As='0.29' pd='2.58' ps='2.58' nrd='0.29' nrs='0.29' sa='0' sb='0' sd='0' mult='1' m='1'

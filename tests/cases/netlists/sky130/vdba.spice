@@ -1,4 +1,4 @@
-* vdba for sky130, written by lougyr through Hdl21 7.0.0 from lougyr/circuits with the sizes of lougyr/sizing.py, size report ec58fb01857175e8
+* vdba for sky130, written by lougyr through Hdl21 7.0.0 from lougyr/circuits with the sizes of lougyr/sizing.py, size report 57830b42e4d556c0
 .SUBCKT vdba P N Z W IBIAS EN FS VDD VSS
 xmnb2 vbp IBIAS VSS VSS  sky130_fd_pr__nfet_01v8 w='2.95' l='2' nf='1' ad='0.8555' As='0.8555' pd='6.48' ps='6.48' nrd='0.098305' nrs='0.098305' sa='0' sb='0' sd='0' mult='1' m='1'
 xmnb IBIAS IBIAS VSS VSS  sky130_fd_pr__nfet_01v8 w='2.95' l='2' nf='1' ad='0.8555' As='0.8555' pd='6.48' ps='6.48' nrd='0.098305' nrs='0.098305' sa='0' sb='0' sd='0' mult='1' m='1'
