@@ -351,7 +351,7 @@ layout is not drawn yet, and the SG13G2 layout belongs to the next release.
 
 The tables of this section are typed out from the runs' folders by ``doc/filter_tables.py``.
 
-SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit COMMITNEXT), schematic of the gyrator and extracted bias:
+SKY130, from ``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit 57ed8e2), schematic of the gyrator and extracted bias:
 
 ======  ========  ====  ===========  =====  ========  ==========
 corner  f0 (MHz)  q     l_error (%)  gm_r   idd (uA)  ibias (uA)
@@ -484,7 +484,7 @@ The row ``gm_mismatch`` stands as out of reach on both kits with these attempts,
 release's bias changes the trade of gate area against the enable time.
 
 Over the rows' 30 samples, before (``signoff run`` of both configurations, 2026-12-25, and
-``signoff sim ... zin --schematic --samples 30`` for gm, which had no row yet) and after (``signoff run`` of both configurations, 2026-12-26, SKY130 with the netlists of commit COMMITNEXT and the extracted bias, SG13G2 with those of commit 9def548):
+``signoff sim ... zin --schematic --samples 30`` for gm, which had no row yet) and after (``signoff run`` of both configurations, 2026-12-26, SKY130 with the netlists of commit 57ed8e2 and the extracted bias, SG13G2 with those of commit 9def548):
 
 ====================  ==============  =============  ==============  =============
 figure                SKY130 before   SKY130 after   SG13G2 before   SG13G2 after

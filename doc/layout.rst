@@ -57,7 +57,7 @@ those arrays are built by halves.
 Checks
 ------
 
-``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit COMMITNEXT) gives for
+``signoff run signoff/bpf_sky130.toml`` (2026-12-26, the netlists of commit 57ed8e2) gives for
 cgm_bias:
 
 =====  ===============================================================

@@ -218,7 +218,7 @@ Results
 -------
 
 The design target on both kits, from ``make`` (``lougyr size --out build/netlists`` with the
-committed centring of 2026-12-26, commit COMMITNEXT), typed out by ``doc/sizing_tables.py design``:
+committed centring of 2026-12-26, commit 57ed8e2), typed out by ``doc/sizing_tables.py design``:
 
 ===================================  ======  ======
 quantity                             SKY130  SG13G2
