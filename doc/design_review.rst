@@ -721,3 +721,9 @@ Y8, ``mult`` against ``m`` (low, not applicable)
 The review found these sound: the SKY130 headroom of the reference at 1.62 V (mnr1's Vds at least
 0.39 V against 0.20 V of Vdsat), SG13G2's at 1.08 V, gm R tracking over corners, one length for
 every device of a gate, the start-up with the new node b, and the power-down leakage.
+
+The extraction of the bias then found what the review had not. The wiring on the start-up node s
+and on a and b slowed the extracted bias's start to 5.27 us at ss_m40, and output_settling missed at
+four corners. The start-up's pull-up msp went from 0.42/20 to 0.42/2 um and the timer's capacitor
+from 14.7 to 14 um a side, after which every enable row is met with the extracted bias (the layout
+document, Rows with the extracted bias).

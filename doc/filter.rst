@@ -416,7 +416,7 @@ The gm of the input pair spreads with every device that sets the tail's current:
 plain and degenerated sides, its nfet mirror, the output units, and the vdba's mirrors from IBIAS
 to the tail. Each stage's current error is its gm/ID times its threshold mismatch, and the
 reference's own errors reach the current over the small drop across RB, about 80 mV. RB's own
-mismatch reaches gm directly, since gm R B is what the loop holds. ``lougyr study matching`` moves
+mismatch reaches gm directly, since gm RB is what the loop holds. ``lougyr study matching`` moves
 each device's threshold by 1 mV in turn with the bias and the gyrator at tt, 27 C, and weighs
 each step by the kit's matching constant over the square root of the device's area (SKY130
 3.356 mV um for the nfet and 5.856 mV um for the pfet, SG13G2 3.9 and 2.2 mV um). The largest

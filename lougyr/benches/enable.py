@@ -34,9 +34,11 @@ PROBE = "gyrator_bpf_probe"
 # carry most runs through the switches' edges. The SG13G2 transients still lost their time step
 # in a few of 72 decks with any one setting, each time a different deck, so a deck that fails is
 # run once more with the gear method and then with 10 fF a node. A relative tolerance of 0.1%
-# is not among them: it let the operating point settle with X at -1.26 V.
+# is not among them: it let the operating point settle with X at -1.26 V. At the landing test's
+# SKY130 target, dynamic gmin stepping put X at 278 V in every one of those, and a smaller gmin
+# factor steps past it to X at VCM, as in the filter benches.
 SHUNT = ".option rshunt=1e12 abstol=1e-10 chgtol=1e-13 cshunt=1e-15"
-RETRIES = ("", "method=gear", "cshunt=1e-14")
+RETRIES = ("", "method=gear", "cshunt=1e-14", "gminfactor=3")
 JUNCTION = 0.7  # V, no node of the filter lies further outside the supply
 
 # kinds of enable: (name, deck, initial X, M and Z as a fraction of VDD, IN's DC as 'vcm', 'low' or 'high')
