@@ -713,7 +713,7 @@ Y6, RB as two strings (low, taken)
    a string where R is 11, so the ratio keeps its whole-unit step.
 
 Y7, area (low, measured)
-   cgm_bias is 7203 um2 as drawn, most of it the nfet mirror's 20 um units and RB's 46 strips.
+   cgm_bias is 7400 um2 as drawn, most of it the nfet mirror's 20 um units and RB's 46 strips.
 
 Y8, ``mult`` against ``m`` (low, not applicable)
    The project writes each unit as its own instance with ``mult = 1`` and ``m = 1``.
