@@ -4,7 +4,10 @@ import math
 import re
 from pathlib import Path
 
-from . import kits, sizing, table
+from . import centre, kits, sizing, spice, table
+from .benches import filter as bench
+from .benches.measure import mos_devices, subcircuit
+from .benches.vdba import SATURATION
 
 # threshold mismatch of one device, V um over sqrt(W L): SKY130's sw_mm_vth0_* in models_global.spice,
 # SG13G2's *_delvto_mm in sg13g2_moslv_mismatch.lib
@@ -81,11 +84,6 @@ def microns(number, suffix):
 def sensitivity_deck(design, folder):
     """(deck text, [(device path, type, w, l)]) of the zin circuit at its operating point, with each MOS
     device of the vdba and the bias moved in turn and set back."""
-    from . import centre
-    from .benches import filter as bench
-    from .benches.measure import mos_devices, subcircuit
-    from .benches.vdba import SATURATION
-
     kit = kits.kit(design.kit)
     models, cells, text = centre.prepared(kit, design, folder, "tt", 27)
     body, _, probes = bench.zin_circuit(kit, text, design.target.f0 / 10)
@@ -136,8 +134,6 @@ def read_sensitivity(log, devices, kit_name):
 
 def study(kit_name, work):
     """(groups by share, MOS share, RB's, total, hand estimate) of the design target, in %."""
-    from . import spice
-
     design = sizing.design_target(kit_name)
     kit = kits.kit(kit_name)
     folder = (Path(work) / kit_name / "matching").resolve()

@@ -143,23 +143,24 @@ proc mirror_rows {units} {
     return $rows
 }
 
-# resistor strips
-
-proc strip_cell {device} {
+# one cell of the kit's generator for each size of a passive
+proc kit_cell {device kind parameters} {
     global cell
-    set name [format "%s_xhigh_w%s_l%s" $cell [string map {. p} [dict get $device w]] [string map {. p} [dict get $device l]]]
+    set name [format "%s_%s_w%s_l%s" $cell $kind [string map {. p} [dict get $device w]] [string map {. p} [dict get $device l]]]
     if {[cellname list exists $name] eq 0} {
         load $name -silent
         set generator [dict get $device generator]
         sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] \
-            [dict create w [dict get $device w] l [dict get $device l] m 1 nx 1 guard 0]]
+            [dict create w [dict get $device w] l [dict get $device l]] $parameters]
     }
     return $name
 }
 
+# resistor strips
+
 proc strip_item {device bottom top} {
     global strip_margin strip_pin
-    set name [strip_cell $device]
+    set name [kit_cell $device xhigh {m 1 nx 1 guard 0}]
     lassign [cell_box $name] x0 y0 x1 y1
     set height [expr {$y1 - $y0 + 2.0 * $strip_margin}]
     set pins [list \
@@ -233,24 +234,12 @@ proc resistor_items {resistors others ports} {
 
 # capacitor
 
-proc cap_cell {device} {
-    global cell
-    set name [format "%s_mim_w%s_l%s" $cell [string map {. p} [dict get $device w]] [string map {. p} [dict get $device l]]]
-    if {[cellname list exists $name] eq 0} {
-        load $name -silent
-        set generator [dict get $device generator]
-        sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] \
-            [dict create w [dict get $device w] l [dict get $device l] nx 1 ny 1]]
-    }
-    return $name
-}
-
 # The bottom plate is reached by a metal3 tab below it. The top plate is lifted on metal4 over
 # the edge of the bottom plate to a via stack above it, 1.2 um clear of the plate as other
 # metal3 must be.
 proc cap_item {device} {
     global tab_depth lift lift_run
-    set name [cap_cell $device]
+    set name [kit_cell $device mim {nx 1 ny 1}]
     lassign [cell_box $name] x0 y0 x1 y1
     set width [expr {$x1 - $x0}]
     set plate_top [expr {$tab_depth + $y1 - $y0}]
