@@ -225,9 +225,9 @@ def test_passive_pieces_move_the_unit_resistor(tmp_path):
     assert found["high_27"]["r_unit"] / typical == pytest.approx(1.15, abs=1e-3)
     # the design's unit, and its temperature coefficient as the temperature study read it on the
     # 0.69 x 2.16 um unit (7.539, 6.811 and 6.293 kOhm), less the heads' larger share of a shorter unit
-    assert typical * 1e3 == pytest.approx(sizing.design_target("sky130").passives.unit_value, rel=0.005)
-    assert found["typical_-40"]["r_unit"] / typical == pytest.approx(7.539 / 6.811, rel=0.005)
-    assert found["typical_85"]["r_unit"] / typical == pytest.approx(6.293 / 6.811, rel=0.005)
+    assert typical * 1e3 == pytest.approx(sizing.design_target("sky130").passives.unit_value, rel=1e-3)
+    assert found["typical_-40"]["r_unit"] / typical == pytest.approx(7.539 / 6.811, rel=2e-3)
+    assert found["typical_85"]["r_unit"] / typical == pytest.approx(6.293 / 6.811, rel=2e-3)
     assert found["low_27"]["c_unit"] < found["typical_27"]["c_unit"] < found["high_27"]["c_unit"]
 
 

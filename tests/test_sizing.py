@@ -279,8 +279,8 @@ def test_fast_start_ratios_follow_c2_gm_and_cc_c2():
     assert design.slew_ratio == pytest.approx(1, abs=1e-5) and design.kick_ratio == pytest.approx(1, abs=1e-5)
     # twice C1 at the same gm: f0 falls by sqrt(2) and C2/gm doubles
     found = sizing.size(target("sky130", c1=10e-12, f0=1e6 / 2 ** 0.5))
-    # the centring file keeps C2/gm to six digits
-    assert found.slew_ratio == pytest.approx(found.c1 / found.gm / (design.c1 / design.gm), rel=1e-5)
+    # the ratio is taken against the centring file's C2/gm, which the design target meets to six digits
+    assert found.slew_ratio == pytest.approx(found.c1 / found.gm / (design.c1 / design.gm) * design.slew_ratio, rel=1e-6)
     assert 1.7 < found.slew_ratio < 2.3
 
 
