@@ -495,11 +495,10 @@ V4, VCM must sink the follower's current during the window (medium, stated)
    X and M start at VDD (``vcm_sink`` of the enable bench). The duty-cycle document states it as
    an interface requirement, and the settling rows include the rise of VCM through its 1 kOhm.
 
-V5, out_settle at -40 C grows with the resistor's coefficient (medium, open, listed)
-   The scratch run with sky130.lib.spice at ss, -40 C read 9.33 us, within the row, and a slew
-   share of 0.54, past the project's 0.5 (``lougyr:miss:fast_start_coefficient``). With signoff's
-   library the same corner reads 8.76 us for the cases that enable from rest and 9.43 us with the
-   1 us supply ramp (``signoff run``, 2026-12-25).
+V5, out_settle at -40 C grows with the resistor's coefficient (high, open, listed)
+   With sky130.lib.spice at ss, -40 C, out_settle misses 10 us for some phases of the tone at the
+   enable, and the slew share passes 0.5 (``lougyr:miss:fast_start_coefficient``). signoff's
+   library, which drops the coefficient, meets the row.
 
 V6, the start-up's release threshold rose with the new sizes (low, wrong)
    The supply bench prints the current of msi and the voltage of its gate s at every corner.

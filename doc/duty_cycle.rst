@@ -332,10 +332,12 @@ The start-up device msi carries less than 1e-19 A at every corner on SKY130, wit
 
 With the kit's sky130.lib.spice, which applies res_xhigh_po's temperature coefficient that
 signoff's combined library drops, the enable bench read a peak supply current of 30.2 uA at
-ff, 85 C and 30.4 uA at ss, 85 C, and a slew share of 0.54 at ss, -40 C, with output settling
-of 9.33 us there (scratch runs with a header of that library, before the switches at X and M
-were lengthened and the SKY130 timer's capacitor was widened by 5%). Both stand as
-``lougyr:miss:fast_start_coefficient`` until the temperature study runs that library.
+ff, 85 C and 30.4 uA at ss, 85 C, and a slew share of 0.54 at ss, -40 C (scratch runs with a
+header of that library, before the switches at X and M were lengthened and the SKY130 timer's
+capacitor was widened by 5%). Output settling is met with signoff's combined library; with
+res_xhigh_po's temperature coefficient it misses 10 us at ss, -40 C for some phases of the tone
+at the enable. All three stand as ``lougyr:miss:fast_start_coefficient`` until the temperature
+study runs that library.
 
 Fault
 -----

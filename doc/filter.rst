@@ -51,7 +51,9 @@ gyrator_bpf:
 port   direction  function
 =====  =========  ==================================================
 IN     input      filter input, through CC and RF to OUT
-OUT    output     bandpass output, the inductor node X
+OUT    output     bandpass output, the inductor node X. The rows
+                  hold with OUT unloaded, and a capacitance on OUT
+                  adds to CF, so it lowers f0 and raises Q
 VCM    input      common-mode reference, at most 1 kOhm of source
                   resistance
 EN     input      high to enable
