@@ -336,8 +336,8 @@ ff, 85 C and 30.4 uA at ss, 85 C, and a slew share of 0.54 at ss, -40 C (scratch
 header of that library, before the switches at X and M were lengthened and the SKY130 timer's
 capacitor was widened by 5%). Output settling is met with signoff's combined library; with
 res_xhigh_po's temperature coefficient it misses 10 us at ss, -40 C for some phases of the tone
-at the enable. All three stand as ``lougyr:miss:fast_start_coefficient`` until the temperature
-study runs that library.
+at the enable. All three are listed, with later figures, in
+``lougyr:miss:fast_start_coefficient`` until the temperature study runs that library.
 
 Fault
 -----
